@@ -1,0 +1,76 @@
+import math
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from fanlight.errors import InputError
+
+
+@dataclass(frozen=True)
+class Settings:
+    path: Path
+    drive_mv: float
+    cf_ff: tuple
+    load_pf: float
+    vref_v: float
+
+
+SETTINGS_KEYS = {"drive_mv", "cf_ff", "load_pf", "vref_v"}
+
+
+def read_toml(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise InputError(path, "(file)", "not found") from None
+    try:
+        return tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise InputError(path, "(file)", f"not valid TOML: {error}") from None
+
+
+def positive(path, table, key):
+    if key not in table:
+        raise InputError(path, key, "missing")
+    value = table[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise InputError(path, key, f"must be a number, not {value!r}")
+    if not math.isfinite(value) or value <= 0:
+        raise InputError(path, key, f"must be positive, not {value!r}")
+    return float(value)
+
+
+def check_keys(path, table, known):
+    unknown = sorted(set(table) - known)
+    if unknown:
+        raise InputError(path, unknown[0], "unknown key")
+
+
+def read_settings(path="inputs/settings.toml"):
+    from fanlight.bank import plan_bank
+
+    path = Path(path)
+    table = read_toml(path)
+    check_keys(path, table, SETTINGS_KEYS)
+
+    if "cf_ff" not in table:
+        raise InputError(path, "cf_ff", "missing")
+    values = table["cf_ff"]
+    if not isinstance(values, list) or not values:
+        raise InputError(path, "cf_ff", f"must be a list of capacitances in fF, not {values!r}")
+    cf = []
+    for index, value in enumerate(values):
+        cf.append(positive(path, {f"cf_ff[{index}]": value}, f"cf_ff[{index}]"))
+    if len(set(cf)) != len(cf):
+        raise InputError(path, "cf_ff", "settings must differ")
+
+    settings = Settings(
+        path=path,
+        drive_mv=positive(path, table, "drive_mv"),
+        cf_ff=tuple(cf),
+        load_pf=positive(path, table, "load_pf"),
+        vref_v=positive(path, table, "vref_v"),
+    )
+    plan_bank(settings)
+    return settings

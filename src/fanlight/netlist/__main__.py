@@ -1,0 +1,5 @@
+import sys
+
+from fanlight.netlist.writer import main
+
+sys.exit(main())

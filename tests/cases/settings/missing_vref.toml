@@ -1,0 +1,3 @@
+drive_mv = 200
+cf_ff = [150, 300, 600]
+load_pf = 0.3

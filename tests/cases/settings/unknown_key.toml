@@ -1,0 +1,5 @@
+drive_mv = 200
+cf_ff = [150, 300, 600]
+load_pf = 0.3
+vref_v = 1.65
+vdd_v = 3.3

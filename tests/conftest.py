@@ -1,0 +1,27 @@
+import os
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+os.environ.setdefault("PDK_ROOT", "/opt/pdk")
+
+
+@pytest.fixture(scope="session")
+def root():
+    return ROOT
+
+
+@pytest.fixture(scope="session")
+def cases():
+    return CASES
+
+
+def write_settings(folder, **changes):
+    values = {"drive_mv": "200", "cf_ff": "[150, 300, 600]", "load_pf": "0.3", "vref_v": "1.65"}
+    values.update(changes)
+    path = Path(folder) / "settings.toml"
+    path.write_text("".join(f"{key} = {value}\n" for key, value in values.items() if value is not None))
+    return path

@@ -1,0 +1,37 @@
+import pytest
+
+from fanlight import ngspice
+from fanlight.ngspice import SimulationError, parse_figures
+
+
+def test_figures_are_parsed():
+    text = "No. of Data Rows : 1\nc150_ff = 1.501830e+02\nratio_600_150 = 4.000000e+00\n"
+    assert parse_figures(text, "out", ["ratio_600_150"]) == {"c150_ff": 150.183, "ratio_600_150": 4.0}
+
+
+@pytest.mark.parametrize("text", [
+    "ratio = four\n",
+    "ratio = nan\n",
+    "ratio = 1\nratio = 2\n",
+    "other = 1\n",
+])
+def test_bad_figures(text):
+    with pytest.raises(SimulationError):
+        parse_figures(text, "out", ["ratio"])
+
+
+def test_a_deck_runs(tmp_path):
+    deck = "divider\nv1 a 0 dc 2\nr1 a b 1k\nr2 b 0 1k\n.control\nop\nlet half = v(b)\nprint half\n.endc\n.end\n"
+    assert ngspice.run(deck, tmp_path, ["half"])["half"] == pytest.approx(1.0)
+
+
+def test_a_broken_deck_fails(tmp_path):
+    deck = "broken\nv1 a 0 dc 2\nr1 a b 1k\n.control\nop\nlet half = v(nowhere)\nprint half\n.endc\n.end\n"
+    with pytest.raises(SimulationError):
+        ngspice.run(deck, tmp_path, ["half"])
+
+
+def test_missing_ngspice(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(SimulationError):
+        ngspice.run("empty\n.end\n", tmp_path, [])

@@ -1,0 +1,79 @@
+import pytest
+
+from conftest import write_settings
+from fanlight.bank import UNIT_FLOOR_FF, plan_bank
+from fanlight.errors import InputError
+from fanlight.inputs import read_settings
+
+
+def test_default_settings(root):
+    settings = read_settings(root / "inputs" / "settings.toml")
+    assert settings.drive_mv == 200
+    assert settings.cf_ff == (150, 300, 600)
+    assert settings.load_pf == 0.3
+    assert settings.vref_v == 1.65
+    bank = plan_bank(settings)
+    assert [(group.pin, group.units) for group in bank.groups] == [("b150", 4), ("b300", 8), ("b600", 16)]
+    assert bank.unit_ff >= UNIT_FLOOR_FF
+
+
+@pytest.mark.parametrize("case, key", [
+    ("garbled.toml", "(file)"),
+    ("unknown_key.toml", "vdd_v"),
+    ("missing_vref.toml", "vref_v"),
+    ("text_drive.toml", "drive_mv"),
+    ("unit_below_floor.toml", "cf_ff"),
+    ("not_whole_units.toml", "cf_ff"),
+    ("odd_group.toml", "cf_ff"),
+    ("no_such_file.toml", "(file)"),
+])
+def test_bad_settings_name_file_and_key(cases, case, key):
+    path = cases / "settings" / case
+    with pytest.raises(InputError) as caught:
+        read_settings(path)
+    assert caught.value.key == key
+    assert str(path) in str(caught.value)
+
+
+@pytest.mark.parametrize("key", ["drive_mv", "load_pf", "vref_v"])
+@pytest.mark.parametrize("value", ["0", "-0.3", "nan", "inf", "true", "[1]"])
+def test_values_must_be_positive_numbers(tmp_path, key, value):
+    with pytest.raises(InputError) as caught:
+        read_settings(write_settings(tmp_path, **{key: value}))
+    assert caught.value.key == key
+
+
+@pytest.mark.parametrize("key", ["drive_mv", "load_pf", "vref_v", "cf_ff"])
+def test_missing_key(tmp_path, key):
+    with pytest.raises(InputError) as caught:
+        read_settings(write_settings(tmp_path, **{key: None}))
+    assert caught.value.key == key
+
+
+def test_small_positive_value_is_accepted(tmp_path):
+    assert read_settings(write_settings(tmp_path, load_pf="1e-3")).load_pf == 1e-3
+
+
+@pytest.mark.parametrize("cf, accepted", [
+    ("[150, 300, 600]", True),
+    ("[149.9, 300, 600]", False),
+    ("[300, 600, 1200]", True),
+    ("[150, 300, 300]", False),
+    ("[]", False),
+    ("150", False),
+    ("[150, 0, 600]", False),
+])
+def test_bank_settings(tmp_path, cf, accepted):
+    path = write_settings(tmp_path, cf_ff=cf)
+    if accepted:
+        plan_bank(read_settings(path))
+    else:
+        with pytest.raises(InputError) as caught:
+            read_settings(path)
+        assert caught.value.key.startswith("cf_ff")
+
+
+def test_settings_order_does_not_matter(tmp_path):
+    one = plan_bank(read_settings(write_settings(tmp_path, cf_ff="[600, 150, 300]")))
+    other = plan_bank(read_settings(write_settings(tmp_path, cf_ff="[150, 300, 600]")))
+    assert one == other
