@@ -121,26 +121,26 @@ MACRO feedback_bank
       RECT 7.400 0.100 8.400 84.020 ;
     LAYER Metal4 ;
       RECT 7.400 5.100 8.400 6.100 ;
-      RECT 7.400 8.450 66.250 9.470 ;
-      RECT 7.400 19.100 66.250 20.120 ;
-      RECT 2.600 23.530 66.250 24.550 ;
-      RECT 7.400 29.750 66.250 30.770 ;
-      RECT 4.200 32.700 66.250 33.730 ;
-      RECT 2.600 34.180 66.250 35.200 ;
-      RECT 7.400 40.400 66.250 41.425 ;
-      RECT 5.800 41.880 66.250 42.905 ;
-      RECT 4.200 43.350 66.250 44.380 ;
-      RECT 2.600 44.830 66.250 45.850 ;
-      RECT 7.400 51.045 66.250 52.070 ;
-      RECT 5.800 52.530 66.250 53.555 ;
-      RECT 4.200 54.000 66.250 55.030 ;
-      RECT 2.600 55.475 66.250 56.500 ;
-      RECT 7.400 61.695 66.250 62.720 ;
-      RECT 4.200 64.650 66.250 65.680 ;
-      RECT 2.600 66.125 66.250 67.150 ;
-      RECT 7.400 72.350 66.250 73.375 ;
-      RECT 2.600 76.780 66.250 77.800 ;
-      RECT 7.400 83.000 66.250 84.020 ;
+      RECT 7.400 8.450 64.275 9.470 ;
+      RECT 7.400 19.100 64.275 20.120 ;
+      RECT 2.600 23.530 49.875 24.550 ;
+      RECT 7.400 29.750 64.275 30.770 ;
+      RECT 4.200 32.700 42.675 33.730 ;
+      RECT 2.600 34.180 57.075 35.200 ;
+      RECT 7.400 40.400 64.275 41.425 ;
+      RECT 5.800 41.880 42.675 42.905 ;
+      RECT 4.200 43.350 49.875 44.380 ;
+      RECT 2.600 44.830 57.075 45.850 ;
+      RECT 7.400 51.045 64.275 52.070 ;
+      RECT 5.800 52.530 42.675 53.555 ;
+      RECT 4.200 54.000 49.875 55.030 ;
+      RECT 2.600 55.475 57.075 56.500 ;
+      RECT 7.400 61.695 64.275 62.720 ;
+      RECT 4.200 64.650 42.675 65.680 ;
+      RECT 2.600 66.125 57.075 67.150 ;
+      RECT 7.400 72.350 64.275 73.375 ;
+      RECT 2.600 76.780 49.875 77.800 ;
+      RECT 7.400 83.000 64.275 84.020 ;
     LAYER Metal5 ;
       RECT 7.400 5.100 8.400 6.100 ;
       RECT 9.800 8.100 15.950 14.250 ;

@@ -253,7 +253,10 @@ def draw_bank(top, cells, geometry):
         half = geometry.slot_width / 2
         for row in rows:
             y = row * geometry.pitch_y + geometry.slot_centres[slot]
-            rect(top, "Metal4", spine_left, y - half, geometry.array_right - 0.1, y + half)
+            last = max(column for column, unit_row, index in geometry.placement.units()
+                       if unit_row == row and geometry.slot_of(index) == slot)
+            end = geometry.origin(last, row)[0] + centre + 1.0
+            rect(top, "Metal4", spine_left, y - half, end, y + half)
             via_array(top, "Via3", (spine_left + spine_right) / 2, y, CUT, CUT_PITCH, 2, 2)
         high = rows[-1] * geometry.pitch_y + geometry.slot_centres[slot] + half
         if slot == 0:

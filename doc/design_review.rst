@@ -1,0 +1,128 @@
+Design review record
+====================
+
+The plan was reviewed before any design work. Its findings (DR-1 to DR-10) are listed below with the fix taken into
+the plan and the test or run that covers each. A second set of cases (C2-1 and C2-2) was found later by reading the
+plan and the specification, and each was run in the shortest simulation that shows it. The rules that those cases
+add to the plan were then reviewed once more by a reviewer with only the specification and the plan (R-1 onward).
+Where nothing covers a finding yet, the entry says so and names the part that will, and signoff/pending holds that
+part.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-1
+     - The level after ring-down is vref + A0 sin(phi), with A0 = 853 mV at 150 fF. A release 1 ns late moved the
+       level by 7.6 mV. An ideal integrator released after 250 us of simulated excitation with a 5 ns step read
+       151 mV, because the phase error grows with every simulated cycle.
+     - high
+     - The reset opens at a motional-current peak. The ringdown bench starts the resonator from .ic and releases a
+       quarter period after a current zero. The sizer adds A0 w dt for the spread dt of the reset switch's turn-off
+       delay, and the datasheet states the release accuracy that the timing logic needs.
+     - Nothing yet. The ringdown bench (with its half-step test at tt), the sizer and the datasheet will.
+       tests/test_release_charge.py already starts a behavioural resonator from .ic and releases at a peak.
+   * - DR-2
+     - AC benches that tied sense, out and the gate through 1 MH held out at Vgs1 instead of vref, and at 85 C the
+       zt ratio read 0.01.
+     - high
+     - M1's gate is a port. The AC benches hold the auto-zero operating point with a DC source and 1 MH across CAZ and
+       1 MH from out to sense, print the DC level of out, and are compared with switched transients at tt and at one
+       2.97 V corner.
+     - Nothing yet. The zt, psrr and noise benches will.
+   * - DR-3
+     - An off hv PMOS on the gate net couples 0.44 fF per um and leaks 3.8 pA at ff, 85 C and 3.63 V. One fF from vdd
+       to the gate gave -32 dB at 150 fF, and a 4 um PMOS switch gave 21.6 dB against 26 dB. Its leakage moved the
+       level by 46 mV.
+     - high
+     - NMOS-only switches with the body on vss on the gate and sense nets. The supply model adds injection into
+       sense and into the gate, and the level model adds leakage. The gate net is shielded like sense.
+     - Nothing yet. The switch cell, the sizer, the psrr and leakage benches and the layout check will.
+   * - DR-4
+     - 33 corners and 30 Monte Carlo samples over three settings need 189 ring-down transients of 54 to 119 s each,
+       85 to 190 minutes on two cores, against 60 minutes of CI.
+     - high
+     - Locked corners are tt and seven extremes. Every other crossing runs outside CI in ``make crossings``. The
+       ring-down starts from .ic and saves three vectors, for about 8 s of CPU per setting.
+     - .ci/run prints the wall time of every stage. The ring-down budget is not met or measured yet, because the
+       ringdown bench and ``make crossings`` are not built.
+   * - DR-5
+     - Calibration changed the sizes in build/, which CI did not rebuild, so either [[rebuilt]] failed or what was
+       signed off was not calibrated.
+     - medium
+     - inputs/parasitics.toml is generated, committed and read by the sizer, and CI fails when an extracted value has
+       moved by more than 2 %. [[rebuilt]] compares committed views with copies built under build/.
+     - The [[rebuilt]] entries for netlist/feedback_bank.spice, .cdl and lef/feedback_bank.lef. Nothing yet for the
+       calibration itself, which comes with the integrator's layout.
+   * - DR-6
+     - A bank of 9.4 fF units missing one unit gives 63/16 = 3.94, inside 3.92 to 4.08, so the tiler fault passed. A
+       divider patch in the netlist template alone left the extracted layout unchanged. Text tables of 3.8 GB were
+       not copied into fault copies.
+     - medium
+     - A unit of at least 37.5 fF. The divider patch draws the divider in the assembly too. Tables go to npz.
+     - The unit floor in the bank plan and its cases in tests/test_settings.py. The faults tiler_drops_unit_ratio
+       and tiler_drops_unit_lvs, which signoff catches at a ratio of 3.752. The divider fault and the tables are not
+       built yet.
+   * - DR-7
+     - At ss, 85 C, 2.97 V and CAP wcs beta is about 2.3 % at 150 fF, so T(fres) of 1.85 needs 0.67 mS and 35 to
+       47 uA in M1, and a 1:1 reference diode takes the total past 100 uA.
+     - medium
+     - The mirror ratio is a sizer variable of at least 1:4.
+     - Nothing yet. The sizer and the supply bench will.
+   * - DR-8
+     - trnoise does not repeat between runs, so fixed-seed study runs would not reproduce.
+     - low
+     - The study draws its noise in Python from fixed seeds and reads it from files.
+     - Nothing yet. The counting study will.
+   * - DR-9
+     - The band-pass RC product spans -19 % to +21 %, so a fixed design misses f0 within 10 %.
+     - low
+     - A trim over -17 % to +23 % of f0. C2-2 adds how the code is held.
+     - Nothing yet. The band-pass sizer and its bench will.
+   * - DR-10
+     - Stability in the unity-gain auto-zero and reset states, where beta is near 1, was not settled.
+     - open
+     - The autozero bench prints overshoot and settling there, and the sizer checks phase margin there.
+     - Nothing yet. The autozero bench and the sizer will.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C2-1
+     - At 150 fF the OTA in unity gain sinks the motional current, so at the 1.59 uA peak sense sits I0/gm from
+       balance, and Csense (6.38 pF) moves that charge onto Cf at release. The case held. A behavioural OTA gave
+       -69.2 mV at 1 mS, -36.3 mV at 2 mS and -19.7 mV at 4 mS, within 3 % of I0 Csense/(gm Cf) at 1 and 2 mS
+       and within 0.2 mV of a fuller hand figure that adds the current's decay after release (2.9 mV) and the
+       phase lag of the sense node. Releasing Csense/gm after the peak cancels it at one gm only: a gm 15 % off
+       leaves about 10 mV at 1 mS. With the 300 and 600 fF groups apart, as in this bank, Csense is nearer 6.8 pF.
+     - high
+     - The sizer's level model carries the term at every corner, and the ringdown bench keeps releasing a quarter
+       period after a current zero. A delay tuned at one corner does not count (doc/integrator.rst). The circuit
+       that meets 15 mV is chosen with the integrator.
+     - tests/test_release_charge.py (the behavioural case, -69 mV within 10 % of the hand figure). The integrator's
+       ringdown rows stay open in signoff/pending, and the case is listed there as unbuilt:case:release_charge.
+   * - C2-2
+     - ff_cbcs_3v63_0c and ff_cbcs_2v97_85c are one die at two operating points. A trim searched at each corner may
+       use two codes, and if one code gives 1.15 and 0.90 at the two, no single code fits both (1.28 against
+       1.1/0.9 = 1.22) while both rows pass. Not simulated, because the band-pass is not built.
+     - medium
+     - The code is searched once for each process, CAP and RES combination at 3.3 V and 27 C and held at the
+       corner's own supply and temperature (doc/bandpass.rst).
+     - Nothing yet. The band-pass bench will. The case is listed in signoff/pending as unbuilt:case:trim_held.
