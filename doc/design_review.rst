@@ -1,10 +1,11 @@
 Design review record
 ====================
 
-The plan was reviewed before any design work. Its findings (DR-1 to DR-10) are listed below with the fix taken into
-the plan and the test or run that covers each. A second set of cases (C2-1 and C2-2) was found later by reading the
-plan and the specification, and each was run in the shortest simulation that shows it. The rules that those cases
-add to the plan were then reviewed once more by a reviewer with only the specification and the plan (R-1 onward).
+The plan went through a design review before any design work. Its findings (DR-1 to DR-10) are listed below with
+the fix taken into the plan and the test or run that covers each. A second set of cases (C2-1 and C2-2) was found
+later by reading the plan and the specification, and each was run in the shortest simulation that shows it, where
+one could be run. The rules that those cases add to the plan were then given to a reviewer who had only the
+specification, the plan and the two rules, and its findings are R-1 to R-5.
 Where nothing covers a finding yet, the entry says so and names the part that will, and signoff/pending holds that
 part.
 
@@ -109,8 +110,8 @@ Second review
      - At 150 fF the OTA in unity gain sinks the motional current, so at the 1.59 uA peak sense sits I0/gm from
        balance, and Csense (6.38 pF) moves that charge onto Cf at release. The case held. A behavioural OTA gave
        -69.2 mV at 1 mS, -36.3 mV at 2 mS and -19.7 mV at 4 mS, within 3 % of I0 Csense/(gm Cf) at 1 and 2 mS
-       and within 0.2 mV of a fuller hand figure that adds the current's decay after release (2.9 mV) and the
-       phase lag of the sense node. Releasing Csense/gm after the peak cancels it at one gm only: a gm 15 % off
+       and within 0.2 mV of a fuller hand figure that adds the charge the current still delivers after release
+       and the phase lag of the sense node (R-3 corrects the first of these). Releasing Csense/gm after the peak cancels it at one gm only: a gm 15 % off
        leaves about 10 mV at 1 mS. With the 300 and 600 fF groups apart, as in this bank, Csense is nearer 6.8 pF.
      - high
      - The sizer's level model carries the term at every corner, and the ringdown bench keeps releasing a quarter
@@ -126,3 +127,53 @@ Second review
      - The code is searched once for each process, CAP and RES combination at 3.3 V and 27 C and held at the
        corner's own supply and temperature (doc/bandpass.rst).
      - Nothing yet. The band-pass bench will. The case is listed in signoff/pending as unbuilt:case:trim_held.
+
+Review of the added rules
+-------------------------
+
+The reviewer ran behavioural decks and kit devices in ngspice and worked the rest by hand. It found the Csense term
+of C2-1 in a second simulation with the decay removed (69.6 mV at 1 mS against 70.4 mV by hand).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R-1
+     - With the OTA in unity gain until release, ss_cwcs_2v97_85c at 150 fF (Cf 165 fF, Csense at least 6.47 pF)
+       needs about 4.5 mS for 15 mV. The peak gm/ID of sg13_hv_nmos there is 23.5 /V, so M1 alone needs about
+       193 uA against the 100 uA limit. At 300 fF, 2.1 mS needs about 112 uA with the diode branch.
+     - high
+     - The release scheme is chosen before sizing (doc/integrator.rst). The level rows stay open.
+     - Nothing yet. signoff/pending holds frontend:spec:level_* and unbuilt:case:release_charge.
+   * - R-2
+     - A kit NMOS hold switch of L 0.45 um from sense to vref, released in 1 ns at the current peak, needs W of at
+       least 4.6 um at ss_cwcs_2v97_85c and at most 2.9 um at ff_cbcs_3v63_0c. At 4 um the levels were -21.3 and
+       +41.1 mV.
+     - high
+     - The level model adds I0 Ron Csense/Cf, the injected charge and the turn-off spread of the releasing device,
+       and the scheme is shown at both corners on a schematic bench before layout (doc/integrator.rst).
+     - Nothing yet. The integrator's schematic ringdown bench will; unbuilt:case:release_charge holds it.
+   * - R-3
+     - After full ring-down the decay term is I0/(w^2 tau Cf), 1.44 mV at 150 fF, not twice that, so a model that
+       takes the factor 2 lies 1.44 mV from the bench.
+     - low
+     - The model uses I0/(w^2 tau Cf) with tau = 2 Lm/Rm, and the bench averages whole cycles from release.
+     - Nothing yet. The sizer's level model and the ringdown bench will.
+   * - R-4
+     - Only tt among the locked corners runs at 3.3 V and 27 C, so C2-2's search runs at a point that signoff never
+       lists, and a bench cannot change {vdd} or the temperature that signoff gives it.
+     - medium
+     - The search runs in the same deck with its own source and temperature and prints the code as a figure, and
+       ``make crossings`` runs the 3.3 V, 27 C crossing of each combination first (doc/bandpass.rst).
+     - Nothing yet. The band-pass bench will; unbuilt:case:trim_held holds it.
+   * - R-5
+     - No resistor and no trim step are named. From 27 to 85 C rppd moves +1.0 %, rhigh -12.6 % and rsil +18.1 %,
+       so with rhigh a code held from 27 C gives f0/fres of 1.145 at ff_cbcs_2v97_85c, past 1.1.
+     - medium
+     - rppd for the constant-gm resistor, and a trim step whose half plus the drift stays inside 10 %.
+     - Nothing yet. The band-pass sizer will; unbuilt:case:trim_held holds it.

@@ -24,6 +24,8 @@ def read_toml(path):
         text = path.read_text()
     except FileNotFoundError:
         raise InputError(path, "(file)", "not found") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise InputError(path, "(file)", f"cannot be read: {error}") from None
     try:
         return tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:

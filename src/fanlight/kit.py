@@ -45,3 +45,10 @@ def mim_constants():
     cperi = float(fields["CJSW"])
     # cap_cmim passes w and l to cmim_core in um, so CJ is per um2 and CJSW per um
     return carea, cperi
+
+
+def spice_environment():
+    environment = dict(os.environ)
+    environment["PDK_ROOT"] = str(root().parent)
+    environment["PDK"] = "ihp-sg13g2"
+    return environment

@@ -35,7 +35,7 @@ def parse_figures(text, source, wanted=()):
     return figures
 
 
-def run(deck_text, folder, wanted=()):
+def run(deck_text, folder, wanted=(), environment=None):
     """Runs one deck in its own folder with one thread and returns its figures."""
     binary = shutil.which("ngspice")
     if binary is None:
@@ -44,10 +44,13 @@ def run(deck_text, folder, wanted=()):
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "deck.sp"
     deck.write_text(deck_text)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    spiceinit = folder / ".spiceinit"
+    kept = spiceinit.read_text() if spiceinit.is_file() else ""
+    spiceinit.write_text(kept + "set num_threads=1\n")
     output = folder / "ngspice.out"
     with output.open("w") as stream:
-        done = subprocess.run([binary, "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+        done = subprocess.run([binary, "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
+                              env=environment)
     text = output.read_text(errors="replace")
     if done.returncode != 0:
         raise SimulationError(f"{output}: ngspice exited with {done.returncode}")

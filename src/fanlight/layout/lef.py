@@ -130,7 +130,7 @@ def main(argv=None):
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
 
-    from fanlight.netlist.writer import write_text
+    from fanlight.files import write_text
 
     try:
         text = abstract(args.gds, args.cell, subckt_ports(args.netlist, args.cell))

@@ -5,6 +5,7 @@ from pathlib import Path
 import jinja2
 
 from fanlight.errors import InputError
+from fanlight.files import write_text
 
 COMMAND = "python -m fanlight.netlist (make netlist)"
 VIEWS = {"spice": "XC", "cdl": "C"}
@@ -41,14 +42,6 @@ def feedback_bank(bank, view):
         side=f"{bank.side_um:g}",
         prefix=VIEWS[view],
     )
-
-
-def write_text(path, text):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_name(f".{path.name}.part")
-    temporary.write_text(text)
-    temporary.replace(path)
 
 
 def main(argv=None):

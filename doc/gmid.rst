@@ -1,0 +1,80 @@
+gm/ID tables
+============
+
+The sizer reads the hv devices from tables rather than from fresh simulations. Each table holds sg13_hv_nmos and
+sg13_hv_pmos at one process and temperature, and is written by one ngspice run that loads the kit's cornerMOShv
+library once for both devices. There are 15 tables, for tt, ss, ff, sf and fs at 0, 27 and 85 C, in
+build/gmid/PROCESS_TEMP.npz.
+
+Grid
+----
+
+Both devices are 10 um wide with one finger, as the kit's subcircuits draw them. The PMOS is biased with the same
+magnitudes and opposite signs, so its table is read with positive VGS, VDS and VSB.
+
+========  ====================================================================  ======
+axis      values                                                                points
+========  ====================================================================  ======
+L         0.45, 0.5, 0.6, 0.7, 0.8, 1.0, 1.2, 1.5, 2, 2.5, 3, 4, 5, 7, 10 um    15
+VSB       0 to 2 V in 0.25 V steps                                              9
+VDS       0 to 3.3 V in 0.1 V steps                                             34
+VGS       0 to 3.3 V in 25 mV steps                                             133
+========  ====================================================================  ======
+
+That is 1,220,940 points a table. L is stepped with alter on the PSP instance inside the kit's subcircuit and VSB
+by altering the bulk source, and VGS and VDS are swept in one nested DC sweep for each pair. The quantities are the
+model's operating-point values: ids, gm, gds, gmb, cgg, cgs, cgd, cdb, vth, and the noise densities sid (white
+drain current noise, A2/Hz) and sfl (flicker noise at 1 Hz, A2/Hz). Capacitances keep the model's signs. Note that
+the PSP gives the PMOS's ids and vth as magnitudes. Each sweep is written as text into a temporary folder, checked
+for its shape and axes, packed into the npz and deleted, so a failed run leaves no table behind.
+
+Lookup
+------
+
+fanlight.gmid.lookup reads several tables on one grid and answers for all of them at once, as an array over
+corners. A query by gm/ID or by current density (A/um) solves for VGS on the grid's own L and VSB around the query
+and blends the answers, linearly in log L between two lengths and through three VSB nodes, because interpolating
+across VSB at a fixed VGS carries the body effect into the error. Currents, conductances, cgg and noise are
+interpolated as logarithms. A query outside the grid, or a gm/ID or density that the curve does not reach, is an
+error and never an extrapolation. A query at a fixed VGS (``Tables.at``) interpolates across VSB directly and is 2 to
+3 % off between VSB nodes, so it is meant for the grid's own VSB values.
+
+In tests/test_gmid.py seven points are checked against a direct ngspice operating point at tt and 27 C. Six of them,
+in moderate and strong inversion off the grid in L, VSB and VDS, agree within 1 % in ids, gm, gds, gmb, cgg, sid and
+sfl. The seventh, an NMOS of 2.5 um at 0.02 uA/um and VSB 1.25 V, is 1.1 to 2.2 % low in gm, gds, gmb, sid and sfl
+because of the 25 mV VGS step, and stays in as a listed miss.
+
+Mismatch
+--------
+
+The kit's mismatch library gives single-device coefficients. The difference of a pair is sqrt(2) larger.
+
+========  ==============  ================  =========  =========
+device    A_VT (mV um)    A_beta (% um)     dW (nm)    dL (nm)
+========  ==============  ================  =========  =========
+nmos      7.0             0.5               3          3
+pmos      4.5             0.4               3          3
+========  ==============  ================  =========  =========
+
+A 30-sample Monte Carlo of one 10/1 um device at tt with seed 1 is their second simulation (tests/test_gmid.py).
+
+Figures
+-------
+
+The benchmark is ``make bench-tables JOBS=2``, run on 2026-12-21 on an 8-core machine while other work was running,
+so the times are upper figures. A table took 27 to 47 s of ngspice (26,000 to 45,000 points/s), and the set of 15
+took 335 s of wall time with two jobs, 54,700 points/s over the set. Each table is about 51 MB on disk, 770 MB in
+all.
+
+At L = 1 um, 0.1 uA/um, VDS = 1.6 V and VSB = 0, the lookup gives:
+
+========  =======  ==========  =========  =========
+device    corner   VGS (V)     gm/ID      fT (MHz)
+========  =======  ==========  =========  =========
+nmos      tt 27 C  0.597       22.8       218
+nmos      ss 85 C  0.585       19.3       195
+pmos      tt 27 C  0.675       16.3       109
+pmos      ss 85 C  0.655       13.9       97
+========  =======  ==========  =========  =========
+
+fT is gm / (2 pi cgg).

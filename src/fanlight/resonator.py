@@ -1,0 +1,107 @@
+import argparse
+import math
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from fanlight.errors import InputError
+from fanlight.inputs import check_keys, positive, read_toml
+from fanlight.files import write_text
+
+COMMAND = "python -m fanlight.resonator (make resonator)"
+ELEMENT_KEYS = ("rm_ohm", "lm_h", "cm_f", "cp_f")
+STATED_KEYS = ("fres_hz", "q")
+RESONATOR_KEYS = set(ELEMENT_KEYS + STATED_KEYS)
+STATED_TOLERANCE = 0.005
+
+
+@dataclass(frozen=True)
+class Resonator:
+    path: Path
+    rm_ohm: float
+    lm_h: float
+    cm_f: float
+    cp_f: float
+    stated_fres_hz: float
+    stated_q: float
+    fres_hz: float = field(init=False)
+    q: float = field(init=False)
+
+    def __post_init__(self):
+        # divided one root at a time, so that absurd values end as 0 or inf for check_stated instead of raising
+        root_l, root_c = math.sqrt(self.lm_h), math.sqrt(self.cm_f)
+        object.__setattr__(self, "fres_hz", 1 / (2 * math.pi) / root_l / root_c)
+        object.__setattr__(self, "q", root_l / root_c / self.rm_ohm)
+
+    def motional_current_a(self, drive_v):
+        return drive_v / self.rm_ohm
+
+
+def check_stated(path, key, stated, recomputed, formula):
+    if not 0 < recomputed < math.inf:
+        raise InputError(path, key, f"cannot be checked because {formula} = {recomputed:g}")
+    error = abs(stated - recomputed) / recomputed
+    if error > STATED_TOLERANCE:
+        raise InputError(path, key, f"stated {stated:g} differs from {formula} = {recomputed:.6g} "
+                                    f"by {100 * error:.2f} %, more than {100 * STATED_TOLERANCE:g} %")
+
+
+def read_resonator(path="inputs/resonator.toml"):
+    path = Path(path)
+    table = read_toml(path)
+    check_keys(path, table, RESONATOR_KEYS)
+    values = {key: positive(path, table, key) for key in ELEMENT_KEYS + STATED_KEYS}
+
+    resonator = Resonator(
+        path=path,
+        rm_ohm=values["rm_ohm"],
+        lm_h=values["lm_h"],
+        cm_f=values["cm_f"],
+        cp_f=values["cp_f"],
+        stated_fres_hz=values["fres_hz"],
+        stated_q=values["q"],
+    )
+    check_stated(path, "fres_hz", resonator.stated_fres_hz, resonator.fres_hz, "1/(2 pi sqrt(lm_h cm_f))")
+    check_stated(path, "q", resonator.stated_q, resonator.q, "sqrt(lm_h/cm_f)/rm_ohm")
+    return resonator
+
+
+def number(value):
+    return f"{value:.12g}"
+
+
+def include_text(resonator):
+    return (
+        f"* written by {COMMAND}; generated, do not edit\n"
+        f".param resonator_fres = {number(resonator.fres_hz)}\n"
+        f".param resonator_q = {number(resonator.q)}\n"
+        ".subckt resonator drive sense\n"
+        f"rm drive motional1 {number(resonator.rm_ohm)}\n"
+        f"cm motional1 motional2 {number(resonator.cm_f)}\n"
+        f"lm motional2 sense {number(resonator.lm_h)}\n"
+        f"cp drive sense {number(resonator.cp_f)}\n"
+        ".ends resonator\n"
+    )
+
+
+def write_include(resonator, path):
+    write_text(path, include_text(resonator))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="SPICE include of the resonator model for testbenches")
+    parser.add_argument("--resonator", default="inputs/resonator.toml")
+    parser.add_argument("--out", default="build/benches/resonator.inc")
+    args = parser.parse_args(argv)
+
+    try:
+        resonator = read_resonator(args.resonator)
+    except InputError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    write_include(resonator, args.out)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

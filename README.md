@@ -10,11 +10,14 @@ bank of the capacitive-feedback integrator. The integrator itself, its sizer and
     make          # the main job on the default inputs, into build/
     make test     # the flow, the tests, the kit's KLayout LVS and both sign-off runs
 
-`make views` copies the netlists and LEF from build/ to the committed netlist/ and lef/ after a change to a
+`make bench-tables` times a fresh build of all tables with `make -j`. `make views` copies the netlists, LEF and
+resonator include from build/ to the committed netlist/ and lef/ after a change to a
 generator. Nothing else writes there, so a stale committed view is caught by sign-off.
 
 | target | writes |
 | --- | --- |
+| tables | build/gmid/PROCESS_TEMP.npz, the gm/ID tables of sg13_hv_nmos and sg13_hv_pmos at tt, ss, ff, sf and fs and 0, 27 and 85 C |
+| resonator | build/benches/resonator.inc from inputs/resonator.toml |
 | gds | build/gds/cells/*.gds and build/gds/feedback_bank.gds, with the placement map in build/gds/feedback_bank.map |
 | netlist | build/netlist/feedback_bank.spice (simulation view) and .cdl (view for the kit's KLayout LVS) |
 | lef | build/lef/feedback_bank.lef |
@@ -37,10 +40,10 @@ which is the one list of what is unmet or not built yet.
 
 | path | content |
 | --- | --- |
-| inputs/ | settings.toml with the drive, the feedback settings, the bench load and vref |
-| src/fanlight/ | the settings reader, the bank plan, cell generators, tiler, LEF writer, netlister and the KLayout LVS runner |
+| inputs/ | resonator.toml with the resonator model, settings.toml with the drive, the feedback settings, the bench load and vref |
+| src/fanlight/ | the input readers, the gm/ID tables with their lookup and mismatch coefficients, the bank plan, cell generators, tiler, LEF writer, netlister and the KLayout LVS runner |
 | benches/ | ngspice testbenches, run by signoff on the extracted netlists |
-| netlist/, lef/ | generated views, committed |
+| netlist/, lef/, benches/resonator.inc | generated views, committed |
 | signoff/ | configurations, the locked limits (copies of the shared lock) and the pending list |
 | tests/ | tests, with cases/ for inputs written here, fixtures/ for files from elsewhere and faults/ for planted bugs |
-| doc/ | the bank's description and the design review record |
+| doc/ | descriptions of the bank, the tables and the blocks to come, and the design review record |
