@@ -131,8 +131,8 @@ Second review
 Review of the added rules
 -------------------------
 
-The reviewer ran behavioural decks and kit devices in ngspice and worked the rest by hand. It found the Csense term
-of C2-1 in a second simulation with the decay removed (69.6 mV at 1 mS against 70.4 mV by hand).
+The reviewer ran behavioural decks and kit devices in ngspice and computed the rest. It found the Csense term
+of C2-1 in a second simulation with the decay removed (69.6 mV at 1 mS against 70.4 mV from the hand calculation).
 
 .. list-table::
    :header-rows: 1

@@ -63,8 +63,10 @@ Figures
 
 The benchmark is ``make bench-tables JOBS=2``, run on 2026-12-21 on an 8-core machine while other work was running,
 so the times are upper figures. A table took 27 to 47 s of ngspice (26,000 to 45,000 points/s), and the set of 15
-took 335 s of wall time with two jobs, 54,700 points/s over the set. Each table is about 51 MB on disk, 770 MB in
-all.
+took 335 s of wall time with two jobs, 54,700 points/s over the set. One table (tt_27), timed as a whole process
+over three runs after a warm-up on one pinned core, took a median of 47.6 s of wall time, of which the packing of
+the text into npz is the part beyond ngspice's, with a peak of 126.5 MiB in its largest process. Each table is about
+51 MB on disk, 770 MB in all.
 
 At L = 1 um, 0.1 uA/um, VDS = 1.6 V and VSB = 0, the lookup gives:
 
