@@ -36,13 +36,16 @@ corners. A query by gm/ID or by current density (A/um) solves for VGS on the gri
 and blends the answers, linearly in log L between two lengths and through three VSB nodes, because interpolating
 across VSB at a fixed VGS carries the body effect into the error. Currents, conductances, cgg and noise are
 interpolated as logarithms. A query outside the grid, or a gm/ID or density that the curve does not reach, is an
-error and never an extrapolation. A query at a fixed VGS (``Tables.at``) interpolates across VSB directly and is 2 to
-3 % off between VSB nodes, so it is meant for the grid's own VSB values.
+error and never an extrapolation. A query at a fixed VGS (``Tables.at``) blends the same three VSB nodes at that VGS.
+Near threshold the body effect then moves the current between the nodes, and in weak inversion between two lengths
+the threshold's dependence on L does, so such queries can be a few percent off (11.7 % in sfl at one point), and the
+sizer queries by gm/ID or density instead.
 
 In tests/test_gmid.py seven points are checked against a direct ngspice operating point at tt and 27 C. Six of them,
 in moderate and strong inversion off the grid in L, VSB and VDS, agree within 1 % in ids, gm, gds, gmb, cgg, sid and
 sfl. The seventh, an NMOS of 2.5 um at 0.02 uA/um and VSB 1.25 V, is 1.1 to 2.2 % low in gm, gds, gmb, sid and sfl
-because of the 25 mV VGS step, and stays in as a listed miss.
+because of the 25 mV VGS step, and stays in as a listed miss. Of three fixed-VGS points, two miss 1 % in some
+quantities and are listed there as well.
 
 Mismatch
 --------

@@ -144,6 +144,49 @@ def test_lookup_matches_a_direct_operating_point(answers, direct, label, quantit
     assert abs(error) <= 0.01, f"{quantity}: table {table:.5e}, ngspice {simulated:.5e}, error {100 * error:+.2f} %"
 
 
+# a fixed VGS between grid nodes: device, L (um), VGS, VDS, VSB
+FIXED = {
+    "nmos-1.0um-vsb": ("nmos", 1.0, 0.9, 1.6, 0.375),
+    "pmos-1.0um-vsb": ("pmos", 1.0, 0.9, 1.6, 0.375),
+    "pmos-3.5um-weak": ("pmos", 3.5, 0.8, 0.75, 1.1),
+}
+FIXED_MISSES = {
+    ("pmos-1.0um-vsb", "ids"): "at a fixed VGS near threshold the VSB blend leaves ids 1.6 % low",
+    ("pmos-1.0um-vsb", "gm"): "at a fixed VGS near threshold the VSB blend leaves gm 1.8 % low",
+    ("pmos-1.0um-vsb", "gds"): "at a fixed VGS near threshold the VSB blend leaves gds 1.8 % low",
+    ("pmos-1.0um-vsb", "gmb"): "at a fixed VGS near threshold the VSB blend leaves gmb 1.8 % low",
+    ("pmos-1.0um-vsb", "sid"): "at a fixed VGS near threshold the VSB blend leaves sid 2.0 % low",
+    ("pmos-1.0um-vsb", "sfl"): "at a fixed VGS near threshold the VSB blend leaves sfl 3.3 % low",
+    ("pmos-3.5um-weak", "gds"): "in weak inversion between L nodes gds is 1.6 % high",
+    ("pmos-3.5um-weak", "sfl"): "in weak inversion between L nodes sfl is 11.7 % high",
+}
+
+
+@pytest.fixture(scope="module")
+def fixed_direct(tmp_path_factory):
+    figures = operating_points(tmp_path_factory.mktemp("fixed"), list(FIXED.values()))
+    return dict(zip(FIXED, figures))
+
+
+def fixed_cases():
+    cases = []
+    for label in FIXED:
+        for quantity in COMPARED:
+            reason = FIXED_MISSES.get((label, quantity))
+            marks = [pytest.mark.xfail(strict=True, raises=AssertionError, reason=reason)] if reason else []
+            cases.append(pytest.param(label, quantity, marks=marks, id=f"{label}-{quantity}"))
+    return cases
+
+
+@pytest.mark.parametrize("label, quantity", fixed_cases())
+def test_fixed_bias_matches_a_direct_operating_point(fixed_direct, label, quantity):
+    device, length, vgs, vds, vsb = FIXED[label]
+    table = float(corners("tt_27").at(device, length, vgs, vds, vsb)[quantity][0])
+    simulated = fixed_direct[label][quantity]
+    error = (table - simulated) / simulated
+    assert abs(error) <= 0.01, f"{quantity}: table {table:.5e}, ngspice {simulated:.5e}, error {100 * error:+.2f} %"
+
+
 # the table itself
 
 @pytest.mark.parametrize("device, l_um, vsb, vds, vgs", [

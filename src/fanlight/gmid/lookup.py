@@ -107,9 +107,18 @@ class Tables:
         """Quantities at one bias, an array over corners each; currents, noise and charges scale with width."""
         self.device_index(device)
         self.check(l_um, vsb, vds, vgs)
-        point = np.array([[np.log(l_um), vsb, vds, vgs]])
-        return {quantity: np.array([self.evaluate(corner, device, quantity, point)[0]
-                                    for corner in range(len(self.tables))]) for quantity in quantities}
+        result = {}
+        for quantity in quantities:
+            values = []
+            for corner in range(len(self.tables)):
+                total = 0.0
+                for index, weight in self.quadratic(self.bulk, vsb):
+                    point = np.array([[np.log(l_um), self.bulk[index], vds, vgs]])
+                    value = self.evaluate(corner, device, quantity, point)[0]
+                    total += weight * (np.log(max(abs(value), FLOOR)) if quantity in LOGARITHMIC else value)
+                values.append(np.exp(total) if quantity in LOGARITHMIC else total)
+            result[quantity] = np.array(values)
+        return result
 
     def brackets(self, axis, value):
         index = int(np.searchsorted(axis, value, side="right")) - 1
