@@ -126,17 +126,17 @@ def direct(answers, tmp_path_factory):
     return dict(zip(POINTS, figures))
 
 
-def compared_cases():
+def compared_cases(points, misses):
     cases = []
-    for label in POINTS:
+    for label in points:
         for quantity in COMPARED:
-            reason = MISSES.get((label, quantity))
+            reason = misses.get((label, quantity))
             marks = [pytest.mark.xfail(strict=True, raises=AssertionError, reason=reason)] if reason else []
             cases.append(pytest.param(label, quantity, marks=marks, id=f"{label}-{quantity}"))
     return cases
 
 
-@pytest.mark.parametrize("label, quantity", compared_cases())
+@pytest.mark.parametrize("label, quantity", compared_cases(POINTS, MISSES))
 def test_lookup_matches_a_direct_operating_point(answers, direct, label, quantity):
     table = float(answers[label][quantity][0])
     simulated = direct[label][quantity]
@@ -168,17 +168,7 @@ def fixed_direct(tmp_path_factory):
     return dict(zip(FIXED, figures))
 
 
-def fixed_cases():
-    cases = []
-    for label in FIXED:
-        for quantity in COMPARED:
-            reason = FIXED_MISSES.get((label, quantity))
-            marks = [pytest.mark.xfail(strict=True, raises=AssertionError, reason=reason)] if reason else []
-            cases.append(pytest.param(label, quantity, marks=marks, id=f"{label}-{quantity}"))
-    return cases
-
-
-@pytest.mark.parametrize("label, quantity", fixed_cases())
+@pytest.mark.parametrize("label, quantity", compared_cases(FIXED, FIXED_MISSES))
 def test_fixed_bias_matches_a_direct_operating_point(fixed_direct, label, quantity):
     device, length, vgs, vds, vsb = FIXED[label]
     table = float(corners("tt_27").at(device, length, vgs, vds, vsb)[quantity][0])
