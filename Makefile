@@ -1,31 +1,39 @@
 SHELL := bash
 .SHELLFLAGS := -eo pipefail -c
 .DELETE_ON_ERROR:
+.SECONDEXPANSION:
 
-PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
+JOBS ?= $(shell nproc)
+MAKEFLAGS += --jobs=$(JOBS) --no-print-directory
+
 export PDK_ROOT ?= /opt/pdk
 export PYTHONPATH := $(CURDIR)/src
-PDK_LVS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+READY := $(VENV)/ready
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+PDK_LVS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py
+
+# the lists come from the package, read with the system python before the venv exists
+NAMES := PYTHONPATH=src python3 -m fanlight.names
+TABLE_NAMES := $(shell $(NAMES) tables)
+BLOCKS := $(shell $(NAMES) blocks)
+$(if $(and $(TABLE_NAMES),$(BLOCKS)),,$(error make: python3 -m fanlight.names did not list the tables and blocks))
+leaf_gds = $(patsubst %,build/gds/cells/%.gds,$(shell $(NAMES) cells $(1)))
 
 SETTINGS := inputs/settings.toml
 RESONATOR := inputs/resonator.toml
 GMID ?= build/gmid
-PROCESSES := tt ss ff sf fs
-TEMPERATURES := 0 27 85
-TABLES := $(foreach process,$(PROCESSES),$(foreach temperature,$(TEMPERATURES),$(GMID)/$(process)_$(temperature).npz))
-JOBS ?= $(shell nproc)
+TABLES := $(TABLE_NAMES:%=$(GMID)/%.npz)
 SOURCES := $(shell find src/fanlight -name '*.py' -o -name '*.j2')
-CELLS := unit_cap dummy_cap guard_ring
-CELL_GDS := $(CELLS:%=build/gds/cells/%.gds)
-BLOCKS := feedback_bank
 NETLISTS := $(foreach block,$(BLOCKS),build/netlist/$(block).spice build/netlist/$(block).cdl)
 LEFS := $(BLOCKS:%=build/lef/%.lef)
 GDS := $(BLOCKS:%=build/gds/%.gds)
+TOOLS := ngspice:ngspice klayout:klayout magic:magic netgen:netgen-lvs
 
 stage = start=$$(date +%s); status=0; $(2) || status=$$?; echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all tables resonator gds netlist lef klvs views test pytest signoff bench-tables clean
+.PHONY: all tables resonator gds netlist lef klvs views test pytest signoff bench-tables tools clean
 
 all: tables resonator gds netlist lef
 
@@ -35,32 +43,48 @@ gds: $(GDS)
 netlist: $(NETLISTS)
 lef: $(LEFS)
 
+# set-up
+$(READY): pyproject.toml
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -e ".[test]"
+	touch $@
+
+tools:
+	@status=0; \
+	for pair in $(TOOLS); do \
+	    command -v $${pair%%:*} >/dev/null || { echo "make: $${pair%%:*} is not on PATH; install the Debian package $${pair#*:}" >&2; status=1; }; \
+	done; \
+	[ -d "$(PDK_ROOT)/ihp-sg13g2" ] || { echo "make: no ihp-sg13g2 kit at $(PDK_ROOT)/ihp-sg13g2; set PDK_ROOT" >&2; status=1; }; \
+	$(KLAYOUT_PYTHON) -c 'import klayout.db' 2>/dev/null || { echo "make: $(KLAYOUT_PYTHON) cannot import klayout.db; set PYTHON_EXE to a Python with the klayout module" >&2; status=1; }; \
+	exit $$status
+
 # one ngspice process per table; the text it writes is turned into npz and deleted
-$(GMID)/%.npz: src/fanlight/gmid/tables.py src/fanlight/kit.py
+$(GMID)/%.npz: src/fanlight/gmid/tables.py src/fanlight/kit.py src/fanlight/ngspice.py src/fanlight/names.py | $(READY) tools
 	$(PYTHON) -m fanlight.gmid.tables $* --out $(GMID)
 
-build/benches/resonator.inc: $(SOURCES) $(RESONATOR)
+build/benches/resonator.inc: $(SOURCES) $(RESONATOR) | $(READY)
 	$(PYTHON) -m fanlight.resonator --resonator $(RESONATOR) --out $@
 
-build/gds/cells/%.gds: $(SOURCES) $(SETTINGS)
-	$(PYTHON) -m fanlight.layout.cells.$* --settings $(SETTINGS) --out $@
+build/gds/cells/%.gds: $(SOURCES) $(SETTINGS) | $(READY) tools
+	$(PYTHON) -m fanlight.layout.cell $* --settings $(SETTINGS) --out $@
 
-build/gds/feedback_bank.gds: $(CELL_GDS) $(SOURCES) $(SETTINGS)
-	$(PYTHON) -m fanlight.layout.tiler --settings $(SETTINGS) --cells build/gds/cells --out $@ | tee build/gds/feedback_bank.map
+build/gds/%.gds: $$(call leaf_gds,$$*) $(SOURCES) $(SETTINGS) | $(READY) tools
+	mkdir -p build/gds
+	$(PYTHON) -m fanlight.layout $* --settings $(SETTINGS) --cells build/gds/cells --out $@ > build/gds/$*.map
 
-build/netlist/%.spice build/netlist/%.cdl: $(SOURCES) $(SETTINGS)
-	$(PYTHON) -m fanlight.netlist --settings $(SETTINGS) --out build/netlist
+build/netlist/%.spice build/netlist/%.cdl: $(SOURCES) $(SETTINGS) | $(READY)
+	$(PYTHON) -m fanlight.netlist $* --settings $(SETTINGS) --out build/netlist
 
-build/lef/%.lef: build/gds/%.gds build/netlist/%.spice
+build/lef/%.lef: build/gds/%.gds build/netlist/%.spice | $(READY)
 	$(PYTHON) -m fanlight.layout.lef --gds $< --cell $* --netlist build/netlist/$*.spice --out $@
 
-# run_lvs.py exits 0 on a mismatch, so the verdict is read from its summary
-build/klvs/%.pass: build/gds/%.gds netlist/%.cdl
+# run_lvs.py exits 0 on a mismatch, so only the module's own verdict from the summary makes the pass file
+build/klvs/%.pass: build/gds/%.gds netlist/%.cdl | $(READY) tools
 	rm -rf build/klvs/$* $@
-	mkdir -p build/klvs/$*
 	$(PYTHON) -m fanlight.klvs --lvs $(PDK_LVS) --python $(KLAYOUT_PYTHON) --layout $< \
-	    --netlist netlist/$*.cdl --cell $* --run-dir build/klvs/$*
-	touch $@
+	    --netlist netlist/$*.cdl --cell $* --run-dir build/klvs/$* --verdict $@
+	[ "$$(cat $@)" = PASS ] || { echo "klvs $*: no PASS verdict in $@" >&2; rm -f $@; exit 1; }
 
 klvs: $(BLOCKS:%=build/klvs/%.pass)
 
@@ -70,21 +94,23 @@ views: $(NETLISTS) $(LEFS) build/benches/resonator.inc
 	cp $(LEFS) lef/
 	cp build/benches/resonator.inc benches/
 
-pytest:
+pytest: | $(READY) tools
 	$(PYTHON) -m pytest -q
 
 signoff:
 	signoff run signoff/frontend.toml
 	signoff run signoff/bandpass.toml
 
-bench-tables:
-	$(PYTHON) -m fanlight.gmid.bench --jobs $(JOBS)
+bench-tables: | $(READY) tools
+	$(PYTHON) -m fanlight.gmid.throughput --jobs $(JOBS)
 
 test:
-	@$(call stage,tables,$(MAKE) --no-print-directory -j$(JOBS) tables)
-	@$(call stage,flow,$(MAKE) --no-print-directory all)
-	@$(call stage,pytest,$(MAKE) --no-print-directory pytest)
-	@$(call stage,klvs,$(MAKE) --no-print-directory klvs)
+	@command -v signoff >/dev/null || { echo "make: signoff is not on PATH; it is the project's sign-off command" >&2; exit 1; }
+	@$(call stage,python-packages,$(MAKE) $(READY) tools)
+	@$(call stage,tables,$(MAKE) tables)
+	@$(call stage,flow,$(MAKE) all)
+	@$(call stage,pytest,$(MAKE) pytest)
+	@$(call stage,klvs,$(MAKE) klvs)
 	@$(call stage,signoff-frontend,signoff run signoff/frontend.toml)
 	@$(call stage,signoff-bandpass,signoff run signoff/bandpass.toml)
 	@echo "signoff/pending:"

@@ -109,16 +109,18 @@ Second review
    * - C2-1
      - At 150 fF the OTA in unity gain sinks the motional current, so at the 1.59 uA peak sense sits I0/gm from
        balance, and Csense (6.38 pF) moves that charge onto Cf at release. The case held. A behavioural OTA gave
-       -69.2 mV at 1 mS, -36.3 mV at 2 mS and -19.7 mV at 4 mS, within 3 % of I0 Csense/(gm Cf) at 1 and 2 mS
-       and within 0.2 mV of a fuller hand figure that adds the charge the current still delivers after release
-       and the phase lag of the sense node (R-3 corrects the first of these). Releasing Csense/gm after the peak cancels it at one gm only: a gm 15 % off
+       -69.2 mV at 1 mS, -36.3 mV at 2 mS and -19.7 mV at 4 mS. These lie 2.5 %, 7.5 % and 17 % beyond
+       I0 Csense/(gm Cf), as the remainder of 1.7 to 2.8 mV does not shrink with gm. They lie within 0.2 mV of a
+       fuller hand figure that adds the charge the current still delivers after release and the phase lag of the
+       sense node (R-3 corrects the first of these). Releasing Csense/gm after the peak cancels it at one gm only: a gm 15 % off
        leaves about 10 mV at 1 mS. With the 300 and 600 fF groups apart, as in this bank, Csense is nearer 6.8 pF.
      - high
      - The sizer's level model carries the term at every corner, and the ringdown bench keeps releasing a quarter
        period after a current zero. A delay tuned at one corner does not count (doc/integrator.rst). The circuit
        that meets 15 mV is chosen with the integrator.
-     - tests/test_release_charge.py (the behavioural case, -69 mV within 10 % of the hand figure). The integrator's
-       ringdown rows stay open in signoff/pending, and the case is listed there as unbuilt:case:release_charge.
+     - tests/test_release_charge.py holds the behavioural case at 1 mS within 3 % of the hand figure, and at 2 mS
+       as an expected failure. The integrator's ringdown rows stay open in signoff/pending, and the case is listed
+       there as unbuilt:case:release_charge.
    * - C2-2
      - ff_cbcs_3v63_0c and ff_cbcs_2v97_85c are one die at two operating points. A trim searched at each corner may
        use two codes, and if one code gives 1.15 and 0.90 at the two, no single code fits both (1.28 against

@@ -41,8 +41,9 @@ Placement
 The groups are placed in a square inner array with a full ring of dummy units around it. Positions are taken in
 sets of four or eight that map onto each other under mirroring in x and y and exchange of x and y, so every group's
 centroid is on the array's centre. Sets are given to the groups from the smallest upward, nearest the centre first,
-and the sets left over are inner dummies. The tiler checks counts, centroids and the ring before it writes the
-layout, and prints the map. For the default settings (row 0 at the bottom, ``a`` b150, ``b`` b300, ``c`` b600,
+and the sets left over are inner dummies. The placement is part of the bank plan, which checks counts, centroids
+and the ring and refuses settings that fail them with an error naming the settings file. The layout prints the
+map into build/gds/feedback_bank.map. For the default settings (row 0 at the bottom, ``a`` b150, ``b`` b300, ``c`` b600,
 ``.`` dummy)::
 
       7  . . . . . . . .

@@ -60,6 +60,9 @@ pmos      4.5             0.4               3          3
 ========  ==============  ================  =========  =========
 
 A 30-sample Monte Carlo of one 10/1 um device at tt with seed 1 is their second simulation (tests/test_gmid.py).
+Its threshold sigma is 1.04 (nmos) and 1.06 (pmos) times the formula, inside the 0.8 to 1.25 that 30 samples allow.
+Its current-factor sigma is 1.44 and 1.32 times the formula, outside that band, so the formula misses a term and
+the case is listed in signoff/pending until it is explained.
 
 Figures
 -------

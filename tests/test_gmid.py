@@ -1,7 +1,10 @@
 import functools
 import math
+import os
 import re
 import shutil
+import subprocess
+import sys
 
 import numpy as np
 import pytest
@@ -18,7 +21,8 @@ from conftest import ROOT
 FOLDER = ROOT / "build" / "gmid"
 COMPARED = ("ids", "gm", "gds", "gmb", "cgg", "sid", "sfl")
 LOGARITHMIC = {"ids", "gm", "gds", "gmb", "cgg", "sid", "sfl"}
-KEYS = ("values", "quantities", "devices", "lengths_um", "source_bulk_v", "drain_v", "gate_v", "width_um")
+KEYS = ("values", "quantities", "devices", "lengths_um", "source_bulk_v", "drain_v", "gate_v", "width_um", "process",
+        "temperature")
 
 # device, L (um), ID/W (A/um), VDS, VSB
 POINTS = {
@@ -66,15 +70,13 @@ def operating_deck(devices, process, temperature):
 
 
 def operating_points(folder, devices, process="tt", temperature=27):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text((kit.root() / "libs.tech" / "ngspice" / ".spiceinit").read_text())
     wanted = [f"x{index}_{quantity}" for index in range(len(devices)) for quantity in QUANTITIES]
-    figures = ngspice.run(operating_deck(devices, process, temperature), folder, wanted,
-                          environment=kit.spice_environment())
+    figures = ngspice.run(operating_deck(devices, process, temperature), folder, wanted)
     return [{quantity: figures[f"x{index}_{quantity}"] for quantity in QUANTITIES} for index in range(len(devices))]
 
 
 def write_table(path, **changes):
+    process, temperature = parse_name(path.stem)
     arrays = {
         "values": np.ones((2, 2, 2, 2, 3, len(QUANTITIES)), dtype=np.float32),
         "quantities": np.array(QUANTITIES),
@@ -84,6 +86,8 @@ def write_table(path, **changes):
         "drain_v": np.array([0.0, 3.3]),
         "gate_v": np.array([0.0, 1.65, 3.3]),
         "width_um": np.array(10.0),
+        "process": np.array(process),
+        "temperature": np.array(temperature),
     }
     arrays.update(changes)
     np.savez(path, **{key: value for key, value in arrays.items() if value is not None})
@@ -238,7 +242,10 @@ def test_at_range(device, axis, value, inside):
     table = corners("tt_27")
     if inside:
         result = table.at(device, **bias)
-        assert all(np.all(np.isfinite(values)) for values in result.values())
+        values = stored(device, bias["l_um"], bias["vsb"], bias["vds"], bias["vgs"])
+        for index, quantity in enumerate(QUANTITIES):
+            expected = abs(values[index]) if quantity in LOGARITHMIC else values[index]
+            assert result[quantity][0] == pytest.approx(expected, rel=1e-3), quantity
     else:
         with pytest.raises(RangeError):
             table.at(device, **bias)
@@ -253,8 +260,8 @@ def test_solve_range(method, target, axis, value, inside):
     bias = {key: value if key == axis else BIAS[key] for key in ("l_um", "vds", "vsb")}
     solve = getattr(corners("tt_27"), method)
     if inside:
-        result = solve("nmos", target, **bias)
-        assert 0 < result["vgs"][0] < 3.3
+        reached = "id_per_um" if method == "by_density" else "gmid"
+        assert solve("nmos", target, **bias)[reached][0] == pytest.approx(target, rel=1e-3)
     else:
         with pytest.raises(RangeError):
             solve("nmos", target, **bias)
@@ -280,7 +287,9 @@ def test_density_past_the_largest(device, factor, inside):
     largest = abs(stored(device, 1.0, 0.0, 1.6, 3.3)[0]) / 10.0
     table = corners("tt_27")
     if inside:
-        assert table.by_density(device, factor * largest, 1.0, 1.6, 0.0)["vgs"][0] == pytest.approx(3.3, abs=0.025)
+        result = table.by_density(device, factor * largest, 1.0, 1.6, 0.0)
+        assert result["id_per_um"][0] == pytest.approx(factor * largest, rel=1e-3)
+        assert result["vgs"][0] == pytest.approx(3.3, abs=0.025)
     else:
         with pytest.raises(RangeError):
             table.by_density(device, factor * largest, 1.0, 1.6, 0.0)
@@ -292,7 +301,7 @@ def test_density_that_cannot_be_reached(density):
         corners("tt_27").by_density("nmos", density, 1.0, 1.6, 0.0)
 
 
-@pytest.mark.parametrize("gmid", [0.0, 0.1, 40.0, math.nan])
+@pytest.mark.parametrize("gmid", [0.0, -15.0, 0.1, 40.0, math.nan])
 def test_gmid_that_cannot_be_reached(gmid):
     with pytest.raises(RangeError):
         corners("tt_27").by_gmid("nmos", gmid, 1.0, 1.6, 0.0)
@@ -357,8 +366,33 @@ def test_no_table_named():
 @pytest.mark.parametrize("key", KEYS)
 def test_table_missing_a_key(tmp_path, key):
     path = write_table(tmp_path / "tt_27.npz", **{key: None})
-    with pytest.raises(TableError, match=re.escape(str(path))):
+    with pytest.raises(TableError, match=re.escape(f"{path}: the table has no {key}")):
         load(path)
+
+
+def mislabel(path, held):
+    process, temperature = parse_name(held)
+    return write_table(path, process=np.array(process), temperature=np.array(temperature))
+
+
+@pytest.mark.parametrize("held, named", [
+    ("tt_27", "ss_85"),
+    ("ss_85", "tt_27"),
+    ("tt_85", "tt_27"),
+    ("ss_27", "tt_27"),
+])
+def test_table_holding_another_corner(tmp_path, held, named):
+    path = mislabel(tmp_path / f"{named}.npz", held)
+    with pytest.raises(TableError, match=re.escape(f"{path}: holds {held}, not {named}")):
+        Tables([named], folder=tmp_path)
+
+
+@pytest.mark.parametrize("names", [("tt_27", "ss_85"), ("ss_85", "tt_27")])
+def test_mislabelled_table_among_others(tmp_path, names):
+    write_table(tmp_path / "tt_27.npz")
+    path = mislabel(tmp_path / "ss_85.npz", "tt_27")
+    with pytest.raises(TableError, match=re.escape(f"{path}: holds tt_27, not ss_85")):
+        Tables(list(names), folder=tmp_path)
 
 
 @pytest.mark.parametrize("changes", [
@@ -448,7 +482,7 @@ def test_build_with_a_broken_ngspice(out, program):
     if program == "missing":
         program = str(out.parent / "nowhere" / "ngspice")
     with pytest.raises(TableError):
-        build("tt", 27, out, ngspice=program, scratch=out.parent / "scratch")
+        build("tt", 27, out, binary=program, scratch=out.parent / "scratch")
     assert_untouched(out)
 
 
@@ -456,6 +490,36 @@ def test_build_without_the_kit(out, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(out.parent / "nokit"))
     with pytest.raises(InputError):
         build("tt", 27, out, scratch=out.parent / "scratch")
+    assert_untouched(out)
+
+
+def run_tables(folder, *arguments, **environment):
+    paths = [str(ROOT / "src"), os.environ.get("PYTHONPATH", "")]
+    settings = dict(os.environ, PYTHONPATH=os.pathsep.join(path for path in paths if path), **environment)
+    return subprocess.run([sys.executable, "-m", "fanlight.gmid.tables", *arguments], cwd=folder,
+                          capture_output=True, text=True, env=settings, timeout=120)
+
+
+def test_tables_command_help(tmp_path):
+    done = run_tables(tmp_path, "--help")
+    assert done.returncode == 0, done.stderr
+    assert "PROCESS_TEMP" in done.stdout
+
+
+# the build's scratch folder follows TMPDIR, so assert_untouched sees it too
+def test_tables_command_with_a_bad_name(out):
+    done = run_tables(out.parent, "nokit_27", "--out", str(out), TMPDIR=str(out.parent / "scratch"))
+    assert done.returncode != 0
+    assert "error" in done.stderr and "nokit_27" in done.stderr, done.stderr
+    assert_untouched(out)
+
+
+def test_tables_command_without_the_kit(out):
+    empty = out.parent / "pdk"
+    empty.mkdir()
+    done = run_tables(out.parent, "tt_27", "--out", str(out), PDK_ROOT=str(empty), TMPDIR=str(out.parent / "scratch"))
+    assert done.returncode != 0
+    assert "error" in done.stderr and "PDK_ROOT" in done.stderr, done.stderr
     assert_untouched(out)
 
 
@@ -587,15 +651,48 @@ def samples(tmp_path_factory):
     return {device: monte_carlo(device, folder / device, samples=30, seed=1) for device in ("nmos", "pmos")}
 
 
-@pytest.mark.parametrize("device", ["nmos", "pmos"])
-def test_monte_carlo_spread(samples, device):
+# a sigma of 30 samples spreads by 1/sqrt(58) = 13 %, and 0.8 to 1.25 holds 90 % of its chi distribution
+BAND = (0.8, 1.25)
+BETA_MISSES = {"nmos": 1.44, "pmos": 1.32}
+
+
+def in_band(ratio):
+    return BAND[0] <= ratio <= BAND[1]
+
+
+def vt_ratio(samples, device):
     vth, beta = samples[device]
-    mismatch = coefficients(device)
     assert vth.shape == beta.shape == (30,)
-    vt_ratio = 1e3 * np.std(vth, ddof=1) / mismatch.sigma_vt_mv(10, 1)
-    beta_ratio = 100 * np.std(beta, ddof=1) / np.mean(beta) / mismatch.sigma_beta_pct(10, 1)
-    assert 0.6 <= vt_ratio <= 1.6, f"VT sigma {vt_ratio:.2f} of the Pelgrom figure"
-    assert 0.6 <= beta_ratio <= 1.6, f"current-factor sigma {beta_ratio:.2f} of the Pelgrom figure"
+    return 1e3 * np.std(vth, ddof=1) / coefficients(device).sigma_vt_mv(10, 1)
+
+
+@pytest.mark.parametrize("ratio, inside", [(0.799, False), (0.8, True), (1.25, True), (1.251, False)])
+def test_spread_band_edges(ratio, inside):
+    assert in_band(ratio) == inside
+
+
+@pytest.mark.parametrize("device", ["nmos", "pmos"])
+def test_monte_carlo_vt_spread(samples, device):
+    ratio = vt_ratio(samples, device)
+    assert in_band(ratio), f"VT sigma {ratio:.3f} of the Pelgrom figure"
+
+
+@pytest.mark.parametrize("device", ["nmos", "pmos"])
+@pytest.mark.parametrize("factor", [math.sqrt(2), 1 / math.sqrt(2)])
+def test_monte_carlo_band_rejects_a_pair_sigma(samples, device, factor):
+    assert not in_band(factor * vt_ratio(samples, device))
+
+
+@pytest.mark.parametrize("device", [
+    pytest.param(device, marks=pytest.mark.xfail(
+        strict=True, raises=AssertionError,
+        reason=f"the current-factor sigma of sg13_hv_{device} at W 10 um, L 1 um is {ratio} of the Pelgrom figure"))
+    for device, ratio in BETA_MISSES.items()
+])
+def test_monte_carlo_beta_spread(samples, device):
+    beta = samples[device][1]
+    ratio = 100 * np.std(beta, ddof=1) / np.mean(beta) / coefficients(device).sigma_beta_pct(10, 1)
+    assert in_band(ratio), f"current-factor sigma {ratio:.3f} of the Pelgrom figure"
 
 
 @pytest.mark.parametrize("device", ["nmos", "pmos"])

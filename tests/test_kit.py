@@ -30,3 +30,50 @@ def test_garbled_model_file(monkeypatch, tmp_path):
     with pytest.raises(InputError) as caught:
         kit.mim_constants()
     assert caught.value.key == "CJSW"
+
+
+def test_rules_from_the_technology_file():
+    assert kit.grid() == pytest.approx(0.005)
+    assert kit.rule("TV1_a") == pytest.approx(0.42)
+    assert kit.rule("Mim_c") == pytest.approx(0.6)
+    assert kit.rule("TV2_a") == pytest.approx(0.9)
+
+
+@pytest.fixture
+def tech_copy(tmp_path, monkeypatch):
+    folder = tmp_path / "ihp-sg13g2" / "libs.tech" / "klayout" / "python" / "sg13g2_pycell_lib"
+    folder.mkdir(parents=True)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    return folder / "sg13g2_tech.json"
+
+
+@pytest.mark.parametrize("text, key", [
+    ('{"techParams": {"grid": 0.005}}', "TV1_a"),
+    ('{"techParams": {"TV1_a": "0.42"}}', "TV1_a"),
+    ('{"techParams": {"TV1_a": -0.42}}', "TV1_a"),
+    ('{"techParams": ', "techParams"),
+    ('{"Layers": {}}', "techParams"),
+])
+def test_bad_rule(tech_copy, text, key):
+    tech_copy.write_text(text)
+    with pytest.raises(InputError) as caught:
+        kit.rule("TV1_a")
+    assert caught.value.key == key
+    assert str(tech_copy) in str(caught.value)
+
+
+def test_missing_technology_file(tech_copy):
+    with pytest.raises(InputError) as caught:
+        kit.rule("grid")
+    assert str(tech_copy) in str(caught.value)
+
+
+@pytest.mark.parametrize("corner, carea", [("cap_typ", 1.5e-15), ("cap_wcs", 1.65e-15), ("cap_bcs", 1.35e-15)])
+def test_mim_constants_at_each_cap_corner(corner, carea):
+    assert kit.mim_constants(corner) == (pytest.approx(carea), pytest.approx(40e-18))
+
+
+def test_unknown_cap_corner():
+    with pytest.raises(InputError) as caught:
+        kit.mim_constants("cap_nokit")
+    assert caught.value.key == "cap_nokit"

@@ -2,9 +2,9 @@ import re
 
 import pytest
 
-from fanlight.bank import plan_bank
+from fanlight.feedback_bank.netlist import view as feedback_bank
+from fanlight.feedback_bank.plan import plan_bank
 from fanlight.inputs import read_settings
-from fanlight.netlist.writer import feedback_bank
 
 
 @pytest.fixture(scope="module")
@@ -49,3 +49,15 @@ def test_ports_and_no_multiplier(bank, view):
     assert re.search(r"^\.subckt feedback_bank top b150 b300 b600 vss$", text, re.MULTILINE)
     assert not re.search(r"\bm\s*=", text)
 
+
+
+def test_netlister_does_not_import_the_layout(root):
+    import subprocess
+    import sys
+
+    code = ("import sys, fanlight.netlist.writer, fanlight.feedback_bank.netlist; "
+            "print(sorted(name for name in sys.modules if name.startswith('fanlight.layout') or name == 'klayout'))")
+    done = subprocess.run([sys.executable, "-c", code], cwd=root, capture_output=True, text=True,
+                          env={"PYTHONPATH": str(root / "src"), "PATH": "/usr/bin:/bin"})
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.strip() == "[]"

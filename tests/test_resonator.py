@@ -8,7 +8,7 @@ import pytest
 
 from fanlight import ngspice
 from fanlight.errors import InputError
-from fanlight.resonator import read_resonator, write_include
+from fanlight.resonator import Resonator, read_resonator, write_include
 
 DEFAULT = {"rm_ohm": "126e3", "lm_h": "3.01", "cm_f": "2.16e-15", "cp_f": "5.48e-12", "fres_hz": "1.977e6", "q": "297"}
 FRES_HZ = 1 / (2 * math.pi * math.sqrt(3.01 * 2.16e-15))
@@ -178,3 +178,18 @@ def test_include_in_ngspice(root, tmp_path):
     assert figures["cp_f"] == pytest.approx(resonator.cp_f, rel=1e-3)
     assert figures["fres_hz"] == pytest.approx(resonator.fres_hz, rel=1e-8)
     assert figures["q"] == pytest.approx(resonator.q, rel=1e-8)
+
+
+@pytest.mark.parametrize("changes, key", [
+    ({"stated_fres_hz": 1.977e6 * 1.006}, "fres_hz"),
+    ({"stated_q": 297 * 0.99}, "q"),
+    ({"cm_f": -2.16e-15}, "cm_f"),
+    ({"rm_ohm": math.nan}, "rm_ohm"),
+])
+def test_a_resonator_built_directly_is_checked(changes, key):
+    values = dict(path=Path("direct"), rm_ohm=126e3, lm_h=3.01, cm_f=2.16e-15, cp_f=5.48e-12,
+                  stated_fres_hz=1.977e6, stated_q=297)
+    assert Resonator(**values).fres_hz == pytest.approx(FRES_HZ)
+    with pytest.raises(InputError) as caught:
+        Resonator(**dict(values, **changes))
+    assert caught.value.key == key and caught.value.path == "direct"

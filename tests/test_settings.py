@@ -1,7 +1,7 @@
 import pytest
 
 from conftest import write_settings
-from fanlight.bank import UNIT_FLOOR_FF, plan_bank
+from fanlight.feedback_bank.plan import UNIT_FLOOR_FF, plan_bank
 from fanlight.errors import InputError
 from fanlight.inputs import read_settings
 
@@ -30,7 +30,7 @@ def test_default_settings(root):
 def test_bad_settings_name_file_and_key(cases, case, key):
     path = cases / "settings" / case
     with pytest.raises(InputError) as caught:
-        read_settings(path)
+        plan_bank(read_settings(path))
     assert caught.value.key == key
     assert str(path) in str(caught.value)
 
@@ -57,6 +57,7 @@ def test_small_positive_value_is_accepted(tmp_path):
 @pytest.mark.parametrize("cf, accepted", [
     ("[150, 300, 600]", True),
     ("[149.9, 300, 600]", False),
+    ("[150.4, 300.8, 601.6]", False),
     ("[300, 600, 1200]", True),
     ("[150, 300, 300]", False),
     ("[]", False),
@@ -69,8 +70,24 @@ def test_bank_settings(tmp_path, cf, accepted):
         plan_bank(read_settings(path))
     else:
         with pytest.raises(InputError) as caught:
-            read_settings(path)
+            plan_bank(read_settings(path))
         assert caught.value.key.startswith("cf_ff")
+        assert str(path) in str(caught.value)
+
+
+def test_whole_femtofarads_alone_refuse_a_bank(tmp_path):
+    # 37.6 fF units fit 4, 8 and 16 times and clear the floor, so only the whole-fF rule is left to refuse them
+    with pytest.raises(InputError, match="150.4 fF is not a whole number of fF"):
+        plan_bank(read_settings(write_settings(tmp_path, cf_ff="[150.4, 300.8, 601.6]")))
+
+
+def test_reading_needs_no_kit(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    settings = read_settings(write_settings(tmp_path, cf_ff="[149.9, 300, 600]"))
+    assert settings.cf_ff == (149.9, 300, 600)
+    with pytest.raises(InputError) as caught:
+        plan_bank(settings)
+    assert caught.value.key == "cf_ff"
 
 
 def test_settings_order_does_not_matter(tmp_path):

@@ -50,8 +50,6 @@ def check_keys(path, table, known):
 
 
 def read_settings(path="inputs/settings.toml"):
-    from fanlight.bank import plan_bank
-
     path = Path(path)
     table = read_toml(path)
     check_keys(path, table, SETTINGS_KEYS)
@@ -74,5 +72,4 @@ def read_settings(path="inputs/settings.toml"):
         load_pf=positive(path, table, "load_pf"),
         vref_v=positive(path, table, "vref_v"),
     )
-    plan_bank(settings)
     return settings

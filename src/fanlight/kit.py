@@ -1,3 +1,6 @@
+import functools
+import json
+import math
 import os
 import re
 from pathlib import Path
@@ -26,15 +29,26 @@ def _param(text, name, path):
     return match.group(1)
 
 
-def mim_constants():
-    """Typical cap_cmim area and perimeter capacitance in F/um2 and F/um."""
+def _product(text, path, name):
+    # the corner sections write their values as products, such as 1.1*1.5E-15
+    value = 1.0
+    for factor in text.split("*"):
+        try:
+            value *= float(factor)
+        except ValueError:
+            raise InputError(path, name, f"{text!r} is not a number or a product of numbers") from None
+    return value
+
+
+def mim_constants(corner="cap_typ"):
+    """cap_cmim area and perimeter capacitance at a CAP corner, in F/um2 and F/um."""
     corner_file = models() / "cornerCAP.lib"
     model_file = models() / "capacitors_mod.lib"
     corner_text = corner_file.read_text()
-    typical = re.search(r"\.LIB\s+cap_typ\s*\n(.*?)\.ENDL", corner_text, re.DOTALL | re.IGNORECASE)
-    if not typical:
-        raise InputError(corner_file, "cap_typ", "section not found")
-    carea = float(_param(typical.group(1), "cap_carea", corner_file))
+    section = re.search(rf"\.LIB\s+{re.escape(corner)}\s*\n(.*?)\.ENDL", corner_text, re.DOTALL | re.IGNORECASE)
+    if not section:
+        raise InputError(corner_file, corner, "section not found")
+    carea = _product(_param(section.group(1), "cap_carea", corner_file), corner_file, "cap_carea")
     model_text = model_file.read_text()
     match = re.search(r"\.model\s+cmim_core\s+C\s*\((.*?)\)", model_text, re.IGNORECASE | re.DOTALL)
     if not match:
@@ -45,6 +59,39 @@ def mim_constants():
     cperi = float(fields["CJSW"])
     # cap_cmim passes w and l to cmim_core in um, so CJ is per um2 and CJSW per um
     return carea, cperi
+
+
+def spiceinit():
+    path = root() / "libs.tech" / "ngspice" / ".spiceinit"
+    try:
+        return path.read_text()
+    except OSError as error:
+        raise InputError(path, "(file)", f"cannot be read: {error}") from None
+
+
+@functools.cache
+def _rules(path):
+    try:
+        table = json.loads(Path(path).read_text())["techParams"]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise InputError(path, "techParams", f"cannot be read: {error}") from None
+    return table
+
+
+def rule(name):
+    """A design rule of the kit's technology file, by the name that the kit's own PCells use, in um."""
+    path = root() / "libs.tech" / "klayout" / "python" / "sg13g2_pycell_lib" / "sg13g2_tech.json"
+    rules = _rules(str(path))
+    if name not in rules:
+        raise InputError(path, name, "no such rule in the kit's technology file")
+    value = rules[name]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise InputError(path, name, f"{value!r} is not a positive length")
+    return float(value)
+
+
+def grid():
+    return rule("grid")
 
 
 def spice_environment():

@@ -4,6 +4,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from fanlight.files import write_text
+
 STATUS = re.compile(r"\|\s*Status\s*\|\s*(\S+)\s*\|")
 
 
@@ -45,7 +47,10 @@ def main(argv=None):
     parser.add_argument("--netlist", required=True)
     parser.add_argument("--cell", required=True)
     parser.add_argument("--run-dir", required=True)
+    parser.add_argument("--verdict", required=True, help="written with PASS only when the summary says PASS")
     args = parser.parse_args(argv)
+    verdict_file = Path(args.verdict)
+    verdict_file.unlink(missing_ok=True)
     try:
         status = run(args.lvs, args.python, args.layout, args.netlist, args.cell, args.run_dir)
     except LvsError as error:
@@ -54,6 +59,7 @@ def main(argv=None):
     if status != "PASS":
         print(f"klvs {args.cell}: FAIL: Status {status} in {Path(args.run_dir) / 'run_lvs.out'}", file=sys.stderr)
         return 1
+    write_text(verdict_file, "PASS\n")
     print(f"klvs {args.cell}: PASS")
     return 0
 

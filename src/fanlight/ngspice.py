@@ -2,7 +2,10 @@ import math
 import re
 import shutil
 import subprocess
+import time
 from pathlib import Path
+
+from fanlight import kit
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
 TROUBLE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|doAnalyses:|no such vector|is not a valid",
@@ -35,26 +38,33 @@ def parse_figures(text, source, wanted=()):
     return figures
 
 
-def run(deck_text, folder, wanted=(), environment=None):
-    """Runs one deck in its own folder with one thread and returns its figures."""
-    binary = shutil.which("ngspice")
-    if binary is None:
-        raise SimulationError("ngspice: not found on PATH")
+def execute(deck_text, folder, binary="ngspice"):
+    """Runs one deck in its own folder, with the kit's .spiceinit and one thread, and returns the path of its
+    output and the seconds it took."""
+    program = shutil.which(binary)
+    if program is None:
+        raise SimulationError(f"{binary}: not found on PATH")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "deck.sp"
     deck.write_text(deck_text)
-    spiceinit = folder / ".spiceinit"
-    kept = spiceinit.read_text() if spiceinit.is_file() else ""
-    spiceinit.write_text(kept + "set num_threads=1\n")
+    (folder / ".spiceinit").write_text(kit.spiceinit() + "set num_threads=1\n")
     output = folder / "ngspice.out"
+    start = time.perf_counter()
     with output.open("w") as stream:
-        done = subprocess.run([binary, "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
-                              env=environment)
+        done = subprocess.run([program, "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
+                              env=kit.spice_environment())
+    seconds = time.perf_counter() - start
     text = output.read_text(errors="replace")
     if done.returncode != 0:
-        raise SimulationError(f"{output}: ngspice exited with {done.returncode}")
+        raise SimulationError(f"{output}: ngspice exited with {done.returncode}: {text[-500:]}")
     trouble = TROUBLE.search(text)
     if trouble:
         raise SimulationError(f"{output}: {trouble.group(0).strip()}")
-    return parse_figures(text, output, wanted)
+    return output, seconds
+
+
+def run(deck_text, folder, wanted=(), binary="ngspice"):
+    """Runs one deck and returns the figures that it prints."""
+    output, _ = execute(deck_text, folder, binary)
+    return parse_figures(output.read_text(errors="replace"), output, wanted)

@@ -28,10 +28,15 @@ class Resonator:
     q: float = field(init=False)
 
     def __post_init__(self):
+        for key, value in zip(ELEMENT_KEYS + STATED_KEYS, (self.rm_ohm, self.lm_h, self.cm_f, self.cp_f,
+                                                           self.stated_fres_hz, self.stated_q)):
+            positive(self.path, {key: value}, key)
         # divided one root at a time, so that absurd values end as 0 or inf for check_stated instead of raising
         root_l, root_c = math.sqrt(self.lm_h), math.sqrt(self.cm_f)
         object.__setattr__(self, "fres_hz", 1 / (2 * math.pi) / root_l / root_c)
         object.__setattr__(self, "q", root_l / root_c / self.rm_ohm)
+        check_stated(self.path, "fres_hz", self.stated_fres_hz, self.fres_hz, "1/(2 pi sqrt(lm_h cm_f))")
+        check_stated(self.path, "q", self.stated_q, self.q, "sqrt(lm_h/cm_f)/rm_ohm")
 
     def motional_current_a(self, drive_v):
         return drive_v / self.rm_ohm
@@ -52,7 +57,7 @@ def read_resonator(path="inputs/resonator.toml"):
     check_keys(path, table, RESONATOR_KEYS)
     values = {key: positive(path, table, key) for key in ELEMENT_KEYS + STATED_KEYS}
 
-    resonator = Resonator(
+    return Resonator(
         path=path,
         rm_ohm=values["rm_ohm"],
         lm_h=values["lm_h"],
@@ -61,9 +66,6 @@ def read_resonator(path="inputs/resonator.toml"):
         stated_fres_hz=values["fres_hz"],
         stated_q=values["q"],
     )
-    check_stated(path, "fres_hz", resonator.stated_fres_hz, resonator.fres_hz, "1/(2 pi sqrt(lm_h cm_f))")
-    check_stated(path, "q", resonator.stated_q, resonator.q, "sqrt(lm_h/cm_f)/rm_ohm")
-    return resonator
 
 
 def number(value):

@@ -9,7 +9,8 @@ from fanlight.gmid.tables import QUANTITIES, TableError
 
 LOGARITHMIC = {"ids", "gm", "gds", "gmb", "cgg", "sid", "sfl"}
 FLOOR = 1e-30
-KEYS = ("values", "quantities", "devices", "lengths_um", "source_bulk_v", "drain_v", "gate_v", "width_um")
+KEYS = ("values", "quantities", "devices", "lengths_um", "source_bulk_v", "drain_v", "gate_v", "width_um", "process",
+        "temperature")
 
 
 class RangeError(ValueError):
@@ -60,8 +61,8 @@ class Tables:
         self.tables = [load(path) for path in paths]
         first = self.tables[0]
         for name, path, table in zip(self.names, paths, self.tables):
-            stored = f"{table.get('process', '')}_{table.get('temperature', '')}"
-            if "process" in table and stored != name:
+            stored = f"{table['process']}_{table['temperature']}"
+            if stored != name:
                 raise TableError(f"{path}: holds {stored}, not {name}")
             for key in ("devices", "lengths_um", "source_bulk_v", "drain_v", "gate_v", "width_um"):
                 if not np.array_equal(table[key], first[key]):
@@ -150,12 +151,15 @@ class Tables:
         ids = np.maximum(self.evaluate(corner, device, "ids", points), FLOOR)
         gm = self.evaluate(corner, device, "gm", points)
         if kind == "gmid":
-            measure = gm / ids
+            # search on log gm/ID, which the log interpolation of gm and ID makes linear between gate nodes,
+            # as a linear search missed the target by up to 0.2 %
+            measure = np.log(gm / ids)
             start = int(np.argmax(measure))
             rising = np.diff(measure[start:]) > 0
             stop = start + (int(np.argmax(rising)) + 1 if np.any(rising) else len(measure) - start)
             gate, measure = self.gate[start:stop][::-1], measure[start:stop][::-1]
-            value, name, shown = target, "gm/ID (1/V)", (float(measure.min()), float(measure.max()))
+            value, name = np.log(target), "gm/ID (1/V)"
+            shown = (float(np.exp(measure.min())), float(np.exp(measure.max())))
         else:
             gate, measure = self.gate, np.log(ids / self.width)
             value, name = np.log(target), "ID/W (A/um)"
@@ -196,6 +200,8 @@ class Tables:
         return result
 
     def by_gmid(self, device, gmid, l_um, vds, vsb):
+        if not gmid > 0:
+            raise RangeError(f"gm/ID (1/V) = {gmid:g} must be positive")
         return self.solve(device, l_um, vds, vsb, gmid, "gmid")
 
     def by_density(self, device, id_per_um, l_um, vds, vsb):

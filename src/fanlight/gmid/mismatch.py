@@ -64,10 +64,8 @@ def monte_carlo(device, folder, w_um=10.0, l_um=1.0, samples=30, seed=1):
         lines.append(f"let beta_{index} = @n.x{index}.nsg13_hv_{device}[beff]")
         lines.append(f"print vth_{index} beta_{index}")
     lines += [".endc", ".end", ""]
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text((kit.root() / "libs.tech" / "ngspice" / ".spiceinit").read_text())
     wanted = [f"{kind}_{index}" for index in range(samples) for kind in ("vth", "beta")]
-    figures = ngspice.run("\n".join(lines), folder, wanted, environment=kit.spice_environment())
+    figures = ngspice.run("\n".join(lines), folder, wanted)
     vth = np.array([figures[f"vth_{index}"] for index in range(samples)])
     beta = np.array([figures[f"beta_{index}"] for index in range(samples)])
     return vth, beta

@@ -1,18 +1,15 @@
 import argparse
 import shutil
-import subprocess
 import sys
 import tempfile
-import time
 from pathlib import Path
 
 import numpy as np
 
-from fanlight import kit
+from fanlight import kit, ngspice
 from fanlight.errors import InputError
+from fanlight.names import PROCESSES, TEMPERATURES
 
-PROCESSES = ("tt", "ss", "ff", "sf", "fs")
-TEMPERATURES = (0, 27, 85)
 DEVICES = ("nmos", "pmos")
 WIDTH_UM = 10.0
 LENGTHS_UM = (0.45, 0.5, 0.6, 0.7, 0.8, 1.0, 1.2, 1.5, 2.0, 2.5, 3.0, 4.0, 5.0, 7.0, 10.0)
@@ -33,6 +30,10 @@ def gate_axis():
 
 def drain_axis():
     return np.round(np.arange(0, SPAN_V + DRAIN_STEP_V / 2, DRAIN_STEP_V), 6)
+
+
+def points_per_table():
+    return len(DEVICES) * len(LENGTHS_UM) * len(SOURCE_BULK_V) * len(drain_axis()) * len(gate_axis())
 
 
 def name(process, temperature):
@@ -93,7 +94,7 @@ def read_sweep(path, gates, drains):
     return values.transpose(2, 0, 1, 3)
 
 
-def build(process, temperature, out_dir, ngspice="ngspice", scratch=None):
+def build(process, temperature, out_dir, binary="ngspice", scratch=None):
     """Writes out_dir/PROCESS_TEMP.npz from one ngspice run, or nothing at all."""
     if process not in PROCESSES:
         raise TableError(f"process {process!r} is not one of {', '.join(PROCESSES)}")
@@ -104,19 +105,11 @@ def build(process, temperature, out_dir, ngspice="ngspice", scratch=None):
     target = out_dir / f"{name(process, temperature)}.npz"
     folder = Path(tempfile.mkdtemp(prefix=f"gmid-{name(process, temperature)}-", dir=scratch))
     try:
-        (folder / "table.sp").write_text(deck(process, temperature))
-        (folder / ".spiceinit").write_text((kit.root() / "libs.tech" / "ngspice" / ".spiceinit").read_text())
-        start = time.perf_counter()
-        with (folder / "ngspice.out").open("w") as stream:
-            try:
-                done = subprocess.run([ngspice, "-b", "table.sp"], cwd=folder, stdout=stream,
-                                      stderr=subprocess.STDOUT, env=kit.spice_environment())
-            except FileNotFoundError:
-                raise TableError(f"{ngspice}: not found") from None
-        seconds = time.perf_counter() - start
-        log = (folder / "ngspice.out").read_text(errors="replace")
-        if done.returncode != 0:
-            raise TableError(f"{target.name}: ngspice exited with {done.returncode}: {log[-500:]}")
+        try:
+            output, seconds = ngspice.execute(deck(process, temperature), folder, binary=binary)
+        except ngspice.SimulationError as error:
+            raise TableError(f"{target.name}: {error}") from None
+        log = output.read_text(errors="replace")
         gates, drains = gate_axis(), drain_axis()
         shape = (len(DEVICES), len(LENGTHS_UM), len(SOURCE_BULK_V), len(drains), len(gates), len(QUANTITIES))
         values = np.empty(shape, dtype=np.float32)
@@ -161,7 +154,7 @@ def main(argv=None):
     except (TableError, InputError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    points = len(DEVICES) * len(LENGTHS_UM) * len(SOURCE_BULK_V) * len(gate_axis()) * len(drain_axis())
+    points = points_per_table()
     print(f"table {target.stem}: {points} points in {seconds:.1f} s, {points / seconds:.0f} points/s")
     return 0
 

@@ -1,5 +1,8 @@
+from pathlib import Path
+
 import klayout.db as db
 
+from fanlight import kit
 from fanlight.layout.layers import DBU, layer, pin_layer, text_layer
 
 
@@ -9,11 +12,14 @@ def new_layout():
     return layout
 
 
-GRID_NM = 5
+def snap(value):
+    grid = kit.grid()
+    return round(value / grid) * grid
 
 
 def nm(value):
-    return int(round(value / DBU / GRID_NM)) * GRID_NM
+    step = int(round(kit.grid() / DBU))
+    return int(round(value / DBU / step)) * step
 
 
 def box(x0, y0, x1, y1):
@@ -42,8 +48,6 @@ def label(cell, metal, text, x, y, pin_box=None):
 
 
 def write(layout, path):
-    from pathlib import Path
-
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     temporary = path.with_name(f".{path.stem}.part{path.suffix}")

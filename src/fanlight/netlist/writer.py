@@ -1,4 +1,5 @@
 import argparse
+import importlib
 import sys
 from pathlib import Path
 
@@ -6,61 +7,47 @@ import jinja2
 
 from fanlight.errors import InputError
 from fanlight.files import write_text
+from fanlight.names import check_block
 
 COMMAND = "python -m fanlight.netlist (make netlist)"
-VIEWS = {"spice": "XC", "cdl": "C"}
+VIEWS = ("spice", "cdl")
 
 
-def environment():
+def environment(block):
     return jinja2.Environment(
-        loader=jinja2.PackageLoader("fanlight.netlist", "templates"),
+        loader=jinja2.PackageLoader(f"fanlight.{block}", "templates"),
         undefined=jinja2.StrictUndefined,
         keep_trailing_newline=True,
     )
 
 
-def bank_devices(bank, placement):
-    devices = []
-    for group in bank.groups:
-        devices += [{"top": "top", "bottom": group.pin}] * group.units
-    dummies = placement.size ** 2 - bank.active_units
-    devices += [{"top": "vss", "bottom": "vss"}] * dummies
-    return devices, dummies
-
-
-def feedback_bank(bank, view):
-    from fanlight.layout.tiler import place
-
-    devices, dummies = bank_devices(bank, place(bank))
-    template = environment().get_template(f"feedback_bank.{view}.j2")
-    return template.render(
-        command=COMMAND,
-        groups=bank.groups,
-        unit_ff=f"{bank.unit_ff:g}",
-        dummies=dummies,
-        devices=devices,
-        side=f"{bank.side_um:g}",
-        prefix=VIEWS[view],
-    )
+def render(block, view, **context):
+    template = environment(block).get_template(f"{block}.{view}.j2")
+    return template.render(command=COMMAND, view=view, **context)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="SPICE and CDL views of the project's cells")
+    parser = argparse.ArgumentParser(prog="python -m fanlight.netlist",
+                                     description="the simulation and LVS views of a block")
+    parser.add_argument("block", help="for example feedback_bank")
     parser.add_argument("--settings", default="inputs/settings.toml")
     parser.add_argument("--out", default="build/netlist")
     args = parser.parse_args(argv)
 
-    from fanlight.bank import plan_bank
     from fanlight.inputs import read_settings
 
     try:
-        bank = plan_bank(read_settings(args.settings))
-        texts = {view: feedback_bank(bank, view) for view in VIEWS}
+        module = importlib.import_module(f"fanlight.{check_block(args.block)}.netlist")
+    except ValueError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    try:
+        texts = module.views(read_settings(args.settings))
     except InputError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
     for view, text in texts.items():
-        write_text(Path(args.out) / f"feedback_bank.{view}", text)
+        write_text(Path(args.out) / f"{args.block}.{view}", text)
     return 0
 
 

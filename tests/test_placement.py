@@ -1,10 +1,10 @@
-import klayout.db as db
 import pytest
 
-from fanlight.bank import Bank, Group, plan_bank
+from conftest import write_settings
+from fanlight.errors import InputError
+import fanlight.feedback_bank.plan as bank_plan
+from fanlight.feedback_bank.plan import Group, Placement, map_text, place, placement_faults, plan_bank
 from fanlight.inputs import read_settings
-from fanlight.layout.layers import DRAWING
-from fanlight.layout.tiler import Placement, map_text, place, placement_faults
 
 
 @pytest.fixture(scope="module")
@@ -23,17 +23,23 @@ def find(placement, unit):
     return [(column, row) for column, row, value in placement.units() if value == unit]
 
 
+def inner_dummies(placement):
+    last = placement.size - 1
+    return [spot for spot in find(placement, None) if 0 < spot[0] < last and 0 < spot[1] < last]
+
+
 def test_default_placement_is_clean(bank):
-    placement = place(bank)
+    placement = bank.placement
     assert placement.size == 8
-    assert placement_faults(bank, placement) == []
+    assert placement_faults(bank.groups, placement) == []
     counts = [len(find(placement, index)) for index in range(len(bank.groups))]
     assert counts == [4, 8, 16]
     assert len(find(placement, None)) == 64 - 28
+    assert bank.dummies == 36
 
 
 def test_centroids_on_the_centre(bank):
-    placement = place(bank)
+    placement = bank.placement
     centre = (placement.size - 1) / 2
     for index in range(len(bank.groups)):
         members = find(placement, index)
@@ -42,7 +48,7 @@ def test_centroids_on_the_centre(bank):
 
 
 def test_ring_is_all_dummies(bank):
-    placement = place(bank)
+    placement = bank.placement
     last = placement.size - 1
     ring = [(c, r) for c, r, _ in placement.units() if c in (0, last) or r in (0, last)]
     assert len(ring) == 4 * last
@@ -50,58 +56,58 @@ def test_ring_is_all_dummies(bank):
 
 
 def test_unit_moved_by_one_place_moves_the_centroid(bank):
-    placement = place(bank)
-    dummies = [spot for spot in find(placement, None) if 0 < spot[0] < 7 and 0 < spot[1] < 7]
+    placement = bank.placement
     unit = find(placement, 2)[0]
-    moved = changed(placement, {unit: None, dummies[0]: 2})
-    faults = placement_faults(bank, moved)
+    moved = changed(placement, {unit: None, inner_dummies(placement)[0]: 2})
+    faults = placement_faults(bank.groups, moved)
     assert len(faults) == 1 and "b600 has its centroid" in faults[0]
 
 
 @pytest.mark.parametrize("group, expected", [(0, "b150 has 3 units"), (2, "b600 has 15 units")])
 def test_one_unit_missing(bank, group, expected):
-    placement = place(bank)
+    placement = bank.placement
     unit = find(placement, group)[-1]
-    faults = placement_faults(bank, changed(placement, {unit: None}))
+    faults = placement_faults(bank.groups, changed(placement, {unit: None}))
     assert faults == [f"{expected}, not {bank.groups[group].units}"]
 
 
 def test_one_unit_too_many(bank):
-    placement = place(bank)
-    inner_dummies = [spot for spot in find(placement, None) if 0 < spot[0] < 7 and 0 < spot[1] < 7]
-    faults = placement_faults(bank, changed(placement, {inner_dummies[0]: 1}))
+    placement = bank.placement
+    spots = inner_dummies(placement)
+    assert len(spots) == 8
+    faults = placement_faults(bank.groups, changed(placement, {spots[0]: 1}))
     assert faults == ["b300 has 9 units, not 8"]
 
 
 def test_unit_on_the_ring(bank):
-    placement = place(bank)
-    inner_dummies = [spot for spot in find(placement, None) if 0 < spot[0] < 7 and 0 < spot[1] < 7]
-    # swap a dummy of the ring with a b150 unit: the count stays, the ring and the centroid do not
+    placement = bank.placement
+    # a b150 unit swapped with a ring dummy keeps the count but moves the centroid and breaks the ring
     unit = find(placement, 0)[0]
-    faults = placement_faults(bank, changed(placement, {unit: None, (0, 3): 0}))
-    assert any("dummy ring holds a unit of b150 at column 0, row 3" in fault for fault in faults)
-    assert inner_dummies
+    faults = placement_faults(bank.groups, changed(placement, {unit: None, (0, 3): 0}))
+    assert len(faults) == 2
+    assert faults[0].startswith("b150 has its centroid at")
+    assert faults[1] == "the dummy ring holds a unit of b150 at column 0, row 3"
 
 
 def test_symmetric_pair_on_the_ring_keeps_the_centroid_but_fails(bank):
-    placement = place(bank)
+    placement = bank.placement
     # two b600 units moved to mirrored places on the ring keep the centroid, so only the ring rule sees it
     first, second = (2, 1), (5, 6)
     assert placement.at(*first) == 2 and placement.at(*second) == 2
     moved = changed(placement, {first: None, second: None, (2, 0): 2, (5, 7): 2})
-    faults = placement_faults(bank, moved)
+    faults = placement_faults(bank.groups, moved)
     assert len(faults) == 2 and all("dummy ring" in fault for fault in faults)
 
 
-def test_larger_bank_places(bank):
-    larger = Bank(unit_ff=37.5, side_um=bank.side_um, groups=(Group(150, 4), Group(300, 8), Group(600, 16), Group(1200, 32)))
-    placement = place(larger)
-    assert placement_faults(larger, placement) == []
+def test_larger_bank_places():
+    groups = (Group(150, 4), Group(300, 8), Group(600, 16), Group(1200, 32))
+    placement = place(groups, "settings.toml")
+    assert placement_faults(groups, placement) == []
     assert placement.inner * placement.inner >= 60
 
 
 def test_map_text(bank):
-    text = map_text(bank, place(bank))
+    text = map_text(bank)
     lines = text.splitlines()
     assert "8 x 8 units" in lines[0]
     rows = [line for line in lines if line[:3].strip().isdigit()]
@@ -110,23 +116,27 @@ def test_map_text(bank):
     assert sum(row[5:].count("c") for row in rows) == 16
 
 
-def test_layout_units_and_labels(root, bank, tmp_path):
-    from fanlight.layout.cells import dummy_cap, guard_ring, unit_cap
-    from fanlight.layout.draw import new_layout, write
-    from fanlight.layout.tiler import build
+# errors name the settings file that was read
 
-    for module in (unit_cap, dummy_cap, guard_ring):
-        layout = new_layout()
-        module.draw(layout, bank)
-        write(layout, tmp_path / "cells" / f"{module.__name__.rsplit('.', 1)[1]}.gds")
-    layout, geometry = build(bank, tmp_path / "cells")
-    top = layout.cell("feedback_bank")
-    assert top.bbox().p1 == db.Point(0, 0)
-    mim = db.Region(top.begin_shapes_rec(layout.layer(*DRAWING["MIM"])))
-    assert mim.count() == 64
-    labels = {}
-    for name in ("Metal1", "Metal3", "TopMetal1"):
-        index = layout.layer(DRAWING[name][0], 25)
-        for shape in top.shapes(index).each():
-            labels[shape.text.string] = name
-    assert labels == {"top": "TopMetal1", "b150": "Metal3", "b300": "Metal3", "b600": "Metal3", "vss": "Metal1"}
+def test_no_placement_names_the_settings_file(tmp_path, monkeypatch):
+    path = write_settings(tmp_path, cf_ff="[150, 300]")
+    monkeypatch.setattr(bank_plan, "LARGEST_INNER", 2)
+    with pytest.raises(InputError) as caught:
+        plan_bank(read_settings(path))
+    assert caught.value.path == str(path) and caught.value.key == "cf_ff"
+    assert "no common-centroid placement" in caught.value.message
+
+
+def test_failed_placement_check_is_an_input_error(tmp_path, monkeypatch):
+    path = write_settings(tmp_path)
+    real_fill = bank_plan.fill
+
+    def short_fill(counts, available):
+        chosen = real_fill(counts, available)
+        return [chosen[0][:-1]] + chosen[1:] if chosen else chosen
+
+    monkeypatch.setattr(bank_plan, "fill", short_fill)
+    with pytest.raises(InputError) as caught:
+        plan_bank(read_settings(path))
+    assert caught.value.path == str(path)
+    assert "the placement fails its checks: b150 has 0 units, not 4" in caught.value.message

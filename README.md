@@ -10,6 +10,10 @@ bank of the capacitive-feedback integrator. The integrator itself, its sizer and
     make          # the main job on the default inputs, into build/
     make test     # the flow, the tests, the kit's KLayout LVS and both sign-off runs
 
+Both commands set up .venv from pyproject.toml when it is missing or older than pyproject.toml, and stop with the
+name of the Debian package or the path to set when ngspice, KLayout, Magic, netgen, the kit or a Python with the
+klayout module is missing. Independent targets run in parallel, one job per core unless `JOBS=N` is given.
+
 `make bench-tables` times a fresh build of all tables with `make -j`. `make views` copies the netlists, LEF and
 resonator include from build/ to the committed netlist/ and lef/ after a change to a
 generator. Nothing else writes there, so a stale committed view is caught by sign-off.
@@ -18,16 +22,19 @@ generator. Nothing else writes there, so a stale committed view is caught by sig
 | --- | --- |
 | tables | build/gmid/PROCESS_TEMP.npz, the gm/ID tables of sg13_hv_nmos and sg13_hv_pmos at tt, ss, ff, sf and fs and 0, 27 and 85 C |
 | resonator | build/benches/resonator.inc from inputs/resonator.toml |
-| gds | build/gds/cells/*.gds and build/gds/feedback_bank.gds, with the placement map in build/gds/feedback_bank.map |
-| netlist | build/netlist/feedback_bank.spice (simulation view) and .cdl (view for the kit's KLayout LVS) |
-| lef | build/lef/feedback_bank.lef |
+| gds | build/gds/cells/BLOCK_CELL.gds for each leaf cell and build/gds/BLOCK.gds, with the block's report (the bank's placement map) in build/gds/BLOCK.map |
+| netlist | build/netlist/BLOCK.spice (simulation view) and BLOCK.cdl (view for the kit's KLayout LVS) |
+| lef | build/lef/BLOCK.lef |
 | klvs | the kit's run_lvs.py on each block, failing unless its summary says `Status PASS` |
+
+The blocks are listed in src/fanlight/names.py, which the Makefile reads, with the table corners. Every rule takes
+the block's name from its target, so `make build/gds/feedback_bank.gds` builds one block.
 | views | netlist/ and lef/ from build/ |
 
 ## Tools and packages
 
 The Python package is `fanlight` under src/. It uses numpy, scipy, jinja2 and the klayout module, and its tests use
-pytest. `.ci/run` installs them into .venv from PyPI. The flow also needs ngspice, KLayout, Magic and netgen, the
+pytest. The Makefile installs them into .venv from PyPI. The flow also needs ngspice, KLayout, Magic and netgen, the
 IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk) and Python with the klayout module for the kit's LVS script
 (`$PYTHON_EXE`).
 
@@ -41,7 +48,7 @@ which is the one list of what is unmet or not built yet.
 | path | content |
 | --- | --- |
 | inputs/ | resonator.toml with the resonator model, settings.toml with the drive, the feedback settings, the bench load and vref |
-| src/fanlight/ | the input readers, the gm/ID tables with their lookup and mismatch coefficients, the bank plan, cell generators, tiler, LEF writer, netlister and the KLayout LVS runner |
+| src/fanlight/ | the input readers, the kit's facts and rules, the ngspice runner, the gm/ID tables with their lookup and mismatch coefficients, one package per block (feedback_bank/ with its plan, leaf cells, layout, netlist and templates), the shared layout code (layers, drawing, guard ring, LEF writer), the netlister and the KLayout LVS runner |
 | benches/ | ngspice testbenches, run by signoff on the extracted netlists |
 | netlist/, lef/, benches/resonator.inc | generated views, committed |
 | signoff/ | configurations, the locked limits (copies of the shared lock) and the pending list |
