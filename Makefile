@@ -18,7 +18,8 @@ PDK_LVS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py
 NAMES := PYTHONPATH=src python3 -m fanlight.names
 TABLE_NAMES := $(shell $(NAMES) tables)
 BLOCKS := $(shell $(NAMES) blocks)
-$(if $(and $(TABLE_NAMES),$(BLOCKS)),,$(error make: python3 -m fanlight.names did not list the tables and blocks))
+LAID_OUT := $(shell $(NAMES) laid-out)
+$(if $(and $(TABLE_NAMES),$(BLOCKS),$(LAID_OUT)),,$(error make: python3 -m fanlight.names did not list the tables and blocks))
 leaf_gds = $(patsubst %,build/gds/cells/%.gds,$(shell $(NAMES) cells $(1)))
 
 SETTINGS := inputs/settings.toml
@@ -26,19 +27,25 @@ RESONATOR := inputs/resonator.toml
 GMID ?= build/gmid
 TABLES := $(TABLE_NAMES:%=$(GMID)/%.npz)
 SOURCES := $(shell find src/fanlight -name '*.py' -o -name '*.j2')
+LIMITS := signoff/frontend.limits.toml
+PARASITICS := inputs/parasitics.toml
+SIZES := build/sizing/integrator.json
 NETLISTS := $(foreach block,$(BLOCKS),build/netlist/$(block).spice build/netlist/$(block).cdl)
-LEFS := $(BLOCKS:%=build/lef/%.lef)
-GDS := $(BLOCKS:%=build/gds/%.gds)
+LEFS := $(LAID_OUT:%=build/lef/%.lef)
+GDS := $(LAID_OUT:%=build/gds/%.gds)
+sizes_of = $(filter build/sizing/$(1).json,$(SIZES))
 TOOLS := ngspice:ngspice klayout:klayout magic:magic netgen:netgen-lvs
 
 stage = start=$$(date +%s); status=0; $(2) || status=$$?; echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all tables resonator gds netlist lef klvs views test pytest signoff bench-tables tools clean
+.PHONY: all tables resonator size gds netlist lef klvs views calibrate check-calibration compare test pytest \
+    signoff bench-tables bench-lookup tools clean
 
-all: tables resonator gds netlist lef
+all: tables resonator size gds netlist lef
 
 tables: $(TABLES)
 resonator: build/benches/resonator.inc
+size: $(SIZES)
 gds: $(GDS)
 netlist: $(NETLISTS)
 lef: $(LEFS)
@@ -73,8 +80,13 @@ build/gds/%.gds: $$(call leaf_gds,$$*) $(SOURCES) $(SETTINGS) | $(READY) tools
 	mkdir -p build/gds
 	$(PYTHON) -m fanlight.layout $* --settings $(SETTINGS) --cells build/gds/cells --out $@ > build/gds/$*.map
 
-build/netlist/%.spice build/netlist/%.cdl: $(SOURCES) $(SETTINGS) | $(READY)
-	$(PYTHON) -m fanlight.netlist $* --settings $(SETTINGS) --out build/netlist
+# the sizer searches over every locked corner and writes the sizes and the bias of the benches
+$(SIZES) build/benches/integrator.inc &: $(SOURCES) $(SETTINGS) $(RESONATOR) $(LIMITS) $(PARASITICS) $(TABLES) | $(READY)
+	mkdir -p build/sizing
+	$(PYTHON) -m fanlight.integrator.sizer --out $(SIZES) --bench build/benches/integrator.inc | tee build/sizing/integrator.report
+
+build/netlist/%.spice build/netlist/%.cdl: $(SOURCES) $(SETTINGS) $$(call sizes_of,$$*) | $(READY)
+	$(PYTHON) -m fanlight.netlist $* --settings $(SETTINGS) $(addprefix --sizes ,$(call sizes_of,$*)) --out build/netlist
 
 build/lef/%.lef: build/gds/%.gds build/netlist/%.spice | $(READY)
 	$(PYTHON) -m fanlight.layout.lef --gds $< --cell $* --netlist build/netlist/$*.spice --out $@
@@ -86,13 +98,24 @@ build/klvs/%.pass: build/gds/%.gds netlist/%.cdl | $(READY) tools
 	    --netlist netlist/$*.cdl --cell $* --run-dir build/klvs/$* --verdict $@
 	[ "$$(cat $@)" = PASS ] || { echo "klvs $*: no PASS verdict in $@" >&2; rm -f $@; exit 1; }
 
-klvs: $(BLOCKS:%=build/klvs/%.pass)
+klvs: $(LAID_OUT:%=build/klvs/%.pass)
+
+# the extracted bank's parasitics are committed, so that the sizer reads what was signed off
+calibrate: build/gds/feedback_bank.gds | $(READY)
+	$(PYTHON) -m fanlight.calibrate --out inputs/parasitics.toml
+
+check-calibration: build/gds/feedback_bank.gds | $(READY)
+	$(PYTHON) -m fanlight.calibrate --out inputs/parasitics.toml --check
 
 # the committed views are copied from build/ only on request, so that [[rebuilt]] can catch a stale one
-views: $(NETLISTS) $(LEFS) build/benches/resonator.inc
+views: $(NETLISTS) $(LEFS) build/benches/resonator.inc build/benches/integrator.inc
 	cp $(NETLISTS) netlist/
 	cp $(LEFS) lef/
-	cp build/benches/resonator.inc benches/
+	cp build/benches/resonator.inc build/benches/integrator.inc benches/
+
+# the sizer's predictions beside what the last signoff run measured
+compare: $(SIZES) | $(READY)
+	$(PYTHON) -m fanlight.compare --sizes $(SIZES) --values build/signoff/frontend/spec/values.csv
 
 pytest: | $(READY) tools
 	$(PYTHON) -m pytest -q
@@ -104,6 +127,9 @@ signoff:
 bench-tables: | $(READY) tools
 	$(PYTHON) -m fanlight.gmid.throughput --jobs $(JOBS)
 
+bench-lookup: $(GMID)/tt_27.npz $(GMID)/ss_85.npz | $(READY)
+	$(PYTHON) -m fanlight.gmid.lookup_rate --queries 10000 --corners tt_27,ss_85 --folder $(GMID)
+
 test:
 	@command -v signoff >/dev/null || { echo "make: signoff is not on PATH; it is the project's sign-off command" >&2; exit 1; }
 	@$(call stage,python-packages,$(MAKE) $(READY) tools)
@@ -111,7 +137,9 @@ test:
 	@$(call stage,flow,$(MAKE) all)
 	@$(call stage,pytest,$(MAKE) pytest)
 	@$(call stage,klvs,$(MAKE) klvs)
+	@$(call stage,calibration,$(MAKE) check-calibration)
 	@$(call stage,signoff-frontend,signoff run signoff/frontend.toml)
+	@$(call stage,compare,$(MAKE) compare)
 	@$(call stage,signoff-bandpass,signoff run signoff/bandpass.toml)
 	@echo "signoff/pending:"
 	@cat signoff/pending

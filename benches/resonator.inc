@@ -1,6 +1,7 @@
 * written by python -m fanlight.resonator (make resonator); generated, do not edit
 .param resonator_fres = 1973831.19437
 .param resonator_q = 296.268737695
+.param resonator_cp = 5.48e-12
 .subckt resonator drive sense
 rm drive motional1 126000
 cm motional1 motional2 2.16e-15

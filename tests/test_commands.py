@@ -83,9 +83,11 @@ def test_signoff_ports_follow_the_settings(root):
 def test_bank_bench_follows_the_settings(root):
     bank = plan_bank(read_settings(root / "inputs" / "settings.toml"))
     lines = (root / "benches" / "bank.sp").read_text().splitlines()
-    instances = [line.split() for line in lines if line.startswith("x")]
+    instances = [line.split() for line in lines if line.startswith("x") and not line.startswith("xtop")]
     pins = [group.pin for group in bank.groups]
     assert len(instances) == len(pins)
+    top = [line.split() for line in lines if line.startswith("xtop")]
+    assert top == [["xtop", "ttop", *pins, "0", "feedback_bank"]]
     for position, (instance, group) in enumerate(zip(instances, bank.groups)):
         drives = ["0"] * len(pins)
         drives[position] = f"d{group.name}"

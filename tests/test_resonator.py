@@ -138,6 +138,7 @@ def test_include_command(root, tmp_path):
     assert lines[1:] == [
         ".param resonator_fres = 1973831.19437",
         ".param resonator_q = 296.268737695",
+        ".param resonator_cp = 5.48e-12",
         ".subckt resonator drive sense",
         "rm drive motional1 126000",
         "cm motional1 motional2 2.16e-15",

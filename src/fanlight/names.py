@@ -3,7 +3,7 @@ import pkgutil
 import sys
 from pathlib import Path
 
-BLOCKS = ("feedback_bank",)
+BLOCKS = ("feedback_bank", "integrator")
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 TEMPERATURES = (0, 27, 85)
 
@@ -24,6 +24,11 @@ def leaf_cells(block):
     return sorted(f"{block}_{module.name}" for module in pkgutil.iter_modules([str(folder)]))
 
 
+def laid_out():
+    """The blocks that have a layout generator so far."""
+    return [block for block in BLOCKS if (Path(__file__).parent / block / "layout.py").is_file()]
+
+
 def split_cell(name):
     for block in BLOCKS:
         if name.startswith(f"{block}_") and name in leaf_cells(block):
@@ -34,7 +39,7 @@ def split_cell(name):
 # the Makefile reads its lists here with the system python, so this module imports nothing of the package's
 def main(argv=None):
     parser = argparse.ArgumentParser(description="the lists that the Makefile shares with the package")
-    parser.add_argument("what", choices=("tables", "blocks", "cells"))
+    parser.add_argument("what", choices=("tables", "blocks", "laid-out", "cells"))
     parser.add_argument("block", nargs="?")
     args = parser.parse_args(argv)
     try:
@@ -42,6 +47,8 @@ def main(argv=None):
             names = table_names()
         elif args.what == "blocks":
             names = list(BLOCKS)
+        elif args.what == "laid-out":
+            names = laid_out()
         else:
             names = leaf_cells(args.block or "")
     except ValueError as error:

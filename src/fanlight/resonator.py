@@ -77,6 +77,7 @@ def include_text(resonator):
         f"* written by {COMMAND}; generated, do not edit\n"
         f".param resonator_fres = {number(resonator.fres_hz)}\n"
         f".param resonator_q = {number(resonator.q)}\n"
+        f".param resonator_cp = {number(resonator.cp_f)}\n"
         ".subckt resonator drive sense\n"
         f"rm drive motional1 {number(resonator.rm_ohm)}\n"
         f"cm motional1 motional2 {number(resonator.cm_f)}\n"

@@ -1,5 +1,6 @@
 import zipfile
 import zlib
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -11,6 +12,10 @@ LOGARITHMIC = {"ids", "gm", "gds", "gmb", "cgg", "sid", "sfl"}
 FLOOR = 1e-30
 KEYS = ("values", "quantities", "devices", "lengths_um", "source_bulk_v", "drain_v", "gate_v", "width_um", "process",
         "temperature")
+SCALED = [QUANTITIES.index(quantity) for quantity in QUANTITIES if quantity in LOGARITHMIC]
+SNAP = 1e-12
+# level steps of the search windows, in log ID and log gm/ID
+LEVEL_STEPS = {"density": 0.25, "gmid": 0.05}
 
 
 class RangeError(ValueError):
@@ -50,6 +55,150 @@ def check_range(name, value, axis):
         raise RangeError(f"{name} = {value:g} is outside the table's {low:g} to {high:g}")
 
 
+@dataclass
+class Windows:
+    """For a target between two levels, the gate nodes that bracket it on the blend of a curve and the next VDS's."""
+
+    start: float
+    step: float
+    bounds: np.ndarray
+
+    @property
+    def count(self):
+        return self.bounds.shape[1]
+
+
+@dataclass
+class Curves:
+    """One device made ready for the vector path; a row is the VGS curve at one L, VSB and VDS node, and the
+    corners follow one another, block rows each."""
+
+    block: int
+    measures: dict
+    peaks: np.ndarray
+    windows: dict
+    values: np.ndarray
+
+    @property
+    def nbytes(self):
+        arrays = [*self.measures.values(), self.peaks, *(window.bounds for window in self.windows.values()),
+                  self.values]
+        return sum(array.nbytes for array in arrays)
+
+
+def refuse(label, bad, axes, text):
+    if np.any(bad):
+        node = np.unravel_index(np.argmax(bad), bad.shape)
+        length, bulk, drain = (axis[index] for axis, index in zip(axes, node))
+        raise TableError(f"{label}: the curve at L {length:g} um, VSB {bulk:g} V, VDS {drain:g} V {text}, "
+                         f"which the vector lookup cannot take")
+
+
+def windows(measure, first, step, falling, ranged):
+    """Counts on each row, from its first searched node, the nodes on the near side of every level, and keeps
+    for each row and level the bracket that holds the crossing of the row, the next row and any blend of the two."""
+    rows, gates = measure.shape
+    searched = np.arange(gates) >= first[:, None]
+    spanned = measure[searched & ranged[:, None]] if np.any(ranged) else measure[searched]
+    start = spanned.min()
+    count = int(np.ceil((spanned.max() - start) / step)) + 2
+    levels = start + step * np.arange(count)
+    places = np.searchsorted(levels, measure, side="right") + (count + 1) * np.arange(rows)[:, None]
+    tally = np.bincount(places[searched], minlength=rows * (count + 1)).reshape(rows, count + 1)
+    passed = np.cumsum(tally, axis=1)[:, :count]
+    if falling:
+        near = first[:, None] + (searched.sum(axis=1)[:, None] - passed)
+    else:
+        near = first[:, None] + passed
+    following = np.vstack([near[1:], near[-1:]])
+    low = np.maximum(np.minimum(near, following) - 1, 0)
+    high = np.minimum(np.maximum(near, following), gates - 1)
+    if falling:
+        low, high = low[:, 1:], high[:, :-1]
+    else:
+        low, high = low[:, :-1], high[:, 1:]
+    dtype = np.uint8 if gates <= np.iinfo(np.uint8).max else np.uint16
+    return Windows(start=float(start), step=step, bounds=np.stack([low, high], axis=-1).astype(dtype))
+
+
+def corner_curves(values, label, axes):
+    """The measures, gm/ID peaks, currentless curves and stored values of one corner and device, checked."""
+    values = values.astype(np.float64)
+    if not np.all(np.isfinite(values)):
+        raise TableError(f"{label}: the table holds values that are not finite")
+    stored = values.copy()
+    stored[..., SCALED] = np.log(np.maximum(np.abs(values[..., SCALED]), FLOOR))
+    density = np.ascontiguousarray(stored[..., QUANTITIES.index("ids")])
+    gmid = stored[..., QUANTITIES.index("gm")] - density
+    nodes = np.arange(density.shape[-1] - 1)
+
+    # current along VGS
+    steps = np.diff(density, axis=-1)
+    flat = np.all(steps == 0, axis=-1)
+    refuse(label, ~flat & np.any(steps <= 0, axis=-1), axes, "has a current that does not rise with VGS")
+
+    # gm/ID peaks
+    # the pmos gm turns negative in leakage at low VGS, where |gm|/ID can top the true peak, so a curve is
+    # searched only where gm is positive or zero
+    valid = values[..., QUANTITIES.index("gm")] >= 0
+    refuse(label, ~np.any(valid, axis=-1), axes, "has no positive gm")
+    refuse(label, np.any(np.diff(valid.astype(np.int8), axis=-1) < 0, axis=-1), axes,
+           "has a negative gm above a positive one")
+    first = np.argmax(valid, axis=-1)
+    peaks = np.argmax(np.where(valid, gmid, -np.inf), axis=-1)
+    # a constant curve, the currentless one at VDS 0, takes the peak of the next, since its blend with that
+    # curve peaks where the next one does
+    constant = np.all(gmid == gmid[..., :1], axis=-1)
+    for drain in range(constant.shape[-1] - 2, -1, -1):
+        peaks[..., drain] = np.where(constant[..., drain], peaks[..., drain + 1], peaks[..., drain])
+    steps = np.diff(gmid, axis=-1)
+    rising = (nodes >= first[..., None]) & (nodes < peaks[..., None])
+    bad = np.any(rising & (steps <= 0), axis=-1) | np.any((nodes >= peaks[..., None]) & (steps > 0), axis=-1)
+    refuse(label, ~constant & bad, axes, "has more than one gm/ID peak")
+
+    # neighbours in VDS
+    # with peaks at most one gate node apart a blend of two curves peaks at one of the two and falls beyond it
+    lower, upper = peaks[..., :-1], peaks[..., 1:]
+    bad = (np.abs(upper - lower) > 1) | (lower < first[..., 1:]) | (upper < first[..., :-1])
+    refuse(label, np.pad(bad, [(0, 0), (0, 0), (0, 1)]), axes, "peaks in gm/ID far from the curve at the next VDS")
+
+    gates = density.shape[-1]
+    return (density.reshape(-1, gates), gmid.reshape(-1, gates), peaks.reshape(-1), flat.reshape(-1),
+            stored.astype(np.float32).reshape(-1, len(QUANTITIES)))
+
+
+def prepare_curves(tables, labels, axes):
+    """One device at every corner, the corners stacked along the rows."""
+    block = int(np.prod([len(axis) for axis in axes]))
+    size = block * tables[0].shape[-2]
+    values = np.empty((len(tables) * size, len(QUANTITIES)), dtype=np.float32)
+    parts = []
+    for number, (table, label) in enumerate(zip(tables, labels)):
+        *part, stored = corner_curves(table, label, axes)
+        values[number * size:(number + 1) * size] = stored
+        parts.append(part)
+    density, gmid, peaks, flat = (np.concatenate(arrays) for arrays in zip(*parts))
+
+    # search windows
+    # the level range leaves out the currentless curves at VDS 0, which would double it
+    ranged = ~flat
+    return Curves(
+        block=block,
+        measures={"density": density.reshape(-1), "gmid": gmid.reshape(-1)},
+        peaks=peaks.astype(np.intp),
+        windows={"density": windows(density, np.zeros_like(peaks), LEVEL_STEPS["density"], False, ranged),
+                 "gmid": windows(gmid, peaks, LEVEL_STEPS["gmid"], True, ranged)},
+        values=values,
+    )
+
+
+def numbers(name, value):
+    try:
+        return np.asarray(value, dtype=np.float64)
+    except (TypeError, ValueError):
+        raise RangeError(f"{name} = {value!r} is not a number") from None
+
+
 class Tables:
     """Tables of several corners on one grid, queried together."""
 
@@ -75,6 +224,7 @@ class Tables:
         self.width = float(first["width_um"])
         self.axes = (np.log(self.lengths), self.bulk, self.drain, self.gate)
         self.interpolators = {}
+        self.prepared = {}
 
     def device_index(self, device):
         if device not in self.devices:
@@ -145,6 +295,15 @@ class Tables:
             weights.append(float(np.prod([(value - other) / (axis[node] - other) for other in others])))
         return list(zip(nodes, weights))
 
+    def raw_gm(self, corner, device, length, bulk, vds):
+        """The stored gm along the gate axis at grid L and VSB, linear between the two VDS nodes."""
+        values = self.tables[corner]["values"][self.device_index(device), int(np.argmin(np.abs(self.lengths - length))),
+                                               int(np.argmin(np.abs(self.bulk - bulk))), :, :,
+                                               QUANTITIES.index("gm")]
+        index = min(max(int(np.searchsorted(self.drain, vds, side="right")) - 1, 0), len(self.drain) - 2)
+        share = (vds - self.drain[index]) / (self.drain[index + 1] - self.drain[index])
+        return (1 - share) * values[index].astype(np.float64) + share * values[index + 1].astype(np.float64)
+
     def node(self, corner, device, length, bulk, vds, target, kind):
         points = np.column_stack([np.full(self.gate.shape, np.log(length)), np.full(self.gate.shape, bulk),
                                   np.full(self.gate.shape, vds), self.gate])
@@ -152,8 +311,9 @@ class Tables:
         gm = self.evaluate(corner, device, "gm", points)
         if kind == "gmid":
             # search on log gm/ID, which the log interpolation of gm and ID makes linear between gate nodes,
-            # as a linear search missed the target by up to 0.2 %
-            measure = np.log(gm / ids)
+            # as a linear search missed the target by up to 0.2 %; the logarithm drops the sign of gm, which
+            # turns negative in the pmos leakage at low VGS, so the stored sign keeps the search out of there
+            measure = np.where(self.raw_gm(corner, device, length, bulk, vds) > 0, np.log(gm / ids), -np.inf)
             start = int(np.argmax(measure))
             rising = np.diff(measure[start:]) > 0
             stop = start + (int(np.argmax(rising)) + 1 if np.any(rising) else len(measure) - start)
@@ -208,3 +368,211 @@ class Tables:
         if not id_per_um > 0:
             raise RangeError(f"ID/W (A/um) = {id_per_um:g} must be positive")
         return self.solve(device, l_um, vds, vsb, id_per_um, "density")
+
+    def curves(self, device):
+        if device not in self.prepared:
+            index = self.device_index(device)
+            tables = [table["values"][index] for table in self.tables]
+            labels = [f"{name} {device}" for name in self.names]
+            self.prepared[device] = prepare_curves(tables, labels, (self.lengths, self.bulk, self.drain))
+        return self.prepared[device]
+
+    def prepare(self, device=None):
+        """Makes the vector path ready at every corner, for one device or for both, and returns the bytes it holds."""
+        for name in [device] if device else self.devices:
+            self.curves(name)
+        return sum(curves.nbytes for curves in self.prepared.values())
+
+    def stencil(self, l_um, vsb, vds):
+        """Rows and weights of the two L by three VSB nodes around each point, with the share of the upper VDS node;
+        the nodes and weights are those of solve."""
+        axis = self.axes[0]
+        position = np.log(l_um)
+        lower = np.clip(np.searchsorted(axis, position, side="right") - 1, 0, len(axis) - 2)
+        share = (position - axis[lower]) / (axis[lower + 1] - axis[lower])
+        share[share < SNAP] = 0.0
+        share[share > 1 - SNAP] = 1.0
+
+        axis = self.bulk
+        above = np.clip(np.searchsorted(axis, vsb), 1, len(axis) - 1)
+        nearest = np.where(vsb - axis[above - 1] <= axis[above] - vsb, above - 1, above)
+        first = np.clip(nearest - 1, 0, len(axis) - 3)
+        triples = np.arange(len(axis) - 2)[:, None] + np.arange(3)
+        spots = axis[triples]
+        scales = np.prod([spots - np.roll(spots, shift, axis=1) for shift in (1, 2)], axis=0)
+        offsets = vsb[:, None] - spots[first]
+        bulk_weights = np.column_stack([offsets[:, 1] * offsets[:, 2], offsets[:, 0] * offsets[:, 2],
+                                        offsets[:, 0] * offsets[:, 1]]) / scales[first]
+        exact = np.abs(axis[nearest] - vsb) < SNAP
+        if np.any(exact):
+            bulk_weights[exact] = triples[first[exact]] == nearest[exact, None]
+
+        axis = self.drain
+        drain = np.clip(np.searchsorted(axis, vds, side="right") - 1, 0, len(axis) - 2)
+        drain_share = (vds - axis[drain]) / (axis[drain + 1] - axis[drain])
+
+        steps = (np.repeat([0, 1], 3) * len(self.bulk) + np.tile(np.arange(3), 2)) * len(self.drain)
+        rows = ((lower * len(self.bulk) + first) * len(self.drain) + drain)[:, None] + steps
+        weights = np.empty(rows.shape)
+        weights[:, :3] = bulk_weights * (1 - share[:, None])
+        weights[:, 3:] = bulk_weights * share[:, None]
+        return rows, weights, drain_share
+
+    def answer(self, curves, kind, goal, rows, weights, drain_share):
+        """Solves every point at its six nodes, as node does on the curve blended between two VDS nodes, and
+        blends what they give; goal is the target's logarithm, and the rows are those of the point's corner."""
+        gates = len(self.gate)
+        points, nodes = rows.shape
+        measures = curves.measures[kind]
+        window = curves.windows[kind]
+        falling = kind == "gmid"
+        flat_rows = rows.reshape(-1)
+        starts = flat_rows * gates
+        shares = np.repeat(drain_share, nodes)
+        targets = np.repeat(goal, nodes)
+
+        def measure(places, share):
+            low = np.take(measures, places)
+            return low + share * (np.take(measures, places + gates) - low)
+
+        # reach
+        last = measure(starts + gates - 1, shares)
+        if falling:
+            first, second = np.take(curves.peaks, flat_rows), np.take(curves.peaks, flat_rows + 1)
+            early, late = np.minimum(first, second), np.maximum(first, second)
+            top, later = measure(starts + early, shares), measure(starts + late, shares)
+            peak = np.where(later > top, late, early)
+            top = np.maximum(top, later)
+            bottom = last
+        else:
+            peak = np.zeros_like(starts)
+            bottom, top = measure(starts, shares), last
+        reached = (bottom <= targets) & (targets <= top)
+
+        # bracket between two levels
+        level = np.floor((goal - window.start) / window.step)
+        inside = np.repeat((level >= 0) & (level < window.count), nodes)
+        level = np.repeat(np.where(inside[::nodes], level, 0).astype(np.intp), nodes)
+        bounds = np.take(window.bounds.reshape(-1, 2), flat_rows * window.count + level, axis=0)
+        low = np.where(inside, np.maximum(bounds[:, 0], peak), peak)
+        high = np.where(inside, bounds[:, 1], gates - 1)
+
+        # bisection within it
+        for _ in range((gates - 1).bit_length()):
+            active = np.flatnonzero(high - low > 1)
+            if not active.size:
+                break
+            middle = (low[active] + high[active]) >> 1
+            value = measure(starts[active] + middle, shares[active])
+            beyond = value >= targets[active] if falling else value <= targets[active]
+            low[active] = np.where(beyond, middle, low[active])
+            high[active] = np.where(beyond, high[active], middle)
+
+        low = np.minimum(low, gates - 2)
+        below, above = measure(starts + low, shares), measure(starts + low + 1, shares)
+        used = weights.reshape(-1) != 0
+        with np.errstate(divide="ignore", invalid="ignore"):
+            fraction = (targets - below) / (above - below)
+        fraction = np.where(reached & used & np.isfinite(fraction), np.clip(fraction, 0.0, 1.0), 0.0)
+        vgs = self.gate[low] + fraction * (self.gate[low + 1] - self.gate[low])
+
+        # bilinear in VDS and VGS, blended over the nodes
+        lower = weights.reshape(-1) * (1 - shares)
+        upper = weights.reshape(-1) * shares
+        blend = np.column_stack([lower * (1 - fraction), lower * fraction, upper * (1 - fraction), upper * fraction])
+        places = (starts + low)[:, None] + np.array([0, 1, gates, gates + 1])
+        picked = np.take(curves.values, places.reshape(-1), axis=0).astype(np.float64)
+        values = np.matmul(blend.reshape(points, 1, 4 * nodes), picked.reshape(points, 4 * nodes, len(QUANTITIES)))
+        vgs = (weights.reshape(-1) * vgs).reshape(points, nodes).sum(axis=1)
+        missed = (~reached & used).reshape(points, nodes)
+        return values[:, 0], vgs, missed, np.stack([bottom, top], axis=-1).reshape(points, nodes, 2)
+
+    def vector(self, device, kind, target, l_um, vds, vsb, corner):
+        names = ("ID/W (A/um)" if kind == "density" else "gm/ID (1/V)", "L (um)", "VDS (V)", "VSB (V)")
+        self.device_index(device)
+        least = {"L": (self.lengths, 2), "VSB": (self.bulk, 3), "VDS": (self.drain, 2), "VGS": (self.gate, 2)}
+        for name, (axis, nodes) in least.items():
+            if len(axis) < nodes:
+                raise TableError(f"{', '.join(self.names)}: the vector lookup needs {nodes} {name} nodes or more, "
+                                 f"the table has {len(axis)}")
+        arrays = [numbers(name, value) for name, value in zip(names, (target, l_um, vds, vsb))]
+        if corner is not None:
+            arrays.append(np.asarray(corner))
+            if not np.issubdtype(arrays[-1].dtype, np.integer):
+                raise RangeError(f"corner {corner!r} is not an index or an array of indices into the corners")
+        try:
+            shape = np.broadcast_shapes(*(array.shape for array in arrays))
+        except ValueError:
+            shapes = ", ".join(str(array.shape) for array in arrays)
+            raise RangeError(f"the shapes {shapes} do not broadcast together") from None
+        flat = [np.broadcast_to(array, shape).reshape(-1) for array in arrays]
+        target, l_um, vds, vsb = flat[:4]
+        count = target.size
+
+        def located(point):
+            return f" (index {tuple(int(index) for index in np.unravel_index(point, shape))})" if shape else ""
+
+        # inputs, first offending point first
+        limits = [(0.0, np.inf), (self.lengths.min(), self.lengths.max()), (self.drain.min(), self.drain.max()),
+                  (self.bulk.min(), self.bulk.max())]
+        bad = [~((values >= low) & (values <= high)) for values, (low, high) in zip(flat, limits)]
+        bad[0] |= target == 0
+        if corner is not None:
+            bad.append((flat[4] < 0) | (flat[4] >= len(self.tables)))
+        bad = np.stack(bad)
+        if np.any(bad):
+            point = int(np.argmax(np.any(bad, axis=0)))
+            which = int(np.argmax(bad[:, point]))
+            if which == 0:
+                raise RangeError(f"{names[0]} = {target[point]:g} must be positive{located(point)}")
+            if which == 4:
+                raise RangeError(f"corner {flat[4][point]} is not one of 0 to {len(self.tables) - 1} "
+                                 f"({', '.join(self.names)}){located(point)}")
+            low, high = limits[which]
+            raise RangeError(f"{names[which]} = {flat[which][point]:g} is outside the table's {low:g} to {high:g}"
+                             f"{located(point)}")
+
+        # every corner named, its rows a block further on
+        scale = self.width if kind == "density" else 1.0
+        goal = np.log(target * scale)
+        rows, weights, drain_share = self.stencil(l_um, vsb, vds)
+        curves = self.curves(device)
+        if corner is None:
+            every = len(self.tables)
+            chosen = np.arange(every).repeat(count)
+            rows, weights = np.tile(rows, (every, 1)), np.tile(weights, (every, 1))
+            drain_share, goal = np.tile(drain_share, every), np.tile(goal, every)
+        else:
+            chosen = flat[4]
+        rows = rows + curves.block * chosen[:, None]
+        values, vgs, missed, spans = self.answer(curves, kind, goal, rows, weights, drain_share)
+        if np.any(missed):
+            place = int(np.argmax(np.any(missed, axis=1)))
+            node = int(np.argmax(missed[place]))
+            point = place % count
+            length, bulk, _ = np.unravel_index(rows[place, node] % curves.block,
+                                               (len(self.lengths), len(self.bulk), len(self.drain)))
+            low, high = np.sort(np.exp(spans[place, node])) / scale
+            raise RangeError(f"{names[0]} = {target[point]:g} is outside {low:g} to {high:g} at "
+                             f"{self.names[chosen[place]]}, L {self.lengths[length]:g} um, VDS {vds[point]:g} V, "
+                             f"VSB {self.bulk[bulk]:g} V{located(point)}")
+
+        values[:, SCALED] = np.exp(values[:, SCALED])
+        values = np.ascontiguousarray(values.T)
+        shape = ((len(self.tables),) + shape) if corner is None else shape
+        result = {quantity: values[index].reshape(shape) for index, quantity in enumerate(QUANTITIES)}
+        result["vgs"] = vgs.reshape(shape)
+        result["id_per_um"] = result["ids"] / self.width
+        result["gmid"] = result["gm"] / result["ids"]
+        result["ft"] = result["gm"] / (2 * np.pi * result["cgg"])
+        return result
+
+    def by_gmid_vector(self, device, gmid, l_um, vds, vsb, corner=None):
+        """Every quantity at each point of arrays that broadcast together with corner, which holds indices into
+        names; with no corner, every corner answers along a new first axis. Currents, conductances, charges and
+        noise are for the table's width, and a point off the grid or beyond its curve raises RangeError."""
+        return self.vector(device, "gmid", gmid, l_um, vds, vsb, corner)
+
+    def by_density_vector(self, device, id_per_um, l_um, vds, vsb, corner=None):
+        """As by_gmid_vector, for a drain current per um of width."""
+        return self.vector(device, "density", id_per_um, l_um, vds, vsb, corner)

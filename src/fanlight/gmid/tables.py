@@ -17,7 +17,8 @@ SOURCE_BULK_V = (0.0, 0.25, 0.5, 0.75, 1.0, 1.25, 1.5, 1.75, 2.0)
 GATE_STEP_V = 0.025
 DRAIN_STEP_V = 0.1
 SPAN_V = 3.3
-QUANTITIES = ("ids", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdb", "vth", "sid", "sfl")
+# the PSP's intrinsic capacitances leave out the overlaps and the junctions, which are saved apart
+QUANTITIES = ("ids", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdb", "vth", "sid", "sfl", "cgsol", "cgdol", "cjs", "cjd")
 
 
 class TableError(Exception):

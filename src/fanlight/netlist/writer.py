@@ -31,6 +31,7 @@ def main(argv=None):
                                      description="the simulation and LVS views of a block")
     parser.add_argument("block", help="for example feedback_bank")
     parser.add_argument("--settings", default="inputs/settings.toml")
+    parser.add_argument("--sizes", help="the sizing JSON of a sized block, for example build/sizing/integrator.json")
     parser.add_argument("--out", default="build/netlist")
     args = parser.parse_args(argv)
 
@@ -42,7 +43,8 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 2
     try:
-        texts = module.views(read_settings(args.settings))
+        settings = read_settings(args.settings)
+        texts = module.views(settings, args.sizes) if args.sizes else module.views(settings)
     except InputError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2

@@ -1,0 +1,31 @@
+* stimulus of the integrator benches: supply, reference, PTAT bias, phase controls and the held integrate state
+.param s150=1 s300=0 s600=0 az_on=1 hold_on=1 rst_on=0 held_caz=0 held_link=0 stored=0 supply_ac=0 input_ac=0 ibias_scale=1
+
+vdd vdd 0 dc {vdd} ac {supply_ac}
+vref vref 0 {integrator_vref}
+bbias ibias 0 i = {integrator_ibias * ibias_scale} * (temper + 273.15) / 300.15
+
+* controls follow vdd when asserted
+eaz az 0 vdd 0 {az_on}
+ehold hold 0 vdd 0 {hold_on}
+erst rst 0 vdd 0 {rst_on}
+esel150 sel150 0 vdd 0 {s150}
+esel300 sel300 0 vdd 0 {s300}
+esel600 sel600 0 vdd 0 {s600}
+
+xdut sense out gate vref ibias az hold rst sel150 sel300 sel600 vdd 0 integrator
+
+* the injected current stands for the motional current, so only the feed-through capacitance is kept
+cfeedthrough drive sense {resonator_cp}
+vdrive drive 0 0
+cload out 0 {integrator_load}
+iin 0 sense dc 0 ac {input_ac}
+
+* held integrate state: the voltage that auto-zero stores on CAZ in series with 1 MH across CAZ, and out joined
+* to sense through 1 MH; both stay open for the auto-zero operating point that gives the stored voltage, and the
+* reset state keeps only the first
+vheld sense held1 {stored}
+lheld held1 held2 1e6
+rheld held2 gate {held_caz > 0.5 ? 1e-3 : 1e16}
+llink out link1 1e6
+rlink link1 sense {held_link > 0.5 ? 1e-3 : 1e16}

@@ -1,0 +1,47 @@
+* written by python -m fanlight.netlist (make netlist); generated, do not edit
+* integrator from build/sizing/integrator.json, view for the kit's KLayout LVS with device elements
+.subckt integrator sense out gate vref ibias az hold rst sel150 sel300 sel600 vdd vss
+
+* gain device and cascodes
+Mm1 drain1 gate vss vss sg13_hv_nmos w=154.7u l=0.45u ng=16
+Mcascoden out vref drain1 vss sg13_hv_nmos w=11.8u l=1u ng=2
+Mcascodep out ibias source2 vdd sg13_hv_pmos w=5.9u l=0.5u ng=1
+Mload source2 pbias vdd vdd sg13_hv_pmos w=56.7u l=1u ng=7
+
+* bias branch, mirror 1:7
+Mdiode pbias pbias vdd vdd sg13_hv_pmos w=8.1u l=1u ng=1
+Mstack ibias ibias pbias vdd sg13_hv_pmos w=27.1u l=0.5u ng=3
+Cdecouple pbias vdd cap_cmim w=30u l=30u
+
+* offset storage and phase switches
+Ccaz gate sense cap_cmim w=48u l=48u
+Mreset out rst sense vss sg13_hv_nmos w=2.4u l=0.45u ng=1
+Mautozero gate az out vss sg13_hv_nmos w=2u l=0.45u ng=1
+Mhold sense hold vref vss sg13_hv_nmos w=99.5u l=0.45u ng=10
+
+* feedback bank and group selection
+xbank sense bottom150 bottom300 bottom600 vss feedback_bank
+
+Minverter150n sel150_b sel150 vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+Minverter150p sel150_b sel150 vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1
+Mout150n bottom150 sel150 out vss sg13_hv_nmos w=1u l=0.45u ng=1
+Mout150p bottom150 sel150_b out vdd sg13_hv_pmos w=2u l=0.45u ng=1
+Mvref150n bottom150 sel150_b vref vss sg13_hv_nmos w=1u l=0.45u ng=1
+Mvref150p bottom150 sel150 vref vdd sg13_hv_pmos w=2u l=0.45u ng=1
+
+Minverter300n sel300_b sel300 vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+Minverter300p sel300_b sel300 vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1
+Mout300n bottom300 sel300 out vss sg13_hv_nmos w=1u l=0.45u ng=1
+Mout300p bottom300 sel300_b out vdd sg13_hv_pmos w=2u l=0.45u ng=1
+Mvref300n bottom300 sel300_b vref vss sg13_hv_nmos w=1u l=0.45u ng=1
+Mvref300p bottom300 sel300 vref vdd sg13_hv_pmos w=2u l=0.45u ng=1
+
+Minverter600n sel600_b sel600 vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+Minverter600p sel600_b sel600 vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1
+Mout600n bottom600 sel600 out vss sg13_hv_nmos w=1u l=0.45u ng=1
+Mout600p bottom600 sel600_b out vdd sg13_hv_pmos w=2u l=0.45u ng=1
+Mvref600n bottom600 sel600_b vref vss sg13_hv_nmos w=1u l=0.45u ng=1
+Mvref600p bottom600 sel600 vref vdd sg13_hv_pmos w=2u l=0.45u ng=1
+
+.ends integrator
+

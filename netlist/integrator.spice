@@ -1,0 +1,47 @@
+* written by python -m fanlight.netlist (make netlist); generated, do not edit
+* integrator from build/sizing/integrator.json: ibias 5.4129 uA at 27 C, M1 at 37.8903 uA
+.subckt integrator sense out gate vref ibias az hold rst sel150 sel300 sel600 vdd vss
+
+* gain device and cascodes
+xm1 drain1 gate vss vss sg13_hv_nmos w=154.7u l=0.45u ng=16
+xcascoden out vref drain1 vss sg13_hv_nmos w=11.8u l=1u ng=2
+xcascodep out ibias source2 vdd sg13_hv_pmos w=5.9u l=0.5u ng=1
+xload source2 pbias vdd vdd sg13_hv_pmos w=56.7u l=1u ng=7
+
+* bias branch, mirror 1:7
+xdiode pbias pbias vdd vdd sg13_hv_pmos w=8.1u l=1u ng=1
+xstack ibias ibias pbias vdd sg13_hv_pmos w=27.1u l=0.5u ng=3
+xdecouple pbias vdd cap_cmim w=30u l=30u
+
+* offset storage and phase switches
+xcaz gate sense cap_cmim w=48u l=48u
+xreset out rst sense vss sg13_hv_nmos w=2.4u l=0.45u ng=1
+xautozero gate az out vss sg13_hv_nmos w=2u l=0.45u ng=1
+xhold sense hold vref vss sg13_hv_nmos w=99.5u l=0.45u ng=10
+
+* feedback bank and group selection
+xbank sense bottom150 bottom300 bottom600 vss feedback_bank
+
+xinverter150n sel150_b sel150 vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+xinverter150p sel150_b sel150 vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1
+xout150n bottom150 sel150 out vss sg13_hv_nmos w=1u l=0.45u ng=1
+xout150p bottom150 sel150_b out vdd sg13_hv_pmos w=2u l=0.45u ng=1
+xvref150n bottom150 sel150_b vref vss sg13_hv_nmos w=1u l=0.45u ng=1
+xvref150p bottom150 sel150 vref vdd sg13_hv_pmos w=2u l=0.45u ng=1
+
+xinverter300n sel300_b sel300 vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+xinverter300p sel300_b sel300 vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1
+xout300n bottom300 sel300 out vss sg13_hv_nmos w=1u l=0.45u ng=1
+xout300p bottom300 sel300_b out vdd sg13_hv_pmos w=2u l=0.45u ng=1
+xvref300n bottom300 sel300_b vref vss sg13_hv_nmos w=1u l=0.45u ng=1
+xvref300p bottom300 sel300 vref vdd sg13_hv_pmos w=2u l=0.45u ng=1
+
+xinverter600n sel600_b sel600 vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+xinverter600p sel600_b sel600 vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1
+xout600n bottom600 sel600 out vss sg13_hv_nmos w=1u l=0.45u ng=1
+xout600p bottom600 sel600_b out vdd sg13_hv_pmos w=2u l=0.45u ng=1
+xvref600n bottom600 sel600_b vref vss sg13_hv_nmos w=1u l=0.45u ng=1
+xvref600p bottom600 sel600 vref vdd sg13_hv_pmos w=2u l=0.45u ng=1
+
+.ends integrator
+

@@ -1,0 +1,95 @@
+import argparse
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+from fanlight import kit, ngspice
+from fanlight.errors import InputError
+from fanlight.files import write_text
+from fanlight.inputs import read_toml
+
+COMMAND = "python -m fanlight.calibrate (make calibrate)"
+TOLERANCE = 0.02
+BANK_FIGURES = ("c150_ff", "c300_ff", "c600_ff", "bottom150_ff", "bottom300_ff", "bottom600_ff", "top_ff")
+
+
+class CalibrationError(Exception):
+    pass
+
+
+def extract(config, cell, root="."):
+    done = subprocess.run(["signoff", "extract", str(config), cell], cwd=root, capture_output=True, text=True)
+    netlist = Path(root) / "build" / "extracted" / f"{cell}.spice"
+    if done.returncode != 0 or not netlist.is_file():
+        raise CalibrationError(f"signoff extract {config} {cell} failed with {done.returncode}: "
+                               f"{(done.stdout + done.stderr)[-500:]}")
+    return netlist
+
+
+def bank_figures(bench, netlist, folder):
+    lines = Path(bench).read_text().splitlines(keepends=True)
+    models = kit.models() / "cornerCAP.lib"
+    deck = lines[0] + f".lib {models} cap_typ\n.include {Path(netlist).resolve()}\n" + "".join(lines[1:])
+    return ngspice.run(deck, folder, BANK_FIGURES)
+
+
+def text(figures, cell):
+    lines = [f"# written by {COMMAND} from the extracted {cell} at CAP typ; generated, do not edit", f"[{cell}]"]
+    lines += [f"{name} = {figures[name]:.6g}" for name in BANK_FIGURES]
+    return "\n".join(lines) + "\n"
+
+
+def read_parasitics(path, cell="feedback_bank"):
+    table = read_toml(path)
+    if cell not in table or not isinstance(table[cell], dict):
+        raise InputError(path, cell, "no table of that name")
+    values = {}
+    for name in BANK_FIGURES:
+        if name not in table[cell]:
+            raise InputError(path, f"{cell}.{name}", "missing")
+        value = table[cell][name]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+            raise InputError(path, f"{cell}.{name}", f"must be a capacitance of at least 0 fF, not {value!r}")
+        values[name] = float(value)
+    return values
+
+
+def moved(committed, fresh, tolerance=TOLERANCE):
+    faults = []
+    for name in BANK_FIGURES:
+        old, new = committed[name], fresh[name]
+        change = abs(new - old) / max(abs(old), 1e-12)
+        if change > tolerance:
+            faults.append(f"{name} moved from {old:g} to {new:g} fF ({100 * change:.1f} % > {100 * tolerance:g} %)")
+    return faults
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="bank parasitics from the extracted layout into inputs/parasitics.toml")
+    parser.add_argument("--config", default="signoff/frontend.toml")
+    parser.add_argument("--bench", default="benches/bank.sp")
+    parser.add_argument("--out", default="inputs/parasitics.toml")
+    parser.add_argument("--run-dir", default="build/calibrate")
+    parser.add_argument("--check", action="store_true", help="extract again and fail if a value moved by over 2 %")
+    args = parser.parse_args(argv)
+
+    try:
+        netlist = extract(args.config, "feedback_bank")
+        fresh = bank_figures(args.bench, netlist, Path(args.run_dir) / "feedback_bank")
+        if args.check:
+            faults = moved(read_parasitics(args.out), fresh)
+            if faults:
+                print(f"calibrate: {args.out} is stale: " + "; ".join(faults), file=sys.stderr)
+                return 1
+            print(f"calibrate: {args.out} agrees with a fresh extraction within {100 * TOLERANCE:g} %")
+            return 0
+    except (CalibrationError, ngspice.SimulationError, InputError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    write_text(args.out, text(fresh, "feedback_bank"))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

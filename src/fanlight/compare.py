@@ -1,0 +1,114 @@
+import argparse
+import csv
+import json
+import math
+import sys
+from pathlib import Path
+
+from fanlight.errors import InputError
+from fanlight.limits import read_limits
+
+# relative tolerance, or absolute in dB for the figures in dB
+TOLERANCES = {"zt.": ("relative", 0.05), "supply.": ("relative", 0.05), "psrr.": ("absolute", 2.0)}
+
+
+def tolerance(figure):
+    for prefix, value in TOLERANCES.items():
+        if figure.startswith(prefix):
+            return value
+    raise InputError("predictions", figure, "no tolerance is set for this kind of figure")
+
+
+def read_values(path):
+    path = Path(path)
+    try:
+        with path.open(newline="") as stream:
+            rows = list(csv.DictReader(stream))
+    except FileNotFoundError:
+        raise InputError(path, "(file)", "not found; run signoff first") from None
+    values = {}
+    for number, row in enumerate(rows, start=2):
+        if not {"row", "where", "value"} <= set(row):
+            raise InputError(path, f"line {number}", "lacks the row, where or value column")
+        try:
+            value = float(row["value"])
+        except (TypeError, ValueError):
+            raise InputError(path, f"line {number}", f"value {row['value']!r} is not a number") from None
+        if not math.isfinite(value):
+            raise InputError(path, f"line {number}", f"value {row['value']} is not finite")
+        values[(row["row"], row["where"])] = (value, row.get("netlist", ""))
+    return values
+
+
+def read_predictions(path):
+    path = Path(path)
+    try:
+        document = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise InputError(path, "(file)", "not found; make size writes it") from None
+    except ValueError as error:
+        raise InputError(path, "(file)", f"not readable JSON: {error}") from None
+    predictions = document.get("predictions") if isinstance(document, dict) else None
+    if not isinstance(predictions, dict) or not predictions:
+        raise InputError(path, "predictions", "missing or empty")
+    return predictions
+
+
+def compare(predictions, values, rows):
+    """One line per predicted figure and corner, and the faults: a prediction without a measurement or outside
+    its tolerance."""
+    by_figure = {}
+    for row in rows.values():
+        if not row.stretch:
+            by_figure.setdefault(row.figure, []).append(row.name)
+    lines, faults = [], []
+    for figure, corners in predictions.items():
+        kind, allowed = tolerance(figure)
+        names = by_figure.get(figure)
+        if not names:
+            faults.append(f"{figure}: no row of the limits measures it")
+            continue
+        for corner, predicted in corners.items():
+            measured = [values[(name, corner)] for name in names if (name, corner) in values]
+            if not measured:
+                faults.append(f"{figure} at {corner}: predicted {predicted:g}, no measurement")
+                lines.append(f"{figure:24s} {corner:18s} {predicted:10.4g} {'none':>10s}")
+                continue
+            value, netlist = measured[0]
+            error = (predicted - value) / abs(value) if kind == "relative" else predicted - value
+            shown = f"{100 * error:+.2f} %" if kind == "relative" else f"{error:+.2f} dB"
+            bound = f"{100 * allowed:g} %" if kind == "relative" else f"{allowed:g} dB"
+            verdict = "ok" if abs(error) <= allowed else "OUTSIDE"
+            lines.append(f"{figure:24s} {corner:18s} {predicted:10.4g} {value:10.4g} {shown:>10s} {bound:>6s} "
+                         f"{verdict} ({netlist})")
+            if verdict != "ok":
+                faults.append(f"{figure} at {corner}: predicted {predicted:g}, measured {value:g}, {shown} "
+                              f"against {bound}")
+    return lines, faults
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="the sizer's predictions beside signoff's measurements")
+    parser.add_argument("--sizes", default="build/sizing/integrator.json")
+    parser.add_argument("--values", default="build/signoff/frontend/spec/values.csv")
+    parser.add_argument("--limits", default="signoff/frontend.limits.toml")
+    args = parser.parse_args(argv)
+    try:
+        _, rows = read_limits(args.limits)
+        lines, faults = compare(read_predictions(args.sizes), read_values(args.values), rows)
+    except InputError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    print(f"{'figure':24s} {'corner':18s} {'predicted':>10s} {'measured':>10s} {'error':>10s} {'bound':>6s}")
+    print("\n".join(lines))
+    if faults:
+        print(f"compare: {len(faults)} faults", file=sys.stderr)
+        for fault in faults:
+            print(f"  {fault}", file=sys.stderr)
+        return 1
+    print(f"compare: every prediction is within its tolerance of signoff's value")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,390 @@
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+from fanlight.integrator.network import NODES, Network
+
+KELVIN = 273.15
+ROOM_K = 27 + KELVIN
+BOLTZMANN = 1.380649e-23
+TABLE_WIDTH_UM = 10.0
+TERMS = ("bias", "load", "out", "sense", "gate")
+STATES = ("integrate", "reset", "autozero")
+MARGIN_FREQUENCIES = np.geomspace(1e5, 2e9, 12)
+REFINEMENTS = 9
+SATURATION_FLOOR_V = 0.1
+
+# the release edge of the timing logic, for the turn-off delay of the reset switch
+CONTROL_EDGE_S = 1e-9
+TRIM_STEP_S = 0.25e-9
+
+
+@dataclass(frozen=True)
+class Conditions:
+    """What the model needs besides the sizes: the resonator, the settings, the bank and the corners."""
+    fres_hz: float
+    drive_v: float
+    rm_ohm: float
+    lm_h: float
+    cp_f: float
+    vref_v: float
+    load_f: float
+    settings_ff: tuple
+    group_units: tuple
+    unit_side_um: float
+    bank: dict
+    corners: tuple
+    cap_constants: dict
+    switches: dict
+
+
+def ptat(temp_c):
+    return (np.asarray(temp_c) + KELVIN) / ROOM_K
+
+
+def mim(side_um, carea, cperi):
+    return carea * side_um ** 2 + 4 * cperi * side_um
+
+
+def gate_bulk(point):
+    return np.maximum(point["cgg"] - point["cgs"] - point["cgd"], 0.0)
+
+
+def saturation(point):
+    """A drain-source voltage that keeps a device in saturation, 2 ID/gm with a floor."""
+    return np.maximum(2.0 / point["gmid"], SATURATION_FLOOR_V)
+
+
+class Evaluation:
+    """Every figure of a set of candidate designs at every corner and bias scale, as arrays of shape
+    (candidates, corners, scales)."""
+
+    def __init__(self, tables, conditions, design, scales=(0.9, 1.0, 1.1), bias_law="ptat"):
+        self.tables = tables
+        self.conditions = conditions
+        self.design = design
+        corners = conditions.corners
+        candidates = np.asarray(design["ibias_a"]).shape[0]
+        self.shape = (candidates, len(corners), len(scales))
+        self.scales = np.asarray(scales, dtype=float)
+        self.vdd = self.grid([corner.vdd for corner in corners], axis=1)
+        self.temp = self.grid([corner.temp for corner in corners], axis=1)
+        self.corner_index = self.grid([tables.names.index(corner.table) for corner in corners], axis=1).astype(int)
+        law = ptat(self.temp) if bias_law == "ptat" else np.ones(self.shape)
+        self.reference = self.candidate("ibias_a") * self.grid(self.scales, axis=2) * law
+        self.mirror = self.candidate("mirror")
+        self.current = self.mirror * self.reference
+        self.operating_points()
+
+    # shapes
+
+    def grid(self, values, axis):
+        shape = [1, 1, 1]
+        shape[axis] = len(values)
+        return np.broadcast_to(np.asarray(values, dtype=float).reshape(shape), self.shape)
+
+    def candidate(self, name):
+        return np.broadcast_to(np.asarray(self.design[name], dtype=float).reshape(-1, 1, 1), self.shape)
+
+    def device(self, name, key):
+        return self.candidate(f"{name}_{key}")
+
+    # operating points
+
+    def lookup(self, kind, name, current, vds, vsb):
+        width = self.device(name, "w")
+        point = self.tables.by_density_vector(kind, current / width, self.device(name, "l"),
+                                              np.clip(vds, 0.0, 3.3), np.clip(vsb, 0.0, 2.0),
+                                              corner=self.corner_index)
+        scale = width / TABLE_WIDTH_UM
+        result = dict(point)
+        for quantity in ("ids", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdb", "sid", "sfl", "cgsol", "cgdol", "cjs",
+                         "cjd"):
+            result[quantity] = np.abs(point[quantity]) * scale
+        return result
+
+    def operating_points(self):
+        vref = self.conditions.vref_v
+        vdd = self.vdd
+
+        # nmos side, the cascode's gate on vref
+        drain1 = np.full(self.shape, 0.8)
+        for _ in range(4):
+            cascode = self.lookup("nmos", "cascoden", self.current, vref - drain1, drain1)
+            drain1 = np.clip(vref - cascode["vgs"], 0.05, vref - 0.05)
+        self.m1 = self.lookup("nmos", "m1", self.current, drain1, 0.0)
+        self.cascoden = cascode
+        self.drain1 = drain1
+
+        # pmos bias stack and load
+        diode_vsg = np.full(self.shape, 0.8)
+        for _ in range(4):
+            diode = self.lookup("pmos", "diode", self.reference, diode_vsg, 0.0)
+            diode_vsg = diode["vgs"]
+        stack_vsg = np.full(self.shape, 0.8)
+        for _ in range(4):
+            stack = self.lookup("pmos", "stack", self.reference, stack_vsg, diode_vsg)
+            stack_vsg = stack["vgs"]
+        load_vsd = np.full(self.shape, 0.5)
+        for _ in range(4):
+            cascodep = self.lookup("pmos", "cascodep", self.current, vdd - vref - load_vsd, load_vsd)
+            load_vsd = np.clip(diode_vsg + stack_vsg - cascodep["vgs"], 0.05, 2.0)
+        self.diode, self.stack, self.cascodep = diode, stack, cascodep
+        self.load = self.lookup("pmos", "load", self.current, load_vsd, 0.0)
+        self.load_vsd = load_vsd
+        self.bias_node_v = vdd - diode_vsg - stack_vsg
+
+        # headroom in the integrate state, out at vref
+        self.headroom = {
+            "m1": drain1 - saturation(self.m1),
+            "cascoden": vref - drain1 - saturation(cascode),
+            "load": load_vsd - saturation(self.load),
+            "cascodep": vdd - vref - load_vsd - saturation(cascodep),
+        }
+        self.swing = (drain1 + saturation(cascode), vdd - load_vsd - saturation(cascodep))
+
+    # capacitances at the corner
+
+    def cap_corner(self, name):
+        return np.array([self.conditions.cap_constants[corner.cap][name] for corner in self.conditions.corners])
+
+    def groups_f(self):
+        """Each group's capacitance at each corner: the schematic units at the corner's CAP constants and the
+        extracted wiring on top, which does not follow the CAP corner."""
+        conditions = self.conditions
+        carea, cperi = self.cap_corner("carea"), self.cap_corner("cperi")
+        unit = mim(conditions.unit_side_um, carea, cperi)
+        typical = mim(conditions.unit_side_um, conditions.cap_constants["typ"]["carea"],
+                      conditions.cap_constants["typ"]["cperi"])
+        result = []
+        for setting, units in zip(conditions.settings_ff, conditions.group_units):
+            wiring = conditions.bank[f"c{setting:g}_ff"] * 1e-15 - units * typical
+            result.append(self.grid(units * unit + max(wiring, 0.0), axis=1))
+        return result
+
+    def capacitor(self, name):
+        return mim(self.candidate(name), self.grid(self.cap_corner("carea"), axis=1),
+                   self.grid(self.cap_corner("cperi"), axis=1))
+
+    # small-signal network
+
+    def switch(self, name, key):
+        """A switch's figure at each corner, from its figure per um of width and the candidate's width."""
+        per_um = self.grid([self.conditions.switches[name][corner.name][key] for corner in self.conditions.corners],
+                           axis=1)
+        if key == "turn_off":
+            return per_um
+        width = self.device(name, "w")
+        return per_um / width if key == "resistance" else per_um * width
+
+    def network(self, state, setting, supply=None, broken=False):
+        conditions = self.conditions
+        network = Network(self.shape, supply)
+        m1, nc, pc, load, diode, stack = self.m1, self.cascoden, self.cascodep, self.load, self.diode, self.stack
+
+        # gain device, broken at its transconductance for the return ratio
+        if not broken:
+            network.transconductance("cascode", "ground", "gate", "ground", m1["gm"])
+        network.conductance("cascode", "ground", m1["gds"])
+        network.capacitance("gate", "ground", m1["cgg"] - m1["cgd"] + m1["cgsol"])
+        network.capacitance("gate", "cascode", m1["cgd"] + m1["cgdol"])
+        network.capacitance("cascode", "ground", m1["cdb"] + m1["cjd"])
+
+        # nmos cascode, gate on vref
+        network.transconductance("out", "cascode", "ground", "cascode", nc["gm"] + nc["gmb"])
+        network.conductance("out", "cascode", nc["gds"])
+        network.capacitance("cascode", "ground", nc["cgs"] + nc["cgsol"] + nc["cjs"])
+        network.capacitance("out", "ground", nc["cgd"] + nc["cgdol"] + nc["cdb"] + nc["cjd"])
+
+        # pmos bias stack
+        network.conductance("vdd", "pbias", diode["gm"] + diode["gds"], term="bias")
+        network.capacitance("pbias", "vdd", diode["cgg"] + diode["cgsol"] + diode["cdb"] + diode["cjd"], term="bias")
+        network.conductance("pbias", "bias", stack["gm"] + stack["gds"])
+        network.transconductance("pbias", "bias", "pbias", "vdd", stack["gmb"], term="bias")
+        network.capacitance("bias", "pbias", stack["cgs"] + stack["cgsol"])
+        network.capacitance("bias", "vdd", gate_bulk(stack) + stack["cdb"] + stack["cjd"], term="bias")
+        network.capacitance("pbias", "vdd", stack["cjs"], term="bias")
+        network.capacitance("pbias", "vdd", self.capacitor("decouple"), term="bias")
+
+        # pmos load and cascode
+        network.transconductance("vdd", "source2", "vdd", "pbias", load["gm"], term="load")
+        network.conductance("vdd", "source2", load["gds"], term="load")
+        network.capacitance("pbias", "vdd", load["cgs"] + load["cgsol"] + gate_bulk(load), term="bias")
+        network.capacitance("pbias", "source2", load["cgd"] + load["cgdol"])
+        network.capacitance("source2", "vdd", load["cdb"] + load["cjd"], term="load")
+        network.transconductance("source2", "out", "source2", "bias", pc["gm"])
+        network.transconductance("source2", "out", "source2", "vdd", pc["gmb"], term="load")
+        network.conductance("source2", "out", pc["gds"])
+        network.capacitance("bias", "source2", pc["cgs"] + pc["cgsol"])
+        network.capacitance("bias", "out", pc["cgd"] + pc["cgdol"])
+        network.capacitance("bias", "vdd", gate_bulk(pc), term="bias")
+        network.capacitance("out", "vdd", pc["cdb"] + pc["cjd"], term="out")
+        network.capacitance("source2", "vdd", pc["cjs"], term="load")
+
+        # resonator, bank, offset storage and load
+        groups = self.groups_f()
+        bank = conditions.bank
+        network.capacitance("sense", "ground", conditions.cp_f + bank["top_ff"] * 1e-15)
+        for index, (value, capacitance) in enumerate(zip(conditions.settings_ff, groups)):
+            if value == setting:
+                network.capacitance("sense", "out", capacitance)
+                network.capacitance("out", "ground", bank[f"bottom{value:g}_ff"] * 1e-15)
+            else:
+                network.capacitance("sense", "ground", capacitance)
+        network.capacitance("gate", "sense", self.capacitor("caz"))
+        network.capacitance("out", "ground", conditions.load_f)
+
+        # switches: off-state overlap and junction, and the on-resistance of those that the state closes
+        closed = {"integrate": (), "reset": ("reset",), "autozero": ("autozero", "hold")}[state]
+        ends = {"reset": ("out", "sense"), "autozero": ("gate", "out"), "hold": ("sense", "ground")}
+        for name, (first, second) in ends.items():
+            if name in closed:
+                network.conductance(first, second, 1 / self.switch(name, "resistance"))
+            for end in (first, second):
+                if end != "ground":
+                    network.capacitance(end, "ground", self.switch(name, "overlap") + self.switch(name, "junction"))
+
+        # bank gates on out: the selected group's pair to out is on and its pair to vref off, with the bottom
+        # plate on out; the other groups' pairs to out are off, their gates at vss (nmos) and vdd (pmos)
+        for value in conditions.settings_ff:
+            n_junction, p_junction = self.switch("bank_n", "junction"), self.switch("bank_p", "junction")
+            n_overlap, p_overlap = self.switch("bank_n", "overlap"), self.switch("bank_p", "overlap")
+            if value == setting:
+                network.capacitance("out", "vdd", 0.5 * self.switch("bank_n", "channel") + n_overlap + p_overlap
+                                    + 2 * p_junction, term="out")
+                network.capacitance("out", "ground", 0.5 * self.switch("bank_p", "channel") + p_overlap + n_overlap
+                                    + 2 * n_junction)
+            else:
+                network.capacitance("out", "ground", n_overlap + n_junction)
+                network.capacitance("out", "vdd", p_overlap + p_junction, term="out")
+        return network
+
+    def solve(self, frequencies, state, setting, supply=None, broken=False, inject=None):
+        """With broken, M1's transconductance is replaced by the current it gives at 1 V on the gate."""
+        network = self.network(state, setting, supply, broken)
+        if broken:
+            network.inject("cascode", -self.m1["gm"])
+        if inject:
+            network.inject(*inject)
+        return network.solve(frequencies)
+
+    def return_ratio(self, frequencies, state, setting):
+        """The loop gain at M1's transconductance, on a last axis of frequencies."""
+        return -self.solve(frequencies, state, setting, broken=True)["gate"]
+
+    # figures
+
+    def transimpedance(self):
+        """|Zt(fres)| 2 pi fres Cf_nominal for every setting from the closed loop, with the return ratio T at M1
+        and the figure that T/(1+T)/(j w Cf) alone gives."""
+        conditions = self.conditions
+        closed = self.direct_transimpedance()
+        loop, ideal_only = {}, {}
+        for value, capacitance in zip(conditions.settings_ff, self.groups_f()):
+            ratio = self.return_ratio(conditions.fres_hz, "integrate", value)[..., 0]
+            loop[value] = ratio
+            ideal_only[value] = np.abs(ratio / (1 + ratio)) * value * 1e-15 / capacitance
+        return closed, loop, ideal_only
+
+    def direct_transimpedance(self):
+        """The same from a current injected into sense with the loop closed, for the model's own check."""
+        conditions = self.conditions
+        omega = 2 * math.pi * conditions.fres_hz
+        result = {}
+        for value in conditions.settings_ff:
+            out = self.solve(conditions.fres_hz, "integrate", value, inject=("sense", 1.0))["out"][..., 0]
+            result[value] = np.abs(out) * omega * value * 1e-15
+        return result
+
+    def phase_margin(self, state, setting):
+        """Phase margin and crossover frequency, from the return ratio on a coarse grid refined around the
+        crossover by bisection."""
+        network = self.network(state, setting, broken=True)
+        network.inject("cascode", -self.m1["gm"])
+        gate = NODES.index("gate")
+
+        def ratio_at(frequencies):
+            omegas = 2 * np.pi * frequencies
+            matrices = network.conductances + 1j * omegas[..., None, None] * network.capacitances
+            currents = network.resistive_currents + 1j * omegas[..., None] * network.capacitive_currents
+            return -np.linalg.solve(matrices, currents[..., None])[..., gate, 0]
+
+        frequencies = MARGIN_FREQUENCIES
+        ratios = -network.solve(frequencies)["gate"]
+        above = np.abs(ratios) > 1
+        falls = above[..., :-1] & ~above[..., 1:]
+        found = np.any(falls, axis=-1)
+        crossing = np.argmax(falls, axis=-1)
+        low = np.log(frequencies[crossing])
+        high = np.log(frequencies[np.minimum(crossing + 1, len(frequencies) - 1)])
+        for _ in range(REFINEMENTS):
+            middle = 0.5 * (low + high)
+            above = np.abs(ratio_at(np.exp(middle))) > 1
+            low, high = np.where(above, middle, low), np.where(above, high, middle)
+        crossover = np.exp(0.5 * (low + high))
+        margin = 180.0 + np.degrees(np.angle(ratio_at(crossover)))
+        margin = np.where(margin > 180.0, margin - 360.0, margin)
+        return np.where(found, margin, np.nan), np.where(found, crossover, np.nan)
+
+    def supply_rejection(self, detail=True):
+        """20 log |v(vdd)/v(out)| at fres per setting, and with detail each term's share of v(out) alone."""
+        conditions = self.conditions
+        result, terms = {}, {}
+        every = {term: 1.0 for term in TERMS}
+        for value in conditions.settings_ff:
+            total = self.solve(conditions.fres_hz, "integrate", value, supply=every)["out"][..., 0]
+            result[value] = -20 * np.log10(np.abs(total))
+            if detail:
+                shares = {term: self.solve(conditions.fres_hz, "integrate", value, supply={term: 1.0})["out"][..., 0]
+                          for term in TERMS}
+                terms[value] = {term: -20 * np.log10(np.maximum(np.abs(share), 1e-30))
+                                for term, share in shares.items()}
+        return result, terms
+
+    def supply_current(self):
+        return self.reference + self.current
+
+    def sense_capacitance(self, setting):
+        """Everything on sense but Cf, with out held, as beta sees it."""
+        conditions = self.conditions
+        omega = 2 * math.pi * conditions.fres_hz
+        network = self.network("integrate", setting)
+        network.conductance("out", "ground", 1e6)
+        network.inject("sense", 1.0)
+        admittance = 1 / network.solve(conditions.fres_hz)["sense"][..., 0]
+        groups = dict(zip(conditions.settings_ff, self.groups_f()))
+        return admittance.imag / omega - groups[setting]
+
+    def feedback_factor(self, setting):
+        groups = dict(zip(self.conditions.settings_ff, self.groups_f()))
+        cf = groups[setting]
+        return cf / (cf + self.sense_capacitance(setting))
+
+    def gate_share(self):
+        """v(gate)/v(sense) through CAZ against M1's input and the switch on the gate."""
+        caz = self.capacitor("caz")
+        gate = (self.m1["cgg"] + self.m1["cgsol"] + self.m1["cgdol"] + self.switch("autozero", "overlap")
+                + self.switch("autozero", "junction"))
+        return caz / (caz + gate)
+
+    # output level after ring-down
+
+    def level_terms(self, setting):
+        """The terms of the level that move with the corner, in V, before the trim takes their sum out."""
+        conditions = self.conditions
+        groups = dict(zip(conditions.settings_ff, self.groups_f()))
+        cf = groups[setting]
+        current = conditions.drive_v / conditions.rm_ohm
+        transconductance = self.m1["gm"] * self.gate_share()
+        csense = self.sense_capacitance(setting)
+        slope = current / cf
+        delay = conditions.cp_f * self.switch("hold", "resistance") + self.switch("reset", "turn_off")
+        return {
+            "gm": current * csense / (transconductance * cf),
+            "switch_r": current * self.switch("reset", "resistance"),
+            "injection": self.switch("reset", "charge") / cf,
+            "delay": slope * delay,
+            "leakage": self.switch("autozero", "leakage") * 2 * 2 * conditions.lm_h / conditions.rm_ohm
+            / (self.feedback_factor(setting) * self.capacitor("caz")),
+        }, slope

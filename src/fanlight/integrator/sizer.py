@@ -1,0 +1,434 @@
+import argparse
+import json
+import math
+import sys
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import differential_evolution
+
+from fanlight import kit
+from fanlight.calibrate import read_parasitics
+from fanlight.errors import InputError
+from fanlight.feedback_bank.plan import plan_bank
+from fanlight.files import write_text
+from fanlight.gmid.lookup import RangeError, Tables
+from fanlight.gmid.tables import TableError
+from fanlight.inputs import read_settings
+from fanlight.integrator.model import (CONTROL_EDGE_S, STATES, TERMS, TRIM_STEP_S, Conditions, Evaluation)
+from fanlight.integrator.sizes import CAPACITORS, MOS, NMOS
+from fanlight.limits import Corner, read_limits
+from fanlight.resonator import read_resonator
+
+COMMAND = "python -m fanlight.integrator.sizer (make size)"
+SCALES = (0.9, 1.0, 1.1)
+SEED = 20261221
+GENERATIONS = 60
+POPULATION = 12
+WIDTH_STEP_UM = 0.1
+SIDE_STEP_UM = 0.5
+FINGER_UM = 10.0
+
+# the search's variables and their bounds
+VARIABLES = (
+    ("ibias_ua", 4.0, 14.0),
+    ("mirror", 4, 8),
+    ("m1_l", 0.45, 2.0),
+    ("m1_w", 20.0, 400.0),
+    ("caz", 20.0, 50.0),
+    ("hold_w", 5.0, 200.0),
+    ("reset_w", 0.5, 10.0),
+)
+
+# devices sized by a current density (uA/um) and a length, and the switches and capacitors of fixed size
+DENSITY = {"diode": (0.67, 1.0), "stack": (0.2, 0.5), "cascodep": (6.4, 0.5), "cascoden": (3.2, 1.0)}
+FIXED = {
+    "reset": (4.0, 0.45), "autozero": (2.0, 0.45), "hold": (10.0, 0.45),
+    "inverter_n": (1.0, 0.45), "inverter_p": (2.0, 0.45), "bank_n": (1.0, 0.45), "bank_p": (2.0, 0.45),
+}
+DECOUPLE_UM = 30.0
+
+# the margins that the search keeps on every binding row
+MARGIN = {"zt": 0.01, "phase_deg": 5.0, "psrr_db": 3.0, "idd_ua": 5.0, "level_mv": 2.0, "headroom_v": 0.05}
+PHASE_MARGIN_DEG = 60.0
+NODE_OF_AUTOZERO_V = 0.65
+
+# off-state leakage of an hv NMOS switch at 85 C, from the design review's probe (2 fA for a 4 um device)
+LEAKAGE_A_PER_UM = 0.5e-15
+
+
+class SizingError(Exception):
+    pass
+
+
+# inputs
+
+def trim_twin(corner):
+    return Corner(f"{corner.process}_c{corner.cap}_3v30_27c", corner.process, corner.cap, 3.3, 27)
+
+
+def with_trim_corners(corners):
+    """The 3.3 V, 27 C corner of each process and CAP corner, where dies are trimmed, and for each locked corner
+    the index of its own among them."""
+    twins, references = [], []
+    for corner in corners:
+        twin = trim_twin(corner)
+        key = (twin.process, twin.cap)
+        keys = [(other.process, other.cap) for other in twins]
+        if key not in keys:
+            twins.append(twin)
+            keys.append(key)
+        references.append(keys.index(key))
+    return tuple(twins), references
+
+
+def switch_figures(tables, corners, vref, lengths):
+    """On-resistance, off overlap and junction capacitance per terminal, channel capacitance and charge, turn-off
+    delay and leakage of each switch at each corner for 1 um of width, from the tables at VDS = 0."""
+    answers = {}
+
+    def answer(kind, length, vgs, vsb):
+        key = (kind, length, round(vgs, 6), round(vsb, 6))
+        if key not in answers:
+            answers[key] = tables.at(kind, length, vgs, 0.0, vsb)
+        return answers[key]
+
+    result = {}
+    scale = 1.0 / tables.width
+    for name, length in lengths.items():
+        kind = "nmos" if name in NMOS else "pmos"
+        node = NODE_OF_AUTOZERO_V if name == "autozero" else vref
+        per_corner = {}
+        for corner in corners:
+            index = tables.names.index(corner.table)
+            bulk = node if kind == "nmos" else corner.vdd - node
+            on = answer(kind, length, corner.vdd - node if kind == "nmos" else node, bulk)
+            off = answer(kind, length, 0.0, bulk)
+            threshold = float(on["vth"][index])
+            drive = corner.vdd - node - threshold
+            per_corner[corner.name] = {
+                "resistance": 1 / (float(on["gds"][index]) * scale),
+                "overlap": abs(float(off["cgdol"][index])) * scale,
+                "junction": abs(float(off["cjd"][index])) * scale,
+                "channel": abs(float(on["cgg"][index])) * scale,
+                "charge": 0.5 * abs(float(on["cgg"][index])) * scale * max(drive, 0.0),
+                "turn_off": CONTROL_EDGE_S * max(drive, 0.0) / corner.vdd,
+                "leakage": LEAKAGE_A_PER_UM * 2 ** ((corner.temp - 85) / 10),
+            }
+        result[name] = per_corner
+    return result
+
+
+def read_inputs(settings_path, resonator_path, limits_path, parasitics_path, tables_folder):
+    settings = read_settings(settings_path)
+    bank = plan_bank(settings)
+    resonator = read_resonator(resonator_path)
+    corners, rows = read_limits(limits_path)
+    parasitics = read_parasitics(parasitics_path)
+    twins, references = with_trim_corners(corners)
+    extended = tuple(corners) + twins
+    names = sorted({corner.table for corner in extended})
+    try:
+        tables = Tables(names, folder=tables_folder)
+    except TableError as error:
+        raise SizingError(f"{error}; make tables builds them") from None
+    constants = {}
+    for cap in ("typ", "bcs", "wcs"):
+        carea, cperi = kit.mim_constants(f"cap_{cap}")
+        constants[cap] = {"carea": carea, "cperi": cperi}
+    switches = switch_figures(tables, extended, settings.vref_v, {name: length for name, (_, length) in FIXED.items()})
+    conditions = Conditions(
+        fres_hz=resonator.fres_hz, drive_v=settings.drive_mv * 1e-3, rm_ohm=resonator.rm_ohm,
+        lm_h=resonator.lm_h, cp_f=resonator.cp_f, vref_v=settings.vref_v, load_f=settings.load_pf * 1e-12,
+        settings_ff=tuple(group.cf_ff for group in bank.groups),
+        group_units=tuple(group.units for group in bank.groups), unit_side_um=bank.side_um, bank=parasitics,
+        corners=tuple(corners), cap_constants=constants, switches=switches)
+    return conditions, tables, rows, twins, references
+
+
+# candidates
+
+def snap(value, step):
+    return np.maximum(np.round(np.asarray(value, dtype=float) / step) * step, step)
+
+
+def design_of(vectors):
+    """Sizes of every device for candidate vectors of the search's variables, one row each."""
+    vectors = np.atleast_2d(vectors)
+    values = {name: vectors[:, index] for index, (name, _, _) in enumerate(VARIABLES)}
+    ibias = values["ibias_ua"]
+    mirror = np.round(values["mirror"])
+    current = mirror * ibias
+    design = {"ibias_a": ibias * 1e-6, "mirror": mirror}
+    design["m1_w"], design["m1_l"] = snap(values["m1_w"], WIDTH_STEP_UM), snap(values["m1_l"], 0.05)
+    for name, (density, length) in DENSITY.items():
+        flowing = current if name.startswith("cascode") else ibias
+        design[f"{name}_w"], design[f"{name}_l"] = snap(flowing / density, WIDTH_STEP_UM), np.full_like(ibias, length)
+    design["load_w"], design["load_l"] = mirror * design["diode_w"], design["diode_l"]
+    for name, (width, length) in FIXED.items():
+        design[f"{name}_w"], design[f"{name}_l"] = np.full_like(ibias, width), np.full_like(ibias, length)
+    for name in ("hold", "reset"):
+        design[f"{name}_w"] = snap(values[f"{name}_w"], WIDTH_STEP_UM)
+    design["caz"] = snap(values["caz"], SIDE_STEP_UM)
+    design["decouple"] = np.full_like(ibias, DECOUPLE_UM)
+    return design
+
+
+def fingers(width):
+    return max(1, math.ceil(width / FINGER_UM - 1e-9))
+
+
+def sizes_of(design, index=0):
+    """The sizing JSON's devices and capacitors of one candidate."""
+    devices = {}
+    mirror = int(design["mirror"][index])
+    for name in MOS:
+        width, length = float(design[f"{name}_w"][index]), float(design[f"{name}_l"][index])
+        devices[name] = {"kind": "nmos" if name in NMOS else "pmos", "w": round(width, 3), "l": round(length, 3),
+                         "ng": fingers(width)}
+    diode = devices["diode"]
+    devices["load"] = dict(diode, w=round(mirror * diode["w"], 3), ng=mirror * diode["ng"])
+    capacitors = {name: round(float(design[name][index]), 3) for name in CAPACITORS}
+    return {"ibias_ua": round(float(design["ibias_a"][index]) * 1e6, 4), "mirror": mirror, "devices": devices,
+            "capacitors": capacitors}
+
+
+# figures and margins
+
+def figures(tables, conditions, design, twins, references, scales=SCALES, detail=True):
+    """Every predicted figure at the locked corners, as arrays (candidates, corners, scales); without detail the
+    supply rejection is not split into its terms, for the search."""
+    evaluation = Evaluation(tables, conditions, design, scales)
+    trimmed = Evaluation(tables, replace(conditions, corners=twins), design, scales)
+    zt, loop, ideal_only = evaluation.transimpedance()
+    psrr, psrr_terms = evaluation.supply_rejection(detail)
+    result = {"evaluation": evaluation, "loop": loop, "psrr_terms": psrr_terms, "zt_ideal": ideal_only}
+    for value in conditions.settings_ff:
+        result[f"zt_{value:g}"] = zt[value]
+        result[f"psrr_{value:g}"] = psrr[value]
+        result[f"beta_{value:g}"] = evaluation.feedback_factor(value)
+        terms, slope = evaluation.level_terms(value)
+        at_trim, _ = trimmed.level_terms(value)
+        drift = {name: np.abs(term - at_trim[name][:, references]) for name, term in terms.items()}
+        result[f"level_{value:g}"] = sum(drift.values()) + 0.5 * TRIM_STEP_S * slope
+        result[f"level_terms_{value:g}"] = drift
+
+    # the integrate state at the largest setting, where beta is highest, and the unity-gain states at every one;
+    # the search takes the margins at nominal ibias only, as +/-10 % moves them by under a degree, and the
+    # final figures take them at every scale
+    margin_scales = evaluation if detail else Evaluation(tables, conditions, design, (1.0,))
+    for state in STATES:
+        settings = [max(conditions.settings_ff)] if state == "integrate" else conditions.settings_ff
+        margins = [margin_scales.phase_margin(state, value)[0] for value in settings]
+        result[f"phase_{state}"] = np.broadcast_to(np.min(margins, axis=0), evaluation.shape)
+    if detail:
+        result["scheme_one"] = scheme_one(tables, conditions, design, scales)
+    result["idd"] = evaluation.supply_current()
+    result["headroom"] = np.min(list(evaluation.headroom.values()), axis=0)
+    result["swing_low"], result["swing_high"] = evaluation.swing
+    result["gate_share"] = evaluation.gate_share()
+    result["gm1"] = evaluation.m1["gm"]
+    result["m1_current"] = evaluation.current
+    return result
+
+
+def scheme_one(tables, conditions, design, scales):
+    """The level budget with one release delay for every die, set at tt with nominal ibias, and a constant
+    ibias of +/-10 %: the first scheme, kept as a record of why it was left."""
+    constant = Evaluation(tables, conditions, design, scales, bias_law="constant")
+    result = {}
+    for value in conditions.settings_ff:
+        terms, slope = constant.level_terms(value)
+        drift = {name: np.abs(term - term[:, :1, 1:2]) for name, term in terms.items()}
+        result[value] = (sum(drift.values()) + 0.5 * TRIM_STEP_S * slope, drift)
+    return result
+
+
+def limit(rows, name):
+    row = rows.get(name)
+    if row is None:
+        raise InputError("limits", name, "the row the sizer constrains is not in the limits file")
+    return row.low, row.high
+
+
+def margins(result, rows, settings_ff):
+    """Each binding row's margin in units of its own margin requirement: at least 1 means kept."""
+    checks = {}
+    for value in settings_ff:
+        low, high = limit(rows, f"zt_{value:g}")
+        ratio = result[f"zt_{value:g}"]
+        checks[f"zt_{value:g}"] = np.minimum(ratio - low, high - ratio) / MARGIN["zt"]
+        low, _ = limit(rows, f"psrr_{value:g}")
+        checks[f"psrr_{value:g}"] = (result[f"psrr_{value:g}"] - low) / MARGIN["psrr_db"]
+        low, high = limit(rows, f"level_{value:g}")
+        checks[f"level_{value:g}"] = (high - 1e3 * result[f"level_{value:g}"]) / MARGIN["level_mv"]
+    for state in STATES:
+        checks[f"phase_{state}"] = (result[f"phase_{state}"] - PHASE_MARGIN_DEG) / MARGIN["phase_deg"]
+    _, high = limit(rows, "idd")
+    checks["idd"] = (high - 1e6 * result["idd"]) / MARGIN["idd_ua"]
+    checks["headroom"] = result["headroom"] / MARGIN["headroom_v"]
+    return {name: np.nan_to_num(np.min(value, axis=(1, 2)), nan=-1e3) for name, value in checks.items()}, checks
+
+
+def objective(vectors, tables, conditions, rows, twins, references):
+    vectors = np.asarray(vectors).T
+    design = design_of(vectors)
+    try:
+        result = figures(tables, conditions, design, twins, references, detail=False)
+    except RangeError:
+        return np.full(vectors.shape[0], 1e6)
+    worst, _ = margins(result, rows, conditions.settings_ff)
+    shortfall = sum(np.maximum(0.0, 1.0 - value) for value in worst.values())
+    idd = 1e6 * result["idd"][:, 0, 1]
+    return idd + 1e3 * shortfall
+
+
+def search(tables, conditions, rows, twins, references, generations=GENERATIONS):
+    bounds = [(low, high) for _, low, high in VARIABLES]
+    integrality = [name == "mirror" for name, _, _ in VARIABLES]
+    found = differential_evolution(
+        objective, bounds, args=(tables, conditions, rows, twins, references), seed=SEED, maxiter=generations,
+        popsize=POPULATION, integrality=integrality, vectorized=True, updating="deferred", polish=False, tol=0,
+        init="sobol")
+    return found
+
+
+# report
+
+def beta_terms(evaluation, setting, corner):
+    """The capacitances that set the feedback factor at one corner, in fF."""
+    conditions = evaluation.conditions
+    groups = dict(zip(conditions.settings_ff, evaluation.groups_f()))
+    caz = evaluation.capacitor("caz")[0, corner, 1]
+    gate = (evaluation.m1["cgg"] + evaluation.m1["cgsol"] + evaluation.m1["cgdol"])[0, corner, 1]
+    switches = sum((evaluation.switch(name, "overlap") + evaluation.switch(name, "junction"))[0, corner, 1]
+                   for name in ("reset", "hold"))
+    terms = {
+        "cf": groups[setting][0, corner, 1],
+        "cp": conditions.cp_f,
+        "unselected": sum(groups[value][0, corner, 1] for value in conditions.settings_ff if value != setting),
+        "bank_top": conditions.bank["top_ff"] * 1e-15,
+        "switches": switches,
+        "m1_through_caz": caz * gate / (caz + gate),
+    }
+    terms = {name: 1e15 * float(value) for name, value in terms.items()}
+    terms["beta"] = terms["cf"] / sum(terms.values())
+    terms["beta_model"] = float(evaluation.feedback_factor(setting)[0, corner, 1])
+    return terms
+
+
+def table_lines(result, corners, settings_ff):
+    columns = [f"zt_{value:g}" for value in settings_ff] + [f"psrr_{value:g}" for value in settings_ff]
+    columns += [f"level_{value:g}" for value in settings_ff] + ["idd", "phase_integrate", "phase_reset",
+                                                                "phase_autozero", "headroom"]
+    lines = ["corner              " + " ".join(f"{name:>15s}" for name in columns)]
+    for index, corner in enumerate(corners):
+        cells = []
+        for name in columns:
+            values = result[name][0, index]
+            scale = 1e6 if name == "idd" else 1e3 if name.startswith("level") else 1.0
+            worst = values.max() if name == "idd" or name.startswith("level") else values.min()
+            cells.append(f"{scale * values[1]:7.3f}/{scale * worst:7.3f}")
+        lines.append(f"{corner.name:20s}" + " ".join(f"{cell:>15s}" for cell in cells))
+    return lines
+
+
+def predictions(result, corners, settings_ff):
+    """The figures that signoff measures, by its figure name, at nominal ibias, for make compare."""
+    figures = {}
+    for value in settings_ff:
+        figures[f"zt.ratio_{value:g}"] = result[f"zt_{value:g}"]
+        figures[f"psrr.atten_{value:g}_db"] = result[f"psrr_{value:g}"]
+    figures["supply.idd_max_ua"] = 1e6 * result["idd"]
+    return {name: {corner.name: round(float(values[0, index, 1]), 6) for index, corner in enumerate(corners)}
+            for name, values in figures.items()}
+
+
+def report(result, conditions, rows, worst):
+    corners = conditions.corners
+    evaluation = result["evaluation"]
+    lines = [f"integrator sizing, {len(corners)} corners, ibias x {', '.join(f'{scale:g}' for scale in SCALES)}",
+             "each cell: nominal ibias / worst over the ibias scales", ""]
+    lines += table_lines(result, corners, conditions.settings_ff)
+    lines += ["", "feedback factor at tt (fF)"]
+    for value in conditions.settings_ff:
+        terms = beta_terms(evaluation, value, 0)
+        lines.append(f"  {value:g} fF: " + ", ".join(f"{name} {number:.4g}" for name, number in terms.items()))
+    lines += ["", "return ratio T at fres and zt at tt, from T/(1+T) Cf_nominal/Cf and from the closed loop"]
+    for value in conditions.settings_ff:
+        ratio = complex(result["loop"][value][0, 0, 1])
+        phase = math.degrees(math.atan2(ratio.imag, ratio.real))
+        lines.append(f"  {value:g} fF: |T| {abs(ratio):.3f}, phase {phase:.1f} deg, "
+                     f"zt {float(result['zt_ideal'][value][0, 0, 1]):.4f} from T, "
+                     f"{float(result[f'zt_{value:g}'][0, 0, 1]):.4f} closed loop")
+    lines += ["", "supply rejection at tt by term (dB of each term alone)"]
+    for value in conditions.settings_ff:
+        terms = result["psrr_terms"][value]
+        lines.append(f"  {value:g} fF: " + ", ".join(f"{name} {float(number[0, 0, 1]):.1f}" for name, number in terms.items()))
+    lines += ["", "level budget after the trim (scheme 2), mV, worst corner and scale"]
+    for value in conditions.settings_ff:
+        terms = result[f"level_terms_{value:g}"]
+        lines.append(f"  {value:g} fF: " + ", ".join(f"{name} {1e3 * float(number.max()):.2f}" for name, number in terms.items())
+                     + f", half trim step {0.5 * TRIM_STEP_S * 1e9:.3g} ns")
+    lines += ["", "level budget with one delay set at tt and a constant ibias (scheme 1), mV, worst corner and scale"]
+    for value in conditions.settings_ff:
+        total, terms = result["scheme_one"][value]
+        place = np.unravel_index(int(np.argmax(total[0])), total[0].shape)
+        lines.append(f"  {value:g} fF: {1e3 * float(total[0][place]):.2f} at {corners[place[0]].name}, ibias x "
+                     f"{SCALES[place[1]]:g}; " + ", ".join(f"{name} {1e3 * float(number[0][place]):.2f}"
+                                                          for name, number in terms.items()))
+    lines += ["", "margins (1 means the row keeps exactly its required margin)"]
+    lines += [f"  {name}: {float(value[0]):.2f}" for name, value in worst.items()]
+    return "\n".join(lines) + "\n"
+
+
+def bench_include(sizes, settings):
+    return (f"* written by {COMMAND}; generated, do not edit\n"
+            f".param integrator_ibias = {sizes['ibias_ua'] * 1e-6:.6g} integrator_vref = {settings.vref_v:g} "
+            f"integrator_load = {settings.load_pf * 1e-12:.6g}\n")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="sizes of the integrator over the locked corners")
+    parser.add_argument("--settings", default="inputs/settings.toml")
+    parser.add_argument("--resonator", default="inputs/resonator.toml")
+    parser.add_argument("--limits", default="signoff/frontend.limits.toml")
+    parser.add_argument("--parasitics", default="inputs/parasitics.toml")
+    parser.add_argument("--tables", default="build/gmid")
+    parser.add_argument("--out", default="build/sizing/integrator.json")
+    parser.add_argument("--bench", default="build/benches/integrator.inc")
+    parser.add_argument("--generations", type=int, default=GENERATIONS)
+    args = parser.parse_args(argv)
+
+    try:
+        conditions, tables, rows, twins, references = read_inputs(args.settings, args.resonator, args.limits,
+                                                                  args.parasitics, args.tables)
+        found = search(tables, conditions, rows, twins, references, args.generations)
+        design = design_of(found.x)
+        result = figures(tables, conditions, design, twins, references)
+    except (InputError, SizingError, RangeError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    worst, _ = margins(result, rows, conditions.settings_ff)
+    sys.stdout.write(report(result, conditions, rows, worst))
+    sizes = sizes_of(design)
+    worst = {name: float(value[0]) for name, value in worst.items()}
+    short = {name: value for name, value in worst.items() if value < 1.0}
+    document = dict(sizes, written_by=COMMAND, evaluations=int(found.nfev),
+                    predictions=predictions(result, conditions.corners, conditions.settings_ff),
+                    margins={name: round(float(value), 4) for name, value in worst.items()},
+                    beta={f"{value:g}": beta_terms(result["evaluation"], value, 0)
+                          for value in conditions.settings_ff})
+    if short:
+        print("error: the specification is not met with its margins: "
+              + "; ".join(f"{name} at {value:.2f} of its margin" for name, value in short.items()), file=sys.stderr)
+        return 3
+    settings = read_settings(args.settings)
+    write_text(args.out, json.dumps(document, indent=1) + "\n")
+    write_text(args.bench, bench_include(sizes, settings))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,36 @@
+{%- macro mos(name, drain, gate, source, body, device) -%}
+{{ prefix.mos }}{{ name }} {{ drain }} {{ gate }} {{ source }} {{ body }} sg13_hv_{{ device.kind }} w={{ device.w }}u l={{ device.l }}u ng={{ device.ng }}
+{%- endmacro -%}
+{%- macro mim(name, top, bottom, side) -%}
+{{ prefix.mim }}{{ name }} {{ top }} {{ bottom }} cap_cmim w={{ side }}u l={{ side }}u
+{%- endmacro -%}
+.subckt integrator sense out gate vref ibias az hold rst {% for group in groups %}{{ group.select }} {% endfor %}vdd vss
+
+* gain device and cascodes
+{{ mos("m1", "drain1", "gate", "vss", "vss", devices.m1) }}
+{{ mos("cascoden", "out", "vref", "drain1", "vss", devices.cascoden) }}
+{{ mos("cascodep", "out", "ibias", "source2", "vdd", devices.cascodep) }}
+{{ mos("load", "source2", "pbias", "vdd", "vdd", devices.load) }}
+
+* bias branch, mirror 1:{{ mirror }}
+{{ mos("diode", "pbias", "pbias", "vdd", "vdd", devices.diode) }}
+{{ mos("stack", "ibias", "ibias", "pbias", "vdd", devices.stack) }}
+{{ mim("decouple", "pbias", "vdd", capacitors.decouple) }}
+
+* offset storage and phase switches
+{{ mim("caz", "gate", "sense", capacitors.caz) }}
+{{ mos("reset", "out", "rst", "sense", "vss", devices.reset) }}
+{{ mos("autozero", "gate", "az", "out", "vss", devices.autozero) }}
+{{ mos("hold", "sense", "hold", "vref", "vss", devices.hold) }}
+
+* feedback bank and group selection
+xbank sense {% for group in groups %}{{ group.bottom }} {% endfor %}vss feedback_bank
+{% for group in groups %}
+{{ mos("inverter" ~ group.name ~ "n", group.select ~ "_b", group.select, "vss", "vss", devices.inverter_n) }}
+{{ mos("inverter" ~ group.name ~ "p", group.select ~ "_b", group.select, "vdd", "vdd", devices.inverter_p) }}
+{{ mos("out" ~ group.name ~ "n", group.bottom, group.select, "out", "vss", devices.bank_n) }}
+{{ mos("out" ~ group.name ~ "p", group.bottom, group.select ~ "_b", "out", "vdd", devices.bank_p) }}
+{{ mos("vref" ~ group.name ~ "n", group.bottom, group.select ~ "_b", "vref", "vss", devices.bank_n) }}
+{{ mos("vref" ~ group.name ~ "p", group.bottom, group.select, "vref", "vdd", devices.bank_p) }}
+{% endfor %}
+.ends integrator

@@ -1,0 +1,80 @@
+import json
+
+import pytest
+
+from fanlight.compare import compare, main, read_predictions, read_values
+from fanlight.errors import InputError
+from fanlight.limits import read_limits
+
+
+@pytest.fixture(scope="module")
+def rows(root):
+    return read_limits(root / "signoff" / "frontend.limits.toml")[1]
+
+
+def values_of(pairs):
+    return {key: (value, "schematic") for key, value in pairs.items()}
+
+
+@pytest.mark.parametrize("predicted, inside", [(1.0499, True), (1.0501, False), (0.9501, True), (0.9499, False)])
+def test_relative_tolerance_both_ways(rows, predicted, inside):
+    lines, faults = compare({"zt.ratio_150": {"tt": predicted}}, values_of({("zt_150", "tt"): 1.0}), rows)
+    assert (not faults) == inside
+    assert len(lines) == 1
+
+
+@pytest.mark.parametrize("predicted, inside", [(41.99, True), (42.01, False), (38.01, True), (37.99, False)])
+def test_decibels_both_ways(rows, predicted, inside):
+    _, faults = compare({"psrr.atten_150_db": {"tt": predicted}}, values_of({("psrr_150", "tt"): 40.0}), rows)
+    assert (not faults) == inside
+
+
+def test_a_prediction_without_a_measurement_fails(rows):
+    _, faults = compare({"supply.idd_max_ua": {"tt": 40.0, "ss_cwcs_2v97_85c": 48.0}},
+                        values_of({("idd", "tt"): 40.0}), rows)
+    assert faults == ["supply.idd_max_ua at ss_cwcs_2v97_85c: predicted 48, no measurement"]
+
+
+def test_a_figure_that_no_row_measures_fails(rows):
+    _, faults = compare({"zt.ratio_450": {"tt": 1.0}}, {}, rows)
+    assert faults == ["zt.ratio_450: no row of the limits measures it"]
+
+
+def test_a_figure_without_tolerance_is_an_error(rows):
+    with pytest.raises(InputError):
+        compare({"noise.vout_rms_300_mv": {"tt": 1.0}}, {}, rows)
+
+
+@pytest.mark.parametrize("text, key", [
+    ("row,where,value\nzt_150,tt,high\n", "line 2"),
+    ("row,where,value\nzt_150,tt,nan\n", "line 2"),
+    ("row,value\nzt_150,1\n", "line 2"),
+])
+def test_garbled_values(tmp_path, text, key):
+    path = tmp_path / "values.csv"
+    path.write_text(text)
+    with pytest.raises(InputError) as caught:
+        read_values(path)
+    assert caught.value.key == key and caught.value.path == str(path)
+
+
+def test_missing_files(tmp_path):
+    with pytest.raises(InputError):
+        read_values(tmp_path / "none.csv")
+    with pytest.raises(InputError):
+        read_predictions(tmp_path / "none.json")
+    (tmp_path / "sizes.json").write_text(json.dumps({"predictions": {}}))
+    with pytest.raises(InputError):
+        read_predictions(tmp_path / "sizes.json")
+
+
+def test_command(root, tmp_path):
+    sizes = tmp_path / "sizes.json"
+    values = tmp_path / "values.csv"
+    sizes.write_text(json.dumps({"predictions": {"zt.ratio_150": {"tt": 0.9}}}))
+    values.write_text("row,where,value,unit,netlist\nzt_150,tt,0.91,ratio,schematic\n")
+    limits = str(root / "signoff" / "frontend.limits.toml")
+    assert main(["--sizes", str(sizes), "--values", str(values), "--limits", limits]) == 0
+    values.write_text("row,where,value,unit,netlist\nzt_150,tt,0.99,ratio,schematic\n")
+    assert main(["--sizes", str(sizes), "--values", str(values), "--limits", limits]) == 1
+    assert main(["--sizes", str(tmp_path / "none.json"), "--values", str(values), "--limits", limits]) == 2

@@ -1,0 +1,215 @@
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from conftest import ROOT, write_settings
+from fanlight.errors import InputError
+from fanlight.inputs import read_settings
+from fanlight.integrator import sizer
+from fanlight.integrator.netlist import views
+from fanlight.integrator.sizes import read_sizes
+
+SIZES = ROOT / "build" / "sizing" / "integrator.json"
+
+
+@pytest.fixture(scope="module")
+def sized():
+    return read_sizes(SIZES)
+
+
+@pytest.fixture(scope="module")
+def texts(root):
+    return views(read_settings(root / "inputs" / "settings.toml"), SIZES)
+
+
+def instances(text):
+    return [line.split() for line in text.splitlines() if line and line[0] in "xXMC"]
+
+
+# netlist views
+
+@pytest.mark.parametrize("view", ["spice", "cdl"])
+def test_ports_and_kit_devices_only(texts, view):
+    text = texts[view]
+    assert re.search(r"^\.subckt integrator sense out gate vref ibias az hold rst sel150 sel300 sel600 vdd vss$",
+                     text, re.MULTILINE)
+    assert not re.search(r"\bm\s*=", text)
+    models = {line[-1] if "=" not in line[-1] else next(word for word in line if word.startswith(("sg13", "cap")))
+              for line in instances(text)}
+    assert models == {"sg13_hv_nmos", "sg13_hv_pmos", "cap_cmim", "feedback_bank"}
+
+
+def test_views_share_devices_and_differ_in_prefix(texts):
+    spice, cdl = instances(texts["spice"]), instances(texts["cdl"])
+    assert len(spice) == len(cdl) == 30
+    for simulated, checked in zip(spice, cdl):
+        assert simulated[1:] == checked[1:]
+        if simulated[-1] == "feedback_bank":
+            assert simulated[0] == checked[0] == "xbank"
+        else:
+            assert simulated[0][0] == "x" and checked[0][0] in "MC" and simulated[0][1:] == checked[0][1:]
+
+
+def test_capacitors_top_plate_first(texts):
+    lines = {line[0]: line for line in instances(texts["spice"])}
+    assert lines["xcaz"][1:3] == ["gate", "sense"]
+    assert lines["xdecouple"][1:3] == ["pbias", "vdd"]
+
+
+def test_no_pmos_on_gate_or_sense(texts):
+    for line in instances(texts["spice"]):
+        if "sg13_hv_pmos" in line:
+            assert not {"gate", "sense"} & set(line[1:5]), line
+        if line[0] in ("xreset", "xautozero", "xhold"):
+            assert line[5] == "sg13_hv_nmos" and line[4] == "vss", line
+
+
+def test_load_is_the_mirror_times_the_diode(texts, sized):
+    lines = {line[0]: line for line in instances(texts["spice"])}
+    mirror = sized["mirror"]
+    assert mirror >= 4
+    diode, load = sized["devices"]["diode"], sized["devices"]["load"]
+    assert (load["w"], load["ng"]) == (pytest.approx(mirror * diode["w"]), mirror * diode["ng"])
+    assert f"ng={load['ng']}" in lines["xload"]
+
+
+# sizes file
+
+def good_sizes():
+    return json.loads(SIZES.read_text())
+
+
+@pytest.mark.parametrize("edit, key", [
+    (lambda table: table.pop("mirror"), "mirror"),
+    (lambda table: table.update(mirror=3), "mirror"),
+    (lambda table: table.update(mirror=4.5), "mirror"),
+    (lambda table: table["devices"].pop("m1"), "devices.m1"),
+    (lambda table: table["devices"]["m1"].update(kind="pmos"), "devices.m1.kind"),
+    (lambda table: table["devices"]["hold"].update(l=0.4), "devices.hold.l"),
+    (lambda table: table["devices"]["reset"].update(w="wide"), "devices.reset.w"),
+    (lambda table: table["devices"]["stack"].update(ng=0), "devices.stack.ng"),
+    (lambda table: table["capacitors"].update(caz=1.0), "capacitors.caz"),
+    (lambda table: table["devices"]["load"].update(ng=table["devices"]["load"]["ng"] + 1), "devices.load"),
+])
+def test_bad_sizes_name_file_and_key(tmp_path, edit, key):
+    table = good_sizes()
+    edit(table)
+    path = tmp_path / "integrator.json"
+    path.write_text(json.dumps(table))
+    with pytest.raises(InputError) as caught:
+        read_sizes(path)
+    assert caught.value.key == key and caught.value.path == str(path)
+
+
+def test_garbled_or_missing_sizes(tmp_path):
+    path = tmp_path / "integrator.json"
+    path.write_text("{ibias_ua: 8")
+    with pytest.raises(InputError) as caught:
+        read_sizes(path)
+    assert caught.value.key == "(file)"
+    with pytest.raises(InputError):
+        read_sizes(tmp_path / "none.json")
+
+
+# model against hand calculations
+
+@pytest.fixture(scope="module")
+def evaluated(root):
+    conditions, tables, rows, twins, references = sizer.read_inputs(
+        root / "inputs" / "settings.toml", root / "inputs" / "resonator.toml",
+        root / "signoff" / "frontend.limits.toml", root / "inputs" / "parasitics.toml", root / "build" / "gmid")
+    table = good_sizes()
+    design = {"ibias_a": np.array([table["ibias_ua"] * 1e-6]), "mirror": np.array([float(table["mirror"])])}
+    for name, device in table["devices"].items():
+        design[f"{name}_w"], design[f"{name}_l"] = np.array([device["w"]]), np.array([device["l"]])
+    for name, side in table["capacitors"].items():
+        design[name] = np.array([side])
+    result = sizer.figures(tables, conditions, design, twins, references)
+    return conditions, result
+
+
+def test_feedback_factor_against_a_hand_calculation(evaluated):
+    conditions, result = evaluated
+    evaluation = result["evaluation"]
+    terms = sizer.beta_terms(evaluation, 150, 0)
+    m1, cascode = evaluation.m1, evaluation.cascoden
+    # the gate-drain capacitance of M1 sees the cascode node swing against the gate, gm1/(gm + gmb) of the cascode
+    miller = ((m1["cgd"] + m1["cgdol"]) * m1["gm"] / (cascode["gm"] + cascode["gmb"]))[0, 0, 1]
+    caz = evaluation.capacitor("caz")[0, 0, 1]
+    gate = (m1["cgg"] + m1["cgsol"] + m1["cgdol"])[0, 0, 1] + miller
+    series = caz * gate / (caz + gate) * 1e15
+    others = terms["cp"] + terms["unselected"] + terms["bank_top"] + terms["switches"] + series
+    hand = terms["cf"] / (terms["cf"] + others)
+    assert terms["beta_model"] == pytest.approx(hand, rel=5e-3)
+    assert terms["beta_model"] == pytest.approx(0.0215, rel=0.05)
+
+
+def test_transimpedance_from_the_return_ratio_near_the_closed_loop(evaluated):
+    conditions, result = evaluated
+    for value in conditions.settings_ff:
+        # T/(1+T)/(j w Cf) leaves out the feedthrough from sense to out, about 2 % at 150 fF
+        ratio = result[f"zt_{value:g}"] / result["zt_ideal"][value]
+        assert np.all(np.abs(ratio - 1) < 0.03), (value, ratio.min(), ratio.max())
+
+
+def test_supply_current_is_every_branch(evaluated):
+    _, result = evaluated
+    evaluation = result["evaluation"]
+    table = good_sizes()
+    at_tt = 1e6 * result["idd"][0, 0, 1]
+    assert at_tt == pytest.approx(table["ibias_ua"] * (1 + table["mirror"]), rel=1e-9)
+
+
+# the sizer as a command: bad input names the file and key and keeps what was built
+
+def run_sizer(root, tmp_path, *arguments):
+    out = tmp_path / "sizing" / "integrator.json"
+    bench = tmp_path / "sizing" / "integrator.inc"
+    out.parent.mkdir(exist_ok=True)
+    out.write_text("earlier build\n")
+    bench.write_text("earlier build\n")
+    environment = dict(os.environ, PYTHONPATH=str(root / "src"))
+    done = subprocess.run([sys.executable, "-m", "fanlight.integrator.sizer", "--out", str(out), "--bench", str(bench),
+                           *arguments], cwd=root, env=environment, capture_output=True, text=True)
+    assert out.read_text() == bench.read_text() == "earlier build\n"
+    return done
+
+
+def test_missing_table(root, tmp_path):
+    empty = tmp_path / "gmid"
+    empty.mkdir()
+    done = run_sizer(root, tmp_path, "--tables", str(empty))
+    assert done.returncode == 2
+    assert f"{empty}/" in done.stderr and "no such table" in done.stderr
+
+
+def test_garbled_limits(root, tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text((root / "signoff" / "frontend.limits.toml").read_text().replace('process = "ss"', 'process = 5', 1))
+    done = run_sizer(root, tmp_path, "--limits", str(limits))
+    assert done.returncode == 2
+    assert f"{limits}: corner[1].process:" in done.stderr
+
+
+def test_setting_the_bank_cannot_build(root, tmp_path):
+    settings = write_settings(tmp_path, cf_ff="[149.9, 300, 600]")
+    done = run_sizer(root, tmp_path, "--settings", str(settings))
+    assert done.returncode == 2
+    assert f"{settings}: cf_ff:" in done.stderr
+
+
+def test_infeasible_specification_reports_its_best_margin(root, tmp_path):
+    limits = tmp_path / "frontend.limits.toml"
+    text = (root / "signoff" / "frontend.limits.toml").read_text()
+    row = 'figure = "supply.idd_max_ua"\ncell = "integrator"\nunit = "uA"\nmax = 100\n'
+    assert text.count(row) == 1
+    limits.write_text(text.replace(row, row.replace("max = 100", "max = 10")))
+    done = run_sizer(root, tmp_path, "--limits", str(limits), "--generations", "2")
+    assert done.returncode == 3
+    assert "idd at" in done.stderr and "of its margin" in done.stderr
