@@ -27,6 +27,9 @@ RESONATOR := inputs/resonator.toml
 GMID ?= build/gmid
 TABLES := $(TABLE_NAMES:%=$(GMID)/%.npz)
 SOURCES := $(shell find src/fanlight -name '*.py' -o -name '*.j2')
+# what the sizer reads, so that a change elsewhere, a template say, does not search again
+SIZER_SOURCES := $(wildcard src/fanlight/integrator/*.py) $(addprefix src/fanlight/,gmid/lookup.py gmid/tables.py \
+    kit.py limits.py calibrate.py inputs.py resonator.py names.py errors.py files.py ngspice.py feedback_bank/plan.py)
 LIMITS := signoff/frontend.limits.toml
 PARASITICS := inputs/parasitics.toml
 SIZES := build/sizing/integrator.json
@@ -81,7 +84,7 @@ build/gds/%.gds: $$(call leaf_gds,$$*) $(SOURCES) $(SETTINGS) | $(READY) tools
 	$(PYTHON) -m fanlight.layout $* --settings $(SETTINGS) --cells build/gds/cells --out $@ > build/gds/$*.map
 
 # the sizer searches over every locked corner and writes the sizes and the bias of the benches
-$(SIZES) build/benches/integrator.inc &: $(SOURCES) $(SETTINGS) $(RESONATOR) $(LIMITS) $(PARASITICS) $(TABLES) | $(READY)
+$(SIZES) build/benches/integrator.inc &: $(SIZER_SOURCES) $(SETTINGS) $(RESONATOR) $(LIMITS) $(PARASITICS) $(TABLES) | $(READY)
 	mkdir -p build/sizing
 	$(PYTHON) -m fanlight.integrator.sizer --out $(SIZES) --bench build/benches/integrator.inc | tee build/sizing/integrator.report
 

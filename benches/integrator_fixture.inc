@@ -1,5 +1,6 @@
 * stimulus of the integrator benches: supply, reference, PTAT bias, phase controls and the held integrate state
 .param s150=1 s300=0 s600=0 az_on=1 hold_on=1 rst_on=0 held_caz=0 held_link=0 stored=0 supply_ac=0 input_ac=0 ibias_scale=1
+.param hold_inductance=1e6
 
 vdd vdd 0 dc {vdd} ac {supply_ac}
 vref vref 0 {integrator_vref}
@@ -25,7 +26,7 @@ iin 0 sense dc 0 ac {input_ac}
 * to sense through 1 MH; both stay open for the auto-zero operating point that gives the stored voltage, and the
 * reset state keeps only the first
 vheld sense held1 {stored}
-lheld held1 held2 1e6
+lheld held1 held2 {hold_inductance}
 rheld held2 gate {held_caz > 0.5 ? 1e-3 : 1e16}
-llink out link1 1e6
+llink out link1 {hold_inductance}
 rlink link1 sense {held_link > 0.5 ? 1e-3 : 1e16}

@@ -38,7 +38,10 @@ First review
      - M1's gate is a port. The AC benches hold the auto-zero operating point with a DC source and 1 MH across CAZ and
        1 MH from out to sense, print the DC level of out, and are compared with switched transients at tt and at one
        2.97 V corner.
-     - Nothing yet. The zt, psrr and noise benches will.
+     - benches/zt.sp, psrr.sp and noise.sp hold the state this way and print the DC level of out (1.648 V at tt).
+       tests/test_transient.py compares zt within 5 % and psrr within 2 dB with switched transients at tt and at
+       ss_cwcs_2v97_85c, and tests/test_noise_hold.py shows that scaling the 1 MH elements by 0.1 and 10 leaves
+       the noise figure within 0.1 %.
    * - DR-3
      - An off hv PMOS on the gate net couples 0.44 fF per um and leaks 3.8 pA at ff, 85 C and 3.63 V. One fF from vdd
        to the gate gave -32 dB at 150 fF, and a 4 um PMOS switch gave 21.6 dB against 26 dB. Its leakage moved the
@@ -46,23 +49,30 @@ First review
      - high
      - NMOS-only switches with the body on vss on the gate and sense nets. The supply model adds injection into
        sense and into the gate, and the level model adds leakage. The gate net is shielded like sense.
-     - Nothing yet. The switch cell, the sizer, the psrr and leakage benches and the layout check will.
+     - The reset, auto-zero and hold switches are NMOS with their bodies on vss, and tests/test_integrator.py
+       fails if a PMOS touches the gate or sense net. The sizer's supply model carries terms on sense and on the
+       gate, and its level model the leakage term. benches/psrr.sp measures the supply rejection on the schematic
+       (37.7 dB at worst), and the divider fault (tests/faults/pmos_divider.patch) is caught by psrr_150. The switch
+       cell, the leakage bench, the extracted couplings and the layout check come with the layout.
    * - DR-4
      - 33 corners and 30 Monte Carlo samples over three settings need 189 ring-down transients of 54 to 119 s each,
        85 to 190 minutes on two cores, against 60 minutes of CI.
      - high
      - Locked corners are tt and seven extremes. Every other crossing runs outside CI in ``make crossings``. The
        ring-down starts from .ic and saves three vectors, for about 8 s of CPU per setting.
-     - .ci/run prints the wall time of every stage. The ring-down budget is not met or measured yet, because the
-       ringdown bench and ``make crossings`` are not built.
+     - .ci/run prints the wall time of every stage. ``make crossings`` runs the shortest benches at every
+       crossing outside CI (doc/crossings.rst). The ring-down budget is not measured yet, because the ringdown
+       bench is not built.
    * - DR-5
      - Calibration changed the sizes in build/, which CI did not rebuild, so either [[rebuilt]] failed or what was
        signed off was not calibrated.
      - medium
      - inputs/parasitics.toml is generated, committed and read by the sizer, and CI fails when an extracted value has
        moved by more than 2 %. [[rebuilt]] compares committed views with copies built under build/.
-     - The [[rebuilt]] entries for netlist/feedback_bank.spice, .cdl and lef/feedback_bank.lef. Nothing yet for the
-       calibration itself, which comes with the integrator's layout.
+     - The [[rebuilt]] entries for the netlists, the LEF and the bench includes. ``make calibrate`` writes the
+       extracted bank's figures into inputs/parasitics.toml, which the sizer reads, and ``make test`` extracts the
+       bank again and fails when a figure has moved by more than 2 % (``make check-calibration``). The integrator's
+       own nets are calibrated once its layout exists.
    * - DR-6
      - A bank of 9.4 fF units missing one unit gives 63/16 = 3.94, inside 3.92 to 4.08, so the tiler fault passed. A
        divider patch in the netlist template alone left the extracted layout unchanged. Text tables of 3.8 GB were
@@ -70,14 +80,17 @@ First review
      - medium
      - A unit of at least 37.5 fF. The divider patch draws the divider in the assembly too. Tables go to npz.
      - The unit floor in the bank plan and its cases in tests/test_settings.py. The faults tiler_drops_unit_ratio
-       and tiler_drops_unit_lvs, which signoff catches at a ratio of 3.752. The divider fault and the tables are not
-       built yet.
+       and tiler_drops_unit_lvs, which signoff catches at a ratio of 3.752. The divider fault
+       (tests/faults/pmos_divider.patch) draws the divider in the template and fails psrr_150 at -12.5 dB; it is
+       to be drawn in the assembly too once the layout exists. The tables are npz, and every fault lists them in
+       its needs.
    * - DR-7
      - At ss, 85 C, 2.97 V and CAP wcs beta is about 2.3 % at 150 fF, so T(fres) of 1.85 needs 0.67 mS and 35 to
        47 uA in M1, and a 1:1 reference diode takes the total past 100 uA.
      - medium
      - The mirror ratio is a sizer variable of at least 1:4.
-     - Nothing yet. The sizer and the supply bench will.
+     - The mirror ratio is a variable of the sizer with a floor of 4, and tests/test_integrator.py checks the load
+       against it. The search took 7 and 43.3 uA at tt, and benches/supply.sp measures 51.4 uA at worst.
    * - DR-8
      - trnoise does not repeat between runs, so fixed-seed study runs would not reproduce.
      - low
@@ -92,7 +105,9 @@ First review
      - Stability in the unity-gain auto-zero and reset states, where beta is near 1, was not settled.
      - open
      - The autozero bench prints overshoot and settling there, and the sizer checks phase margin there.
-     - Nothing yet. The autozero bench and the sizer will.
+     - The sizer keeps the phase margin at least 65 degrees in the reset and auto-zero states at every setting
+       (80 degrees at worst in its model). The autozero bench, which will measure overshoot and settling, is not
+       built yet.
 
 Second review
 -------------
@@ -179,3 +194,55 @@ of C2-1 in a second simulation with the decay removed (69.6 mV at 1 mS against 7
      - medium
      - rppd for the constant-gm resistor, and a trim step whose half plus the drift stays inside 10 %.
      - Nothing yet. The band-pass sizer will; unbuilt:case:trim_held holds it.
+
+Review of the release scheme
+----------------------------
+
+The design review record's entries RS-1 to RS-5 changed the level model and the order of release schemes. They
+are covered as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - RS-1
+     - The plan weighted the reset switch's resistance by Csense/Cf, which asks for about 64 ohm, while the switch
+       across Cf only sets out - sense = i R.
+     - high
+     - The level model takes I0 (Csense/(gm Cf) + R), and the reset switch is sized for its injection with R bounded
+       by the reset state's phase margin.
+     - The sizer's level model carries both terms (src/fanlight/integrator/model.py, level_terms) and the search
+       sizes the reset switch (2.4 um, with at least 80 degrees of margin in the reset state). No bench measures the level yet;
+       the ringdown bench will.
+   * - RS-2
+     - One fixed delay with ibias +/-10 % does not fit 100 uA.
+     - high
+     - Scheme 1 is recorded as failing on paper and scheme 2 trims the delay per die with a PTAT ibias.
+     - The sizer prints scheme 1's budget (42.0 mV at 150 fF, the gm term 34.5 mV) and keeps scheme 2's within
+       13 mV at every locked corner and ibias scale (doc/integrator.rst, Output level). The level rows stay open.
+   * - RS-3
+     - The release at the simulated current peak is not what the timing logic sees; the hold switch's resistance
+       delays the current by Cp R_hold.
+     - high
+     - The release is a drive zero crossing plus a quarter period plus td, and the sizer adds Cp R_hold and its
+       spread to the budget.
+     - The level budget carries the drift of Cp R_hold and of the reset switch's turn-off, and the search widened
+       the hold switch to 99.5 um for it. The ringdown bench that releases from the drive is not built yet.
+   * - RS-4
+     - A replica delay (scheme 3) tracks Z only in its ramp.
+     - high
+     - Scheme 3 comes last, with its spread and cornerCAP tracking in the model before it is built.
+     - Nothing yet. Scheme 3 is not needed while scheme 2 fits the budget on paper.
+   * - RS-5
+     - The level's worst case (150 fF, 85 C, ibias -10 %) is in no locked corner.
+     - medium
+     - ``make crossings`` runs the ringdown at 150 fF at ibias +/-10 % and the Monte Carlo away from the trim point.
+     - The sizer evaluates every row at ibias 0.9, 1 and 1.1, and ``make crossings`` runs the zt, psrr and
+       supply benches at those scales. The ringdown and its Monte Carlo are not built, so the crossings do not run
+       them yet.
+

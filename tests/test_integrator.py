@@ -158,6 +158,28 @@ def test_transimpedance_from_the_return_ratio_near_the_closed_loop(evaluated):
         assert np.all(np.abs(ratio - 1) < 0.03), (value, ratio.min(), ratio.max())
 
 
+def test_noise_of_m1_against_a_hand_calculation(evaluated):
+    conditions, result = evaluated
+    evaluation = result["evaluation"]
+    # in band the loop refers M1's drain noise to the gate by 1/gm1, to sense by 1/k and to out by 1/beta
+    frequency = np.array([1e5])
+    white, _ = evaluation.noise_density(300, frequency)["m1"]
+    m1 = evaluation.m1
+    hand = m1["sid"] / (m1["gm"] * evaluation.gate_share() * evaluation.feedback_factor(300)) ** 2
+    assert white[0, 0, 1, 0] == pytest.approx(hand[0, 0, 1], rel=0.05)
+    assert 1e3 * result["noise"][0, 0, 1] == pytest.approx(0.53, rel=0.1)
+
+
+def test_flicker_follows_the_kit_exponent(evaluated):
+    conditions, result = evaluated
+    evaluation = result["evaluation"]
+    _, flicker = evaluation.noise_density(300, np.array([1e4, 1e5]))["load"]
+    # the transfer is flat below the loop's corner, so the ratio over a decade is the pmos exponent
+    exponent = np.log10(flicker[0, 0, 1, 0] / flicker[0, 0, 1, 1])
+    assert exponent == pytest.approx(conditions.flicker_exponents["pmos"], abs=0.02)
+    assert conditions.flicker_exponents == {"nmos": 1.0, "pmos": 1.152}
+
+
 def test_supply_current_is_every_branch(evaluated):
     _, result = evaluated
     evaluation = result["evaluation"]

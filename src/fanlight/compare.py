@@ -9,7 +9,8 @@ from fanlight.errors import InputError
 from fanlight.limits import read_limits
 
 # relative tolerance, or absolute in dB for the figures in dB
-TOLERANCES = {"zt.": ("relative", 0.05), "supply.": ("relative", 0.05), "psrr.": ("absolute", 2.0)}
+TOLERANCES = {"zt.": ("relative", 0.05), "supply.": ("relative", 0.05), "psrr.": ("absolute", 2.0),
+              "noise.": ("relative", 0.05)}
 
 
 def tolerance(figure):

@@ -61,6 +61,23 @@ def mim_constants(corner="cap_typ"):
     return carea, cperi
 
 
+def flicker_exponent(device):
+    """The PSP's flicker exponent efo of sg13_hv_nmos or sg13_hv_pmos, from the kit's parameter library."""
+    path = models() / "sg13g2_moshv_parm.lib"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise InputError(path, "(file)", f"cannot be read: {error}") from None
+    name = f"sg13g2_hv_{device}_psp"
+    block = re.search(rf"^\.model\s+{name}\s+psp103va\b(.*?)(?=^\.model|\Z)", text, re.MULTILINE | re.DOTALL)
+    if not block:
+        raise InputError(path, name, "model not found")
+    match = re.search(r"\befo\s*=\s*([-+0-9.eE]+)", block.group(1))
+    if not match:
+        raise InputError(path, f"{name}.efo", "not found")
+    return float(match.group(1))
+
+
 def spiceinit():
     path = root() / "libs.tech" / "ngspice" / ".spiceinit"
     try:

@@ -12,6 +12,8 @@ TABLE_WIDTH_UM = 10.0
 TERMS = ("bias", "load", "out", "sense", "gate")
 STATES = ("integrate", "reset", "autozero")
 MARGIN_FREQUENCIES = np.geomspace(1e5, 2e9, 12)
+NOISE_BAND_HZ = (1e4, 2e7)
+NOISE_FREQUENCIES = np.geomspace(*NOISE_BAND_HZ, 67)
 REFINEMENTS = 9
 SATURATION_FLOOR_V = 0.1
 
@@ -37,6 +39,7 @@ class Conditions:
     corners: tuple
     cap_constants: dict
     switches: dict
+    flicker_exponents: dict
 
 
 def ptat(temp_c):
@@ -341,6 +344,47 @@ class Evaluation:
                 terms[value] = {term: -20 * np.log10(np.maximum(np.abs(share), 1e-30))
                                 for term, share in shares.items()}
         return result, terms
+
+    def noise_sources(self):
+        """Each device's drain noise current as the nodes it flows between, with its white density and its flicker
+        density at 1 Hz, in A2/Hz."""
+        return {
+            "m1": (("cascode", "ground"), self.m1, "nmos"),
+            "cascoden": (("out", "cascode"), self.cascoden, "nmos"),
+            "cascodep": (("source2", "out"), self.cascodep, "pmos"),
+            "load": (("vdd", "source2"), self.load, "pmos"),
+            "diode": (("vdd", "pbias"), self.diode, "pmos"),
+            "stack": (("pbias", "bias"), self.stack, "pmos"),
+        }
+
+    def noise_density(self, setting, frequencies):
+        """Output noise density in V2/Hz in the integrate state, by device, from each device's white and 1/f
+        drain current noise through the closed loop, on a last axis of frequencies."""
+        network = self.network("integrate", setting)
+        sources = self.noise_sources()
+        omegas = 2 * np.pi * frequencies
+        matrices = (network.conductances[..., None, :, :]
+                    + 1j * omegas[:, None, None] * network.capacitances[..., None, :, :])
+        injections = np.zeros(self.shape + (len(frequencies), len(NODES), len(sources)), dtype=complex)
+        for column, ((drain, source), _, _) in enumerate(sources.values()):
+            for node, sign in ((drain, -1.0), (source, 1.0)):
+                if node not in ("ground", "vdd"):
+                    injections[..., NODES.index(node), column] = sign
+        transfer = np.abs(np.linalg.solve(matrices, injections)[..., NODES.index("out"), :]) ** 2
+        result = {}
+        for column, (name, (_, point, kind)) in enumerate(sources.items()):
+            white = transfer[..., column] * point["sid"][..., None]
+            flicker = (transfer[..., column] * point["sfl"][..., None]
+                       / frequencies ** self.conditions.flicker_exponents[kind])
+            result[name] = (white, flicker)
+        return result
+
+    def output_noise(self, setting, frequencies=NOISE_FREQUENCIES):
+        """Output noise in V rms over the band of frequencies, in total and by device."""
+        result = {name: np.sqrt(np.trapezoid(white + flicker, frequencies, axis=-1))
+                  for name, (white, flicker) in self.noise_density(setting, frequencies).items()}
+        total = np.sqrt(sum(value ** 2 for value in result.values()))
+        return total, result
 
     def supply_current(self):
         return self.reference + self.current

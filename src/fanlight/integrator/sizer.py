@@ -50,8 +50,10 @@ FIXED = {
 DECOUPLE_UM = 30.0
 
 # the margins that the search keeps on every binding row
-MARGIN = {"zt": 0.01, "phase_deg": 5.0, "psrr_db": 3.0, "idd_ua": 5.0, "level_mv": 2.0, "headroom_v": 0.05}
+MARGIN = {"zt": 0.01, "phase_deg": 5.0, "psrr_db": 3.0, "idd_ua": 5.0, "level_mv": 2.0, "headroom_v": 0.05,
+          "noise_mv": 0.2}
 PHASE_MARGIN_DEG = 60.0
+NOISE_SETTING_FF = 300
 NODE_OF_AUTOZERO_V = 0.65
 
 # off-state leakage of an hv NMOS switch at 85 C, from the design review's probe (2 fA for a 4 um device)
@@ -143,7 +145,8 @@ def read_inputs(settings_path, resonator_path, limits_path, parasitics_path, tab
         lm_h=resonator.lm_h, cp_f=resonator.cp_f, vref_v=settings.vref_v, load_f=settings.load_pf * 1e-12,
         settings_ff=tuple(group.cf_ff for group in bank.groups),
         group_units=tuple(group.units for group in bank.groups), unit_side_um=bank.side_um, bank=parasitics,
-        corners=tuple(corners), cap_constants=constants, switches=switches)
+        corners=tuple(corners), cap_constants=constants, switches=switches,
+        flicker_exponents={device: kit.flicker_exponent(device) for device in ("nmos", "pmos")})
     return conditions, tables, rows, twins, references
 
 
@@ -222,6 +225,9 @@ def figures(tables, conditions, design, twins, references, scales=SCALES, detail
         settings = [max(conditions.settings_ff)] if state == "integrate" else conditions.settings_ff
         margins = [margin_scales.phase_margin(state, value)[0] for value in settings]
         result[f"phase_{state}"] = np.broadcast_to(np.min(margins, axis=0), evaluation.shape)
+    noise, by_device = (evaluation if detail else margin_scales).output_noise(NOISE_SETTING_FF)
+    result["noise"] = np.broadcast_to(noise, evaluation.shape)
+    result["noise_by_device"] = by_device
     if detail:
         result["scheme_one"] = scheme_one(tables, conditions, design, scales)
     result["idd"] = evaluation.supply_current()
@@ -267,6 +273,8 @@ def margins(result, rows, settings_ff):
         checks[f"phase_{state}"] = (result[f"phase_{state}"] - PHASE_MARGIN_DEG) / MARGIN["phase_deg"]
     _, high = limit(rows, "idd")
     checks["idd"] = (high - 1e6 * result["idd"]) / MARGIN["idd_ua"]
+    _, high = limit(rows, f"noise_{NOISE_SETTING_FF}")
+    checks[f"noise_{NOISE_SETTING_FF}"] = (high - 1e3 * result["noise"]) / MARGIN["noise_mv"]
     checks["headroom"] = result["headroom"] / MARGIN["headroom_v"]
     return {name: np.nan_to_num(np.min(value, axis=(1, 2)), nan=-1e3) for name, value in checks.items()}, checks
 
@@ -320,15 +328,15 @@ def beta_terms(evaluation, setting, corner):
 
 def table_lines(result, corners, settings_ff):
     columns = [f"zt_{value:g}" for value in settings_ff] + [f"psrr_{value:g}" for value in settings_ff]
-    columns += [f"level_{value:g}" for value in settings_ff] + ["idd", "phase_integrate", "phase_reset",
+    columns += [f"level_{value:g}" for value in settings_ff] + ["idd", "noise", "phase_integrate", "phase_reset",
                                                                 "phase_autozero", "headroom"]
     lines = ["corner              " + " ".join(f"{name:>15s}" for name in columns)]
     for index, corner in enumerate(corners):
         cells = []
         for name in columns:
             values = result[name][0, index]
-            scale = 1e6 if name == "idd" else 1e3 if name.startswith("level") else 1.0
-            worst = values.max() if name == "idd" or name.startswith("level") else values.min()
+            scale = 1e6 if name == "idd" else 1e3 if name.startswith(("level", "noise")) else 1.0
+            worst = values.max() if name in ("idd", "noise") or name.startswith("level") else values.min()
             cells.append(f"{scale * values[1]:7.3f}/{scale * worst:7.3f}")
         lines.append(f"{corner.name:20s}" + " ".join(f"{cell:>15s}" for cell in cells))
     return lines
@@ -341,6 +349,7 @@ def predictions(result, corners, settings_ff):
         figures[f"zt.ratio_{value:g}"] = result[f"zt_{value:g}"]
         figures[f"psrr.atten_{value:g}_db"] = result[f"psrr_{value:g}"]
     figures["supply.idd_max_ua"] = 1e6 * result["idd"]
+    figures[f"noise.vout_rms_{NOISE_SETTING_FF}_mv"] = 1e3 * result["noise"]
     return {name: {corner.name: round(float(values[0, index, 1]), 6) for index, corner in enumerate(corners)}
             for name, values in figures.items()}
 
@@ -366,6 +375,9 @@ def report(result, conditions, rows, worst):
     for value in conditions.settings_ff:
         terms = result["psrr_terms"][value]
         lines.append(f"  {value:g} fF: " + ", ".join(f"{name} {float(number[0, 0, 1]):.1f}" for name, number in terms.items()))
+    lines += ["", f"output noise at {NOISE_SETTING_FF} fF and tt by device, mV rms from 10 kHz to 20 MHz"]
+    lines.append("  " + ", ".join(f"{name} {1e3 * float(value[0, 0, 1]):.3f}"
+                                  for name, value in result["noise_by_device"].items()))
     lines += ["", "level budget after the trim (scheme 2), mV, worst corner and scale"]
     for value in conditions.settings_ff:
         terms = result[f"level_terms_{value:g}"]

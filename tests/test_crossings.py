@@ -1,0 +1,253 @@
+import itertools
+import math
+import os
+import queue
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+from fanlight import crossings, ngspice
+from fanlight.crossings import Bench, Crossing, Result
+from fanlight.errors import InputError
+from fanlight.limits import CAP_CORNERS, Row, read_limits
+from fanlight.names import PROCESSES, TEMPERATURES
+
+CONFIG = "signoff/frontend.toml"
+SIGNOFF_CORNERS = ("tt", "ss_cwcs_2v97_85c", "sf_cwcs_2v97_85c")
+FIRST_LINE = ".. written by python -m fanlight.crossings (make crossings); generated, do not edit"
+
+
+def command(root, *arguments):
+    environment = dict(os.environ, PYTHONPATH=str(root / "src"))
+    return subprocess.run([sys.executable, "-m", "fanlight.crossings", *arguments], cwd=root, env=environment,
+                          capture_output=True, text=True)
+
+
+def worker(folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    folders = queue.Queue()
+    folders.put(folder)
+    return folders
+
+
+def toy_bench(body, wanted, biased=False):
+    return Bench("toy", "feedback_bank", body, "* no cells\n", tuple(wanted), biased)
+
+
+def result(value, crossing, bench="zt", name="ratio_150"):
+    return Result(bench, crossing, {name: value})
+
+
+def at(process="tt", cap="typ", vdd=3.3, temp=27, ibias=1.0):
+    return Crossing(process, cap, vdd, temp, ibias)
+
+
+TWO_SIDED = Row("zt_150", "zt.ratio_150", "integrator", 0.8, 1.2, False)
+AT_LEAST = Row("psrr_150", "psrr.atten_150_db", "integrator", 26.0, math.inf, False)
+AT_MOST = Row("idd", "supply.idd_max_ua", "integrator", -math.inf, 100.0, False)
+
+
+# against signoff
+@pytest.fixture(scope="module")
+def signoff_runs(root, tmp_path_factory):
+    assert shutil.which("signoff"), "signoff is not on PATH"
+    out = tmp_path_factory.mktemp("signoff")
+    done = subprocess.run(["signoff", "sim", CONFIG, "bank", "zt", "psrr", "supply", "--schematic",
+                           "--corner", ",".join(SIGNOFF_CORNERS), "--out", str(out)],
+                          cwd=root, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return out / "spec"
+
+
+@pytest.mark.parametrize("corner_name", SIGNOFF_CORNERS)
+def test_locked_corner_deck_and_figures_equal_signoffs(root, tmp_path, signoff_runs, corner_name):
+    corners, _ = read_limits(root / "signoff" / "frontend.limits.toml")
+    corner = next(corner for corner in corners if corner.name == corner_name)
+    crossing = Crossing(corner.process, corner.cap, corner.vdd, corner.temp)
+    benches, _, _ = crossings.load(CONFIG, root)
+    assert [bench.name for bench in benches] == ["bank", "zt", "psrr", "supply"]
+
+    def lines(text):
+        return [line for line in text.splitlines() if line.strip() and not line.startswith("*")]
+
+    for bench in benches:
+        folder = signoff_runs / bench.name / corner_name
+        assert crossings.deck(bench, crossing) == (folder / "run.sp").read_text()
+        assert lines(bench.cells) == lines((folder / "cells.spice").read_text())
+
+        theirs = ngspice.parse_figures((folder / "run.log").read_text(), folder / "run.log")
+        mine = crossings.simulate(bench, crossing, worker(tmp_path / bench.name), tmp_path / "failed")
+        assert not mine.error
+        assert set(mine.figures) == {name.lower() for name in theirs}
+        for name, value in theirs.items():
+            assert mine.figures[name.lower()] == pytest.approx(value, rel=1e-6, abs=0), name
+
+
+# the crossing set
+def test_every_crossing_once():
+    found = crossings.crossings()
+    assert len(found) == 135
+    keys = [(crossing.process, crossing.cap, crossing.vdd, crossing.temp) for crossing in found]
+    assert len(set(keys)) == 135
+    assert set(keys) == set(itertools.product(PROCESSES, CAP_CORNERS, (2.97, 3.3, 3.63), TEMPERATURES))
+    assert {crossing.ibias for crossing in found} == {1.0}
+    assert len({crossing.label for crossing in found}) == 135
+
+
+def test_ibias_scales_only_the_biased_benches():
+    plain = toy_bench("", ())
+    biased = toy_bench(".param ibias_scale=1", (), biased=True)
+    found = crossings.runs([plain, biased])
+    assert sum(bench is plain for bench, _ in found) == 135
+    scales = sorted(crossing.ibias for bench, crossing in found if bench is biased)
+    assert scales == [0.9] * 135 + [1.0] * 135 + [1.1] * 135
+
+
+def test_ibias_is_substituted_in_the_fixture_text(root):
+    benches, _, _ = crossings.load(CONFIG, root)
+    zt = next(bench for bench in benches if bench.name == "zt")
+    assert zt.biased
+    for scale, written in ((0.9, "0.9"), (1.0, "1"), (1.1, "1.1")):
+        text = crossings.deck(zt, at(ibias=scale))
+        assert [value for _, value in crossings.IBIAS.findall(text)] == [written]
+
+
+@pytest.mark.parametrize("fixture", ["", ".param ibias_scale=1\n.param ibias_scale=1\n", ".param ibias_scale=2\n"])
+def test_a_fixture_without_one_nominal_ibias_scale_is_refused(root, tmp_path, fixture):
+    deck = tmp_path / "zt.sp"
+    (tmp_path / "fixture.inc").write_text(fixture)
+    deck.write_text("title\n.include fixture.inc\nxdut a b integrator\n.end\n")
+    config = tmp_path / "frontend.toml"
+    config.write_text((root / CONFIG).read_text().replace('"benches/zt.sp"', f'"{deck}"'))
+    with pytest.raises(InputError) as caught:
+        crossings.load(config, root)
+    assert caught.value.key == "ibias_scale" and str(deck) in str(caught.value)
+
+
+# judging a row
+@pytest.mark.parametrize("row, value", [
+    (TWO_SIDED, 0.8 * (1 - 1e-9)), (TWO_SIDED, 1.2 * (1 + 1e-9)),
+    (AT_LEAST, 26 * (1 - 1e-9)), (AT_MOST, 100 * (1 + 1e-9)),
+])
+def test_just_past_a_limit_fails(row, value):
+    bench, name = crossings.split_figure(row)
+    verdicts, _ = crossings.judge({row.name: row}, {}, [result(value, at(), bench, name)])
+    assert verdicts[0].failing == 1 and verdicts[0].runs == 1
+    failing = crossings.failing_crossings(verdicts, [result(value, at(), bench, name)])
+    assert [(found, crossing) for found, crossing, _ in failing] == [(bench, at())]
+
+
+@pytest.mark.parametrize("row, value", [(TWO_SIDED, 0.8), (TWO_SIDED, 1.2), (AT_LEAST, 26.0), (AT_MOST, 100.0)])
+def test_at_the_limit_passes(row, value):
+    bench, name = crossings.split_figure(row)
+    verdicts, _ = crossings.judge({row.name: row}, {}, [result(value, at(), bench, name)])
+    assert verdicts[0].failing == 0
+
+
+def test_a_stretch_row_fails_no_crossing():
+    row = Row("psrr_150_stretch", "psrr.atten_150_db", "integrator", 40.0, math.inf, True)
+    results = [result(39.0, at(), "psrr", "atten_150_db")]
+    verdicts, _ = crossings.judge({row.name: row}, {}, results)
+    assert verdicts[0].failing == 1
+    assert crossings.failing_crossings(verdicts, results) == []
+
+
+@pytest.mark.parametrize("row, values, worst", [
+    (AT_LEAST, (30.0, 27.0), 27.0),
+    (AT_MOST, (40.0, 60.0), 60.0),
+    (TWO_SIDED, (0.85, 1.17), 1.17),
+    (TWO_SIDED, (1.15, 0.82), 0.82),
+])
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_is_picked_in_either_order(row, values, worst, order):
+    bench, name = crossings.split_figure(row)
+    places = (at("ss", "wcs", 2.97, 85, 0.9), at("ff", "bcs", 3.63, 0, 1.1))
+    results = [result(value, place, bench, name) for value, place in zip(values, places)][::order]
+    verdicts, _ = crossings.judge({row.name: row}, {}, results)
+    assert verdicts[0].worst == worst
+    assert verdicts[0].where == places[values.index(worst)]
+
+
+# runs that fail
+def test_an_ngspice_error_is_a_failing_crossing(tmp_path):
+    bench = toy_bench("v1 a 0 dc 1\nr1 a 0 1k\n.control\nop\nlet x = v(nowhere)\nprint x\n.endc", ("x",))
+    found = crossings.simulate(bench, at(), worker(tmp_path / "worker0"), tmp_path / "failed")
+    assert found.error and not found.figures
+    assert (tmp_path / "failed" / f"toy_{at().label}" / "ngspice.out").is_file()
+
+
+def test_a_missing_figure_is_a_failing_crossing(tmp_path):
+    bench = toy_bench("v1 a 0 dc 1\nr1 a 0 1k\n.control\nop\nlet x = v(a)\nprint x\n.endc", ("x", "y"))
+    found = crossings.simulate(bench, at(), worker(tmp_path / "worker0"), tmp_path / "failed")
+    assert "y was not printed" in found.error
+
+    row = Row("toy_y", "toy.y", "feedback_bank", 0.0, 2.0, False)
+    fine = Result("toy", at("ff"), {"x": 1.0, "y": 1.0})
+    verdicts, _ = crossings.judge({row.name: row}, {}, [found, fine])
+    assert (verdicts[0].runs, verdicts[0].failing, verdicts[0].where) == (2, 1, at("ff"))
+    assert [crossing for _, crossing, _ in crossings.failing_crossings(verdicts, [found, fine])] == [at()]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("Doing analysis at TEMP = 27.000000\nx = nan\n", "not finite"),
+    ("Doing analysis at TEMP = 27.000000\nx = four\n", "not a number"),
+    ("Doing analysis at TEMP = 85.000000\nx = 1\n", "not 27 C"),
+    ("x = 1\n", "no analysis"),
+    ("Doing analysis at TEMP = 27.000000\nTimestep too small\nx = 1\n", "Timestep too small"),
+])
+def test_a_garbled_output_is_refused(text, message):
+    with pytest.raises(ngspice.SimulationError, match=message):
+        crossings.read_figures(text, "out", ("x",), 27)
+
+
+def test_the_report_lists_every_failing_crossing():
+    rows = {row.name: row for row in (TWO_SIDED, AT_MOST)}
+    results = [result(0.7, at("ss")), Result("zt", at("ff"), {}, "ngspice exited with 1"),
+               result(0.9, at("tt")), result(50.0, at(), "supply", "idd_max_ua")]
+    benches = [toy_bench("", ()), Bench("zt", "integrator", "", "", ("ratio_150",), True)]
+    verdicts, left_out = crossings.judge(rows, {"zt_150": {"unit": "ratio"}}, results)
+    text, failing = crossings.report(benches, verdicts, left_out, results, 4, 90.0)
+    assert text.splitlines()[0] == FIRST_LINE
+    assert [crossing for _, crossing, _ in failing] == [at("ss"), at("ff")]
+    assert at("ss").label in text and at("ff").label in text and "ngspice exited with 1" in text
+    assert "1.5 min on 4 jobs" in text
+    for heading in ("Rows", "Failing crossings"):
+        assert f"\n{heading}\n{'-' * len(heading)}\n" in text
+
+
+# bad input
+def test_a_missing_config_writes_no_report(root, tmp_path):
+    report = tmp_path / "crossings.rst"
+    done = command(root, "--config", str(tmp_path / "nokit.toml"), "--out", str(report), "--run-dir",
+                   str(tmp_path / "run"))
+    assert done.returncode == 2
+    assert f"{tmp_path / 'nokit.toml'}: (file): not found" in done.stderr
+    assert not report.exists()
+
+
+@pytest.mark.parametrize("replace, missing", [
+    ('"benches/zt.sp"', "benches/nokit.sp"),
+    ('"benches/psrr.sp"', None),
+])
+def test_a_missing_bench_file_writes_no_report(root, tmp_path, replace, missing):
+    if missing is None:
+        deck = tmp_path / "psrr.sp"
+        deck.write_text("title\n.include build/benches/nokit.inc\n.end\n")
+        new, missing = str(deck), "build/benches/nokit.inc"
+    else:
+        new = missing
+    config = tmp_path / "frontend.toml"
+    config.write_text((root / CONFIG).read_text().replace(replace, f'"{new}"'))
+    report = tmp_path / "crossings.rst"
+    done = command(root, "--config", str(config), "--out", str(report), "--run-dir", str(tmp_path / "run"))
+    assert done.returncode == 2
+    assert f"{missing}: (file): not found" in done.stderr
+    assert not report.exists() and not (tmp_path / "run").exists()
+
+
+def test_no_jobs_is_refused(root, tmp_path):
+    done = command(root, "--jobs", "0", "--out", str(tmp_path / "crossings.rst"))
+    assert done.returncode == 2 and "--jobs" in done.stderr
+    assert not (tmp_path / "crossings.rst").exists()
