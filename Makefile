@@ -41,8 +41,8 @@ TOOLS := ngspice:ngspice klayout:klayout magic:magic netgen:netgen-lvs
 
 stage = start=$$(date +%s); status=0; $(2) || status=$$?; echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all tables resonator size gds netlist lef klvs views calibrate check-calibration compare test pytest \
-    signoff bench-tables bench-lookup tools clean
+.PHONY: all tables resonator size gds netlist lef klvs views calibrate check-calibration compare crossings test \
+    pytest signoff bench-tables bench-lookup tools clean
 
 all: tables resonator size gds netlist lef
 
@@ -119,6 +119,12 @@ views: $(NETLISTS) $(LEFS) build/benches/resonator.inc build/benches/integrator.
 # the sizer's predictions beside what the last signoff run measured
 compare: $(SIZES) | $(READY)
 	$(PYTHON) -m fanlight.compare --sizes $(SIZES) --values build/signoff/frontend/spec/values.csv
+
+# every crossing of the ranges, outside CI; the report is committed
+crossings: $(BLOCKS:%=build/netlist/%.spice) build/benches/resonator.inc build/benches/integrator.inc \
+    $(wildcard benches/*.sp) benches/integrator_fixture.inc signoff/frontend.toml $(LIMITS) | $(READY) tools
+	$(PYTHON) -m fanlight.crossings --config signoff/frontend.toml --out doc/crossings.rst --jobs $(JOBS) \
+	    --run-dir build/crossings
 
 pytest: | $(READY) tools
 	$(PYTHON) -m pytest -q

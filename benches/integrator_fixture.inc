@@ -4,7 +4,10 @@
 
 vdd vdd 0 dc {vdd} ac {supply_ac}
 vref vref 0 {integrator_vref}
-bbias ibias 0 i = {integrator_ibias * ibias_scale} * (temper + 273.15) / 300.15
+* the bias is pushed into the port from vdd, as a mirror of the chip's bias would, and the port's wire loads it
+* to vss
+bbias vdd ibias i = {integrator_ibias * ibias_scale} * (temper + 273.15) / 300.15
+cport ibias 0 {integrator_port}
 
 * controls follow vdd when asserted
 eaz az 0 vdd 0 {az_on}

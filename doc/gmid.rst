@@ -23,8 +23,10 @@ VGS       0 to 3.3 V in 25 mV steps                                             
 
 That is 1,220,940 points a table. L is stepped with alter on the PSP instance inside the kit's subcircuit and VSB
 by altering the bulk source, and VGS and VDS are swept in one nested DC sweep for each pair. The quantities are the
-model's operating-point values: ids, gm, gds, gmb, cgg, cgs, cgd, cdb, vth, and the noise densities sid (white
-drain current noise, A2/Hz) and sfl (flicker noise at 1 Hz, A2/Hz). Capacitances keep the model's signs. Note that
+model's operating-point values: ids, gm, gds, gmb, cgg, cgs, cgd, cdb, vth, the noise densities sid (white
+drain current noise, A2/Hz) and sfl (flicker noise at 1 Hz, A2/Hz), and the overlap (cgsol, cgdol) and junction
+(cjs, cjd) capacitances. The PSP's cgs, cgd and cdb are intrinsic and leave the last four out, which at first cost
+the sizer's supply-rejection model 19 dB against the bench. Capacitances keep the model's signs. Note that
 the PSP gives the PMOS's ids and vth as magnitudes. Each sweep is written as text into a temporary folder, checked
 for its shape and axes, packed into the npz and deleted, so a failed run leaves no table behind.
 
@@ -39,7 +41,14 @@ interpolated as logarithms. A query outside the grid, or a gm/ID or density that
 error and never an extrapolation. A query at a fixed VGS (``Tables.at``) blends the same three VSB nodes at that VGS.
 Near threshold the body effect then moves the current between the nodes, and in weak inversion between two lengths
 the threshold's dependence on L does, so such queries can be a few percent off (11.7 % in sfl at one point), and the
-sizer queries by gm/ID or density instead.
+sizer queries by gm/ID or density instead. The flicker density falls as 1/f to the power efo of the kit's PSP
+parameters, 1.0 for sg13_hv_nmos and 1.152 for sg13_hv_pmos. A search by gm/ID keeps to the branch where the stored
+gm is positive, because the PMOS's gm turns negative in leakage at low VGS and VSB above 0.
+
+The vector path (``Tables.by_density_vector`` and ``Tables.by_gmid_vector``) takes arrays that broadcast together
+with an array of corner indices and answers every quantity for all of them in one call. It solves on the same nodes
+as the single-point path, and tests/test_lookup_vector.py holds it to that path within 1e-5 in the logarithmic
+quantities. Its prepared arrays take 49 MB per corner and device.
 
 In tests/test_gmid.py seven points are checked against a direct ngspice operating point at tt and 27 C. Six of them,
 in moderate and strong inversion off the grid in L, VSB and VDS, agree within 1 % in ids, gm, gds, gmb, cgg, sid and

@@ -42,7 +42,7 @@ def test_a_figure_that_no_row_measures_fails(rows):
 
 def test_a_figure_without_tolerance_is_an_error(rows):
     with pytest.raises(InputError):
-        compare({"noise.vout_rms_300_mv": {"tt": 1.0}}, {}, rows)
+        compare({"counting.resolution_ppm": {"tt": 1.0}}, {}, rows)
 
 
 @pytest.mark.parametrize("text, key", [
@@ -78,3 +78,9 @@ def test_command(root, tmp_path):
     values.write_text("row,where,value,unit,netlist\nzt_150,tt,0.99,ratio,schematic\n")
     assert main(["--sizes", str(sizes), "--values", str(values), "--limits", limits]) == 1
     assert main(["--sizes", str(tmp_path / "none.json"), "--values", str(values), "--limits", limits]) == 2
+
+
+@pytest.mark.parametrize("predicted, inside", [(0.5249, True), (0.5251, False), (0.4751, True), (0.4749, False)])
+def test_noise_tolerance_both_ways(rows, predicted, inside):
+    _, faults = compare({"noise.vout_rms_300_mv": {"tt": predicted}}, values_of({("noise_300", "tt"): 0.5}), rows)
+    assert (not faults) == inside

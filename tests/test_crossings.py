@@ -215,6 +215,8 @@ def test_the_report_lists_every_failing_crossing():
     assert "1.5 min on 4 jobs" in text
     for heading in ("Rows", "Failing crossings"):
         assert f"\n{heading}\n{'-' * len(heading)}\n" in text
+    values = crossings.values_text(results).splitlines()
+    assert len(values) == 5 and "ff,typ,3.3,27,1,error,ngspice exited with 1" in values[2]
 
 
 # bad input

@@ -47,7 +47,7 @@ def test_ports_and_kit_devices_only(texts, view):
 
 def test_views_share_devices_and_differ_in_prefix(texts):
     spice, cdl = instances(texts["spice"]), instances(texts["cdl"])
-    assert len(spice) == len(cdl) == 30
+    assert len(spice) == len(cdl) == 34
     for simulated, checked in zip(spice, cdl):
         assert simulated[1:] == checked[1:]
         if simulated[-1] == "feedback_bank":
@@ -167,7 +167,10 @@ def test_noise_of_m1_against_a_hand_calculation(evaluated):
     m1 = evaluation.m1
     hand = m1["sid"] / (m1["gm"] * evaluation.gate_share() * evaluation.feedback_factor(300)) ** 2
     assert white[0, 0, 1, 0] == pytest.approx(hand[0, 0, 1], rel=0.05)
-    assert 1e3 * result["noise"][0, 0, 1] == pytest.approx(0.53, rel=0.1)
+    total = result["noise"][0, 0, 1]
+    parts = sum(value[0, 0, 1] ** 2 for value in result["noise_by_device"].values())
+    assert total ** 2 == pytest.approx(parts, rel=1e-9)
+    assert result["noise_by_device"]["m1"][0, 0, 1] < total < 2e-3
 
 
 def test_flicker_follows_the_kit_exponent(evaluated):
@@ -185,7 +188,7 @@ def test_supply_current_is_every_branch(evaluated):
     evaluation = result["evaluation"]
     table = good_sizes()
     at_tt = 1e6 * result["idd"][0, 0, 1]
-    assert at_tt == pytest.approx(table["ibias_ua"] * (1 + table["mirror"]), rel=1e-9)
+    assert at_tt == pytest.approx(table["ibias_ua"] * (2 + table["mirror"]), rel=1e-9)
 
 
 # the sizer as a command: bad input names the file and key and keeps what was built

@@ -77,3 +77,22 @@ def test_unknown_cap_corner():
     with pytest.raises(InputError) as caught:
         kit.mim_constants("cap_nokit")
     assert caught.value.key == "cap_nokit"
+
+
+def test_flicker_exponents():
+    assert kit.flicker_exponent("nmos") == pytest.approx(1.0)
+    assert kit.flicker_exponent("pmos") == pytest.approx(1.152)
+
+
+@pytest.mark.parametrize("text, key", [
+    (".model sg13g2_hv_nmos_psp psp103va type = +1\n+ efo = 1.0\n", "sg13g2_hv_pmos_psp"),
+    (".model sg13g2_hv_pmos_psp psp103va type = -1\n+ nfclw = 2e-07\n", "sg13g2_hv_pmos_psp.efo"),
+])
+def test_flicker_exponent_missing(monkeypatch, tmp_path, text, key):
+    models = tmp_path / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    models.mkdir(parents=True)
+    (models / "sg13g2_moshv_parm.lib").write_text(text)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(InputError) as caught:
+        kit.flicker_exponent("pmos")
+    assert caught.value.key == key

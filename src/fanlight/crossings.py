@@ -1,5 +1,7 @@
 import argparse
 import concurrent.futures
+import csv
+import io
 import itertools
 import math
 import queue
@@ -7,7 +9,7 @@ import re
 import shutil
 import sys
 import time
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from fanlight import kit, ngspice
@@ -22,7 +24,7 @@ COMMAND = "python -m fanlight.crossings (make crossings)"
 # the benches that run at every crossing, by block
 BENCHES = {
     "feedback_bank": ("bank",),
-    "integrator": ("zt", "psrr", "supply"),
+    "integrator": ("zt", "psrr", "supply", "noise"),
 }
 
 # the blocks whose benches also run with ibias_scale off nominal
@@ -106,15 +108,11 @@ def crossings():
                  for process, cap, vdd, temp in itertools.product(PROCESSES, CAP_CORNERS, SUPPLIES, TEMPERATURES))
 
 
-def scaled(crossing, scale):
-    return Crossing(crossing.process, crossing.cap, crossing.vdd, crossing.temp, scale)
-
-
 def runs(benches):
     found = []
     for bench in benches:
         scales = IBIAS_SCALES if bench.biased else (1.0,)
-        found += [(bench, scaled(crossing, scale)) for crossing in crossings() for scale in scales]
+        found += [(bench, replace(crossing, ibias=scale)) for crossing in crossings() for scale in scales]
     return found
 
 
@@ -153,13 +151,13 @@ def instantiated(lines):
             continue
         first = line.split()[0].lower()
         control = first == ".control" or control and first != ".endc"
-        if not control and first[0] in "x":
+        if not control and first.startswith("x"):
             words = re.split(r"(?i)\s+(?:params:|\S+\s*=)", line)[0].split()
             names.append(words[-1])
     return names
 
 
-def bench_cells(name, lines, library, netlist_of):
+def bench_cells(path, name, lines, library, netlist_of):
     """The netlists of the library cells that a deck reaches, each after the cells that it instantiates."""
     ordered, texts = [], {}
 
@@ -180,7 +178,7 @@ def bench_cells(name, lines, library, netlist_of):
     for cell in dict.fromkeys(word for word in instantiated(lines) if word in library):
         visit(cell)
     if not ordered:
-        raise InputError(name, "deck", f"instantiates none of the cells {', '.join(library)}")
+        raise InputError(path, "(file)", f"instantiates none of the cells {', '.join(library)}")
     return "".join([f"* the cells of bench {name}\n"] + [texts[cell] for cell in ordered])
 
 
@@ -228,7 +226,7 @@ def load(config, root="."):
                 values = [value for _, value in IBIAS.findall(body)]
                 if values != ["1"]:
                     raise InputError(path, "ibias_scale", f"must be set to 1 by exactly one .param line, not {values}")
-            netlists = bench_cells(name, lines, cells, lambda cell: root / pattern.format(cell=cell))
+            netlists = bench_cells(path, name, lines, cells, lambda cell: root / pattern.format(cell=cell))
             benches.append(Bench(name, block, body, netlists, tuple(dict.fromkeys(wanted.get(name, []))),
                                  biased))
     return benches, rows, specs
@@ -394,24 +392,31 @@ def words(names):
     return names[0] if len(names) == 1 else f"{', '.join(names[:-1])} and {names[-1]}"
 
 
-def report(benches, verdicts, left_out, results, jobs, seconds):
-    biased = [bench.name for bench in benches if bench.biased]
-    plain = [bench.name for bench in benches if not bench.biased]
+def report(benches, verdicts, left_out, results, jobs, seconds, values_name="build/crossings/values.csv"):
     failing = failing_crossings(verdicts, results)
     simulated = sum(result.seconds for result in results)
+    biased = [block for block in BENCHES if block in BIASED]
+    plain = [block for block in BENCHES if block not in BIASED]
     lines = [f".. written by {COMMAND}; generated, do not edit", "", "Crossings", "=========", ""]
-    text = (f"The benches below were run at every crossing of process ({', '.join(PROCESSES)}), CAP corner "
-            f"({', '.join(CAP_CORNERS)}), supply ({words(f'{vdd:g}' for vdd in SUPPLIES)} V) and temperature "
-            f"({words(str(temp) for temp in TEMPERATURES)} C), {len(crossings())} crossings in all.")
+    text = (f"The shortest benches of each block were run at every crossing of process ({', '.join(PROCESSES)}), "
+            f"CAP corner ({', '.join(CAP_CORNERS)}), supply ({words(f'{vdd:g}' for vdd in SUPPLIES)} V) and "
+            f"temperature ({words(str(temp) for temp in TEMPERATURES)} C), {len(crossings())} crossings in all.")
     if biased:
         scales = words(f"{scale:g}" for scale in IBIAS_SCALES if scale != 1)
-        text += (f" The benches {words(biased)} were also run with ibias scaled by {scales}, so each of their rows "
-                 f"covers {len(crossings()) * len(IBIAS_SCALES)} crossings.")
+        text += f" The benches of {words(biased)} were also run with ibias scaled by {scales}."
     if plain:
-        text += f" The bench {words(plain)} takes no bias and was run at each crossing once, with ibias 1."
-    text += (" Every deck has the header and the inlined includes that signoff gives it, and the cells come from "
-             "the schematic netlists, as with signoff sim --schematic.")
+        text += f" The benches of {words(plain)} take no bias and were run once at each crossing, shown with ibias 1."
+    text += (" Every deck has the header and the inlined includes that signoff gives it, and the cells are the "
+             "schematic netlists, as with signoff sim --schematic. The figures of every run are in "
+             f"{values_name}.")
     lines += [text, ""]
+
+    counts = {}
+    for result in results:
+        counts[result.bench] = counts.get(result.bench, 0) + 1
+    lines += table(("Block", "Bench", "ibias", "Runs"),
+                   [(bench.block, bench.name, ", ".join(f"{scale:g}" for scale in IBIAS_SCALES) if bench.biased
+                     else "1", counts.get(bench.name, 0)) for bench in benches]) + [""]
     lines += [f"The run took {seconds / 60:.1f} min on {jobs} jobs, for {len(results)} ngspice runs with "
               f"{simulated / 60:.1f} min of simulation in all.", ""]
 
@@ -434,9 +439,21 @@ def report(benches, verdicts, left_out, results, jobs, seconds):
         lines += [f"None of the {len(results)} runs fails a row.", ""]
 
     if left_out:
-        lines += ["Rows not run", "------------", ""]
+        lines += ["Rows left out", "-------------", ""]
         lines += table(("Row", "Reason"), left_out) + [""]
     return "\n".join(lines), failing
+
+
+def values_text(results):
+    stream = io.StringIO()
+    writer = csv.writer(stream, lineterminator="\n")
+    writer.writerow(("bench", "process", "cap", "vdd", "temp", "ibias", "figure", "value"))
+    for result in results:
+        if result.error:
+            writer.writerow((result.bench, *result.crossing.cells(), "error", result.error))
+        for name, value in result.figures.items():
+            writer.writerow((result.bench, *result.crossing.cells(), name, f"{value:.10g}"))
+    return stream.getvalue()
 
 
 def main(argv=None):
@@ -462,7 +479,9 @@ def main(argv=None):
     results = run_all(benches, args.run_dir, args.jobs)
     seconds = time.perf_counter() - start
     verdicts, left_out = judge(rows, specs, results)
-    text, failing = report(benches, verdicts, left_out, results, args.jobs, seconds)
+    values = Path(args.run_dir) / "values.csv"
+    write_text(values, values_text(results))
+    text, failing = report(benches, verdicts, left_out, results, args.jobs, seconds, values)
     write_text(args.out, text)
 
     print(f"crossings: {len(results)} runs on {args.jobs} jobs in {seconds / 60:.1f} min, "

@@ -13,9 +13,10 @@ class Settings:
     cf_ff: tuple
     load_pf: float
     vref_v: float
+    bias_port_ff: float
 
 
-SETTINGS_KEYS = {"drive_mv", "cf_ff", "load_pf", "vref_v"}
+SETTINGS_KEYS = {"drive_mv", "cf_ff", "load_pf", "vref_v", "bias_port_ff"}
 
 
 def read_toml(path):
@@ -71,5 +72,6 @@ def read_settings(path="inputs/settings.toml"):
         cf_ff=tuple(cf),
         load_pf=positive(path, table, "load_pf"),
         vref_v=positive(path, table, "vref_v"),
+        bias_port_ff=positive(path, table, "bias_port_ff"),
     )
     return settings

@@ -32,6 +32,7 @@ class Conditions:
     cp_f: float
     vref_v: float
     load_f: float
+    port_f: float
     settings_ff: tuple
     group_units: tuple
     unit_side_um: float
@@ -120,6 +121,18 @@ class Evaluation:
         self.cascoden = cascode
         self.drain1 = drain1
 
+        # cascoded nmos mirror that receives ibias and sinks it from the pmos stack
+        receiver_vgs = np.full(self.shape, 0.8)
+        for _ in range(4):
+            receiver = self.lookup("nmos", "receiver", self.reference, receiver_vgs, 0.0)
+            receiver_vgs = receiver["vgs"]
+        upper_vgs = np.full(self.shape, 0.8)
+        for _ in range(4):
+            receiver_cascode = self.lookup("nmos", "receiver_cascode", self.reference, upper_vgs, receiver_vgs)
+            upper_vgs = receiver_cascode["vgs"]
+        self.receiver, self.receiver_cascode = receiver, receiver_cascode
+        self.port_v = receiver_vgs + upper_vgs
+
         # pmos bias stack and load
         diode_vsg = np.full(self.shape, 0.8)
         for _ in range(4):
@@ -134,6 +147,13 @@ class Evaluation:
             cascodep = self.lookup("pmos", "cascodep", self.current, vdd - vref - load_vsd, load_vsd)
             load_vsd = np.clip(diode_vsg + stack_vsg - cascodep["vgs"], 0.05, 2.0)
         self.diode, self.stack, self.cascodep = diode, stack, cascodep
+        sink_v = np.full(self.shape, 0.7)
+        for _ in range(4):
+            sink_cascode = self.lookup("nmos", "sink_cascode", self.reference, vdd - diode_vsg - stack_vsg - sink_v,
+                                       sink_v)
+            sink_v = np.clip(self.port_v - sink_cascode["vgs"], 0.05, 1.5)
+        self.sink_cascode = sink_cascode
+        self.sink = self.lookup("nmos", "sink", self.reference, sink_v, 0.0)
         self.load = self.lookup("pmos", "load", self.current, load_vsd, 0.0)
         self.load_vsd = load_vsd
         self.bias_node_v = vdd - diode_vsg - stack_vsg
@@ -199,6 +219,30 @@ class Evaluation:
         network.conductance("out", "cascode", nc["gds"])
         network.capacitance("cascode", "ground", nc["cgs"] + nc["cgsol"] + nc["cjs"])
         network.capacitance("out", "ground", nc["cgd"] + nc["cgdol"] + nc["cdb"] + nc["cjd"])
+
+        # ibias into the cascoded nmos receiver, with the wire of the port, and the mirror into the pmos stack
+        receiver, upper = self.receiver, self.receiver_cascode
+        sink, lower_cascode = self.sink, self.sink_cascode
+        network.conductance("receive", "ground", receiver["gm"] + receiver["gds"])
+        network.capacitance("receive", "ground", receiver["cgg"] + receiver["cgsol"] + receiver["cdb"] + receiver["cjd"])
+        network.conductance("port", "receive", upper["gm"] + upper["gds"])
+        network.transconductance("port", "receive", "ground", "receive", upper["gmb"])
+        network.capacitance("port", "receive", upper["cgs"] + upper["cgsol"])
+        network.capacitance("port", "ground", gate_bulk(upper) + upper["cdb"] + upper["cjd"] + conditions.port_f)
+        network.capacitance("receive", "ground", upper["cjs"])
+        network.transconductance("sink", "ground", "receive", "ground", sink["gm"])
+        network.conductance("sink", "ground", sink["gds"])
+        network.capacitance("receive", "ground", sink["cgs"] + sink["cgsol"] + gate_bulk(sink))
+        network.capacitance("receive", "sink", sink["cgd"] + sink["cgdol"])
+        network.capacitance("sink", "ground", sink["cdb"] + sink["cjd"])
+        network.transconductance("bias", "sink", "port", "sink", lower_cascode["gm"])
+        network.transconductance("bias", "sink", "ground", "sink", lower_cascode["gmb"])
+        network.conductance("bias", "sink", lower_cascode["gds"])
+        network.capacitance("port", "sink", lower_cascode["cgs"] + lower_cascode["cgsol"])
+        network.capacitance("port", "bias", lower_cascode["cgd"] + lower_cascode["cgdol"])
+        network.capacitance("port", "ground", gate_bulk(lower_cascode))
+        network.capacitance("bias", "ground", lower_cascode["cdb"] + lower_cascode["cjd"])
+        network.capacitance("sink", "ground", lower_cascode["cjs"])
 
         # pmos bias stack
         network.conductance("vdd", "pbias", diode["gm"] + diode["gds"], term="bias")
@@ -355,6 +399,10 @@ class Evaluation:
             "load": (("vdd", "source2"), self.load, "pmos"),
             "diode": (("vdd", "pbias"), self.diode, "pmos"),
             "stack": (("pbias", "bias"), self.stack, "pmos"),
+            "receiver": (("receive", "ground"), self.receiver, "nmos"),
+            "receiver_cascode": (("port", "receive"), self.receiver_cascode, "nmos"),
+            "sink": (("sink", "ground"), self.sink, "nmos"),
+            "sink_cascode": (("bias", "sink"), self.sink_cascode, "nmos"),
         }
 
     def noise_density(self, setting, frequencies):
@@ -387,7 +435,8 @@ class Evaluation:
         return total, result
 
     def supply_current(self):
-        return self.reference + self.current
+        """ibias pushed into the port, its mirror into the pmos stack and the load."""
+        return 2 * self.reference + self.current
 
     def sense_capacitance(self, setting):
         """Everything on sense but Cf, with out held, as beta sees it."""
@@ -414,6 +463,15 @@ class Evaluation:
 
     # output level after ring-down
 
+    def offset(self):
+        """The sense offset that integration starts from: auto-zero stores the gate voltage with out at M1's
+        gate-source voltage, and at vref M1's drain and the load's output have moved."""
+        m1, pc, load = self.m1, self.cascodep, self.load
+        autozero_out = m1["vgs"]
+        load_conductance = pc["gds"] * load["gds"] / (pc["gm"] + pc["gmb"] + pc["gds"] + load["gds"])
+        current = m1["gds"] * (self.drain1 - autozero_out) + load_conductance * (self.conditions.vref_v - autozero_out)
+        return current / (m1["gm"] * self.gate_share())
+
     def level_terms(self, setting):
         """The terms of the level that move with the corner, in V, before the trim takes their sum out."""
         conditions = self.conditions
@@ -425,6 +483,8 @@ class Evaluation:
         slope = current / cf
         delay = conditions.cp_f * self.switch("hold", "resistance") + self.switch("reset", "turn_off")
         return {
+            "offset": self.offset(),
+            "autozero": self.switch("autozero", "charge") / (self.capacitor("caz") * self.gate_share()),
             "gm": current * csense / (transconductance * cf),
             "switch_r": current * self.switch("reset", "resistance"),
             "injection": self.switch("reset", "charge") / cf,

@@ -1,6 +1,6 @@
 import numpy as np
 
-NODES = ("out", "sense", "gate", "cascode", "source2", "pbias", "bias")
+NODES = ("out", "sense", "gate", "cascode", "source2", "pbias", "bias", "port", "receive", "sink")
 FIXED = ("ground", "vdd")
 
 

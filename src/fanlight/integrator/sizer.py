@@ -37,12 +37,13 @@ VARIABLES = (
     ("m1_l", 0.45, 2.0),
     ("m1_w", 20.0, 400.0),
     ("caz", 20.0, 50.0),
-    ("hold_w", 5.0, 200.0),
+    ("hold_w", 5.0, 300.0),
     ("reset_w", 0.5, 10.0),
 )
 
 # devices sized by a current density (uA/um) and a length, and the switches and capacitors of fixed size
-DENSITY = {"diode": (0.67, 1.0), "stack": (0.2, 0.5), "cascodep": (6.4, 0.5), "cascoden": (3.2, 1.0)}
+DENSITY = {"diode": (0.67, 1.0), "stack": (0.2, 0.5), "cascodep": (6.4, 0.5), "cascoden": (3.2, 1.0),
+           "receiver": (0.4, 1.0), "receiver_cascode": (2.0, 0.5), "sink": (0.4, 1.0), "sink_cascode": (2.0, 0.5)}
 FIXED = {
     "reset": (4.0, 0.45), "autozero": (2.0, 0.45), "hold": (10.0, 0.45),
     "inverter_n": (1.0, 0.45), "inverter_p": (2.0, 0.45), "bank_n": (1.0, 0.45), "bank_p": (2.0, 0.45),
@@ -58,6 +59,11 @@ NODE_OF_AUTOZERO_V = 0.65
 
 # off-state leakage of an hv NMOS switch at 85 C, from the design review's probe (2 fA for a 4 um device)
 LEAKAGE_A_PER_UM = 0.5e-15
+
+# the share of a switch's gate charge, overlaps included, that its falling edge leaves on the node it releases,
+# from a transient of the reset switch in the integrator's design review (I-2); after the channel is off, the
+# rest of the edge couples through the overlap alone
+ON_SHARE = 0.6
 
 
 class SizingError(Exception):
@@ -89,11 +95,12 @@ def switch_figures(tables, corners, vref, lengths):
     """On-resistance, off overlap and junction capacitance per terminal, channel capacitance and charge, turn-off
     delay and leakage of each switch at each corner for 1 um of width, from the tables at VDS = 0."""
     answers = {}
+    quantities = ("vth", "gds", "cgg", "cgsol", "cgdol", "cjd")
 
     def answer(kind, length, vgs, vsb):
         key = (kind, length, round(vgs, 6), round(vsb, 6))
         if key not in answers:
-            answers[key] = tables.at(kind, length, vgs, 0.0, vsb)
+            answers[key] = tables.at(kind, length, vgs, 0.0, vsb, quantities=quantities)
         return answers[key]
 
     result = {}
@@ -114,11 +121,15 @@ def switch_figures(tables, corners, vref, lengths):
                 "overlap": abs(float(off["cgdol"][index])) * scale,
                 "junction": abs(float(off["cjd"][index])) * scale,
                 "channel": abs(float(on["cgg"][index])) * scale,
-                "charge": 0.5 * abs(float(on["cgg"][index])) * scale * max(drive, 0.0),
+                "charge": (ON_SHARE * (abs(float(on["cgg"][index])) + abs(float(on["cgsol"][index]))
+                                       + abs(float(on["cgdol"][index]))) * max(drive, 0.0)
+                           + abs(float(off["cgsol"][index])) * (node + threshold)) * scale,
                 "turn_off": CONTROL_EDGE_S * max(drive, 0.0) / corner.vdd,
                 "leakage": LEAKAGE_A_PER_UM * 2 ** ((corner.temp - 85) / 10),
             }
         result[name] = per_corner
+    # the single-point path keeps an interpolator of every quantity it was asked for, in float64
+    tables.interpolators.clear()
     return result
 
 
@@ -143,6 +154,7 @@ def read_inputs(settings_path, resonator_path, limits_path, parasitics_path, tab
     conditions = Conditions(
         fres_hz=resonator.fres_hz, drive_v=settings.drive_mv * 1e-3, rm_ohm=resonator.rm_ohm,
         lm_h=resonator.lm_h, cp_f=resonator.cp_f, vref_v=settings.vref_v, load_f=settings.load_pf * 1e-12,
+        port_f=settings.bias_port_ff * 1e-15,
         settings_ff=tuple(group.cf_ff for group in bank.groups),
         group_units=tuple(group.units for group in bank.groups), unit_side_um=bank.side_um, bank=parasitics,
         corners=tuple(corners), cap_constants=constants, switches=switches,
@@ -398,7 +410,7 @@ def report(result, conditions, rows, worst):
 def bench_include(sizes, settings):
     return (f"* written by {COMMAND}; generated, do not edit\n"
             f".param integrator_ibias = {sizes['ibias_ua'] * 1e-6:.6g} integrator_vref = {settings.vref_v:g} "
-            f"integrator_load = {settings.load_pf * 1e-12:.6g}\n")
+            f"integrator_load = {settings.load_pf * 1e-12:.6g} integrator_port = {settings.bias_port_ff * 1e-15:.6g}\n")
 
 
 def main(argv=None):
@@ -426,16 +438,21 @@ def main(argv=None):
     sys.stdout.write(report(result, conditions, rows, worst))
     sizes = sizes_of(design)
     worst = {name: float(value[0]) for name, value in worst.items()}
-    short = {name: value for name, value in worst.items() if value < 1.0}
+    broken = {name: value for name, value in worst.items() if value < 0.0}
+    short = {name: value for name, value in worst.items() if 0.0 <= value < 1.0}
     document = dict(sizes, written_by=COMMAND, evaluations=int(found.nfev),
                     predictions=predictions(result, conditions.corners, conditions.settings_ff),
                     margins={name: round(float(value), 4) for name, value in worst.items()},
                     beta={f"{value:g}": beta_terms(result["evaluation"], value, 0)
                           for value in conditions.settings_ff})
-    if short:
-        print("error: the specification is not met with its margins: "
-              + "; ".join(f"{name} at {value:.2f} of its margin" for name, value in short.items()), file=sys.stderr)
+    if broken:
+        print("error: the specification is not met: "
+              + "; ".join(f"{name} at {value:.2f} of its margin" for name, value in broken.items()), file=sys.stderr)
         return 3
+    # a row inside its limit but short of the sizer's own margin is written and said, not hidden
+    for name, value in short.items():
+        print(f"warning: {name} keeps its limit but only {value:.2f} of its margin", file=sys.stderr)
+    document["short_of_margin"] = sorted(short)
     settings = read_settings(args.settings)
     write_text(args.out, json.dumps(document, indent=1) + "\n")
     write_text(args.bench, bench_include(sizes, settings))

@@ -4,9 +4,10 @@ from pathlib import Path
 
 from fanlight.errors import InputError
 
-MOS = ("m1", "cascoden", "cascodep", "load", "diode", "stack", "reset", "autozero", "hold", "inverter_n",
-       "inverter_p", "bank_n", "bank_p")
-NMOS = {"m1", "cascoden", "reset", "autozero", "hold", "inverter_n", "bank_n"}
+MOS = ("m1", "cascoden", "cascodep", "load", "diode", "stack", "receiver", "receiver_cascode", "sink", "sink_cascode",
+       "reset", "autozero", "hold", "inverter_n", "inverter_p", "bank_n", "bank_p")
+NMOS = {"m1", "cascoden", "receiver", "receiver_cascode", "sink", "sink_cascode", "reset", "autozero", "hold",
+        "inverter_n", "bank_n"}
 CAPACITORS = ("caz", "decouple")
 SMALLEST_LENGTH_UM = 0.45
 SMALLEST_SIDE_UM = 1.14

@@ -4,7 +4,8 @@
 
 vdd vdd 0 dc {vdd} sin({vdd} {supply_amplitude} {resonator_fres} {integrate})
 vref vref 0 {integrator_vref}
-bbias ibias 0 i = {integrator_ibias} * (temper + 273.15) / 300.15
+bbias vdd ibias i = {integrator_ibias} * (temper + 273.15) / 300.15
+cport ibias 0 {integrator_port}
 
 * auto-zero, then sense held with the reset closed, then unity gain, then integration
 vaz az 0 pwl(0 {vdd} {az_release} {vdd} {az_release + edge} 0)

@@ -2,3 +2,4 @@ drive_mv = 200
 cf_ff = [150, 225, 600]
 load_pf = 0.3
 vref_v = 1.65
+bias_port_ff = 50

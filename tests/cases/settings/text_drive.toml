@@ -2,3 +2,4 @@ drive_mv = "200 mV"
 cf_ff = [150, 300, 600]
 load_pf = 0.3
 vref_v = 1.65
+bias_port_ff = 50

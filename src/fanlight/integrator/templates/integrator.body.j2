@@ -9,12 +9,16 @@
 * gain device and cascodes
 {{ mos("m1", "drain1", "gate", "vss", "vss", devices.m1) }}
 {{ mos("cascoden", "out", "vref", "drain1", "vss", devices.cascoden) }}
-{{ mos("cascodep", "out", "ibias", "source2", "vdd", devices.cascodep) }}
+{{ mos("cascodep", "out", "bias", "source2", "vdd", devices.cascodep) }}
 {{ mos("load", "source2", "pbias", "vdd", "vdd", devices.load) }}
 
-* bias branch, mirror 1:{{ mirror }}
+* bias branch: ibias into a cascoded nmos mirror, its output into the pmos stack, and the load at 1:{{ mirror }}
+{{ mos("receiver", "receive", "receive", "vss", "vss", devices.receiver) }}
+{{ mos("receivercascode", "ibias", "ibias", "receive", "vss", devices.receiver_cascode) }}
+{{ mos("sink", "sink", "receive", "vss", "vss", devices.sink) }}
+{{ mos("sinkcascode", "bias", "ibias", "sink", "vss", devices.sink_cascode) }}
 {{ mos("diode", "pbias", "pbias", "vdd", "vdd", devices.diode) }}
-{{ mos("stack", "ibias", "ibias", "pbias", "vdd", devices.stack) }}
+{{ mos("stack", "bias", "bias", "pbias", "vdd", devices.stack) }}
 {{ mim("decouple", "pbias", "vdd", capacitors.decouple) }}
 
 * offset storage and phase switches

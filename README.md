@@ -3,7 +3,8 @@
 fanlight-sizer sizes the front end of a ring-down readout for piezoelectric beam resonators in IHP SG13G2 with the
 3.3 V devices. It reads the drive and gain settings and the locked specification, and it writes the layout, netlists
 and abstract of each block, which are then signed off after extraction. The first block is the switchable feedback
-bank of the capacitive-feedback integrator. The integrator itself, its sizer and the gm-C band-pass follow.
+bank of the capacitive-feedback integrator. The integrator is sized over the locked corners and held on the
+schematic until its layout exists. The gm-C band-pass follows.
 
 ## Use
 
@@ -14,22 +15,27 @@ Both commands set up .venv from pyproject.toml when it is missing or older than 
 name of the Debian package or the path to set when ngspice, KLayout, Magic, netgen, the kit or a Python with the
 klayout module is missing. Independent targets run in parallel, one job per core unless `JOBS=N` is given.
 
-`make bench-tables` times a fresh build of all tables with `make -j`. `make views` copies the netlists, LEF and
-resonator include from build/ to the committed netlist/ and lef/ after a change to a
-generator. Nothing else writes there, so a stale committed view is caught by sign-off.
+`make bench-tables` times a fresh build of all tables with `make -j`, and `make bench-lookup` times the vector
+path of the lookup against its single-point path. `make views` copies the netlists, LEF and bench includes from
+build/ to the committed netlist/, lef/ and benches/ after a change to a generator. Nothing else writes there, so a
+stale committed view is caught by sign-off.
 
 | target | writes |
 | --- | --- |
 | tables | build/gmid/PROCESS_TEMP.npz, the gm/ID tables of sg13_hv_nmos and sg13_hv_pmos at tt, ss, ff, sf and fs and 0, 27 and 85 C |
 | resonator | build/benches/resonator.inc from inputs/resonator.toml |
+| size | build/sizing/integrator.json (sizes, predictions, margins), its report integrator.report, and build/benches/integrator.inc (the bias of the benches) |
 | gds | build/gds/cells/BLOCK_CELL.gds for each leaf cell and build/gds/BLOCK.gds, with the block's report (the bank's placement map) in build/gds/BLOCK.map |
 | netlist | build/netlist/BLOCK.spice (simulation view) and BLOCK.cdl (view for the kit's KLayout LVS) |
 | lef | build/lef/BLOCK.lef |
-| klvs | the kit's run_lvs.py on each block, failing unless its summary says `Status PASS` |
+| klvs | the kit's run_lvs.py on each laid-out block, failing unless its summary says `Status PASS` |
+| calibrate | inputs/parasitics.toml, the extracted bank's capacitances from the bank bench; `check-calibration` fails when a fresh extraction has moved one by more than 2 % |
+| compare | nothing; lists every prediction of the sizer beside signoff's last measurement and fails on one without a measurement or outside its tolerance |
+| crossings | doc/crossings.rst, the shortest benches at every crossing of process, CAP corner, supply, temperature and ibias, outside CI |
+| views | netlist/, lef/ and benches/*.inc from build/ |
 
 The blocks are listed in src/fanlight/names.py, which the Makefile reads, with the table corners. Every rule takes
 the block's name from its target, so `make build/gds/feedback_bank.gds` builds one block.
-| views | netlist/ and lef/ from build/ |
 
 ## Tools and packages
 
@@ -47,10 +53,10 @@ which is the one list of what is unmet or not built yet.
 
 | path | content |
 | --- | --- |
-| inputs/ | resonator.toml with the resonator model, settings.toml with the drive, the feedback settings, the bench load and vref |
-| src/fanlight/ | the input readers, the kit's facts and rules, the ngspice runner, the gm/ID tables with their lookup and mismatch coefficients, one package per block (feedback_bank/ with its plan, leaf cells, layout, netlist and templates), the shared layout code (layers, drawing, guard ring, LEF writer), the netlister and the KLayout LVS runner |
+| inputs/ | resonator.toml with the resonator model, settings.toml with the drive, the feedback settings, the bench load and vref, and parasitics.toml, the extracted bank's capacitances written by make calibrate |
+| src/fanlight/ | the input readers, the kit's facts and rules, the ngspice runner, the gm/ID tables with their lookup and mismatch coefficients, one package per block (feedback_bank/ with its plan, leaf cells, layout, netlist and templates; integrator/ with its model, sizer, sizes, netlist and templates), the shared layout code (layers, drawing, guard ring, LEF writer), the netlister, calibration, the comparison of predictions, the crossings runner and the KLayout LVS runner |
 | benches/ | ngspice testbenches, run by signoff on the extracted netlists |
-| netlist/, lef/, benches/resonator.inc | generated views, committed |
+| netlist/, lef/, benches/*.inc | generated views, committed |
 | signoff/ | configurations, the locked limits (copies of the shared lock) and the pending list |
 | tests/ | tests, with cases/ for inputs written here, fixtures/ for files from elsewhere and faults/ for planted bugs |
 | doc/ | descriptions of the bank, the tables and the blocks to come, and the design review record |
