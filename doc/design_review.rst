@@ -52,7 +52,7 @@ First review
      - The reset, auto-zero and hold switches are NMOS with their bodies on vss, and tests/test_integrator.py
        fails if a PMOS touches the gate or sense net. The sizer's supply model carries terms on sense and on the
        gate, and its level model the leakage term. benches/psrr.sp measures the supply rejection on the schematic
-       (37.7 dB at worst), and the divider fault (tests/faults/pmos_divider.patch) is caught by psrr_150. The switch
+       (30.1 dB at worst), and the divider fault (tests/faults/pmos_divider.patch) is caught by psrr_150. The switch
        cell, the leakage bench, the extracted couplings and the layout check come with the layout.
    * - DR-4
      - 33 corners and 30 Monte Carlo samples over three settings need 189 ring-down transients of 54 to 119 s each,
@@ -90,7 +90,7 @@ First review
      - medium
      - The mirror ratio is a sizer variable of at least 1:4.
      - The mirror ratio is a variable of the sizer with a floor of 4, and tests/test_integrator.py checks the load
-       against it. The search took 7 and 43.3 uA at tt, and benches/supply.sp measures 51.4 uA at worst.
+       against it. The search took 5, and benches/supply.sp measures 59.5 uA at tt and 71.0 uA at worst.
    * - DR-8
      - trnoise does not repeat between runs, so fixed-seed study runs would not reproduce.
      - low
@@ -217,14 +217,15 @@ are covered as follows.
      - The level model takes I0 (Csense/(gm Cf) + R), and the reset switch is sized for its injection with R bounded
        by the reset state's phase margin.
      - The sizer's level model carries both terms (src/fanlight/integrator/model.py, level_terms) and the search
-       sizes the reset switch (2.4 um, with at least 80 degrees of margin in the reset state). No bench measures the level yet;
+       sizes the reset switch (1.9 um, with at least 80 degrees of margin in the reset state). No bench measures the level yet;
        the ringdown bench will.
    * - RS-2
      - One fixed delay with ibias +/-10 % does not fit 100 uA.
      - high
      - Scheme 1 is recorded as failing on paper and scheme 2 trims the delay per die with a PTAT ibias.
-     - The sizer prints scheme 1's budget (42.0 mV at 150 fF, the gm term 34.5 mV) and keeps scheme 2's within
-       13 mV at every locked corner and ibias scale (doc/integrator.rst, Output level). The level rows stay open.
+     - The sizer prints scheme 1's budget (42.0 mV at 150 fF, the gm term 31.1 mV). Scheme 2's is 13.7 mV at
+       worst, inside 15 mV but short of the sizer's 2 mV margin (doc/integrator.rst, Output level). The level rows
+       stay open.
    * - RS-3
      - The release at the simulated current peak is not what the timing logic sees; the hold switch's resistance
        delays the current by Cp R_hold.
@@ -232,7 +233,7 @@ are covered as follows.
      - The release is a drive zero crossing plus a quarter period plus td, and the sizer adds Cp R_hold and its
        spread to the budget.
      - The level budget carries the drift of Cp R_hold and of the reset switch's turn-off, and the search widened
-       the hold switch to 99.5 um for it. The ringdown bench that releases from the drive is not built yet.
+       the hold switch to 297.8 um for it. The ringdown bench that releases from the drive is not built yet.
    * - RS-4
      - A replica delay (scheme 3) tracks Z only in its ramp.
      - high
@@ -245,4 +246,58 @@ are covered as follows.
      - The sizer evaluates every row at ibias 0.9, 1 and 1.1, and ``make crossings`` runs the zt, psrr and
        supply benches at those scales. The ringdown and its Monte Carlo are not built, so the crossings do not run
        them yet.
+
+Review of the integrator at schematic level
+-------------------------------------------
+
+The circuit, the benches, the sizer's model and its search were given to a reviewer who had only the
+specification, the plan and a list of the changes, and who ran the committed netlists in its own decks. Its
+findings and what was done:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - I-1
+     - With the ibias port on the stacked PMOS diode, 10 fF from the port to vss took psrr_150 to 25.6 dB at tt
+       and 24.6 dB at ff_cbcs_2v97_85c, and 200 fF to 1.4 dB, because the current through that capacitance is
+       drawn out of the mirror node and multiplied by the load.
+     - high
+     - ibias is received in a cascoded NMOS diode pair and mirrored, cascoded, into the PMOS stack. The benches give
+       the port 50 fF to vss from inputs/settings.toml, and the sizer models it.
+     - tests/test_bias_port.py: psrr_150 at ss_cbcs_2v97_0c moves from 30.12 to 30.09 dB between no wire and 0.5 pF.
+       The sink must be cascoded: uncascoded, its output conductance gave 16.4 dB at tt.
+   * - I-2
+     - Half the reset switch's intrinsic channel charge underestimated the injection's drift with supply about 1.8
+       times: a transient gave 1.24 fC more for 0.33 V more gate drive, 60 % of the whole gate charge with the
+       overlaps.
+     - medium
+     - The injected charge is 60 % of the gate charge with overlaps over the drive, and the overlap alone for the
+       rest of the edge.
+     - The level model (ON_SHARE in the sizer). No ringdown bench measures the level yet.
+   * - I-3
+     - The offset between the auto-zero and integrate states, -2.2 to -5.0 mV on the benches, drifts by about
+       1.1 to 1.9 mV from the trim point and was not in the budget.
+     - medium-low
+     - The budget adds the drift of that offset and of the auto-zero switch's charge over CAZ.
+     - The level model (offset and autozero terms, 0.8 and 0.3 mV at worst). No ringdown bench measures it yet.
+   * - I-4
+     - The predictions lay 2 to 3 % below the schematic benches, more than the extracted parasitics on sense and
+       out explain (1.1 % at 150 fF).
+     - low
+     - The rest is the extracted groups' own 2.3 % more capacitance, which the schematic bank lacks. The sizer
+       now also predicts with the schematic bank, and ``make compare`` holds each measurement to the predictions
+       of its own netlist.
+     - ``make compare``: within 0.9 % in zt and 1.3 % in noise against the schematic benches, and
+       tests/test_compare.py for the choice of set.
+   * - I-5
+     - If td is made by a delay element, each 1 % of its drift costs about 1.2 mV at 150 fF.
+     - low
+     - The datasheet states the drift of td that the level allows.
+     - Nothing yet. The datasheet is not written; signoff/pending holds it.
 

@@ -11,9 +11,16 @@ Circuit
 -------
 
 M1's source is on vss and its drain on the NMOS cascode, whose gate is on vref, so the cascode costs no current.
-ibias flows from vdd through the mirror diode and a second, stacked diode into the ibias port. The stacked diode's
-gate and drain are the ibias port, which biases the PMOS cascode. The load is the mirror diode repeated N times.
-A MIM capacitor from the mirror node to vdd keeps the load's gate-source voltage steady at fres.
+ibias is pushed into the port, where a cascoded NMOS diode pair receives it, and the matching cascoded NMOS
+mirror sinks the same current from vdd through the mirror diode and a second, stacked PMOS diode. The stacked
+diode's gate and drain bias the PMOS cascode. The load is the mirror diode repeated N times. A MIM capacitor from
+the mirror node to vdd keeps the load's gate-source voltage steady at fres.
+
+The port is received in an NMOS diode, and the sink is cascoded, because both the PMOS stack and the mirror node
+must follow vdd at fres. With the port on the stacked diode itself, 10 fF of wire from the port to vss took
+psrr_150 under 26 dB (I-1 in doc/design_review.rst), and an uncascoded NMOS sink took it to 16.4 dB through its
+output conductance. The cascoded sink gives 30.1 dB at worst, and the port's wire no longer matters (30.12 dB
+with none and 30.09 dB with 0.5 pF at ss_cbcs_2v97_0c, tests/test_bias_port.py).
 
 The reset, auto-zero and hold switches are NMOS devices with their bodies on vss, and no PMOS well or gate driven
 from vdd touches the gate or sense nets. Each group of the bank has a transmission gate from its bottom plate to
@@ -28,7 +35,7 @@ sense         virtual ground, to the resonator and the bank's top plates
 out           output, at vref during integration
 gate          M1's gate, brought out so that benches can hold its integrate-phase state
 vref          reference voltage, 1.65 V, and the NMOS cascode's gate
-ibias         reference current sunk from the block, PTAT, 5.41 uA at 27 C
+ibias         reference current pushed into the block, PTAT, 8.54 uA at 27 C, its wire 50 fF to vss
 az, hold, rst auto-zero (gate to out), excitation hold (sense to vref) and reset (out to sense)
 sel150 ...    bank selection, one port per setting of inputs/settings.toml
 vdd, vss      3.3 V supply and ground
@@ -51,25 +58,29 @@ Sizes
 The sizes below are those of build/sizing/integrator.json written by ``make size`` on this revision, which
 netlist/integrator.spice is built from. W is the total width over ng fingers.
 
-==========  ======  ==========  =====  ====  ==================================================
-device      type    W (um)      L      ng    role
-==========  ======  ==========  =====  ====  ==================================================
-m1          nmos    154.7       0.45   16    gain device
-cascoden    nmos    11.8        1.0    2     cascode, gate on vref
-cascodep    pmos    5.9         0.5    1     cascode, gate on the ibias port
-load        pmos    56.7        1.0    7     current source, seven times the diode
-diode       pmos    8.1         1.0    1     mirror diode on vdd
-stack       pmos    27.1        0.5    3     stacked diode, drain and gate on the ibias port
-reset       nmos    2.4         0.45   1     out to sense
-autozero    nmos    2.0         0.45   1     gate to out
-hold        nmos    99.5        0.45   10    sense to vref
+================  ======  ==========  =====  ====  ============================================
+device            type    W (um)      L      ng    role
+================  ======  ==========  =====  ====  ============================================
+m1                nmos    134.0       0.45   14    gain device
+cascoden          nmos    13.3        1.0    2     cascode, gate on vref
+cascodep          pmos    6.7         0.5    1     cascode, gate on the stacked diode
+load              pmos    63.5        1.0    10    current source, five times the diode
+diode             pmos    12.7        1.0    2     mirror diode on vdd
+stack             pmos    42.7        0.5    5     stacked diode, biases the PMOS cascode
+receiver          nmos    21.3        1.0    3     diode that receives ibias
+receiver_cascode  nmos    4.3         0.5    1     its cascode diode, on the port
+sink              nmos    21.3        1.0    3     mirror of the receiver, sinks ibias from the stack
+sink_cascode      nmos    4.3         0.5    1     its cascode, gate on the port
+reset             nmos    1.9         0.45   1     out to sense
+autozero          nmos    2.0         0.45   1     gate to out
+hold              nmos    297.8       0.45   30    sense to vref
 bank_n      nmos    1.0         0.45   1     transmission gates of the bank, NMOS half
 bank_p      pmos    2.0         0.45   1     transmission gates of the bank, PMOS half
 inverter    n, p    1.0, 2.0    0.45   1     select complements
-==========  ======  ==========  =====  ====  ==================================================
+================  ======  ==========  =====  ====  ============================================
 
-CAZ is a 48 um square cap_cmim (3.46 pF typical) and the decoupling capacitor a 30 um square (1.35 pF). With the
-1:7 mirror M1 carries 37.9 uA at 27 C and the block draws 43.3 uA.
+CAZ is a 49.5 um square cap_cmim (3.68 pF typical) and the decoupling capacitor a 30 um square (1.35 pF). With the
+1:5 mirror M1 carries 42.7 uA at 27 C, and the block draws ibias twice and the load, 59.8 uA.
 
 Sizer
 -----
@@ -89,14 +100,17 @@ At tt the sizer prints these terms in fF:
 =======  ======  =====  ==========  ========  ========  ==============  =======
 setting  Cf      Cp     unselected  bank top  switches  M1 through CAZ  beta
 =======  ======  =====  ==========  ========  ========  ==============  =======
-150      153.6   5480   921.9       77.2      65.2      202.5           0.0219
-300      307.1   5480   768.4       77.2      65.2      202.5           0.0437
-600      614.8   5480   460.8       77.2      65.2      202.5           0.0875
+150      153.6   5480   921.9       77.2      191.7     182.4           0.0216
+300      307.1   5480   768.4       77.2      191.7     182.4           0.0432
+600      614.8   5480   460.8       77.2      191.7     182.4           0.0864
 =======  ======  =====  ==========  ========  ========  ==============  =======
 
-T is the return ratio at M1's transconductance, 2.69 at -87.3 degrees for 150 fF at tt. The transimpedance figure
+The hand sum of these terms gives 0.0219 at 150 fF. The network's 0.0216 adds the Miller effect of M1's
+gate-drain capacitance, which tests/test_integrator.py checks against a hand calculation within 0.5 %.
+
+T is the return ratio at M1's transconductance, 2.88 at -87.5 degrees for 150 fF at tt. The transimpedance figure
 is taken from the closed network, because T/(1+T)/(j w Cf) leaves out the feedthrough from sense through Cf into
-the output load and reads 1.1 % higher at 150 fF (0.901 against 0.892 at tt). Phase margin is found from T on a
+the output load and reads 0.9 % higher at 150 fF (0.910 against 0.902 at tt). Phase margin is found from T on a
 grid refined by bisection, in the integrate state at 600 fF and in the reset and auto-zero states at every
 setting. Supply rejection excites vdd in every element that touches it, each named by its term, so that the
 shares of the load current, the bias node, the output junctions and the sense and gate nets can be printed
@@ -105,89 +119,113 @@ apart. Output noise sums the white and flicker drain noise of every device throu
 The supply current is ibias and the mirrored current.
 
 The search is scipy's differential evolution with seed 20261221 and 60 generations of 84 candidates, over ibias,
-N (4 to 8), M1's W and L, CAZ and the widths of the hold and reset switches. The cascodes and the two diodes take
-fixed current densities. It minimises the supply current at tt with a margin on every binding row: 0.01 on each
+N (4 to 8), M1's W and L, CAZ and the widths of the hold and reset switches. The cascodes, the diodes and the
+receiving mirror take fixed current densities. It minimises the supply current at tt with a margin on every binding row: 0.01 on each
 zt, 5 degrees over 60 on phase margin, 3 dB on supply rejection, 5 uA on supply current, 0.2 mV on noise, 2 mV on
 the level and 50 mV of saturation headroom on every device of the signal path. The search takes phase margin at
-nominal ibias only, and the figures it writes take it at every scale. An infeasible specification ends with the
-best margin of each row and writes nothing. The search is bounded and seeded, not exhaustive: the same model gave
-a design of 40.8 uA at tt with 30 generations of 70 candidates, so the minimum found is not proven global.
+nominal ibias only, and the figures it writes take it at every scale. A row predicted past its limit ends the
+run with the best margin of each row and writes nothing. A row inside its limit but short of the margin is
+written, named in the sizes file and printed as a warning. The search is bounded and seeded, not exhaustive, and
+the minimum it finds is not proven global. The sizer takes 55 s and 2.9 GB at most (/usr/bin/time -v, one run on
+this machine with other work running), most of it the tables of eleven corners and their prepared curves.
+
+The sizes file holds two sets of predictions, one with the extracted bank that the design is sized for and one
+with the schematic bank, and ``make compare`` holds each of signoff's figures to the set of its own netlist.
 
 Output level
 ------------
 
 The level after ring-down follows the plan's formula. The release scheme is what keeps it within 15 mV.
 
-The first attempt, one release delay for every die with a constant ibias of +/-10 %, fails on paper. With the
-sizes above the sizer gives a residual of 42.0 mV at 150 fF, at ff_cbcs_2v97_85c with ibias 10 % low, of which
-the gm term is 34.5 mV, 21.7 mV at 300 fF and 11.6 mV at 600 fF.
+Attempt 1, one release delay for every die with a constant ibias of +/-10 %, fails on paper. With the sizes
+above the sizer gives a residual of 42.0 mV at 150 fF, at ff_cbcs_2v97_85c with ibias 10 % low, of which the gm
+term is 31.1 mV, 24.3 mV at 300 fF and 15.4 mV at 600 fF.
 
-The second scheme trims the delay per die at 3.3 V and 27 C, with the same process and CAP corner, and takes a PTAT
-ibias. The sizer's budget at each corner is the sum of the absolute drifts from the trim point of the gm term, the
-reset switch's resistance term, its injected charge (half the channel charge) over Cf, the release delay (Cp times
-the hold switch's resistance and the reset switch's turn-off for a 1 ns control edge) times I0/Cf, and leakage of
-0.5 fA per um at 85 C, from the design review's probe. Half a trim step of 0.25 ns is added. The worst budget is
-12.7 mV at 150 fF (ss_cwcs_2v97_85c, ibias 10 % high), of which injection is 5.1 mV, the switch resistance 4.3 mV,
-the delay 2.6 mV and gm 1.1 mV. These figures are predictions only, because the ringdown bench is not built, so
-the level rows stay open and mismatch is left out of the budget.
+Scheme 2 trims the delay per die at 3.3 V and 27 C, with the same process and CAP corner, and takes a PTAT ibias.
+The sizer's budget at each corner is the sum of the absolute drifts from the trim point of the gm term, the reset
+switch's resistance term, its injected charge over Cf, the release delay (Cp times the hold switch's resistance
+and the reset switch's turn-off for a 1 ns control edge) times I0/Cf, the offset that integration starts from
+(auto-zero stores the gate with out at M1's gate-source voltage), the auto-zero switch's charge over CAZ, and
+leakage of 0.5 fA per um at 85 C, from the design review's probe. Half a trim step of 0.25 ns is added.
+
+Attempt 2 took the injected charge as half the reset switch's intrinsic channel charge and left out the offset
+and the auto-zero charge. It gave 12.7 mV at 150 fF for an earlier sizing, inside the 13 mV that the sizer's 2 mV
+margin leaves. A transient of the design review (I-2) showed 60 % of the whole gate charge, overlaps included,
+left on sense by a 1 ns edge, about 1.8 times that estimate, and the review's I-3 showed the offset term.
+
+Attempt 3 is the present model, with that share of the gate charge, the overlap after the channel is off, the
+offset and the auto-zero charge. The search could not bring the 150 fF budget inside 13 mV. Its best, the sizes
+above, gives 13.66 mV at ss_cwcs_2v97_85c, inside 15 mV but short of the margin. It took a 298 um hold switch, at
+its bound, and the search did not bring the supply current down further, because the level's shortfall
+outweighs the current in its objective. The terms at their
+worst are injection 7.2 mV, the switch resistance 5.5 mV, gm 1.0 mV, the offset 0.8 mV, the delay 0.7 mV and the
+auto-zero charge 0.3 mV. The sum of absolute drifts is conservative, because the resistance and injection terms
+can drift in opposite senses with temperature. These figures are predictions only: the ringdown bench is not built, mismatch is
+left out, and the level rows stay open in signoff/pending.
 
 Holding sense at vref through a switch until release removes the gm term but brings its own. An NMOS hold switch of
 one width did not meet 15 mV at both ss_cwcs_2v97_85c and ff_cbcs_3v63_0c in a behavioural probe, because the Ron
 term and the injected charge have opposite signs and do not track. The present circuit releases from unity gain
-with the hold switch already open, and the 99.5 um hold switch is sized for the drift of its delay, which costs
-2.6 mV at 150 fF, against about 33 mV that the model gave for the 10 um switch of a first hand-sized design.
+with the hold switch already open, and the hold switch is sized for the drift of its delay, which costs 0.7 mV at
+150 fF, against about 33 mV that the model gave for the 10 um switch of a first hand-sized design.
 
 Results on the schematic
 ------------------------
 
-The figures are from ``signoff run signoff/frontend.toml`` on this revision (build/signoff/frontend/spec/values.csv),
-on the schematic, with the predictions of ``make compare``. Every row holds at every locked corner.
+The figures are from ``signoff run signoff/frontend.toml --only spec`` on this revision
+(build/signoff/frontend/spec/values.csv), on the schematic. Every row holds at every locked corner.
 
 =================  ======  ======  ======  ======  ======  ======  =====  =====
 corner             zt_150  zt_300  zt_600  psrr    psrr    psrr    idd    noise
                                            150     300     600     uA     mV
 =================  ======  ======  ======  ======  ======  ======  =====  =====
-tt                 0.928   0.967   0.983   39.4    45.1    50.9    43.1   0.547
-ss_cwcs_2v97_85c   0.849   0.882   0.897   39.4    45.0    50.9    51.4   0.559
-ss_cbcs_2v97_0c    1.018   1.068   1.089   37.9    43.5    49.3    39.3   0.575
-ff_cbcs_3v63_0c    1.019   1.068   1.088   38.6    44.3    50.1    39.2   0.571
-ff_cwcs_3v63_85c   0.849   0.882   0.896   40.2    45.9    51.8    51.3   0.553
-ff_cbcs_2v97_85c   1.015   1.066   1.087   37.7    43.3    49.2    51.3   0.664
-sf_cwcs_2v97_85c   0.849   0.882   0.897   39.5    45.2    51.1    51.3   0.560
-fs_cbcs_3v63_0c    1.019   1.068   1.088   38.7    44.3    50.2    39.3   0.568
+tt                 0.937   0.971   0.985   32.1    37.8    43.7    59.5   0.867
+ss_cwcs_2v97_85c   0.856   0.886   0.899   31.9    37.6    43.5    70.9   0.880
+ss_cbcs_2v97_0c    1.029   1.073   1.091   30.1    35.8    41.6    54.1   0.914
+ff_cbcs_3v63_0c    1.031   1.073   1.091   31.6    37.3    43.2    54.3   0.906
+ff_cwcs_3v63_85c   0.857   0.886   0.898   33.2    38.9    44.8    71.0   0.871
+ff_cbcs_2v97_85c   1.027   1.071   1.090   30.9    36.6    42.4    70.9   1.054
+sf_cwcs_2v97_85c   0.856   0.886   0.898   32.4    38.1    44.0    70.9   0.880
+fs_cbcs_3v63_0c    1.031   1.073   1.091   31.5    37.2    43.0    54.3   0.904
 =================  ======  ======  ======  ======  ======  ======  =====  =====
 
-The predictions lie 2.3 to 3.0 % below the measured zt, within 0.6 dB of the supply rejection, 0.3 to 0.7 % above
-the supply current and 3.0 to 4.1 % below the noise. The zt and noise offsets come from the extracted bank
-parasitics, which the sizer carries and the schematic benches do not: with the schematic bank in the model the
-offsets at tt are -0.7 % in zt and +0.2 % in noise. The stretch rows print 37.7 to 40.2 dB of supply rejection at
-150 fF, short of 40 dB at 7 of 8 corners, and 0.55 to 0.66 mV of noise, inside 1 mV.
+Beside these, ``make compare`` gives the sizer's schematic-bank predictions within 0.9 % in zt, 1.2 dB in supply
+rejection, 0.6 % in supply current and 1.3 % in noise. The predictions with the extracted bank, which the search
+sizes against, lie 2.5 to 4.2 % below the measured zt, because the extracted groups are 2.3 % larger and carry
+their top- and bottom-plate parasitics. The 40 dB stretch rows of supply rejection are missed at every corner at
+150 and 300 fF and met at 600 fF, and the 1 mV stretch row of noise is missed at ff_cbcs_2v97_85c (1.054 mV).
+
+The noise comes mostly from the bias branch: at tt the receiving mirror gives 0.48 mV each for the receiver and the
+sink, the mirror diode 0.36 mV, M1 0.30 mV and the load 0.21 mV. The 1:5 mirror carries the bias branch's noise
+into the load.
 
 The AC benches hold the integrate state as the design review's DR-2 asks: the voltage that the auto-zero operating
-point stores on CAZ (1.041 V at tt) in series with 1 MH across CAZ, and 1 MH from out to sense. Out sits at
+point stores on CAZ (1.029 V at tt) in series with 1 MH across CAZ, and 1 MH from out to sense. Out sits at
 1.648 V in every AC bench at tt. Switched transients with real phases (auto-zero, reset, release of hold and
 reset, then a sine of 30 nA into sense or 10 mV on vdd) in tests/test_transient.py give, on this revision:
 
 =================  =======  =============  =============  ==================
 corner             setting  zt switched    zt AC          psrr switched, AC
 =================  =======  =============  =============  ==================
-tt                 150      0.9278         0.9278         39.36, 39.41 dB
-tt                 600      0.9831         0.9831         50.93, 50.94 dB
-ss_cwcs_2v97_85c   150      0.8488         0.8488         39.22, 39.35 dB
-ss_cwcs_2v97_85c   600      0.8971         0.8971         50.86, 50.90 dB
+tt                 150      0.9369         0.9369         32.09, 32.10 dB
+tt                 600      0.9853         0.9853         43.70, 43.70 dB
+ss_cwcs_2v97_85c   150      0.8564         0.8564         31.87, 31.91 dB
+ss_cwcs_2v97_85c   600      0.8989         0.8990         43.51, 43.52 dB
 =================  =======  =============  =============  ==================
 
 The 1 MH elements do not move the noise figure down to 10 kHz. Scaling them to 0.1 MH and 10 MH moves it by less
-than 0.01 % at tt, while 1 kH moves it by 3.4 % (tests/test_noise_hold.py runs the noise bench at those values).
+than 0.02 % at tt, while 1 kH moves it by 4.2 % (tests/test_noise_hold.py runs the noise bench at those values).
 
 Limits of this revision
 -----------------------
 
-The output swing is short. The 150 fF ring-down swings out from 0.80 to 2.50 V, but with the NMOS cascode's gate on
-vref and the PMOS pair under the stacked diode the amplifier keeps its gain only from about 0.9 to 1.9 V at 2.97 V
-(the sizer's saturation estimate, and a probe that held zt_150 within 2 % from 0.95 to 2.1 V). The charge on sense
-is conserved through a clipped swing, so what this costs the level is for the ringdown bench to show; the case is
-listed in signoff/pending as unbuilt:case:output_swing.
+The output swing may be short. The 150 fF ring-down swings out from 0.80 to 2.50 V. The sizer's saturation
+estimate (2 ID/gm with a floor of 0.1 V on every device of the signal path) keeps the amplifier saturated only from
+0.84 to 0.97 V up to 1.89 to 2.02 V at 2.97 V, because of the NMOS cascode's gate on vref and the PMOS pair under
+the stacked diode. A probe of an earlier sizing held zt_150 within 2 % from 0.95 to 2.1 V, while the design
+review's probe of another held the sense deviation within 1.2 % over +/-0.85 V at 2.97 V. The charge on sense is
+conserved through a clipped swing, so what this costs the level is for the ringdown bench to show, and the case
+is listed in signoff/pending as unbuilt:case:output_swing.
 
 The zt bench keeps only the resonator's Cp on sense, because its injected current stands for the motional
 current. With the motional arm on sense as well, Rm at fres shunts part of the current, and zt_150 at

@@ -84,3 +84,15 @@ def test_command(root, tmp_path):
 def test_noise_tolerance_both_ways(rows, predicted, inside):
     _, faults = compare({"noise.vout_rms_300_mv": {"tt": predicted}}, values_of({("noise_300", "tt"): 0.5}), rows)
     assert (not faults) == inside
+
+
+def test_each_measurement_meets_the_predictions_of_its_netlist(rows):
+    predictions = {"extracted": {"zt.ratio_150": {"tt": 0.90}}, "schematic": {"zt.ratio_150": {"tt": 0.93}}}
+    on_schematic = {("zt_150", "tt"): (0.93, "schematic")}
+    extracted = {("zt_150", "tt"): (0.90, "rc")}
+    assert compare(predictions, on_schematic, rows)[1] == []
+    assert compare(predictions, extracted, rows)[1] == []
+    assert compare(predictions, {("zt_150", "tt"): (0.99, "schematic")}, rows)[1]
+    # the schematic set alone would let an extracted measurement off, so the extracted one is the default
+    assert compare({"extracted": predictions["extracted"]}, on_schematic, rows)[1] == []
+    assert compare({"extracted": {"zt.ratio_150": {"tt": 0.80}}}, on_schematic, rows)[1]

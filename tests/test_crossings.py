@@ -54,7 +54,7 @@ AT_MOST = Row("idd", "supply.idd_max_ua", "integrator", -math.inf, 100.0, False)
 def signoff_runs(root, tmp_path_factory):
     assert shutil.which("signoff"), "signoff is not on PATH"
     out = tmp_path_factory.mktemp("signoff")
-    done = subprocess.run(["signoff", "sim", CONFIG, "bank", "zt", "psrr", "supply", "--schematic",
+    done = subprocess.run(["signoff", "sim", CONFIG, "bank", "zt", "psrr", "supply", "noise", "--schematic",
                            "--corner", ",".join(SIGNOFF_CORNERS), "--out", str(out)],
                           cwd=root, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
@@ -67,7 +67,7 @@ def test_locked_corner_deck_and_figures_equal_signoffs(root, tmp_path, signoff_r
     corner = next(corner for corner in corners if corner.name == corner_name)
     crossing = Crossing(corner.process, corner.cap, corner.vdd, corner.temp)
     benches, _, _ = crossings.load(CONFIG, root)
-    assert [bench.name for bench in benches] == ["bank", "zt", "psrr", "supply"]
+    assert [bench.name for bench in benches] == ["bank", "zt", "psrr", "supply", "noise"]
 
     def lines(text):
         return [line for line in text.splitlines() if line.strip() and not line.startswith("*")]

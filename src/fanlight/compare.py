@@ -42,6 +42,7 @@ def read_values(path):
 
 
 def read_predictions(path):
+    """The predictions for the extracted netlists and, where the sizer gives them, for the schematic."""
     path = Path(path)
     try:
         document = json.loads(path.read_text())
@@ -49,21 +50,30 @@ def read_predictions(path):
         raise InputError(path, "(file)", "not found; make size writes it") from None
     except ValueError as error:
         raise InputError(path, "(file)", f"not readable JSON: {error}") from None
-    predictions = document.get("predictions") if isinstance(document, dict) else None
-    if not isinstance(predictions, dict) or not predictions:
-        raise InputError(path, "predictions", "missing or empty")
-    return predictions
+    result = {}
+    for key, netlist in (("predictions", "extracted"), ("predictions_schematic", "schematic")):
+        predictions = document.get(key) if isinstance(document, dict) else None
+        if predictions is None and key != "predictions":
+            continue
+        if not isinstance(predictions, dict) or not predictions:
+            raise InputError(path, key, "missing or empty")
+        result[netlist] = predictions
+    return result
 
 
 def compare(predictions, values, rows):
     """One line per predicted figure and corner, and the faults: a prediction without a measurement or outside
-    its tolerance."""
+    its tolerance. predictions holds a set for each netlist that signoff may have measured (extracted, schematic),
+    and each measurement is held to the set of its own netlist, the extracted one where the other is missing."""
+    if "extracted" not in predictions and "schematic" not in predictions:
+        predictions = {"extracted": predictions}
+    primary = predictions.get("extracted") or predictions["schematic"]
     by_figure = {}
     for row in rows.values():
         if not row.stretch:
             by_figure.setdefault(row.figure, []).append(row.name)
     lines, faults = [], []
-    for figure, corners in predictions.items():
+    for figure, corners in primary.items():
         kind, allowed = tolerance(figure)
         names = by_figure.get(figure)
         if not names:
@@ -76,6 +86,8 @@ def compare(predictions, values, rows):
                 lines.append(f"{figure:24s} {corner:18s} {predicted:10.4g} {'none':>10s}")
                 continue
             value, netlist = measured[0]
+            chosen = predictions.get("schematic" if netlist == "schematic" else "extracted") or primary
+            predicted = chosen.get(figure, {}).get(corner, predicted)
             error = (predicted - value) / abs(value) if kind == "relative" else predicted - value
             shown = f"{100 * error:+.2f} %" if kind == "relative" else f"{error:+.2f} dB"
             bound = f"{100 * allowed:g} %" if kind == "relative" else f"{allowed:g} dB"

@@ -251,6 +251,17 @@ def figures(tables, conditions, design, twins, references, scales=SCALES, detail
     return result
 
 
+def schematic_bank(conditions):
+    """The conditions with the bank as its schematic has it, without the extracted wiring and parasitics, for
+    predictions that the schematic-level benches can be held to."""
+    carea, cperi = conditions.cap_constants["typ"]["carea"], conditions.cap_constants["typ"]["cperi"]
+    unit = carea * conditions.unit_side_um ** 2 + 4 * cperi * conditions.unit_side_um
+    bank = {f"c{value:g}_ff": units * unit * 1e15 for value, units in zip(conditions.settings_ff,
+                                                                          conditions.group_units)}
+    bank.update({f"bottom{value:g}_ff": 0.0 for value in conditions.settings_ff}, top_ff=0.0)
+    return replace(conditions, bank=bank)
+
+
 def scheme_one(tables, conditions, design, scales):
     """The level budget with one release delay for every die, set at tt with nominal ibias, and a constant
     ibias of +/-10 %: the first scheme, kept as a record of why it was left."""
@@ -440,8 +451,10 @@ def main(argv=None):
     worst = {name: float(value[0]) for name, value in worst.items()}
     broken = {name: value for name, value in worst.items() if value < 0.0}
     short = {name: value for name, value in worst.items() if 0.0 <= value < 1.0}
+    schematic = figures(tables, schematic_bank(conditions), design, twins, references, detail=False)
     document = dict(sizes, written_by=COMMAND, evaluations=int(found.nfev),
                     predictions=predictions(result, conditions.corners, conditions.settings_ff),
+                    predictions_schematic=predictions(schematic, conditions.corners, conditions.settings_ff),
                     margins={name: round(float(value), 4) for name, value in worst.items()},
                     beta={f"{value:g}": beta_terms(result["evaluation"], value, 0)
                           for value in conditions.settings_ff})
