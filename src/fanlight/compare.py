@@ -1,11 +1,11 @@
 import argparse
 import csv
-import json
 import math
 import sys
 from pathlib import Path
 
 from fanlight.errors import InputError
+from fanlight.files import read_json
 from fanlight.limits import read_limits
 
 # relative tolerance, or absolute in dB for the figures in dB
@@ -44,15 +44,10 @@ def read_values(path):
 def read_predictions(path):
     """The predictions for the extracted netlists and, where the sizer gives them, for the schematic."""
     path = Path(path)
-    try:
-        document = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise InputError(path, "(file)", "not found; make size writes it") from None
-    except ValueError as error:
-        raise InputError(path, "(file)", f"not readable JSON: {error}") from None
+    document = read_json(path, "make size writes it")
     result = {}
     for key, netlist in (("predictions", "extracted"), ("predictions_schematic", "schematic")):
-        predictions = document.get(key) if isinstance(document, dict) else None
+        predictions = document.get(key)
         if predictions is None and key != "predictions":
             continue
         if not isinstance(predictions, dict) or not predictions:

@@ -1,4 +1,7 @@
+import json
 from pathlib import Path
+
+from fanlight.errors import InputError
 
 
 def write_text(path, text):
@@ -7,3 +10,17 @@ def write_text(path, text):
     temporary = path.with_name(f".{path.name}.part")
     temporary.write_text(text)
     temporary.replace(path)
+
+
+def read_json(path, missing):
+    """A JSON object, or an error naming the file; missing says what writes it."""
+    path = Path(path)
+    try:
+        document = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise InputError(path, "(file)", f"not found; {missing}") from None
+    except (OSError, ValueError) as error:
+        raise InputError(path, "(file)", f"not readable JSON: {error}") from None
+    if not isinstance(document, dict):
+        raise InputError(path, "(file)", "not a JSON object")
+    return document

@@ -108,6 +108,14 @@ class Evaluation:
             result[quantity] = np.abs(point[quantity]) * scale
         return result
 
+    def diode_point(self, kind, name, vsb):
+        """The operating point of a diode-connected device at ibias, whose drain-source voltage is its own VGS."""
+        vgs = np.full(self.shape, 0.8)
+        for _ in range(4):
+            point = self.lookup(kind, name, self.reference, vgs, vsb)
+            vgs = point["vgs"]
+        return point
+
     def operating_points(self):
         vref = self.conditions.vref_v
         vdd = self.vdd
@@ -122,26 +130,16 @@ class Evaluation:
         self.drain1 = drain1
 
         # cascoded nmos mirror that receives ibias and sinks it from the pmos stack
-        receiver_vgs = np.full(self.shape, 0.8)
-        for _ in range(4):
-            receiver = self.lookup("nmos", "receiver", self.reference, receiver_vgs, 0.0)
-            receiver_vgs = receiver["vgs"]
-        upper_vgs = np.full(self.shape, 0.8)
-        for _ in range(4):
-            receiver_cascode = self.lookup("nmos", "receiver_cascode", self.reference, upper_vgs, receiver_vgs)
-            upper_vgs = receiver_cascode["vgs"]
+        receiver = self.diode_point("nmos", "receiver", 0.0)
+        receiver_cascode = self.diode_point("nmos", "receiver_cascode", receiver["vgs"])
         self.receiver, self.receiver_cascode = receiver, receiver_cascode
-        self.port_v = receiver_vgs + upper_vgs
+        self.port_v = receiver["vgs"] + receiver_cascode["vgs"]
 
         # pmos bias stack and load
-        diode_vsg = np.full(self.shape, 0.8)
-        for _ in range(4):
-            diode = self.lookup("pmos", "diode", self.reference, diode_vsg, 0.0)
-            diode_vsg = diode["vgs"]
-        stack_vsg = np.full(self.shape, 0.8)
-        for _ in range(4):
-            stack = self.lookup("pmos", "stack", self.reference, stack_vsg, diode_vsg)
-            stack_vsg = stack["vgs"]
+        diode = self.diode_point("pmos", "diode", 0.0)
+        diode_vsg = diode["vgs"]
+        stack = self.diode_point("pmos", "stack", diode_vsg)
+        stack_vsg = stack["vgs"]
         load_vsd = np.full(self.shape, 0.5)
         for _ in range(4):
             cascodep = self.lookup("pmos", "cascodep", self.current, vdd - vref - load_vsd, load_vsd)

@@ -1,8 +1,8 @@
-import json
 import math
 from pathlib import Path
 
 from fanlight.errors import InputError
+from fanlight.files import read_json
 
 MOS = ("m1", "cascoden", "cascodep", "load", "diode", "stack", "receiver", "receiver_cascode", "sink", "sink_cascode",
        "reset", "autozero", "hold", "inverter_n", "inverter_p", "bank_n", "bank_p")
@@ -15,14 +15,7 @@ SMALLEST_SIDE_UM = 1.14
 
 def read_sizes(path):
     path = Path(path)
-    try:
-        table = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise InputError(path, "(file)", "not found; make size writes it") from None
-    except (OSError, ValueError) as error:
-        raise InputError(path, "(file)", f"not readable JSON: {error}") from None
-    if not isinstance(table, dict):
-        raise InputError(path, "(file)", "not a JSON object")
+    table = read_json(path, "make size writes it")
     check_sizes(path, table)
     return table
 
