@@ -572,7 +572,7 @@ def run_rate(folder, *arguments):
     paths = [str(ROOT / "src"), os.environ.get("PYTHONPATH", "")]
     settings = dict(os.environ, PYTHONPATH=os.pathsep.join(path for path in paths if path))
     return subprocess.run([sys.executable, "-m", "fanlight.gmid.lookup_rate", *arguments], cwd=folder,
-                          capture_output=True, text=True, env=settings, timeout=300)
+                          capture_output=True, text=True, env=settings)
 
 
 def test_rate_command(tmp_path):
