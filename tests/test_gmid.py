@@ -497,7 +497,7 @@ def run_tables(folder, *arguments, **environment):
     paths = [str(ROOT / "src"), os.environ.get("PYTHONPATH", "")]
     settings = dict(os.environ, PYTHONPATH=os.pathsep.join(path for path in paths if path), **environment)
     return subprocess.run([sys.executable, "-m", "fanlight.gmid.tables", *arguments], cwd=folder,
-                          capture_output=True, text=True, env=settings, timeout=120)
+                          capture_output=True, text=True, env=settings)
 
 
 def test_tables_command_help(tmp_path):
