@@ -113,8 +113,10 @@ is taken from the closed network, because T/(1+T)/(j w Cf) leaves out the feedth
 the output load and reads 0.9 % higher at 150 fF (0.910 against 0.902 at tt). Phase margin is found from T on a
 grid refined by bisection, in the integrate state at 600 fF and in the reset and auto-zero states at every
 setting. Supply rejection excites vdd in every element that touches it, each named by its term, so that the
-shares of the load current, the bias node, the output junctions and the sense and gate nets can be printed
-apart. Output noise sums the white and flicker drain noise of every device through the closed loop from 10 kHz to
+shares of the load current (the load's own gm and the mirror node's ripple, which cancel all but their
+difference), the output junctions and the sense and gate nets can be printed apart. At tt the load current sets
+the supply rejection (32.6 dB of the 32.1 dB measured at 150 fF), and tests/test_integrator.py checks that the
+shares add up to the total. Output noise sums the white and flicker drain noise of every device through the closed loop from 10 kHz to
 20 MHz, with the flicker exponent that the kit's PSP parameters give (1.0 for the NMOS and 1.152 for the PMOS).
 The supply current is ibias and the mirrored current.
 

@@ -238,3 +238,82 @@ def test_infeasible_specification_reports_its_best_margin(root, tmp_path):
     done = run_sizer(root, tmp_path, "--limits", str(limits), "--generations", "2")
     assert done.returncode == 3
     assert "idd at" in done.stderr and "of its margin" in done.stderr
+
+
+def test_supply_terms_add_up_to_the_total(evaluated):
+    conditions, result = evaluated
+    for value in conditions.settings_ff:
+        shares = result["psrr_terms"][value]["complex shares"]
+        total = sum(shares.values())
+        assert -20 * np.log10(np.abs(total)) == pytest.approx(result[f"psrr_{value:g}"], abs=1e-9)
+        assert set(shares) == {"load current", "out", "sense", "gate"}
+
+
+def test_integrate_margin_against_a_single_pole(evaluated):
+    conditions, result = evaluated
+    evaluation = result["evaluation"]
+    margin, crossover = evaluation.phase_margin("integrate", 600)
+    # one dominant pole: |T| falls as 1/f, so it crosses 1 near |T(fres)| fres, with about 90 degrees left
+    ratio = np.abs(result["loop"][600][0, 0, 1])
+    assert crossover[0, 0, 1] == pytest.approx(ratio * conditions.fres_hz, rel=0.15)
+    assert 80 < margin[0, 0, 1] < 95
+
+
+def margin_case(first, second):
+    result = {name: np.full((1, 2, 3), 1.0) for name in
+              ("zt_150", "zt_300", "zt_600", "psrr_150", "psrr_300", "psrr_600")}
+    for name in ("zt_150", "zt_300", "zt_600"):
+        result[name][:] = 1.0
+    for name in ("psrr_150", "psrr_300", "psrr_600"):
+        result[name][:] = 40.0
+    for name in ("level_150", "level_300", "level_600"):
+        result[name] = np.full((1, 2, 3), 5e-3)
+    for state in ("integrate", "reset", "autozero"):
+        result[f"phase_{state}"] = np.full((1, 2, 3), 80.0)
+    result["idd"] = np.full((1, 2, 3), 50e-6)
+    result["noise"] = np.full((1, 2, 3), 1e-3)
+    result["headroom"] = np.full((1, 2, 3), 0.2)
+    result["zt_150"][0, :, 1] = (first, second)
+    return result
+
+
+@pytest.mark.parametrize("first, second", [(0.83, 1.19), (1.19, 0.83)])
+def test_margins_take_the_worst_corner_in_either_order(root, first, second):
+    from fanlight.limits import read_limits
+
+    rows = read_limits(root / "signoff" / "frontend.limits.toml")[1]
+    worst, _ = sizer.margins(margin_case(first, second), rows, (150, 300, 600))
+    # 1.19 lies 0.01 inside 1.2 and 0.83 lies 0.03 inside 0.8, so the high one binds
+    assert worst["zt_150"][0] == pytest.approx(1.0)
+    assert worst["zt_300"][0] == pytest.approx(20.0)
+
+
+@pytest.mark.parametrize("phase, kept", [(64.99, False), (65.01, True)])
+def test_phase_margin_just_past_its_margin(root, phase, kept):
+    from fanlight.limits import read_limits
+
+    rows = read_limits(root / "signoff" / "frontend.limits.toml")[1]
+    result = margin_case(1.0, 1.0)
+    result["phase_reset"][0, 1, 2] = phase
+    worst, _ = sizer.margins(result, rows, (150, 300, 600))
+    assert (worst["phase_reset"][0] >= 1.0) == kept
+
+
+def test_switch_resistance_against_a_direct_operating_point(root, tmp_path):
+    from fanlight import kit, ngspice
+    from fanlight.gmid.lookup import Tables
+    from fanlight.limits import read_limits
+
+    corners, _ = read_limits(root / "signoff" / "frontend.limits.toml")
+    tables = Tables(["tt_27"], folder=root / "build" / "gmid")
+    figures = sizer.switch_figures(tables, corners[:1], 1.65, {"reset": 0.45})
+    per_um = figures["reset"]["tt"]["resistance"]
+    # a 10 um switch with its source on vref, its gate at vdd and 1 mV across it
+    deck = "\n".join([
+        "reset switch on-resistance",
+        f".lib {kit.models() / 'cornerMOShv.lib'} mos_tt",
+        "xs d g s 0 sg13_hv_nmos w=10u l=0.45u ng=1",
+        "vg g 0 3.3", "vs s 0 1.65", "vd d 0 1.651",
+        ".control", "op", "let resistance = 1e-3 / abs(i(vd))", "print resistance", ".endc", ".end", ""])
+    direct = ngspice.run(deck, tmp_path, ["resistance"])["resistance"]
+    assert per_um / 10 == pytest.approx(direct, rel=0.02)

@@ -383,8 +383,12 @@ class Evaluation:
             if detail:
                 shares = {term: self.solve(conditions.fres_hz, "integrate", value, supply={term: 1.0})["out"][..., 0]
                           for term in TERMS}
+                # the load's own gm and the mirror node's ripple cancel all but their difference, so they are
+                # shown as one load-current term
+                shares["load current"] = shares.pop("bias") + shares.pop("load")
                 terms[value] = {term: -20 * np.log10(np.maximum(np.abs(share), 1e-30))
                                 for term, share in shares.items()}
+                terms[value]["complex shares"] = shares
         return result, terms
 
     def noise_sources(self):

@@ -397,7 +397,8 @@ def report(result, conditions, rows, worst):
     lines += ["", "supply rejection at tt by term (dB of each term alone)"]
     for value in conditions.settings_ff:
         terms = result["psrr_terms"][value]
-        lines.append(f"  {value:g} fF: " + ", ".join(f"{name} {float(number[0, 0, 1]):.1f}" for name, number in terms.items()))
+        lines.append(f"  {value:g} fF: " + ", ".join(f"{name} {float(number[0, 0, 1]):.1f}"
+                                                    for name, number in terms.items() if name != "complex shares"))
     lines += ["", f"output noise at {NOISE_SETTING_FF} fF and tt by device, mV rms from 10 kHz to 20 MHz"]
     lines.append("  " + ", ".join(f"{name} {1e3 * float(value[0, 0, 1]):.3f}"
                                   for name, value in result["noise_by_device"].items()))
