@@ -115,7 +115,7 @@ grid refined by bisection, in the integrate state at 600 fF and in the reset and
 setting. Supply rejection excites vdd in every element that touches it, each named by its term, so that the
 shares of the load current (the load's own gm and the mirror node's ripple, which cancel all but their
 difference), the output junctions and the sense and gate nets can be printed apart. At tt the load current sets
-the supply rejection (32.6 dB of the 32.1 dB measured at 150 fF), and tests/test_integrator.py checks that the
+the supply rejection (32.6 dB for that term alone at 150 fF, 31.3 dB in all with the extracted bank), and tests/test_integrator.py checks that the
 shares add up to the total. Output noise sums the white and flicker drain noise of every device through the closed loop from 10 kHz to
 20 MHz, with the flicker exponent that the kit's PSP parameters give (1.0 for the NMOS and 1.152 for the PMOS).
 The supply current is ibias and the mirrored current.
