@@ -123,13 +123,19 @@ def windows(measure, first, step, falling, ranged):
 
 def corner_curves(values, label, axes):
     """The measures, gm/ID peaks, currentless curves and stored values of one corner and device, checked."""
-    values = values.astype(np.float64)
     if not np.all(np.isfinite(values)):
         raise TableError(f"{label}: the table holds values that are not finite")
-    stored = values.copy()
-    stored[..., SCALED] = np.log(np.maximum(np.abs(values[..., SCALED]), FLOOR))
-    density = np.ascontiguousarray(stored[..., QUANTITIES.index("ids")])
-    gmid = stored[..., QUANTITIES.index("gm")] - density
+
+    # logarithms in float64 column by column, to keep a float64 copy of the whole table out of memory
+    stored = np.array(values, dtype=np.float32)
+    logarithms = {}
+    for column in SCALED:
+        logarithm = np.log(np.maximum(np.abs(values[..., column].astype(np.float64)), FLOOR))
+        stored[..., column] = logarithm
+        logarithms[column] = logarithm
+    density = np.ascontiguousarray(logarithms[QUANTITIES.index("ids")])
+    gmid = logarithms[QUANTITIES.index("gm")] - density
+    del logarithms
     nodes = np.arange(density.shape[-1] - 1)
 
     # current along VGS
@@ -164,7 +170,7 @@ def corner_curves(values, label, axes):
 
     gates = density.shape[-1]
     return (density.reshape(-1, gates), gmid.reshape(-1, gates), peaks.reshape(-1), flat.reshape(-1),
-            stored.astype(np.float32).reshape(-1, len(QUANTITIES)))
+            stored.reshape(-1, len(QUANTITIES)))
 
 
 def prepare_curves(tables, labels, axes):
@@ -418,7 +424,7 @@ class Tables:
         weights[:, 3:] = bulk_weights * share[:, None]
         return rows, weights, drain_share
 
-    def answer(self, curves, kind, goal, rows, weights, drain_share):
+    def answer(self, curves, kind, goal, rows, weights, drain_share, columns):
         """Solves every point at its six nodes, as node does on the curve blended between two VDS nodes, and
         blends what they give; goal is the target's logarithm, and the rows are those of the point's corner."""
         gates = len(self.gate)
@@ -477,17 +483,23 @@ class Tables:
         vgs = self.gate[low] + fraction * (self.gate[low + 1] - self.gate[low])
 
         # bilinear in VDS and VGS, blended over the nodes
-        lower = weights.reshape(-1) * (1 - shares)
-        upper = weights.reshape(-1) * shares
-        blend = np.column_stack([lower * (1 - fraction), lower * fraction, upper * (1 - fraction), upper * fraction])
-        places = (starts + low)[:, None] + np.array([0, 1, gates, gates + 1])
-        picked = np.take(curves.values, places.reshape(-1), axis=0).astype(np.float64)
-        values = np.matmul(blend.reshape(points, 1, 4 * nodes), picked.reshape(points, 4 * nodes, len(QUANTITIES)))
+        values = np.empty((points, 0))
+        if len(columns):
+            lower = weights.reshape(-1) * (1 - shares)
+            upper = weights.reshape(-1) * shares
+            blend = np.column_stack([lower * (1 - fraction), lower * fraction, upper * (1 - fraction),
+                                     upper * fraction])
+            places = (starts + low)[:, None] + np.array([0, 1, gates, gates + 1])
+            picked = np.take(curves.values, places.reshape(-1), axis=0)
+            if len(columns) < len(QUANTITIES):
+                picked = picked[:, columns]
+            picked = picked.astype(np.float64).reshape(points, 4 * nodes, len(columns))
+            values = np.matmul(blend.reshape(points, 1, 4 * nodes), picked)[:, 0]
         vgs = (weights.reshape(-1) * vgs).reshape(points, nodes).sum(axis=1)
         missed = (~reached & used).reshape(points, nodes)
-        return values[:, 0], vgs, missed, np.stack([bottom, top], axis=-1).reshape(points, nodes, 2)
+        return values, vgs, missed, np.stack([bottom, top], axis=-1).reshape(points, nodes, 2)
 
-    def vector(self, device, kind, target, l_um, vds, vsb, corner):
+    def vector(self, device, kind, target, l_um, vds, vsb, corner, quantities=QUANTITIES):
         names = ("ID/W (A/um)" if kind == "density" else "gm/ID (1/V)", "L (um)", "VDS (V)", "VSB (V)")
         self.device_index(device)
         least = {"L": (self.lengths, 2), "VSB": (self.bulk, 3), "VDS": (self.drain, 2), "VGS": (self.gate, 2)}
@@ -545,7 +557,11 @@ class Tables:
         else:
             chosen = flat[4]
         rows = rows + curves.block * chosen[:, None]
-        values, vgs, missed, spans = self.answer(curves, kind, goal, rows, weights, drain_share)
+        unknown = [quantity for quantity in quantities if quantity not in QUANTITIES]
+        if unknown:
+            raise RangeError(f"{unknown[0]!r} is not a quantity of the tables")
+        columns = [QUANTITIES.index(quantity) for quantity in quantities]
+        values, vgs, missed, spans = self.answer(curves, kind, goal, rows, weights, drain_share, columns)
         if np.any(missed):
             place = int(np.argmax(np.any(missed, axis=1)))
             node = int(np.argmax(missed[place]))
@@ -557,22 +573,26 @@ class Tables:
                              f"{self.names[chosen[place]]}, L {self.lengths[length]:g} um, VDS {vds[point]:g} V, "
                              f"VSB {self.bulk[bulk]:g} V{located(point)}")
 
-        values[:, SCALED] = np.exp(values[:, SCALED])
+        scaled = [place for place, column in enumerate(columns) if column in SCALED]
+        values[:, scaled] = np.exp(values[:, scaled])
         values = np.ascontiguousarray(values.T)
         shape = ((len(self.tables),) + shape) if corner is None else shape
-        result = {quantity: values[index].reshape(shape) for index, quantity in enumerate(QUANTITIES)}
+        result = {quantity: values[index].reshape(shape) for index, quantity in enumerate(quantities)}
         result["vgs"] = vgs.reshape(shape)
-        result["id_per_um"] = result["ids"] / self.width
-        result["gmid"] = result["gm"] / result["ids"]
-        result["ft"] = result["gm"] / (2 * np.pi * result["cgg"])
+        if "ids" in result:
+            result["id_per_um"] = result["ids"] / self.width
+        if {"ids", "gm"} <= set(result):
+            result["gmid"] = result["gm"] / result["ids"]
+        if {"gm", "cgg"} <= set(result):
+            result["ft"] = result["gm"] / (2 * np.pi * result["cgg"])
         return result
 
-    def by_gmid_vector(self, device, gmid, l_um, vds, vsb, corner=None):
-        """Every quantity at each point of arrays that broadcast together with corner, which holds indices into
-        names; with no corner, every corner answers along a new first axis. Currents, conductances, charges and
+    def by_gmid_vector(self, device, gmid, l_um, vds, vsb, corner=None, quantities=QUANTITIES):
+        """The quantities and VGS at each point of arrays that broadcast together with corner, which holds indices
+        into names; with no corner, every corner answers along a new first axis. Currents, conductances, charges and
         noise are for the table's width, and a point off the grid or beyond its curve raises RangeError."""
-        return self.vector(device, "gmid", gmid, l_um, vds, vsb, corner)
+        return self.vector(device, "gmid", gmid, l_um, vds, vsb, corner, quantities)
 
-    def by_density_vector(self, device, id_per_um, l_um, vds, vsb, corner=None):
+    def by_density_vector(self, device, id_per_um, l_um, vds, vsb, corner=None, quantities=QUANTITIES):
         """As by_gmid_vector, for a drain current per um of width."""
-        return self.vector(device, "density", id_per_um, l_um, vds, vsb, corner)
+        return self.vector(device, "density", id_per_um, l_um, vds, vsb, corner, quantities)

@@ -122,7 +122,8 @@ def build(process, temperature, out_dir, binary="ngspice", scratch=None):
                 values[:, length_index, bulk_index] = read_sweep(sweep, gates, drains)
                 sweep.unlink()
         partial = out_dir / f".{target.stem}.part.npz"
-        np.savez_compressed(
+        # stored uncompressed, as the sizer reads eleven tables and inflating them took longer than its search
+        np.savez(
             partial, values=values, quantities=np.array(QUANTITIES), devices=np.array(DEVICES),
             lengths_um=np.array(LENGTHS_UM), source_bulk_v=np.array(SOURCE_BULK_V), drain_v=drains, gate_v=gates,
             width_um=np.array(WIDTH_UM), process=np.array(process), temperature=np.array(temperature),

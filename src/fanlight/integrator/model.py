@@ -1,8 +1,11 @@
+import copy
 import math
 from dataclasses import dataclass
 
 import numpy as np
+from scipy.integrate import simpson
 
+from fanlight.gmid.tables import QUANTITIES
 from fanlight.integrator.network import NODES, Network
 
 KELVIN = 273.15
@@ -11,10 +14,13 @@ BOLTZMANN = 1.380649e-23
 TABLE_WIDTH_UM = 10.0
 TERMS = ("bias", "load", "out", "sense", "gate")
 STATES = ("integrate", "reset", "autozero")
-MARGIN_FREQUENCIES = np.geomspace(1e5, 2e9, 12)
+MARGIN_FREQUENCIES = np.geomspace(1e5, 2e9, 4)
 NOISE_BAND_HZ = (1e4, 2e7)
-NOISE_FREQUENCIES = np.geomspace(*NOISE_BAND_HZ, 67)
-REFINEMENTS = 9
+# simpson's rule in log frequency; 17 points keep the integral within 0.02 % of one on 4001
+NOISE_FREQUENCIES = np.geomspace(*NOISE_BAND_HZ, 17)
+REFINEMENTS = 5
+SCALED_BY_WIDTH = ("ids", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdb", "sid", "sfl", "cgsol", "cgdol", "cjs",
+                   "cjd")
 SATURATION_FLOOR_V = 0.1
 
 # the release edge of the timing logic, for the turn-off delay of the reset switch
@@ -51,6 +57,29 @@ def mim(side_um, carea, cperi):
     return carea * side_um ** 2 + 4 * cperi * side_um
 
 
+def groups_at_corners(conditions):
+    """Each group's capacitance at each corner: the schematic units at the corner's CAP constants and the
+    extracted wiring on top, which does not follow the CAP corner."""
+    constants = conditions.cap_constants
+    carea = np.array([constants[corner.cap]["carea"] for corner in conditions.corners])
+    cperi = np.array([constants[corner.cap]["cperi"] for corner in conditions.corners])
+    unit = mim(conditions.unit_side_um, carea, cperi)
+    typical = mim(conditions.unit_side_um, constants["typ"]["carea"], constants["typ"]["cperi"])
+    result = []
+    for setting, units in zip(conditions.settings_ff, conditions.group_units):
+        wiring = conditions.bank[f"c{setting:g}_ff"] * 1e-15 - units * typical
+        result.append(units * unit + max(wiring, 0.0))
+    return result
+
+
+def ringdown_amplitude(conditions):
+    """A0 = I0/(2 pi fres Cf), the output's amplitude as the ring-down starts, for each setting at each corner."""
+    current = conditions.drive_v / conditions.rm_ohm
+    omega = 2 * math.pi * conditions.fres_hz
+    return {value: current / (omega * groups) for value, groups in zip(conditions.settings_ff,
+                                                                       groups_at_corners(conditions))}
+
+
 def gate_bulk(point):
     return np.maximum(point["cgg"] - point["cgs"] - point["cgd"], 0.0)
 
@@ -79,7 +108,32 @@ class Evaluation:
         self.reference = self.candidate("ibias_a") * self.grid(self.scales, axis=2) * law
         self.mirror = self.candidate("mirror")
         self.current = self.mirror * self.reference
+        self.senses = {}
+        self.devices = {}
         self.operating_points()
+
+    def at_scale(self, scale):
+        """The same evaluation at one of its bias scales, sliced rather than looked up again."""
+        index = list(self.scales).index(scale)
+        shape = self.shape
+
+        def cut(value):
+            if isinstance(value, np.ndarray) and value.shape == shape:
+                return value[..., index:index + 1]
+            if isinstance(value, dict):
+                return {key: cut(item) for key, item in value.items()}
+            if isinstance(value, tuple):
+                return tuple(cut(item) for item in value)
+            return value
+
+        other = copy.copy(self)
+        for name, value in vars(self).items():
+            if name not in ("tables", "conditions", "design"):
+                setattr(other, name, cut(value))
+        other.shape = shape[:2] + (1,)
+        other.scales = self.scales[index:index + 1]
+        other.senses, other.devices = {}, {}
+        return other
 
     # shapes
 
@@ -96,25 +150,26 @@ class Evaluation:
 
     # operating points
 
-    def lookup(self, kind, name, current, vds, vsb):
+    def lookup(self, kind, name, current, vds, vsb, full=True):
+        """The operating point of a device, or with full false its VGS alone, for the iterations."""
         width = self.device(name, "w")
         point = self.tables.by_density_vector(kind, current / width, self.device(name, "l"),
                                               np.clip(vds, 0.0, 3.3), np.clip(vsb, 0.0, 2.0),
-                                              corner=self.corner_index)
+                                              corner=self.corner_index, quantities=QUANTITIES if full else ())
+        if not full:
+            return point
         scale = width / TABLE_WIDTH_UM
         result = dict(point)
-        for quantity in ("ids", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdb", "sid", "sfl", "cgsol", "cgdol", "cjs",
-                         "cjd"):
+        for quantity in SCALED_BY_WIDTH:
             result[quantity] = np.abs(point[quantity]) * scale
         return result
 
     def diode_point(self, kind, name, vsb):
         """The operating point of a diode-connected device at ibias, whose drain-source voltage is its own VGS."""
         vgs = np.full(self.shape, 0.8)
-        for _ in range(4):
-            point = self.lookup(kind, name, self.reference, vgs, vsb)
-            vgs = point["vgs"]
-        return point
+        for _ in range(3):
+            vgs = self.lookup(kind, name, self.reference, vgs, vsb, full=False)["vgs"]
+        return self.lookup(kind, name, self.reference, vgs, vsb)
 
     def operating_points(self):
         vref = self.conditions.vref_v
@@ -122,8 +177,8 @@ class Evaluation:
 
         # nmos side, the cascode's gate on vref
         drain1 = np.full(self.shape, 0.8)
-        for _ in range(4):
-            cascode = self.lookup("nmos", "cascoden", self.current, vref - drain1, drain1)
+        for step in range(4):
+            cascode = self.lookup("nmos", "cascoden", self.current, vref - drain1, drain1, full=step == 3)
             drain1 = np.clip(vref - cascode["vgs"], 0.05, vref - 0.05)
         self.m1 = self.lookup("nmos", "m1", self.current, drain1, 0.0)
         self.cascoden = cascode
@@ -141,14 +196,15 @@ class Evaluation:
         stack = self.diode_point("pmos", "stack", diode_vsg)
         stack_vsg = stack["vgs"]
         load_vsd = np.full(self.shape, 0.5)
-        for _ in range(4):
-            cascodep = self.lookup("pmos", "cascodep", self.current, vdd - vref - load_vsd, load_vsd)
+        for step in range(4):
+            cascodep = self.lookup("pmos", "cascodep", self.current, vdd - vref - load_vsd, load_vsd,
+                                   full=step == 3)
             load_vsd = np.clip(diode_vsg + stack_vsg - cascodep["vgs"], 0.05, 2.0)
         self.diode, self.stack, self.cascodep = diode, stack, cascodep
         sink_v = np.full(self.shape, 0.7)
-        for _ in range(4):
+        for step in range(4):
             sink_cascode = self.lookup("nmos", "sink_cascode", self.reference, vdd - diode_vsg - stack_vsg - sink_v,
-                                       sink_v)
+                                       sink_v, full=step == 3)
             sink_v = np.clip(self.port_v - sink_cascode["vgs"], 0.05, 1.5)
         self.sink_cascode = sink_cascode
         self.sink = self.lookup("nmos", "sink", self.reference, sink_v, 0.0)
@@ -171,18 +227,7 @@ class Evaluation:
         return np.array([self.conditions.cap_constants[corner.cap][name] for corner in self.conditions.corners])
 
     def groups_f(self):
-        """Each group's capacitance at each corner: the schematic units at the corner's CAP constants and the
-        extracted wiring on top, which does not follow the CAP corner."""
-        conditions = self.conditions
-        carea, cperi = self.cap_corner("carea"), self.cap_corner("cperi")
-        unit = mim(conditions.unit_side_um, carea, cperi)
-        typical = mim(conditions.unit_side_um, conditions.cap_constants["typ"]["carea"],
-                      conditions.cap_constants["typ"]["cperi"])
-        result = []
-        for setting, units in zip(conditions.settings_ff, conditions.group_units):
-            wiring = conditions.bank[f"c{setting:g}_ff"] * 1e-15 - units * typical
-            result.append(self.grid(units * unit + max(wiring, 0.0), axis=1))
-        return result
+        return [self.grid(values, axis=1) for values in groups_at_corners(self.conditions)]
 
     def capacitor(self, name):
         return mim(self.candidate(name), self.grid(self.cap_corner("carea"), axis=1),
@@ -200,6 +245,17 @@ class Evaluation:
         return per_um / width if key == "resistance" else per_um * width
 
     def network(self, state, setting, supply=None, broken=False):
+        """The small-signal network in a state, at a setting, with the supply excitation and, with broken, M1's
+        transconductance left out."""
+        key = (broken, tuple(sorted((supply or {}).items())))
+        if key not in self.devices:
+            self.devices[key] = self.device_network(supply, broken)
+        network = self.devices[key].copy()
+        self.add_bank_and_switches(network, state, setting)
+        return network
+
+    def device_network(self, supply, broken):
+        """The transistors and the decoupling capacitor, which no state or setting changes."""
         conditions = self.conditions
         network = Network(self.shape, supply)
         m1, nc, pc, load, diode, stack = self.m1, self.cascoden, self.cascodep, self.load, self.diode, self.stack
@@ -266,6 +322,10 @@ class Evaluation:
         network.capacitance("bias", "vdd", gate_bulk(pc), term="bias")
         network.capacitance("out", "vdd", pc["cdb"] + pc["cjd"], term="out")
         network.capacitance("source2", "vdd", pc["cjs"], term="load")
+        return network
+
+    def add_bank_and_switches(self, network, state, setting):
+        conditions = self.conditions
 
         # resonator, bank, offset storage and load
         groups = self.groups_f()
@@ -303,7 +363,6 @@ class Evaluation:
             else:
                 network.capacitance("out", "ground", n_overlap + n_junction)
                 network.capacitance("out", "vdd", p_overlap + p_junction, term="out")
-        return network
 
     def solve(self, frequencies, state, setting, supply=None, broken=False, inject=None):
         """With broken, M1's transconductance is replaced by the current it gives at 1 V on the gate."""
@@ -343,32 +402,54 @@ class Evaluation:
         return result
 
     def phase_margin(self, state, setting):
-        """Phase margin and crossover frequency, from the return ratio on a coarse grid refined around the
-        crossover by bisection."""
-        network = self.network(state, setting, broken=True)
-        network.inject("cascode", -self.m1["gm"])
+        """Phase margin and crossover frequency of one state and setting."""
+        margins, crossovers = self.phase_margins([(state, setting)])
+        return margins[0], crossovers[0]
+
+    def phase_margins(self, pairs):
+        """Phase margin and crossover frequency of each (state, setting) pair along a new first axis, from the
+        return ratio on a coarse grid and the falling crossing of |T| = 1 refined by the Illinois method in
+        log |T| against log f, which is close to a straight line there."""
+        networks = [self.network(state, setting, broken=True) for state, setting in pairs]
+        for network in networks:
+            network.inject("cascode", -self.m1["gm"])
+        conductances = np.stack([network.conductances for network in networks])
+        capacitances = np.stack([network.capacitances for network in networks])
+        resistive = np.stack([network.resistive_currents for network in networks])
+        capacitive = np.stack([network.capacitive_currents for network in networks])
         gate = NODES.index("gate")
 
         def ratio_at(frequencies):
             omegas = 2 * np.pi * frequencies
-            matrices = network.conductances + 1j * omegas[..., None, None] * network.capacitances
-            currents = network.resistive_currents + 1j * omegas[..., None] * network.capacitive_currents
+            matrices = conductances[..., None, :, :] + 1j * omegas[..., None, None] * capacitances[..., None, :, :]
+            currents = resistive[..., None, :] + 1j * omegas[..., None] * capacitive[..., None, :]
             return -np.linalg.solve(matrices, currents[..., None])[..., gate, 0]
 
-        frequencies = MARGIN_FREQUENCIES
-        ratios = -network.solve(frequencies)["gate"]
-        above = np.abs(ratios) > 1
-        falls = above[..., :-1] & ~above[..., 1:]
+        # first falling crossing on the grid
+        grid = np.log(MARGIN_FREQUENCIES)
+        levels = np.log(np.abs(ratio_at(np.broadcast_to(MARGIN_FREQUENCIES, conductances.shape[:-2] + grid.shape))))
+        falls = (levels[..., :-1] > 0) & (levels[..., 1:] <= 0)
         found = np.any(falls, axis=-1)
         crossing = np.argmax(falls, axis=-1)
-        low = np.log(frequencies[crossing])
-        high = np.log(frequencies[np.minimum(crossing + 1, len(frequencies) - 1)])
+        low, high = grid[crossing], grid[np.minimum(crossing + 1, len(grid) - 1)]
+        upper = np.take_along_axis(levels, crossing[..., None], axis=-1)[..., 0]
+        lower = np.take_along_axis(levels, np.minimum(crossing + 1, len(grid) - 1)[..., None], axis=-1)[..., 0]
+        upper, lower = np.where(found, upper, 1.0), np.where(found, lower, -1.0)
+
+        # illinois refinement, halving the level of an end that is kept twice in a row
+        kept = np.zeros(low.shape, dtype=int)
         for _ in range(REFINEMENTS):
-            middle = 0.5 * (low + high)
-            above = np.abs(ratio_at(np.exp(middle))) > 1
-            low, high = np.where(above, middle, low), np.where(above, high, middle)
-        crossover = np.exp(0.5 * (low + high))
-        margin = 180.0 + np.degrees(np.angle(ratio_at(crossover)))
+            middle = (low * lower - high * upper) / (lower - upper)
+            ratio = ratio_at(np.exp(middle)[..., None])[..., 0]
+            level = np.log(np.abs(ratio))
+            rises = level > 0
+            low, upper = np.where(rises, middle, low), np.where(rises, level, upper)
+            high, lower = np.where(rises, high, middle), np.where(rises, lower, level)
+            kept = np.where(rises, np.minimum(kept, 0) - 1, np.maximum(kept, 0) + 1)
+            lower = np.where(kept <= -2, 0.5 * lower, lower)
+            upper = np.where(kept >= 2, 0.5 * upper, upper)
+        crossover = np.exp(middle)
+        margin = 180.0 + np.degrees(np.angle(ratio))
         margin = np.where(margin > 180.0, margin - 360.0, margin)
         return np.where(found, margin, np.nan), np.where(found, crossover, np.nan)
 
@@ -411,27 +492,29 @@ class Evaluation:
         """Output noise density in V2/Hz in the integrate state, by device, from each device's white and 1/f
         drain current noise through the closed loop, on a last axis of frequencies."""
         network = self.network("integrate", setting)
-        sources = self.noise_sources()
         omegas = 2 * np.pi * frequencies
         matrices = (network.conductances[..., None, :, :]
                     + 1j * omegas[:, None, None] * network.capacitances[..., None, :, :])
-        injections = np.zeros(self.shape + (len(frequencies), len(NODES), len(sources)), dtype=complex)
-        for column, ((drain, source), _, _) in enumerate(sources.values()):
-            for node, sign in ((drain, -1.0), (source, 1.0)):
-                if node not in ("ground", "vdd"):
-                    injections[..., NODES.index(node), column] = sign
-        transfer = np.abs(np.linalg.solve(matrices, injections)[..., NODES.index("out"), :]) ** 2
+
+        # the out row of the inverse, from the transposed system, gives every source's transfer at once
+        unit = np.zeros(len(NODES))
+        unit[NODES.index("out")] = 1.0
+        rows = np.linalg.solve(np.swapaxes(matrices, -1, -2),
+                               np.broadcast_to(unit[:, None], matrices.shape[:-1] + (1,)))[..., 0]
         result = {}
-        for column, (name, (_, point, kind)) in enumerate(sources.items()):
-            white = transfer[..., column] * point["sid"][..., None]
-            flicker = (transfer[..., column] * point["sfl"][..., None]
-                       / frequencies ** self.conditions.flicker_exponents[kind])
+        for name, ((drain, source), point, kind) in self.noise_sources().items():
+            transfer = sum(sign * rows[..., NODES.index(node)] for node, sign in ((drain, -1.0), (source, 1.0))
+                           if node not in ("ground", "vdd"))
+            transfer = np.abs(transfer) ** 2
+            white = transfer * point["sid"][..., None]
+            flicker = transfer * point["sfl"][..., None] / frequencies ** self.conditions.flicker_exponents[kind]
             result[name] = (white, flicker)
         return result
 
     def output_noise(self, setting, frequencies=NOISE_FREQUENCIES):
-        """Output noise in V rms over the band of frequencies, in total and by device."""
-        result = {name: np.sqrt(np.trapezoid(white + flicker, frequencies, axis=-1))
+        """Output noise in V rms over the band of frequencies, in total and by device, by Simpson's rule in log
+        frequency."""
+        result = {name: np.sqrt(simpson((white + flicker) * frequencies, x=np.log(frequencies), axis=-1))
                   for name, (white, flicker) in self.noise_density(setting, frequencies).items()}
         total = np.sqrt(sum(value ** 2 for value in result.values()))
         return total, result
@@ -442,6 +525,11 @@ class Evaluation:
 
     def sense_capacitance(self, setting):
         """Everything on sense but Cf, with out held, as beta sees it."""
+        if setting not in self.senses:
+            self.senses[setting] = self.solve_sense_capacitance(setting)
+        return self.senses[setting]
+
+    def solve_sense_capacitance(self, setting):
         conditions = self.conditions
         omega = 2 * math.pi * conditions.fres_hz
         network = self.network("integrate", setting)

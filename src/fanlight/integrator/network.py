@@ -21,6 +21,12 @@ class Network:
         self.resistive_currents = np.zeros(self.shape + (size,), dtype=complex)
         self.capacitive_currents = np.zeros(self.shape + (size,), dtype=complex)
 
+    def copy(self):
+        other = Network(self.shape, self.supply)
+        for name in ("conductances", "capacitances", "resistive_currents", "capacitive_currents"):
+            setattr(other, name, getattr(self, name).copy())
+        return other
+
     def index(self, node):
         if node in FIXED:
             return None
