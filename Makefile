@@ -42,7 +42,7 @@ TOOLS := ngspice:ngspice klayout:klayout magic:magic netgen:netgen-lvs
 stage = start=$$(date +%s); status=0; $(2) || status=$$?; echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
 .PHONY: all tables resonator size gds netlist lef klvs views calibrate check-calibration compare crossings test \
-    pytest signoff bench-tables bench-lookup tools clean
+    pytest signoff bench-tables bench-lookup bench-size tools clean
 
 all: tables resonator size gds netlist lef
 
@@ -138,6 +138,10 @@ bench-tables: | $(READY) tools
 
 bench-lookup: $(GMID)/tt_27.npz $(GMID)/ss_85.npz | $(READY)
 	$(PYTHON) -m fanlight.gmid.lookup_rate --queries 10000 --corners tt_27,ss_85 --folder $(GMID)
+
+# the sizer as a whole process, into a folder of its own, so that build/sizing is left alone
+bench-size: $(TABLES) | $(READY)
+	$(PYTHON) -m fanlight.integrator.search_rate --runs $(or $(RUNS),1) --tables $(GMID)
 
 test:
 	@command -v signoff >/dev/null || { echo "make: signoff is not on PATH; it is the project's sign-off command" >&2; exit 1; }

@@ -16,7 +16,8 @@ from fanlight.files import write_text
 from fanlight.gmid.lookup import RangeError, Tables
 from fanlight.gmid.tables import TableError
 from fanlight.inputs import read_settings
-from fanlight.integrator.model import (CONTROL_EDGE_S, STATES, TERMS, TRIM_STEP_S, Conditions, Evaluation)
+from fanlight.integrator.model import (CONTROL_EDGE_S, STATES, TERMS, TRIM_STEP_S, Conditions, Evaluation,
+                                      ringdown_amplitude)
 from fanlight.integrator.sizes import CAPACITORS, MOS, NMOS
 from fanlight.limits import Corner, read_limits
 from fanlight.resonator import read_resonator
@@ -133,33 +134,41 @@ def switch_figures(tables, corners, vref, lengths):
     return result
 
 
-def read_inputs(settings_path, resonator_path, limits_path, parasitics_path, tables_folder):
+def read_conditions(settings_path, resonator_path, limits_path, parasitics_path):
+    """The conditions but the switch figures, which need the tables, and the limit rows."""
     settings = read_settings(settings_path)
     bank = plan_bank(settings)
     resonator = read_resonator(resonator_path)
     corners, rows = read_limits(limits_path)
     parasitics = read_parasitics(parasitics_path)
-    twins, references = with_trim_corners(corners)
-    extended = tuple(corners) + twins
-    names = sorted({corner.table for corner in extended})
-    try:
-        tables = Tables(names, folder=tables_folder)
-    except TableError as error:
-        raise SizingError(f"{error}; make tables builds them") from None
     constants = {}
     for cap in ("typ", "bcs", "wcs"):
         carea, cperi = kit.mim_constants(f"cap_{cap}")
         constants[cap] = {"carea": carea, "cperi": cperi}
-    switches = switch_figures(tables, extended, settings.vref_v, {name: length for name, (_, length) in FIXED.items()})
     conditions = Conditions(
         fres_hz=resonator.fres_hz, drive_v=settings.drive_mv * 1e-3, rm_ohm=resonator.rm_ohm,
         lm_h=resonator.lm_h, cp_f=resonator.cp_f, vref_v=settings.vref_v, load_f=settings.load_pf * 1e-12,
         port_f=settings.bias_port_ff * 1e-15,
         settings_ff=tuple(group.cf_ff for group in bank.groups),
         group_units=tuple(group.units for group in bank.groups), unit_side_um=bank.side_um, bank=parasitics,
-        corners=tuple(corners), cap_constants=constants, switches=switches,
+        corners=tuple(corners), cap_constants=constants, switches={},
         flicker_exponents={device: kit.flicker_exponent(device) for device in ("nmos", "pmos")})
-    return conditions, tables, rows, twins, references
+    return conditions, rows
+
+
+def read_inputs(settings_path, resonator_path, limits_path, parasitics_path, tables_folder):
+    conditions, rows = read_conditions(settings_path, resonator_path, limits_path, parasitics_path)
+    check_rails(conditions)
+    twins, references = with_trim_corners(conditions.corners)
+    extended = conditions.corners + twins
+    names = sorted({corner.table for corner in extended})
+    try:
+        tables = Tables(names, folder=tables_folder)
+    except TableError as error:
+        raise SizingError(f"{error}; make tables builds them") from None
+    switches = switch_figures(tables, extended, conditions.vref_v,
+                              {name: length for name, (_, length) in FIXED.items()})
+    return replace(conditions, switches=switches), tables, rows, twins, references
 
 
 # candidates
@@ -232,11 +241,13 @@ def figures(tables, conditions, design, twins, references, scales=SCALES, detail
     # the integrate state at the largest setting, where beta is highest, and the unity-gain states at every one;
     # the search takes the margins at nominal ibias only, as +/-10 % moves them by under a degree, and the
     # final figures take them at every scale
-    margin_scales = evaluation if detail else Evaluation(tables, conditions, design, (1.0,))
+    margin_scales = evaluation if detail else evaluation.at_scale(1.0)
+    pairs = [(state, value) for state in STATES
+             for value in ([max(conditions.settings_ff)] if state == "integrate" else conditions.settings_ff)]
+    margins, _ = margin_scales.phase_margins(pairs)
     for state in STATES:
-        settings = [max(conditions.settings_ff)] if state == "integrate" else conditions.settings_ff
-        margins = [margin_scales.phase_margin(state, value)[0] for value in settings]
-        result[f"phase_{state}"] = np.broadcast_to(np.min(margins, axis=0), evaluation.shape)
+        chosen = [margin for (name, _), margin in zip(pairs, margins) if name == state]
+        result[f"phase_{state}"] = np.broadcast_to(np.min(chosen, axis=0), evaluation.shape)
     noise, by_device = (evaluation if detail else margin_scales).output_noise(NOISE_SETTING_FF)
     result["noise"] = np.broadcast_to(noise, evaluation.shape)
     result["noise_by_device"] = by_device
@@ -245,6 +256,7 @@ def figures(tables, conditions, design, twins, references, scales=SCALES, detail
     result["idd"] = evaluation.supply_current()
     result["headroom"] = np.min(list(evaluation.headroom.values()), axis=0)
     result["swing_low"], result["swing_high"] = evaluation.swing
+    result["swing"] = swing(evaluation)
     result["gate_share"] = evaluation.gate_share()
     result["gm1"] = evaluation.m1["gm"]
     result["m1_current"] = evaluation.current
@@ -272,6 +284,53 @@ def scheme_one(tables, conditions, design, scales):
         drift = {name: np.abs(term - term[:, :1, 1:2]) for name, term in terms.items()}
         result[value] = (sum(drift.values()) + 0.5 * TRIM_STEP_S * slope, drift)
     return result
+
+
+# swing
+
+def check_rails(conditions):
+    """Refuses a setting whose ring-down, 2 A0 from peak to peak, cannot fit between the rails at a corner."""
+    for value, amplitude in ringdown_amplitude(conditions).items():
+        room = np.array([corner.vdd for corner in conditions.corners]) - 2 * amplitude
+        worst = int(np.argmin(room))
+        if room[worst] < 0:
+            corner = conditions.corners[worst]
+            raise SizingError(f"the {value:g} fF setting swings 2 A0 = {2 * amplitude[worst]:.3f} V at {corner.name}, "
+                              f"more than its supply of {corner.vdd:g} V; a larger Cf or a smaller drive is needed")
+
+
+def swing(evaluation):
+    """For each setting, A0 beside the room that the saturated range leaves on either side of vref, and the
+    margin between them, as arrays (candidates, corners, scales)."""
+    conditions = evaluation.conditions
+    low, high = evaluation.swing
+    room = np.minimum(conditions.vref_v - low, high - conditions.vref_v)
+    result = {}
+    for value, amplitude in ringdown_amplitude(conditions).items():
+        amplitude = evaluation.grid(amplitude, axis=1)
+        result[value] = {"amplitude": amplitude, "room": room, "margin": room - amplitude}
+    return result
+
+
+def swing_summary(result, corners, scales=SCALES):
+    """The worst margin of each setting over the corners and scales, for the report and the sizes file."""
+    summary = {}
+    for value, entry in result.items():
+        margin = entry["margin"][0]
+        corner, scale = np.unravel_index(int(np.argmin(margin)), margin.shape)
+        summary[f"{value:g}"] = {"amplitude_v": round(float(entry["amplitude"][0, corner, scale]), 4),
+                                 "room_v": round(float(entry["room"][0, corner, scale]), 4),
+                                 "margin_v": round(float(margin[corner, scale]), 4),
+                                 "corner": corners[corner].name, "ibias_scale": scales[scale]}
+    return summary
+
+
+def swing_warnings(summary):
+    """A swing past the saturated range is said, not refused, until the ring-down bench has shown what the
+    clipping costs the level."""
+    return [f"the {value} fF ring-down swings A0 = {entry['amplitude_v']:.3f} V about vref, beyond the "
+            f"{entry['room_v']:.3f} V that keeps the signal path saturated at {entry['corner']}"
+            for value, entry in summary.items() if entry["margin_v"] < 0]
 
 
 def limit(rows, name):
@@ -318,10 +377,18 @@ def objective(vectors, tables, conditions, rows, twins, references):
 def search(tables, conditions, rows, twins, references, generations=GENERATIONS):
     bounds = [(low, high) for _, low, high in VARIABLES]
     integrality = [name == "mirror" for name, _, _ in VARIABLES]
+    candidates = []
+
+    def counted(vectors, *args):
+        candidates.append(np.shape(vectors)[1])
+        return objective(vectors, *args)
+
+    # the vectorised search calls the objective once a generation, so scipy's nfev counts generations
     found = differential_evolution(
-        objective, bounds, args=(tables, conditions, rows, twins, references), seed=SEED, maxiter=generations,
+        counted, bounds, args=(tables, conditions, rows, twins, references), seed=SEED, maxiter=generations,
         popsize=POPULATION, integrality=integrality, vectorized=True, updating="deferred", polish=False, tol=0,
         init="sobol")
+    found.candidates = sum(candidates)
     return found
 
 
@@ -414,6 +481,10 @@ def report(result, conditions, rows, worst):
         lines.append(f"  {value:g} fF: {1e3 * float(total[0][place]):.2f} at {corners[place[0]].name}, ibias x "
                      f"{SCALES[place[1]]:g}; " + ", ".join(f"{name} {1e3 * float(number[0][place]):.2f}"
                                                           for name, number in terms.items()))
+    lines += ["", "ring-down swing A0 against the room of the saturated range about vref, V, worst corner and scale"]
+    for value, entry in swing_summary(result["swing"], corners).items():
+        lines.append(f"  {value} fF: A0 {entry['amplitude_v']:.3f}, room {entry['room_v']:.3f}, margin "
+                     f"{entry['margin_v']:+.3f} at {entry['corner']}, ibias x {entry['ibias_scale']:g}")
     lines += ["", "margins (1 means the row keeps exactly its required margin)"]
     lines += [f"  {name}: {float(value[0]):.2f}" for name, value in worst.items()]
     return "\n".join(lines) + "\n"
@@ -453,12 +524,13 @@ def main(argv=None):
     broken = {name: value for name, value in worst.items() if value < 0.0}
     short = {name: value for name, value in worst.items() if 0.0 <= value < 1.0}
     schematic = figures(tables, schematic_bank(conditions), design, twins, references, detail=False)
-    document = dict(sizes, written_by=COMMAND, evaluations=int(found.nfev),
+    document = dict(sizes, written_by=COMMAND, generations=int(found.nit), candidates=int(found.candidates),
                     predictions=predictions(result, conditions.corners, conditions.settings_ff),
                     predictions_schematic=predictions(schematic, conditions.corners, conditions.settings_ff),
                     margins={name: round(float(value), 4) for name, value in worst.items()},
                     beta={f"{value:g}": beta_terms(result["evaluation"], value, 0)
-                          for value in conditions.settings_ff})
+                          for value in conditions.settings_ff},
+                    swing=swing_summary(result["swing"], conditions.corners))
     if broken:
         print("error: the specification is not met: "
               + "; ".join(f"{name} at {value:.2f} of its margin" for name, value in broken.items()), file=sys.stderr)
@@ -467,6 +539,8 @@ def main(argv=None):
     for name, value in short.items():
         print(f"warning: {name} keeps its limit but only {value:.2f} of its margin", file=sys.stderr)
     document["short_of_margin"] = sorted(short)
+    for line in swing_warnings(document["swing"]):
+        print(f"warning: {line}", file=sys.stderr)
     settings = read_settings(args.settings)
     write_text(args.out, json.dumps(document, indent=1) + "\n")
     write_text(args.bench, bench_include(sizes, settings))
