@@ -1,6 +1,8 @@
 import math
+import os
 import re
 import shutil
+import signal
 import subprocess
 import time
 from pathlib import Path
@@ -10,6 +12,9 @@ from fanlight import kit
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
 TROUBLE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|doAnalyses:|no such vector|is not a valid",
                      re.IGNORECASE | re.MULTILINE)
+
+# a guard for a hung run, far above the longest deck of the project (a gm/ID table, under a minute)
+LIMIT_SECONDS = 30 * 60
 
 
 class SimulationError(Exception):
@@ -38,9 +43,9 @@ def parse_figures(text, source, wanted=()):
     return figures
 
 
-def execute(deck_text, folder, binary="ngspice"):
+def execute(deck_text, folder, binary="ngspice", limit=LIMIT_SECONDS):
     """Runs one deck in its own folder, with the kit's .spiceinit and one thread, and returns the path of its
-    output and the seconds it took."""
+    output and the seconds it took. A run still going after limit seconds is killed and fails."""
     program = shutil.which(binary)
     if program is None:
         raise SimulationError(f"{binary}: not found on PATH")
@@ -51,20 +56,31 @@ def execute(deck_text, folder, binary="ngspice"):
     (folder / ".spiceinit").write_text(kit.spiceinit() + "set num_threads=1\n")
     output = folder / "ngspice.out"
     start = time.perf_counter()
+    # ngspice runs in a group of its own, so that a kill also takes whatever it started
     with output.open("w") as stream:
-        done = subprocess.run([program, "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
-                              env=kit.spice_environment())
+        process = subprocess.Popen([program, "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
+                                   env=kit.spice_environment(), start_new_session=True)
+        try:
+            status = process.wait(timeout=limit)
+        except subprocess.TimeoutExpired:
+            status = None
+        finally:
+            if process.returncode is None:
+                os.killpg(process.pid, signal.SIGKILL)
+                process.wait()
     seconds = time.perf_counter() - start
+    if status is None:
+        raise SimulationError(f"{output}: ngspice was still running after {limit:g} s and was killed")
     text = output.read_text(errors="replace")
-    if done.returncode != 0:
-        raise SimulationError(f"{output}: ngspice exited with {done.returncode}: {text[-500:]}")
+    if status != 0:
+        raise SimulationError(f"{output}: ngspice exited with {status}: {text[-500:]}")
     trouble = TROUBLE.search(text)
     if trouble:
         raise SimulationError(f"{output}: {trouble.group(0).strip()}")
     return output, seconds
 
 
-def run(deck_text, folder, wanted=(), binary="ngspice"):
+def run(deck_text, folder, wanted=(), binary="ngspice", limit=LIMIT_SECONDS):
     """Runs one deck and returns the figures that it prints."""
-    output, _ = execute(deck_text, folder, binary)
+    output, _ = execute(deck_text, folder, binary, limit)
     return parse_figures(output.read_text(errors="replace"), output, wanted)
