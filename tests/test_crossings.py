@@ -253,3 +253,66 @@ def test_no_jobs_is_refused(root, tmp_path):
     done = command(root, "--jobs", "0", "--out", str(tmp_path / "crossings.rst"))
     assert done.returncode == 2 and "--jobs" in done.stderr
     assert not (tmp_path / "crossings.rst").exists()
+
+
+# the command, with a fake ngspice at one crossing
+@pytest.fixture
+def project(cases, tmp_path, monkeypatch):
+    folder = tmp_path / "project"
+    shutil.copytree(cases / "crossings", folder)
+    monkeypatch.chdir(folder)
+    monkeypatch.setenv("PATH", f"{cases / 'ngspice'}{os.pathsep}{os.environ['PATH']}")
+    monkeypatch.setattr(crossings, "crossings", lambda: (at(),))
+    return folder
+
+
+def run_command(project):
+    status = crossings.main(["--config", "frontend.toml", "--out", "crossings.rst", "--run-dir", "run"])
+    return status, (project / "crossings.rst").read_text()
+
+
+def test_the_wanted_figures_are_those_the_rows_name(project):
+    benches, _, _ = crossings.load("frontend.toml")
+    assert {bench.name: bench.wanted for bench in benches} == {
+        "bank": ("ratio_600_150",), "zt": ("ratio_150", "ratio_600"), "psrr": (), "supply": (), "noise": ()}
+
+
+def test_a_clean_run_passes(project):
+    status, text = run_command(project)
+    assert status == 0
+    assert "None of the 13 runs fails a row." in text
+
+
+def test_a_value_past_its_limit_fails_the_command(project):
+    deck = project / "benches" / "zt.sp"
+    deck.write_text(deck.read_text().replace("ratio_150 = 1", "ratio_150 = 1.3"))
+    status, text = run_command(project)
+    assert status == 1
+    assert "zt_150 = 1.3" in text
+
+
+@pytest.mark.parametrize("stretch", [False, True])
+def test_a_crashed_run_fails_the_command(project, stretch):
+    if stretch:
+        limits = project / "limits.toml"
+        limits.write_text(limits.read_text().replace("[[spec]]\n", "[[spec]]\nstretch = true\n"))
+    deck = project / "benches" / "psrr.sp"
+    deck.write_text(deck.read_text() + "crash\n")
+    status, text = run_command(project)
+    assert status == 1
+    assert text.count("ngspice exited with 1") == 3
+
+
+def test_a_deck_that_leaves_a_figure_out_fails_its_crossing(project):
+    deck = project / "benches" / "zt.sp"
+    deck.write_text(deck.read_text().replace("echo ratio_600 = 1\n", ""))
+    status, text = run_command(project)
+    assert status == 1
+    assert text.count("ratio_600 was not printed") == 3
+
+
+def test_a_result_without_its_figure_fails_the_row():
+    row = Row("zt_600", "zt.ratio_600", "integrator", 0.8, 1.2, False)
+    verdicts, _ = crossings.judge({row.name: row}, {}, [result(1.0, at())])
+    assert verdicts[0].failing == 1
+    assert crossings.failing_crossings(verdicts, [result(1.0, at())])[0][2] == ["ratio_600 was not printed"]

@@ -327,9 +327,9 @@ def judge(rows, specs, results):
         verdict = Verdict(row, str(spec.get("unit", "")))
         for result in by_bench[bench]:
             verdict.runs += 1
-            if result.error:
+            if result.error or name not in result.figures:
                 verdict.failing += 1
-                verdict.failures.append((result, result.error))
+                verdict.failures.append((result, result.error or f"{name} was not printed"))
                 continue
             value = result.figures[name]
             if verdict.where is None or margin(row, value) < margin(row, verdict.worst):

@@ -1,0 +1,3 @@
+psrr
+.param ibias_scale=1
+xdut sense out integrator

@@ -1,0 +1,3 @@
+.subckt integrator sense out
+r1 sense out 1k
+.ends

@@ -1,0 +1,23 @@
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 3.3
+temp = 27
+
+[[spec]]
+name = "zt_150"
+figure = "zt.ratio_150"
+min = 0.8
+max = 1.2
+
+[[spec]]
+name = "zt_600"
+figure = "zt.ratio_600"
+min = 0.8
+max = 1.2
+
+[[spec]]
+name = "ratio_600_150"
+figure = "bank.ratio_600_150"
+min = 3.9
+max = 4.1
