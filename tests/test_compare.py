@@ -13,7 +13,7 @@ def rows(root):
 
 
 def values_of(pairs):
-    return {key: (value, "schematic") for key, value in pairs.items()}
+    return {key: [(value, "schematic")] for key, value in pairs.items()}
 
 
 @pytest.mark.parametrize("predicted, inside", [(1.0499, True), (1.0501, False), (0.9501, True), (0.9499, False)])
@@ -87,12 +87,33 @@ def test_noise_tolerance_both_ways(rows, predicted, inside):
 
 
 def test_each_measurement_meets_the_predictions_of_its_netlist(rows):
-    predictions = {"extracted": {"zt.ratio_150": {"tt": 0.90}}, "schematic": {"zt.ratio_150": {"tt": 0.93}}}
-    on_schematic = {("zt_150", "tt"): (0.93, "schematic")}
-    extracted = {("zt_150", "tt"): (0.90, "rc")}
-    assert compare(predictions, on_schematic, rows)[1] == []
-    assert compare(predictions, extracted, rows)[1] == []
-    assert compare(predictions, {("zt_150", "tt"): (0.99, "schematic")}, rows)[1]
-    # the schematic set alone would let an extracted measurement off, so the extracted one is the default
-    assert compare({"extracted": predictions["extracted"]}, on_schematic, rows)[1] == []
-    assert compare({"extracted": {"zt.ratio_150": {"tt": 0.80}}}, on_schematic, rows)[1]
+    predictions = {"extracted": {"zt.ratio_150": {"tt": 0.90}}, "schematic": {"zt.ratio_150": {"tt": 1.00}}}
+    on_schematic = {("zt_150", "tt"): [(1.02, "schematic")]}
+    extracted = {("zt_150", "tt"): [(0.88, "layout")]}
+    lines, faults = compare(predictions, on_schematic, rows)
+    assert faults == [] and "-1.96 %" in lines[0] and "(schematic)" in lines[0]
+    lines, faults = compare(predictions, extracted, rows)
+    assert faults == [] and "+2.27 %" in lines[0] and "(layout)" in lines[0]
+
+    # each against the other set is over 10 % out
+    swapped = {"extracted": predictions["schematic"], "schematic": predictions["extracted"]}
+    assert compare(swapped, on_schematic, rows)[1] == [
+        "zt.ratio_150 at tt: predicted 0.9, measured 1.02, -11.76 % against 5 %"]
+    assert compare(swapped, extracted, rows)[1] == [
+        "zt.ratio_150 at tt: predicted 1, measured 0.88, +13.64 % against 5 %"]
+
+    # without a schematic set, a schematic measurement is held to the extracted one
+    assert compare({"extracted": {"zt.ratio_150": {"tt": 1.00}}}, on_schematic, rows)[1] == []
+    assert compare({"extracted": predictions["extracted"]}, on_schematic, rows)[1]
+
+
+@pytest.mark.parametrize("first, last", [(0.99, 0.91), (0.91, 0.99)])
+def test_every_value_of_a_repeated_row_is_compared(rows, tmp_path, first, last):
+    path = tmp_path / "values.csv"
+    path.write_text(f"row,where,value,unit,netlist\nzt_150,tt,{first},ratio,schematic\n"
+                    f"zt_150,tt,{last},ratio,schematic\n")
+    values = read_values(path)
+    assert values == {("zt_150", "tt"): [(first, "schematic"), (last, "schematic")]}
+    lines, faults = compare({"zt.ratio_150": {"tt": 0.9}}, values, rows)
+    assert len(lines) == 2
+    assert faults == ["zt.ratio_150 at tt: predicted 0.9, measured 0.99, -9.09 % against 5 %"]

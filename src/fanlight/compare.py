@@ -37,7 +37,8 @@ def read_values(path):
             raise InputError(path, f"line {number}", f"value {row['value']!r} is not a number") from None
         if not math.isfinite(value):
             raise InputError(path, f"line {number}", f"value {row['value']} is not finite")
-        values[(row["row"], row["where"])] = (value, row.get("netlist", ""))
+        # a row that prints several values at a corner has a line for each, and every one is compared
+        values.setdefault((row["row"], row["where"]), []).append((value, row.get("netlist", "")))
     return values
 
 
@@ -57,9 +58,10 @@ def read_predictions(path):
 
 
 def compare(predictions, values, rows):
-    """One line per predicted figure and corner, and the faults: a prediction without a measurement or outside
-    its tolerance. predictions holds a set for each netlist that signoff may have measured (extracted, schematic),
-    and each measurement is held to the set of its own netlist, the extracted one where the other is missing."""
+    """One line per measured value of a predicted figure and corner, and the faults: a prediction without a
+    measurement or outside its tolerance. values holds every value of a row at a corner. predictions holds a set
+    for each netlist that signoff may have measured (extracted, schematic), and each measurement is held to the set
+    of its own netlist, the extracted one where the other is missing."""
     if "extracted" not in predictions and "schematic" not in predictions:
         predictions = {"extracted": predictions}
     primary = predictions.get("extracted") or predictions["schematic"]
@@ -75,23 +77,23 @@ def compare(predictions, values, rows):
             faults.append(f"{figure}: no row of the limits measures it")
             continue
         for corner, predicted in corners.items():
-            measured = [values[(name, corner)] for name in names if (name, corner) in values]
+            measured = [found for name in names for found in values.get((name, corner), [])]
             if not measured:
                 faults.append(f"{figure} at {corner}: predicted {predicted:g}, no measurement")
                 lines.append(f"{figure:24s} {corner:18s} {predicted:10.4g} {'none':>10s}")
                 continue
-            value, netlist = measured[0]
-            chosen = predictions.get("schematic" if netlist == "schematic" else "extracted") or primary
-            predicted = chosen.get(figure, {}).get(corner, predicted)
-            error = (predicted - value) / abs(value) if kind == "relative" else predicted - value
-            shown = f"{100 * error:+.2f} %" if kind == "relative" else f"{error:+.2f} dB"
-            bound = f"{100 * allowed:g} %" if kind == "relative" else f"{allowed:g} dB"
-            verdict = "ok" if abs(error) <= allowed else "OUTSIDE"
-            lines.append(f"{figure:24s} {corner:18s} {predicted:10.4g} {value:10.4g} {shown:>10s} {bound:>6s} "
-                         f"{verdict} ({netlist})")
-            if verdict != "ok":
-                faults.append(f"{figure} at {corner}: predicted {predicted:g}, measured {value:g}, {shown} "
-                              f"against {bound}")
+            for value, netlist in measured:
+                chosen = predictions.get("schematic" if netlist == "schematic" else "extracted") or primary
+                expected = chosen.get(figure, {}).get(corner, predicted)
+                error = (expected - value) / abs(value) if kind == "relative" else expected - value
+                shown = f"{100 * error:+.2f} %" if kind == "relative" else f"{error:+.2f} dB"
+                bound = f"{100 * allowed:g} %" if kind == "relative" else f"{allowed:g} dB"
+                verdict = "ok" if abs(error) <= allowed else "OUTSIDE"
+                lines.append(f"{figure:24s} {corner:18s} {expected:10.4g} {value:10.4g} {shown:>10s} {bound:>6s} "
+                             f"{verdict} ({netlist})")
+                if verdict != "ok":
+                    faults.append(f"{figure} at {corner}: predicted {expected:g}, measured {value:g}, {shown} "
+                                  f"against {bound}")
     return lines, faults
 
 
