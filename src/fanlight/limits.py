@@ -89,4 +89,9 @@ def read_limits(path="signoff/frontend.limits.toml"):
     names = [corner.name for corner in corners]
     if len(set(names)) != len(names):
         raise InputError(path, "corner", "two corners share a name")
+    named = {}
+    for index, row in enumerate(rows):
+        if row.name in named:
+            raise InputError(path, f"spec[{index}].name", f"{row.name!r} is also the name of spec[{named[row.name]}]")
+        named[row.name] = index
     return corners, {row.name: row for row in rows}
