@@ -291,12 +291,12 @@ def test_a_value_past_its_limit_fails_the_command(project):
     assert "zt_150 = 1.3" in text
 
 
-@pytest.mark.parametrize("stretch", [False, True])
-def test_a_crashed_run_fails_the_command(project, stretch):
+@pytest.mark.parametrize("bench, stretch", [("zt", False), ("zt", True), ("psrr", False)])
+def test_a_crashed_run_fails_the_command(project, bench, stretch):
     if stretch:
         limits = project / "limits.toml"
         limits.write_text(limits.read_text().replace("[[spec]]\n", "[[spec]]\nstretch = true\n"))
-    deck = project / "benches" / "psrr.sp"
+    deck = project / "benches" / f"{bench}.sp"
     deck.write_text(deck.read_text() + "crash\n")
     status, text = run_command(project)
     assert status == 1
