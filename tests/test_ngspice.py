@@ -40,16 +40,23 @@ def test_missing_ngspice(tmp_path, monkeypatch):
         ngspice.run("empty\n.end\n", tmp_path, [])
 
 
+def running(pid):
+    # a killed child stays a zombie until its new parent reaps it, and a zombie runs nothing
+    try:
+        state = Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()[0]
+    except OSError:
+        return False
+    return state not in ("Z", "X")
+
+
 def test_a_hung_run_is_killed_with_its_children(cases, tmp_path):
     with pytest.raises(SimulationError) as caught:
         ngspice.execute("hung\n.end\n", tmp_path, binary=str(cases / "ngspice" / "hung"), limit=2)
     assert str(tmp_path / "ngspice.out") in str(caught.value) and "killed" in str(caught.value)
 
-    # the child may stay a zombie until its new parent reaps it, which is not a running process
     child = int((tmp_path / "child.pid").read_text())
-    state = Path(f"/proc/{child}/stat")
     for _ in range(1000):
-        if not state.exists() or state.read_text().rsplit(")", 1)[1].split()[0] in ("Z", "X"):
+        if not running(child):
             break
         time.sleep(0.01)
     else:
