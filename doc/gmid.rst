@@ -48,12 +48,14 @@ gm is positive, because the PMOS's gm turns negative in leakage at low VGS and V
 The vector path (``Tables.by_density_vector`` and ``Tables.by_gmid_vector``) takes arrays that broadcast together
 with an array of corner indices and answers every quantity for all of them in one call. It solves on the same nodes
 as the single-point path, and tests/test_lookup_vector.py holds it to that path within 1e-5 in the logarithmic
-quantities. Its prepared arrays take 49 MB per corner and device.
+quantities. Its prepared arrays take 49 MB per corner and device. ``make bench-lookup`` prints the NMOS figure,
+which tests/test_benchmarks.py holds within 5 % of what the allocator counts.
 
-``make bench-lookup`` times both paths on the NMOS at tt_27 and ss_85. One run on 2026-12-21, on the 8-core
-machine with a load of about 5 from other work, gave 10,000 queries by current density in 0.0175 s (best of 7,
-571,000 queries a second) and by gm/ID in 0.0182 s on the vector path, against 185 and 186 s on the single-point
-path. mosplot answers 10,000 in 0.02 to 0.09 s. The warm-up that prepares the arrays took 0.58 s.
+``make bench-lookup`` times the vector path against the single-point path on the NMOS at tt_27 and ss_85. No other
+lookup is run here, so the figures compare the project's own two paths and nothing else. One run on 2026-12-21, on
+the 8-core machine with a load of about 5 from other work, gave 10,000 queries by current density in 0.0175 s (best
+of 7, 571,000 queries a second) and by gm/ID in 0.0182 s on the vector path, against 185 and 186 s on the
+single-point path. The warm-up of that run, which prepares the arrays, took 0.58 s.
 
 In tests/test_gmid.py seven points are checked against a direct ngspice operating point at tt and 27 C. Six of them,
 in moderate and strong inversion off the grid in L, VSB and VDS, agree within 1 % in ids, gm, gds, gmb, cgg, sid and

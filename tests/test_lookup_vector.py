@@ -1,9 +1,6 @@
 import functools
 import math
-import os
 import re
-import subprocess
-import sys
 
 import numpy as np
 import pytest
@@ -565,41 +562,3 @@ def test_peaks_one_node_apart_are_taken(tmp_path, peaks, gmid):
     single = table.by_gmid("nmos", gmid, 1.5, 0.9, 0.4)
     assert_close(table.by_gmid_vector("nmos", gmid, 1.5, 0.9, 0.4), single, peaks)
 
-
-# the benchmark command
-
-def run_rate(folder, *arguments):
-    paths = [str(ROOT / "src"), os.environ.get("PYTHONPATH", "")]
-    settings = dict(os.environ, PYTHONPATH=os.pathsep.join(path for path in paths if path))
-    return subprocess.run([sys.executable, "-m", "fanlight.gmid.lookup_rate", *arguments], cwd=folder,
-                          capture_output=True, text=True, env=settings)
-
-
-def test_rate_command(tmp_path):
-    done = run_rate(tmp_path, "--queries", "40", "--single-queries", "2", "--repeats", "2", "--corners",
-                    "tt_27,ss_85", "--folder", str(FOLDER))
-    assert done.returncode == 0, done.stderr
-    lines = done.stdout.splitlines()
-    assert lines[0].startswith("lookup of nmos at tt_27, ss_85: 20 points at 2 corners = 40 queries")
-    for start in ("warm-up", "vector ID/W", "vector gm/ID", "single ID/W", "single gm/ID", "10,000 queries"):
-        assert any(line.startswith(start) for line in lines), start
-    assert "mosplot 0.02 to 0.09 s" in lines[-1]
-
-
-@pytest.mark.parametrize("arguments, message", [
-    (["--corners", "nokit_27"], "nokit_27"),
-    (["--corners", ""], "no corner"),
-    (["--queries", "0"], "not a positive count"),
-    (["--queries", "many"], "invalid count value"),
-    (["--device", "cmos"], "cmos"),
-])
-def test_rate_command_with_bad_arguments(tmp_path, arguments, message):
-    done = run_rate(tmp_path, *arguments, "--folder", str(FOLDER))
-    assert done.returncode == 2
-    assert message in done.stderr, done.stderr
-
-
-def test_rate_command_without_tables(tmp_path):
-    done = run_rate(tmp_path, "--queries", "4", "--folder", str(tmp_path / "none"))
-    assert done.returncode == 1
-    assert "lookup_rate" in done.stderr and str(tmp_path / "none" / "tt_27.npz") in done.stderr, done.stderr

@@ -8,9 +8,7 @@ import numpy as np
 from fanlight.gmid.lookup import RangeError, Tables
 from fanlight.gmid.tables import DEVICES, TableError, parse_name
 
-PEER = "mosplot"
-PEER_SECONDS = (0.02, 0.09)
-PEER_QUERIES = 10_000
+QUERIES = 10_000
 KINDS = {"density": "ID/W", "gmid": "gm/ID"}
 
 
@@ -61,7 +59,7 @@ def best(call, repeats):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="times the gm/ID lookup, vector path against single points")
-    parser.add_argument("--queries", type=count, default=PEER_QUERIES,
+    parser.add_argument("--queries", type=count, default=QUERIES,
                         help="queries of the vector path, one bias point at one corner each")
     parser.add_argument("--single-queries", type=count, default=60, help="queries of the single-point path")
     parser.add_argument("--corners", type=corner_names, default=["tt_27", "ss_85"], help="for example tt_27,ss_85")
@@ -118,9 +116,10 @@ def main(argv=None):
         print(f"lookup_rate: {error}", file=sys.stderr)
         return 1
 
-    figures = "; ".join(f"{KINDS[kind]} vector {vector[kind] * PEER_QUERIES:.4f} s, "
-                        f"single {single[kind] * PEER_QUERIES:.0f} s" for kind in KINDS)
-    print(f"{PEER_QUERIES:,} queries: {figures}; {PEER} {PEER_SECONDS[0]:g} to {PEER_SECONDS[1]:g} s")
+    figures = "; ".join(f"{KINDS[kind]} vector {vector[kind] * QUERIES:.4f} s against single "
+                        f"{single[kind] * QUERIES:.0f} s, {single[kind] / vector[kind]:,.0f} times faster"
+                        for kind in KINDS)
+    print(f"{QUERIES:,} queries: {figures}")
     return 0
 
 
