@@ -1,8 +1,11 @@
 import pytest
 
-from fanlight import kit, ngspice
+from fanlight import calibrate, kit
 from fanlight.calibrate import BANK_FIGURES, bank_figures, moved, read_parasitics, text
 from fanlight.errors import InputError
+from fanlight.feedback_bank.netlist import view
+from fanlight.feedback_bank.plan import plan_bank
+from fanlight.inputs import read_settings
 
 FIGURES = {name: 100.0 for name in BANK_FIGURES}
 
@@ -22,9 +25,11 @@ def test_each_moved_value_is_named():
 
 
 def test_written_file_reads_back(tmp_path):
+    # every figure differs, so that two exchanged on the way out or back would show
+    figures = {name: 11.25 * (index + 1) for index, name in enumerate(BANK_FIGURES)}
     path = tmp_path / "parasitics.toml"
-    path.write_text(text(dict(FIGURES, top_ff=77.1484), "feedback_bank"))
-    assert read_parasitics(path)["top_ff"] == pytest.approx(77.1484)
+    path.write_text(text(figures, "feedback_bank"))
+    assert read_parasitics(path) == figures
     assert path.read_text().startswith("# written by python -m fanlight.calibrate")
 
 
@@ -61,3 +66,63 @@ def test_top_plate_figure_reads_a_planted_capacitor(root, tmp_path):
     plain = bank_figures(root / "benches" / "bank.sp", root / "netlist" / "feedback_bank.spice", tmp_path / "plain")
     assert plain["top_ff"] == pytest.approx(0.0, abs=0.05)
     assert figures["c150_ff"] == pytest.approx(plain["c150_ff"], rel=1e-6)
+
+
+# the whole calibration on the schematic bank, with the extraction replaced by a copy that may carry planted wiring
+
+PLANTED_FF = 40.0
+WIRE_FF = 3.0
+
+
+@pytest.fixture(scope="module")
+def bank(root):
+    return plan_bank(read_settings(root / "inputs" / "settings.toml"))
+
+
+def calibrated(root, tmp_path, monkeypatch, bank, planted=""):
+    netlist = tmp_path / "feedback_bank.spice"
+    text_of = view(bank, "spice")
+    assert text_of.count(".ends feedback_bank") == 1
+    netlist.write_text(text_of.replace(".ends feedback_bank", f"{planted}.ends feedback_bank"))
+    monkeypatch.setattr(calibrate, "extract", lambda config, cell, root=".": netlist)
+    out = tmp_path / "parasitics.toml"
+    status = calibrate.main(["--bench", str(root / "benches" / "bank.sp"), "--out", str(out),
+                             "--run-dir", str(tmp_path / "run")])
+    assert status == 0
+    return read_parasitics(out)
+
+
+def mim_ff(bank, corner="cap_typ"):
+    return {group.name: group.units * bank.unit_cap_f(*kit.mim_constants(corner)) * 1e15 for group in bank.groups}
+
+
+def test_groups_read_their_units_at_cap_typ(root, tmp_path, monkeypatch, bank):
+    # at CAP wcs a unit is 9.8 % larger, far outside the 0.1 % held here
+    typical, worst = mim_ff(bank), mim_ff(bank, "cap_wcs")
+    assert all(worst[name] / typical[name] > 1.05 for name in typical)
+    figures = calibrated(root, tmp_path, monkeypatch, bank)
+    for name, value in typical.items():
+        assert figures[f"c{name}_ff"] == pytest.approx(value, rel=1e-3), name
+        assert figures[f"bottom{name}_ff"] == pytest.approx(0.0, abs=0.05), name
+    assert figures["top_ff"] == pytest.approx(0.0, abs=0.05)
+
+
+@pytest.mark.parametrize("planted", ["150", "300", "600"])
+def test_bottom_plate_figure_reads_a_planted_capacitor(root, tmp_path, monkeypatch, bank, planted):
+    figures = calibrated(root, tmp_path, monkeypatch, bank, f"cplant b{planted} vss {PLANTED_FF:g}f\n")
+    for name, value in mim_ff(bank).items():
+        expected = PLANTED_FF if name == planted else 0.0
+        assert figures[f"bottom{name}_ff"] == pytest.approx(expected, abs=0.05), name
+        assert figures[f"c{name}_ff"] == pytest.approx(value, rel=1e-3), name
+    assert figures["top_ff"] == pytest.approx(0.0, abs=0.05)
+
+
+@pytest.mark.parametrize("planted", ["150", "300", "600"])
+def test_group_figure_takes_wiring_between_its_plates(root, tmp_path, monkeypatch, bank, planted):
+    # wiring from a group's bottom plate to the top plate is part of that group's capacitance and of nothing else
+    figures = calibrated(root, tmp_path, monkeypatch, bank, f"cwire top b{planted} {WIRE_FF:g}f\n")
+    for name, value in mim_ff(bank).items():
+        expected = value + (WIRE_FF if name == planted else 0.0)
+        assert figures[f"c{name}_ff"] == pytest.approx(expected, rel=1e-3), name
+        assert figures[f"bottom{name}_ff"] == pytest.approx(0.0, abs=0.05), name
+    assert figures["top_ff"] == pytest.approx(0.0, abs=0.05)
