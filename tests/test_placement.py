@@ -106,6 +106,34 @@ def test_larger_bank_places():
     assert placement.inner * placement.inner >= 60
 
 
+# sizes by hand: the smallest even square of at least the units, which the groups fill in whole sets of
+# mirrored places, and a ring of dummies around it
+@pytest.mark.parametrize("cf_ff, size, dummies", [
+    ("[150]", 4, 12),
+    ("[600]", 4, 12),
+    ("[150, 300]", 6, 24),
+    ("[150, 450]", 6, 20),
+    ("[150, 300, 600, 1200]", 10, 40),
+])
+def test_bank_size_and_dummies(tmp_path, cf_ff, size, dummies):
+    bank = plan_bank(read_settings(write_settings(tmp_path, cf_ff=cf_ff)))
+    placement = bank.placement
+    assert (placement.size, bank.dummies, len(find(placement, None))) == (size, dummies, dummies)
+    assert placement_faults(bank.groups, placement) == []
+
+
+def test_one_setting_is_a_unit_square_in_its_ring(tmp_path):
+    bank = plan_bank(read_settings(write_settings(tmp_path, cf_ff="[150]")))
+    assert [(group.cf_ff, group.units) for group in bank.groups] == [(150, 4)]
+    assert sorted(find(bank.placement, 0)) == [(1, 1), (1, 2), (2, 1), (2, 2)]
+
+
+def test_inner_corners_of_two_settings_are_dummies(tmp_path):
+    # 4 and 8 units leave the four corners of the 4 x 4 centre empty
+    placement = plan_bank(read_settings(write_settings(tmp_path, cf_ff="[150, 300]"))).placement
+    assert sorted(inner_dummies(placement)) == [(1, 1), (1, 4), (4, 1), (4, 4)]
+
+
 def test_map_text(bank):
     text = map_text(bank)
     lines = text.splitlines()
