@@ -562,3 +562,12 @@ def test_peaks_one_node_apart_are_taken(tmp_path, peaks, gmid):
     single = table.by_gmid("nmos", gmid, 1.5, 0.9, 0.4)
     assert_close(table.by_gmid_vector("nmos", gmid, 1.5, 0.9, 0.4), single, peaks)
 
+
+
+def test_prepare_counts_the_device_it_names(tmp_path):
+    table = synthetic(tmp_path / "tt_27.npz")
+    first, second = table.devices
+    held = table.prepare(first)
+    assert table.prepare(second) == held > 0
+    assert table.prepare() == 2 * held
+    assert table.prepare(first) == held

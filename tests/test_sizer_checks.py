@@ -179,9 +179,6 @@ def test_margins_without_a_row_name_it(rows, missing):
     assert caught.value.key == missing
 
 
-@pytest.mark.xfail(strict=True, raises=pytest.fail.Exception,
-                   reason="read_inputs does not check that the limits file holds the rows the sizer constrains, and "
-                   "margins, which finds the gap, names no file")
 def test_limits_without_a_constrained_row_name_the_file(root, tmp_path):
     text = (root / "signoff" / "frontend.limits.toml").read_text()
     blocks = text.split("[[spec]]")
@@ -203,10 +200,11 @@ def test_phase_takes_the_least_setting_in_either_order(monkeypatch, inputs, eval
     conditions, tables, _, twins, references = inputs
     margins = dict(zip(SETTINGS_FF, order))
 
-    def phase_margin(self, state, setting):
-        return np.full(self.shape, margins[setting]), np.full(self.shape, 1e7)
+    def phase_margins(self, pairs):
+        return (np.array([np.full(self.shape, margins[setting]) for _, setting in pairs]),
+                np.full((len(pairs),) + self.shape, 1e7))
 
-    monkeypatch.setattr(model.Evaluation, "phase_margin", phase_margin)
+    monkeypatch.setattr(model.Evaluation, "phase_margins", phase_margins)
     result = sizer.figures(tables, conditions, evaluation.design, twins, references, detail=detail)
     for state in ("reset", "autozero"):
         assert np.all(result[f"phase_{state}"] == 61.0)

@@ -384,10 +384,10 @@ class Tables:
         return self.prepared[device]
 
     def prepare(self, device=None):
-        """Makes the vector path ready at every corner, for one device or for both, and returns the bytes it holds."""
-        for name in [device] if device else self.devices:
-            self.curves(name)
-        return sum(curves.nbytes for curves in self.prepared.values())
+        """Makes the vector path ready at every corner, for one device or for both, and returns the bytes that
+        the named device, or both, hold."""
+        names = [device] if device else self.devices
+        return sum(self.curves(name).nbytes for name in names)
 
     def stencil(self, l_um, vsb, vds):
         """Rows and weights of the two L by three VSB nodes around each point, with the share of the upper VDS node;

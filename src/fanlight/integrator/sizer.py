@@ -140,6 +140,10 @@ def read_conditions(settings_path, resonator_path, limits_path, parasitics_path)
     bank = plan_bank(settings)
     resonator = read_resonator(resonator_path)
     corners, rows = read_limits(limits_path)
+    constrained = [f"{kind}_{group.cf_ff:g}" for kind in ("zt", "psrr", "level") for group in bank.groups]
+    for name in constrained + ["idd", f"noise_{NOISE_SETTING_FF}"]:
+        if name not in rows:
+            raise InputError(limits_path, name, "the row the sizer constrains is not in the limits file")
     parasitics = read_parasitics(parasitics_path)
     constants = {}
     for cap in ("typ", "bcs", "wcs"):
