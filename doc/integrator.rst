@@ -87,10 +87,12 @@ Sizer
 
 The sizer reads the settings, the resonator, the locked limits, the bank's extracted parasitics from
 inputs/parasitics.toml and the gm/ID tables. For every candidate it finds each device's operating point by current
-density from the tables, with the cascode nodes solved in a few passes, and builds a small-signal network of seven
-nodes (out, sense, gate, the two cascode sources, the mirror node and the ibias port) with every device's
-transconductances, conductances, intrinsic, overlap and junction capacitances. The network is solved at every
-locked corner and at ibias of 0.9, 1 and 1.1 times its value.
+density from the tables, with the cascode nodes solved in a few passes, and builds a small-signal network of ten
+nodes (out, sense, gate, M1's drain, the PMOS cascode's source, the load's gate, the PMOS cascode's gate, the ibias
+port, the receiving diode and the sink's drain) with every device's transconductances, conductances, intrinsic,
+overlap and junction capacitances. The network is solved at every locked corner and at ibias of 0.9, 1 and 1.1
+times its value. The transistors are entered once for each candidate and supply excitation, and each state and
+setting adds its bank and switches to a copy.
 
 The feedback factor takes Cf at the corner's CAP constants with the bank's extracted wiring, Cp, the unselected
 groups, the bank's top-plate parasitic, the overlap and junction capacitance of the reset and hold switches, and
@@ -110,15 +112,23 @@ gate-drain capacitance, which tests/test_integrator.py checks against a hand cal
 
 T is the return ratio at M1's transconductance, 2.88 at -87.5 degrees for 150 fF at tt. The transimpedance figure
 is taken from the closed network, because T/(1+T)/(j w Cf) leaves out the feedthrough from sense through Cf into
-the output load and reads 0.9 % higher at 150 fF (0.910 against 0.902 at tt). Phase margin is found from T on a
-grid refined by bisection, in the integrate state at 600 fF and in the reset and auto-zero states at every
-setting. Supply rejection excites vdd in every element that touches it, each named by its term, so that the
+the output load and reads 0.9 % higher at 150 fF (0.910 against 0.902 at tt). Phase margin is found from T in
+the integrate state at 600 fF and in the reset and auto-zero states at every setting, all in one solve. The first
+falling crossing of |T| = 1 is bracketed on four frequencies from 100 kHz to 2 GHz and refined by five Illinois
+steps in log |T| against log f, which is close to a straight line there. tests/test_search_figures.py holds the
+margins within 0.001 degree of a 97-point grid refined by 40 steps, and a probe of 256 random candidates at every
+corner found exactly one crossing in that range in every state. Supply rejection excites vdd in every element that touches it, each named by its term, so that the
 shares of the load current (the load's own gm and the mirror node's ripple, which cancel all but their
 difference), the output junctions and the sense and gate nets can be printed apart. At tt the load current sets
-the supply rejection (32.6 dB for that term alone at 150 fF, 31.3 dB in all with the extracted bank), and tests/test_integrator.py checks that the
-shares add up to the total. Output noise sums the white and flicker drain noise of every device through the closed loop from 10 kHz to
-20 MHz, with the flicker exponent that the kit's PSP parameters give (1.0 for the NMOS and 1.152 for the PMOS).
-The supply current is ibias and the mirrored current.
+the supply rejection (32.6 dB for that term alone at 150 fF, 31.3 dB in all with the extracted bank).
+tests/test_sizer_checks.py holds that share to a hand figure from the load's gm, the ripple left on the load's
+gate and the loop's hold on out, within 1.5 dB. Output noise sums the white and flicker drain noise of every
+device through the closed loop from 10 kHz to 20 MHz, with the flicker exponent that the kit's PSP parameters give
+(1.0 for the NMOS and 1.152 for the PMOS). Every device's transfer to out comes from one solve of the transposed
+network, and the band is integrated by Simpson's rule in log f on 17 frequencies, within 0.02 % of 4001 on the
+search's result and within 0.1 % on the candidates of tests/test_search_figures.py. The 67-point trapezoid used
+before read 0.1 % high on the search's result (0.849 against 0.848 mV at tt). The supply current is ibias twice, into the port and through the PMOS stack, plus the
+mirrored current.
 
 The search is scipy's differential evolution with seed 20261221 and 60 generations of 84 candidates, over ibias,
 N (4 to 8), M1's W and L, CAZ and the widths of the hold and reset switches. The cascodes, the diodes and the
@@ -221,13 +231,28 @@ than 0.02 % at tt, while 1 kH moves it by 4.2 % (tests/test_noise_hold.py runs t
 Limits of this revision
 -----------------------
 
-The output swing may be short. The 150 fF ring-down swings out from 0.80 to 2.50 V. The sizer's saturation
-estimate (2 ID/gm with a floor of 0.1 V on every device of the signal path) keeps the amplifier saturated only from
-0.84 to 0.97 V up to 1.89 to 2.02 V at 2.97 V, because of the NMOS cascode's gate on vref and the PMOS pair under
-the stacked diode. A probe of an earlier sizing held zt_150 within 2 % from 0.95 to 2.1 V, while the design
-review's probe of another held the sense deviation within 1.2 % over +/-0.85 V at 2.97 V. The charge on sense is
-conserved through a clipped swing, so what this costs the level is for the ringdown bench to show, and the case
-is listed in signoff/pending as unbuilt:case:output_swing.
+The output swing may be short. The ring-down starts with an amplitude A0 = I0/(2 pi fres Cf) about vref, with Cf
+at the corner's CAP constants. The sizer sets A0 beside the room that its saturation estimate (2 ID/gm with a
+floor of 0.1 V on the NMOS and PMOS cascodes) leaves between vref and the nearer end of the range, at every corner
+and scale, and prints the worst margin in the report and the sizes file (swing). A setting whose 2 A0 exceeds the
+supply at any corner is refused before the search, with the setting, the corner and both figures. A swing past
+the saturated range is a warning, because the charge on sense is conserved through a clipped swing and what the
+clipping costs the level is for the ringdown bench to show. The run of ``make size`` for this revision gives:
+
+=======  ======  ======  ========  ================
+setting  A0 (V)  room    margin    worst corner
+=======  ======  ======  ========  ================
+150      0.921   0.240   -0.681    ss_cbcs_2v97_0c
+300      0.461   0.240   -0.221    ss_cbcs_2v97_0c
+600      0.230   0.240   +0.010    ss_cbcs_2v97_0c
+=======  ======  ======  ========  ================
+
+The room is set at the high end, where the PMOS load and cascode under the stacked diode leave out at most
+1.89 V at 2.97 V and ibias x 1.1, while the low end is at 0.84 V. A probe of an earlier sizing held
+zt_150 within 2 % from 0.95 to 2.1 V, and the design review's probe of another held the sense deviation within
+1.2 % over +/-0.85 V at 2.97 V, so the estimate is pessimistic. The case is listed in signoff/pending as
+unbuilt:case:output_swing. tests/test_swing.py holds A0 to a hand figure and has the cases just past and just
+inside each of the two limits.
 
 The zt bench keeps only the resonator's Cp on sense, because its injected current stands for the motional
 current. With the motional arm on sense as well, Rm at fres shunts part of the current, and zt_150 at

@@ -15,8 +15,9 @@ Both commands set up .venv from pyproject.toml when it is missing or older than 
 name of the Debian package or the path to set when ngspice, KLayout, Magic, netgen, the kit or a Python with the
 klayout module is missing. Independent targets run in parallel, one job per core unless `JOBS=N` is given.
 
-`make bench-tables` times a fresh build of all tables with `make -j`, and `make bench-lookup` times the vector
-path of the lookup against its single-point path. `make views` copies the netlists, LEF and bench includes from
+`make bench-tables` times a fresh build of all tables with `make -j`, `make bench-lookup` times the vector
+path of the lookup against its single-point path, and `make bench-size` runs the sizer as a whole process into a
+folder of its own and prints its wall and CPU time and peak memory (`RUNS=N` for more runs). `make views` copies the netlists, LEF and bench includes from
 build/ to the committed netlist/, lef/ and benches/ after a change to a generator. Nothing else writes there, so a
 stale committed view is caught by sign-off.
 
