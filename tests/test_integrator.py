@@ -246,7 +246,7 @@ def test_supply_terms_add_up_to_the_total(evaluated):
         shares = result["psrr_terms"][value]["complex shares"]
         total = sum(shares.values())
         assert -20 * np.log10(np.abs(total)) == pytest.approx(result[f"psrr_{value:g}"], abs=1e-9)
-        assert set(shares) == {"load current", "out", "sense", "gate"}
+        assert set(shares) == {"load current", "out"}
 
 
 def test_integrate_margin_against_a_single_pole(evaluated):

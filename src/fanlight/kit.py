@@ -61,6 +61,11 @@ def mim_constants(corner="cap_typ"):
     return carea, cperi
 
 
+def mim(side_um, carea, cperi):
+    """A square cap_cmim of the given side, from its area and perimeter constants; works on arrays."""
+    return carea * side_um ** 2 + 4 * cperi * side_um
+
+
 def flicker_exponent(device):
     """The PSP's flicker exponent efo of sg13_hv_nmos or sg13_hv_pmos, from the kit's parameter library."""
     path = models() / "sg13g2_moshv_parm.lib"

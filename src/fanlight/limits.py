@@ -3,9 +3,7 @@ from dataclasses import dataclass
 
 from fanlight.errors import InputError
 from fanlight.inputs import read_toml
-from fanlight.names import PROCESSES, TEMPERATURES
-
-CAP_CORNERS = ("typ", "bcs", "wcs")
+from fanlight.names import CAP_CORNERS, PROCESSES, TEMPERATURES, table_name
 
 
 @dataclass(frozen=True)
@@ -18,7 +16,7 @@ class Corner:
 
     @property
     def table(self):
-        return f"{self.process}_{self.temp}"
+        return table_name(self.process, self.temp)
 
     @property
     def cap_library(self):

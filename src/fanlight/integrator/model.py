@@ -12,7 +12,9 @@ KELVIN = 273.15
 ROOM_K = 27 + KELVIN
 BOLTZMANN = 1.380649e-23
 TABLE_WIDTH_UM = 10.0
-TERMS = ("bias", "load", "out", "sense", "gate")
+TERMS = ("bias", "load", "out")
+# no element carries these until the extracted couplings from vdd to sense and gate are fed in
+UNMODELLED_TERMS = ("sense", "gate")
 STATES = ("integrate", "reset", "autozero")
 MARGIN_FREQUENCIES = np.geomspace(1e5, 2e9, 4)
 NOISE_BAND_HZ = (1e4, 2e7)

@@ -16,7 +16,7 @@ from fanlight.files import write_text
 from fanlight.gmid.lookup import RangeError, Tables
 from fanlight.gmid.tables import TableError
 from fanlight.inputs import read_settings
-from fanlight.integrator.model import (CONTROL_EDGE_S, STATES, TERMS, TRIM_STEP_S, Conditions, Evaluation,
+from fanlight.integrator.model import (CONTROL_EDGE_S, STATES, TRIM_STEP_S, UNMODELLED_TERMS, Conditions, Evaluation,
                                       ringdown_amplitude)
 from fanlight.integrator.sizes import CAPACITORS, MOS, NMOS
 from fanlight.limits import Corner, read_limits
@@ -469,7 +469,8 @@ def report(result, conditions, rows, worst):
     for value in conditions.settings_ff:
         terms = result["psrr_terms"][value]
         lines.append(f"  {value:g} fF: " + ", ".join(f"{name} {float(number[0, 0, 1]):.1f}"
-                                                    for name, number in terms.items() if name != "complex shares"))
+                                                    for name, number in terms.items() if name != "complex shares")
+                     + f", {' and '.join(UNMODELLED_TERMS)} not modelled")
     lines += ["", f"output noise at {NOISE_SETTING_FF} fF and tt by device, mV rms from 10 kHz to 20 MHz"]
     lines.append("  " + ", ".join(f"{name} {1e3 * float(value[0, 0, 1]):.3f}"
                                   for name, value in result["noise_by_device"].items()))
