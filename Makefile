@@ -19,7 +19,8 @@ NAMES := PYTHONPATH=src python3 -m fanlight.names
 TABLE_NAMES := $(shell $(NAMES) tables)
 BLOCKS := $(shell $(NAMES) blocks)
 LAID_OUT := $(shell $(NAMES) laid-out)
-$(if $(and $(TABLE_NAMES),$(BLOCKS),$(LAID_OUT)),,$(error make: python3 -m fanlight.names did not list the tables and blocks))
+SIZED := $(shell $(NAMES) sized)
+$(if $(and $(TABLE_NAMES),$(BLOCKS),$(LAID_OUT),$(SIZED)),,$(error make: python3 -m fanlight.names did not list the tables and blocks))
 leaf_gds = $(patsubst %,build/gds/cells/%.gds,$(shell $(NAMES) cells $(1)))
 
 SETTINGS := inputs/settings.toml
@@ -27,12 +28,14 @@ RESONATOR := inputs/resonator.toml
 GMID ?= build/gmid
 TABLES := $(TABLE_NAMES:%=$(GMID)/%.npz)
 SOURCES := $(shell find src/fanlight -name '*.py' -o -name '*.j2')
-# what the sizer reads, so that a change elsewhere, a template say, does not search again
-SIZER_SOURCES := $(wildcard src/fanlight/integrator/*.py) $(addprefix src/fanlight/,gmid/lookup.py gmid/tables.py \
-    kit.py limits.py calibrate.py inputs.py resonator.py names.py errors.py files.py ngspice.py feedback_bank/plan.py)
+# what a sizer reads, so that a change elsewhere, a template say, does not search again
+SIZER_SOURCES := $(addprefix src/fanlight/,gmid/lookup.py gmid/tables.py kit.py limits.py calibrate.py inputs.py \
+    resonator.py names.py errors.py files.py ngspice.py network.py feedback_bank/plan.py)
+sizer_sources = $(filter-out %/netlist.py %/search_rate.py,$(wildcard src/fanlight/$(1)/*.py)) $(SIZER_SOURCES)
 LIMITS := signoff/frontend.limits.toml
 PARASITICS := inputs/parasitics.toml
-SIZES := build/sizing/integrator.json
+SIZES := $(SIZED:%=build/sizing/%.json)
+BENCH_BIAS := $(SIZED:%=build/benches/%.inc)
 NETLISTS := $(foreach block,$(BLOCKS),build/netlist/$(block).spice build/netlist/$(block).cdl)
 LEFS := $(LAID_OUT:%=build/lef/%.lef)
 GDS := $(LAID_OUT:%=build/gds/%.gds)
@@ -83,10 +86,11 @@ build/gds/%.gds: $$(call leaf_gds,$$*) $(SOURCES) $(SETTINGS) | $(READY) tools
 	mkdir -p build/gds
 	$(PYTHON) -m fanlight.layout $* --settings $(SETTINGS) --cells build/gds/cells --out $@ > build/gds/$*.map
 
-# the sizer searches over every locked corner and writes the sizes and the bias of the benches
-$(SIZES) build/benches/integrator.inc &: $(SIZER_SOURCES) $(SETTINGS) $(RESONATOR) $(LIMITS) $(PARASITICS) $(TABLES) | $(READY)
+# a sizer searches over every locked corner and writes the sizes and the bias of the benches
+build/sizing/%.json build/benches/%.inc: $$(call sizer_sources,$$*) $(SETTINGS) $(RESONATOR) $(LIMITS) $(PARASITICS) \
+    $(TABLES) | $(READY)
 	mkdir -p build/sizing
-	$(PYTHON) -m fanlight.integrator.sizer --out $(SIZES) --bench build/benches/integrator.inc | tee build/sizing/integrator.report
+	$(PYTHON) -m fanlight.$*.sizer --out build/sizing/$*.json --bench build/benches/$*.inc | tee build/sizing/$*.report
 
 build/netlist/%.spice build/netlist/%.cdl: $(SOURCES) $(SETTINGS) $$(call sizes_of,$$*) | $(READY)
 	$(PYTHON) -m fanlight.netlist $* --settings $(SETTINGS) $(addprefix --sizes ,$(call sizes_of,$*)) --out build/netlist
@@ -111,18 +115,20 @@ check-calibration: build/gds/feedback_bank.gds | $(READY)
 	$(PYTHON) -m fanlight.calibrate --out inputs/parasitics.toml --check
 
 # the committed views are copied from build/ only on request, so that [[rebuilt]] can catch a stale one
-views: $(NETLISTS) $(LEFS) build/benches/resonator.inc build/benches/integrator.inc
+views: $(NETLISTS) $(LEFS) build/benches/resonator.inc $(BENCH_BIAS)
 	cp $(NETLISTS) netlist/
 	cp $(LEFS) lef/
-	cp build/benches/resonator.inc build/benches/integrator.inc benches/
+	cp build/benches/resonator.inc $(BENCH_BIAS) benches/
 
 # the sizer's predictions beside what the last signoff run measured
 compare: $(SIZES) | $(READY)
-	$(PYTHON) -m fanlight.compare --sizes $(SIZES) --values build/signoff/frontend/spec/values.csv
+	for sizes in $(SIZES); do \
+	    $(PYTHON) -m fanlight.compare --sizes $$sizes --values build/signoff/frontend/spec/values.csv; \
+	done
 
 # every crossing of the ranges, outside CI; the report is committed
-crossings: $(BLOCKS:%=build/netlist/%.spice) build/benches/resonator.inc build/benches/integrator.inc \
-    $(wildcard benches/*.sp) benches/integrator_fixture.inc signoff/frontend.toml $(LIMITS) | $(READY) tools
+crossings: $(BLOCKS:%=build/netlist/%.spice) build/benches/resonator.inc $(BENCH_BIAS) $(wildcard benches/*.sp) \
+    $(wildcard benches/*.inc) signoff/frontend.toml $(LIMITS) | $(READY) tools
 	$(PYTHON) -m fanlight.crossings --config signoff/frontend.toml --out doc/crossings.rst --jobs $(JOBS) \
 	    --run-dir build/crossings
 

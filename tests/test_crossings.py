@@ -8,11 +8,11 @@ import sys
 
 import pytest
 
-from fanlight import crossings, ngspice
+from fanlight import crossings, decks, ngspice
 from fanlight.crossings import Bench, Crossing, Result
 from fanlight.errors import InputError
-from fanlight.limits import CAP_CORNERS, Row, read_limits
-from fanlight.names import PROCESSES, TEMPERATURES
+from fanlight.limits import Row, read_limits
+from fanlight.names import CAP_CORNERS, PROCESSES, TEMPERATURES
 
 CONFIG = "signoff/frontend.toml"
 SIGNOFF_CORNERS = ("tt", "ss_cwcs_2v97_85c", "sf_cwcs_2v97_85c")
@@ -74,7 +74,7 @@ def test_locked_corner_deck_and_figures_equal_signoffs(root, tmp_path, signoff_r
 
     for bench in benches:
         folder = signoff_runs / bench.name / corner_name
-        assert crossings.deck(bench, crossing) == (folder / "run.sp").read_text()
+        assert decks.deck(bench, crossing) == (folder / "run.sp").read_text()
         assert lines(bench.cells) == lines((folder / "cells.spice").read_text())
 
         theirs = ngspice.parse_figures((folder / "run.log").read_text(), folder / "run.log")
@@ -110,8 +110,8 @@ def test_ibias_is_substituted_in_the_fixture_text(root):
     zt = next(bench for bench in benches if bench.name == "zt")
     assert zt.biased
     for scale, written in ((0.9, "0.9"), (1.0, "1"), (1.1, "1.1")):
-        text = crossings.deck(zt, at(ibias=scale))
-        assert [value for _, value in crossings.IBIAS.findall(text)] == [written]
+        text = decks.deck(zt, at(ibias=scale))
+        assert [value for _, value in decks.IBIAS.findall(text)] == [written]
 
 
 @pytest.mark.parametrize("fixture", ["", ".param ibias_scale=1\n.param ibias_scale=1\n", ".param ibias_scale=2\n"])

@@ -11,7 +11,7 @@ import pytest
 from conftest import ROOT, write_settings
 from fanlight.errors import InputError
 from fanlight.inputs import read_settings
-from fanlight.integrator import sizer
+from fanlight.integrator import model, sizer
 from fanlight.integrator.netlist import views
 from fanlight.integrator.sizes import read_sizes
 
@@ -306,7 +306,7 @@ def test_switch_resistance_against_a_direct_operating_point(root, tmp_path):
 
     corners, _ = read_limits(root / "signoff" / "frontend.limits.toml")
     tables = Tables(["tt_27"], folder=root / "build" / "gmid")
-    figures = sizer.switch_figures(tables, corners[:1], 1.65, {"reset": 0.45})
+    figures = model.switch_figures(tables, corners[:1], 1.65, {"reset": 0.45})
     per_um = figures["reset"]["tt"]["resistance"]
     # a 10 um switch with its source on vref, its gate at vdd and 1 mV across it
     deck = "\n".join([

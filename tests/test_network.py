@@ -1,7 +1,9 @@
 import numpy as np
 import pytest
 
-from fanlight.integrator.network import NODES, Network
+from fanlight.network import Network
+
+NODES = ("out", "sense", "gate", "cascode")
 
 FREQUENCY = 1e6
 
@@ -15,7 +17,7 @@ def grounded(network, *keep):
 
 def test_rc_divider():
     omega = 2 * np.pi * FREQUENCY
-    network = grounded(Network((2,)), "out", "sense")
+    network = grounded(Network(NODES, (2,)), "out", "sense")
     network.conductance("out", "ground", [1e-3, 2e-3])
     network.capacitance("out", "sense", 1e-12)
     network.conductance("sense", "ground", 1.0)
@@ -26,7 +28,7 @@ def test_rc_divider():
 
 
 def test_several_frequencies_at_once():
-    network = grounded(Network(()), "out")
+    network = grounded(Network(NODES, ()), "out")
     network.conductance("out", "ground", 1e-3)
     network.capacitance("out", "ground", 1e-9)
     network.inject("out", 1.0)
@@ -37,7 +39,7 @@ def test_several_frequencies_at_once():
 
 
 def test_supply_drives_through_a_capacitor():
-    network = grounded(Network((), supply={"out": 1.0}), "out")
+    network = grounded(Network(NODES, (), supply={"out": 1.0}), "out")
     network.capacitance("out", "vdd", 1e-12, term="out")
     network.capacitance("out", "ground", 3e-12)
     assert network.solve(FREQUENCY)["out"][0] == pytest.approx(0.25)
@@ -45,7 +47,7 @@ def test_supply_drives_through_a_capacitor():
 
 def test_common_source_gain():
     # gm into a load conductance inverts with gain gm/g; the order of the arguments sets the sign
-    network = grounded(Network(()), "gate", "out")
+    network = grounded(Network(NODES, ()), "gate", "out")
     network.conductance("gate", "ground", 1.0)
     network.inject("gate", 1.0)
     network.transconductance("out", "ground", "gate", "ground", 2e-3)
@@ -54,7 +56,7 @@ def test_common_source_gain():
 
 
 def test_controlled_by_the_supply():
-    network = grounded(Network((), supply={"load": 0.5}), "out")
+    network = grounded(Network(NODES, (), supply={"load": 0.5}), "out")
     network.transconductance("out", "ground", "vdd", "ground", 1e-3, term="load")
     network.conductance("out", "ground", 1e-3)
     assert network.solve(FREQUENCY)["out"][0] == pytest.approx(-0.5)
@@ -62,7 +64,7 @@ def test_controlled_by_the_supply():
 
 def test_terms_add_up_and_stay_apart():
     def solved(supply):
-        network = grounded(Network((), supply=supply), "out")
+        network = grounded(Network(NODES, (), supply=supply), "out")
         network.conductance("out", "vdd", 1.0, term="out")
         network.conductance("out", "vdd", 2.0, term="load")
         network.conductance("out", "ground", 1.0)
@@ -75,9 +77,9 @@ def test_terms_add_up_and_stay_apart():
 
 def test_an_element_on_vdd_names_its_term():
     with pytest.raises(ValueError):
-        Network(()).conductance("out", "vdd", 1.0)
+        Network(NODES, ()).conductance("out", "vdd", 1.0)
 
 
 def test_unknown_node():
     with pytest.raises(KeyError):
-        Network(()).conductance("nokit", "ground", 1.0)
+        Network(NODES, ()).conductance("nokit", "ground", 1.0)

@@ -4,7 +4,7 @@ import pytest
 from fanlight.gmid.tables import QUANTITIES
 from fanlight.integrator import model, sizer
 from fanlight.integrator.model import Evaluation
-from fanlight.integrator.network import NODES
+from fanlight.integrator.model import NODES
 
 # the search's result at the time of writing, and a second candidate with a long M1 and few fingers
 VECTORS = np.array([[8.53851802, 5.0, 0.45828492, 133.99483587, 49.73503105, 297.78164017, 1.92851935],

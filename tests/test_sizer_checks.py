@@ -7,7 +7,7 @@ import pytest
 from fanlight import kit, ngspice
 from fanlight.errors import InputError
 from fanlight.integrator import model, sizer
-from fanlight.integrator.network import NODES
+from fanlight.integrator.model import NODES
 from fanlight.limits import read_limits
 
 # the search's variables at the sizes that make size chose
@@ -49,8 +49,8 @@ def cascode_passes(evaluation):
 @pytest.fixture(scope="module")
 def switches_at_tt(inputs):
     conditions, tables, _, _, _ = inputs
-    lengths = {name: sizer.FIXED[name][1] for name in ("reset", "autozero", "hold")}
-    figures = sizer.switch_figures(tables, conditions.corners[:1], conditions.vref_v, lengths)
+    lengths = {**sizer.SEARCHED, "autozero": sizer.FIXED["autozero"][1]}
+    figures = model.switch_figures(tables, conditions.corners[:1], conditions.vref_v, lengths)
     return {name: per_corner["tt"] for name, per_corner in figures.items()}
 
 
@@ -332,9 +332,9 @@ def test_fixed_sizes_through_design_of():
     vectors = np.array([VECTOR, (6.02, 7.4, 0.93, 250.04, 31.26, 123.44, 1.96)])
     design = sizer.design_of(vectors)
     for name, (width, length) in sizer.FIXED.items():
+        assert np.all(design[f"{name}_l"] == length) and np.all(design[f"{name}_w"] == width), name
+    for name, length in sizer.SEARCHED.items():
         assert np.all(design[f"{name}_l"] == length), name
-        if name not in ("hold", "reset"):
-            assert np.all(design[f"{name}_w"] == width), name
     assert design["hold_w"] == pytest.approx([297.8, 123.4])
     assert design["reset_w"] == pytest.approx([1.9, 2.0])
     assert design["mirror"] == pytest.approx([5, 7])

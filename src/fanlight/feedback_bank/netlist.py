@@ -1,3 +1,4 @@
+from fanlight.errors import InputError
 from fanlight.feedback_bank.plan import plan_bank
 from fanlight.netlist.writer import VIEWS, render
 
@@ -18,6 +19,8 @@ def view(bank, name):
                   devices=devices(bank), side=f"{bank.side_um:g}", prefix=PREFIX[name])
 
 
-def views(settings):
+def views(settings, sizes_path=None):
+    if sizes_path is not None:
+        raise InputError(sizes_path, "(file)", "the feedback bank is not sized; its views follow the settings alone")
     bank = plan_bank(settings)
     return {name: view(bank, name) for name in VIEWS}

@@ -6,16 +6,19 @@ import numpy as np
 from scipy.integrate import simpson
 
 from fanlight.gmid.tables import QUANTITIES
-from fanlight.integrator.network import NODES, Network
+from fanlight.network import Network
+from fanlight.integrator.sizes import NMOS
+from fanlight.kit import mim
+from fanlight.limits import Corner
+from fanlight.names import IBIAS_SCALES, TRIM_TEMP, TRIM_VDD, corner_label
 
 KELVIN = 273.15
 ROOM_K = 27 + KELVIN
-BOLTZMANN = 1.380649e-23
-TABLE_WIDTH_UM = 10.0
 TERMS = ("bias", "load", "out")
 # no element carries these until the extracted couplings from vdd to sense and gate are fed in
 UNMODELLED_TERMS = ("sense", "gate")
 STATES = ("integrate", "reset", "autozero")
+NODES = ("out", "sense", "gate", "cascode", "source2", "pbias", "bias", "port", "receive", "sink")
 MARGIN_FREQUENCIES = np.geomspace(1e5, 2e9, 4)
 NOISE_BAND_HZ = (1e4, 2e7)
 # simpson's rule in log frequency; 17 points keep the integral within 0.02 % of one on 4001
@@ -28,6 +31,17 @@ SATURATION_FLOOR_V = 0.1
 # the release edge of the timing logic, for the turn-off delay of the reset switch
 CONTROL_EDGE_S = 1e-9
 TRIM_STEP_S = 0.25e-9
+
+
+# the auto-zero switch joins gate and out, which auto-zero holds at M1's VGS
+NODE_OF_AUTOZERO_V = 0.65
+
+# off-state leakage of an hv NMOS switch at 85 C, from the design review's probe (2 fA for a 4 um device)
+LEAKAGE_A_PER_UM = 0.5e-15
+
+# the share of the channel charge that a falling gate leaves on the released node, from the reset switch's transient
+# of design review I-2; once the channel is off, the overlap alone couples the rest of the edge
+ON_SHARE = 0.6
 
 
 @dataclass(frozen=True)
@@ -53,10 +67,6 @@ class Conditions:
 
 def ptat(temp_c):
     return (np.asarray(temp_c) + KELVIN) / ROOM_K
-
-
-def mim(side_um, carea, cperi):
-    return carea * side_um ** 2 + 4 * cperi * side_um
 
 
 def groups_at_corners(conditions):
@@ -91,11 +101,82 @@ def saturation(point):
     return np.maximum(2.0 / point["gmid"], SATURATION_FLOOR_V)
 
 
+def trim_twin(corner):
+    return Corner(corner_label(corner.process, corner.cap, TRIM_VDD, TRIM_TEMP), corner.process, corner.cap, TRIM_VDD,
+                  TRIM_TEMP)
+
+
+def with_trim_corners(corners):
+    """The 3.3 V, 27 C corner of each process and CAP corner, where dies are trimmed, and for each locked corner
+    the index of its own among them."""
+    twins, references = [], []
+    for corner in corners:
+        twin = trim_twin(corner)
+        key = (twin.process, twin.cap)
+        keys = [(other.process, other.cap) for other in twins]
+        if key not in keys:
+            twins.append(twin)
+            keys.append(key)
+        references.append(keys.index(key))
+    return tuple(twins), references
+
+
+def switch_figures(tables, corners, vref, lengths):
+    """On-resistance, off overlap and junction capacitance per terminal, channel capacitance and charge, turn-off
+    delay and leakage of each switch at each corner for 1 um of width, from the tables at VDS = 0."""
+    answers = {}
+    quantities = ("vth", "gds", "cgg", "cgsol", "cgdol", "cjd")
+
+    def answer(kind, length, vgs, vsb):
+        key = (kind, length, round(vgs, 6), round(vsb, 6))
+        if key not in answers:
+            answers[key] = tables.at(kind, length, vgs, 0.0, vsb, quantities=quantities)
+        return answers[key]
+
+    result = {}
+    scale = 1.0 / tables.width
+    for name, length in lengths.items():
+        kind = "nmos" if name in NMOS else "pmos"
+        node = NODE_OF_AUTOZERO_V if name == "autozero" else vref
+        per_corner = {}
+        for corner in corners:
+            index = tables.names.index(corner.table)
+            bulk = node if kind == "nmos" else corner.vdd - node
+            on = answer(kind, length, corner.vdd - node if kind == "nmos" else node, bulk)
+            off = answer(kind, length, 0.0, bulk)
+            threshold = float(on["vth"][index])
+            drive = corner.vdd - node - threshold
+            per_corner[corner.name] = {
+                "resistance": 1 / (float(on["gds"][index]) * scale),
+                "overlap": abs(float(off["cgdol"][index])) * scale,
+                "junction": abs(float(off["cjd"][index])) * scale,
+                "channel": abs(float(on["cgg"][index])) * scale,
+                "charge": (ON_SHARE * (abs(float(on["cgg"][index])) + abs(float(on["cgsol"][index]))
+                                       + abs(float(on["cgdol"][index]))) * max(drive, 0.0)
+                           + abs(float(off["cgsol"][index])) * (node + threshold)) * scale,
+                "turn_off": CONTROL_EDGE_S * max(drive, 0.0) / corner.vdd,
+                "leakage": LEAKAGE_A_PER_UM * 2 ** ((corner.temp - 85) / 10),
+            }
+        result[name] = per_corner
+    # the single-point path keeps an interpolator of every quantity it was asked for, in float64
+    tables.interpolators.clear()
+    return result
+
+
+def level_budget(evaluation, trimmed, references, setting):
+    """Scheme 2: each level term's drift between a corner and its trim twin, summed as absolute values, and half
+    the trim step times the integration slope I0/Cf; with the drift of each term."""
+    terms, slope = evaluation.level_terms(setting)
+    at_trim, _ = trimmed.level_terms(setting)
+    drift = {name: np.abs(term - at_trim[name][:, references]) for name, term in terms.items()}
+    return sum(drift.values()) + 0.5 * TRIM_STEP_S * slope, drift
+
+
 class Evaluation:
     """Every figure of a set of candidate designs at every corner and bias scale, as arrays of shape
     (candidates, corners, scales)."""
 
-    def __init__(self, tables, conditions, design, scales=(0.9, 1.0, 1.1), bias_law="ptat"):
+    def __init__(self, tables, conditions, design, scales=IBIAS_SCALES, bias_law="ptat"):
         self.tables = tables
         self.conditions = conditions
         self.design = design
@@ -160,7 +241,7 @@ class Evaluation:
                                               corner=self.corner_index, quantities=QUANTITIES if full else ())
         if not full:
             return point
-        scale = width / TABLE_WIDTH_UM
+        scale = width / self.tables.width
         result = dict(point)
         for quantity in SCALED_BY_WIDTH:
             result[quantity] = np.abs(point[quantity]) * scale
@@ -259,8 +340,9 @@ class Evaluation:
     def device_network(self, supply, broken):
         """The transistors and the decoupling capacitor, which no state or setting changes."""
         conditions = self.conditions
-        network = Network(self.shape, supply)
-        m1, nc, pc, load, diode, stack = self.m1, self.cascoden, self.cascodep, self.load, self.diode, self.stack
+        network = Network(NODES, self.shape, supply)
+        m1, load, diode, stack = self.m1, self.load, self.diode, self.stack
+        nmos_cascode, pmos_cascode = self.cascoden, self.cascodep
 
         # gain device, broken at its transconductance for the return ratio
         if not broken:
@@ -271,10 +353,10 @@ class Evaluation:
         network.capacitance("cascode", "ground", m1["cdb"] + m1["cjd"])
 
         # nmos cascode, gate on vref
-        network.transconductance("out", "cascode", "ground", "cascode", nc["gm"] + nc["gmb"])
-        network.conductance("out", "cascode", nc["gds"])
-        network.capacitance("cascode", "ground", nc["cgs"] + nc["cgsol"] + nc["cjs"])
-        network.capacitance("out", "ground", nc["cgd"] + nc["cgdol"] + nc["cdb"] + nc["cjd"])
+        network.transconductance("out", "cascode", "ground", "cascode", nmos_cascode["gm"] + nmos_cascode["gmb"])
+        network.conductance("out", "cascode", nmos_cascode["gds"])
+        network.capacitance("cascode", "ground", nmos_cascode["cgs"] + nmos_cascode["cgsol"] + nmos_cascode["cjs"])
+        network.capacitance("out", "ground", nmos_cascode["cgd"] + nmos_cascode["cgdol"] + nmos_cascode["cdb"] + nmos_cascode["cjd"])
 
         # ibias into the cascoded nmos receiver, with the wire of the port, and the mirror into the pmos stack
         receiver, upper = self.receiver, self.receiver_cascode
@@ -316,14 +398,14 @@ class Evaluation:
         network.capacitance("pbias", "vdd", load["cgs"] + load["cgsol"] + gate_bulk(load), term="bias")
         network.capacitance("pbias", "source2", load["cgd"] + load["cgdol"])
         network.capacitance("source2", "vdd", load["cdb"] + load["cjd"], term="load")
-        network.transconductance("source2", "out", "source2", "bias", pc["gm"])
-        network.transconductance("source2", "out", "source2", "vdd", pc["gmb"], term="load")
-        network.conductance("source2", "out", pc["gds"])
-        network.capacitance("bias", "source2", pc["cgs"] + pc["cgsol"])
-        network.capacitance("bias", "out", pc["cgd"] + pc["cgdol"])
-        network.capacitance("bias", "vdd", gate_bulk(pc), term="bias")
-        network.capacitance("out", "vdd", pc["cdb"] + pc["cjd"], term="out")
-        network.capacitance("source2", "vdd", pc["cjs"], term="load")
+        network.transconductance("source2", "out", "source2", "bias", pmos_cascode["gm"])
+        network.transconductance("source2", "out", "source2", "vdd", pmos_cascode["gmb"], term="load")
+        network.conductance("source2", "out", pmos_cascode["gds"])
+        network.capacitance("bias", "source2", pmos_cascode["cgs"] + pmos_cascode["cgsol"])
+        network.capacitance("bias", "out", pmos_cascode["cgd"] + pmos_cascode["cgdol"])
+        network.capacitance("bias", "vdd", gate_bulk(pmos_cascode), term="bias")
+        network.capacitance("out", "vdd", pmos_cascode["cdb"] + pmos_cascode["cjd"], term="out")
+        network.capacitance("source2", "vdd", pmos_cascode["cjs"], term="load")
         return network
 
     def add_bank_and_switches(self, network, state, setting):
@@ -352,8 +434,7 @@ class Evaluation:
                 if end != "ground":
                     network.capacitance(end, "ground", self.switch(name, "overlap") + self.switch(name, "junction"))
 
-        # bank gates on out: the selected group's pair to out is on and its pair to vref off, with the bottom
-        # plate on out; the other groups' pairs to out are off, their gates at vss (nmos) and vdd (pmos)
+        # bank gates on out, the selected pair on and the others off
         for value in conditions.settings_ff:
             n_junction, p_junction = self.switch("bank_n", "junction"), self.switch("bank_p", "junction")
             n_overlap, p_overlap = self.switch("bank_n", "overlap"), self.switch("bank_p", "overlap")
@@ -466,8 +547,7 @@ class Evaluation:
             if detail:
                 shares = {term: self.solve(conditions.fres_hz, "integrate", value, supply={term: 1.0})["out"][..., 0]
                           for term in TERMS}
-                # the load's own gm and the mirror node's ripple cancel all but their difference, so they are
-                # shown as one load-current term
+                # the load's gm and the ripple on its gate cancel all but their difference, so they stand as one
                 shares["load current"] = shares.pop("bias") + shares.pop("load")
                 terms[value] = {term: -20 * np.log10(np.maximum(np.abs(share), 1e-30))
                                 for term, share in shares.items()}
@@ -558,9 +638,9 @@ class Evaluation:
     def offset(self):
         """The sense offset that integration starts from: auto-zero stores the gate voltage with out at M1's
         gate-source voltage, and at vref M1's drain and the load's output have moved."""
-        m1, pc, load = self.m1, self.cascodep, self.load
+        m1, pmos_cascode, load = self.m1, self.cascodep, self.load
         autozero_out = m1["vgs"]
-        load_conductance = pc["gds"] * load["gds"] / (pc["gm"] + pc["gmb"] + pc["gds"] + load["gds"])
+        load_conductance = pmos_cascode["gds"] * load["gds"] / (pmos_cascode["gm"] + pmos_cascode["gmb"] + pmos_cascode["gds"] + load["gds"])
         current = m1["gds"] * (self.drain1 - autozero_out) + load_conductance * (self.conditions.vref_v - autozero_out)
         return current / (m1["gm"] * self.gate_share())
 
@@ -581,6 +661,21 @@ class Evaluation:
             "switch_r": current * self.switch("reset", "resistance"),
             "injection": self.switch("reset", "charge") / cf,
             "delay": slope * delay,
+            # CAZ leaks for the whole window, two ring-down time constants of 2 Lm/Rm, and out sees it over beta
             "leakage": self.switch("autozero", "leakage") * 2 * 2 * conditions.lm_h / conditions.rm_ohm
             / (self.feedback_factor(setting) * self.capacitor("caz")),
         }, slope
+
+
+def scheme_one(tables, conditions, design, scales):
+    """The level budget with one release delay for every die, set at tt with nominal ibias, and a constant
+    ibias of +/-10 %: the first scheme, kept as a record of why it was left."""
+    constant = Evaluation(tables, conditions, design, scales, bias_law="constant")
+    result = {}
+    for value in conditions.settings_ff:
+        terms, slope = constant.level_terms(value)
+        # the delay is set on the typical corner, which the lock lists first, at nominal ibias
+        nominal = list(scales).index(1.0)
+        drift = {name: np.abs(term - term[:, :1, nominal:nominal + 1]) for name, term in terms.items()}
+        result[value] = (sum(drift.values()) + 0.5 * TRIM_STEP_S * slope, drift)
+    return result

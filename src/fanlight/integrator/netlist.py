@@ -1,3 +1,4 @@
+from fanlight.errors import InputError
 from fanlight.feedback_bank.plan import plan_groups
 from fanlight.integrator.sizes import read_sizes
 from fanlight.netlist.writer import VIEWS, render
@@ -25,7 +26,9 @@ def context(settings, sizes, sizes_file):
     }
 
 
-def views(settings, sizes_path="build/sizing/integrator.json"):
+def views(settings, sizes_path=None):
+    if sizes_path is None:
+        raise InputError("--sizes", "(missing)", "the integrator is sized; give the sizes file that make size writes")
     sizes = read_sizes(sizes_path)
     values = context(settings, sizes, str(sizes_path))
     return {name: render("integrator", name, prefix=PREFIX[name], **values) for name in VIEWS}

@@ -3,7 +3,6 @@ import json
 import math
 import sys
 from dataclasses import replace
-from pathlib import Path
 
 import numpy as np
 from scipy.optimize import differential_evolution
@@ -16,14 +15,17 @@ from fanlight.files import write_text
 from fanlight.gmid.lookup import RangeError, Tables
 from fanlight.gmid.tables import TableError
 from fanlight.inputs import read_settings
-from fanlight.integrator.model import (CONTROL_EDGE_S, STATES, TRIM_STEP_S, UNMODELLED_TERMS, Conditions, Evaluation,
-                                      ringdown_amplitude)
+from fanlight.integrator.model import (STATES, TRIM_STEP_S, UNMODELLED_TERMS, Conditions, Evaluation, level_budget,
+                                      ringdown_amplitude, scheme_one, switch_figures, with_trim_corners)
 from fanlight.integrator.sizes import CAPACITORS, MOS, NMOS
-from fanlight.limits import Corner, read_limits
+from fanlight.limits import read_limits
+from fanlight.names import IBIAS_SCALES
 from fanlight.resonator import read_resonator
 
 COMMAND = "python -m fanlight.integrator.sizer (make size)"
-SCALES = (0.9, 1.0, 1.1)
+SCALES = IBIAS_SCALES
+# the report and the predictions are of one candidate, at the typical corner, which the lock lists first
+CANDIDATE, TYPICAL, NOMINAL = 0, 0, SCALES.index(1.0)
 SEED = 20261221
 GENERATIONS = 60
 POPULATION = 12
@@ -42,13 +44,13 @@ VARIABLES = (
     ("reset_w", 0.5, 10.0),
 )
 
-# devices sized by a current density (uA/um) and a length, and the switches and capacitors of fixed size
+# devices sized by a current density (uA/um) and a length, the switches whose width is searched, by their length,
+# and the devices and capacitors of fixed size
 DENSITY = {"diode": (0.67, 1.0), "stack": (0.2, 0.5), "cascodep": (6.4, 0.5), "cascoden": (3.2, 1.0),
            "receiver": (0.4, 1.0), "receiver_cascode": (2.0, 0.5), "sink": (0.4, 1.0), "sink_cascode": (2.0, 0.5)}
-FIXED = {
-    "reset": (4.0, 0.45), "autozero": (2.0, 0.45), "hold": (10.0, 0.45),
-    "inverter_n": (1.0, 0.45), "inverter_p": (2.0, 0.45), "bank_n": (1.0, 0.45), "bank_p": (2.0, 0.45),
-}
+SEARCHED = {"reset": 0.45, "hold": 0.45}
+FIXED = {"autozero": (2.0, 0.45), "inverter_n": (1.0, 0.45), "inverter_p": (2.0, 0.45), "bank_n": (1.0, 0.45),
+         "bank_p": (2.0, 0.45)}
 DECOUPLE_UM = 30.0
 
 # the margins that the search keeps on every binding row
@@ -56,83 +58,11 @@ MARGIN = {"zt": 0.01, "phase_deg": 5.0, "psrr_db": 3.0, "idd_ua": 5.0, "level_mv
           "noise_mv": 0.2}
 PHASE_MARGIN_DEG = 60.0
 NOISE_SETTING_FF = 300
-NODE_OF_AUTOZERO_V = 0.65
-
-# off-state leakage of an hv NMOS switch at 85 C, from the design review's probe (2 fA for a 4 um device)
-LEAKAGE_A_PER_UM = 0.5e-15
-
-# the share of a switch's gate charge, overlaps included, that its falling edge leaves on the node it releases,
-# from a transient of the reset switch in the integrator's design review (I-2); after the channel is off, the
-# rest of the edge couples through the overlap alone
-ON_SHARE = 0.6
-
-
 class SizingError(Exception):
     pass
 
 
 # inputs
-
-def trim_twin(corner):
-    return Corner(f"{corner.process}_c{corner.cap}_3v30_27c", corner.process, corner.cap, 3.3, 27)
-
-
-def with_trim_corners(corners):
-    """The 3.3 V, 27 C corner of each process and CAP corner, where dies are trimmed, and for each locked corner
-    the index of its own among them."""
-    twins, references = [], []
-    for corner in corners:
-        twin = trim_twin(corner)
-        key = (twin.process, twin.cap)
-        keys = [(other.process, other.cap) for other in twins]
-        if key not in keys:
-            twins.append(twin)
-            keys.append(key)
-        references.append(keys.index(key))
-    return tuple(twins), references
-
-
-def switch_figures(tables, corners, vref, lengths):
-    """On-resistance, off overlap and junction capacitance per terminal, channel capacitance and charge, turn-off
-    delay and leakage of each switch at each corner for 1 um of width, from the tables at VDS = 0."""
-    answers = {}
-    quantities = ("vth", "gds", "cgg", "cgsol", "cgdol", "cjd")
-
-    def answer(kind, length, vgs, vsb):
-        key = (kind, length, round(vgs, 6), round(vsb, 6))
-        if key not in answers:
-            answers[key] = tables.at(kind, length, vgs, 0.0, vsb, quantities=quantities)
-        return answers[key]
-
-    result = {}
-    scale = 1.0 / tables.width
-    for name, length in lengths.items():
-        kind = "nmos" if name in NMOS else "pmos"
-        node = NODE_OF_AUTOZERO_V if name == "autozero" else vref
-        per_corner = {}
-        for corner in corners:
-            index = tables.names.index(corner.table)
-            bulk = node if kind == "nmos" else corner.vdd - node
-            on = answer(kind, length, corner.vdd - node if kind == "nmos" else node, bulk)
-            off = answer(kind, length, 0.0, bulk)
-            threshold = float(on["vth"][index])
-            drive = corner.vdd - node - threshold
-            per_corner[corner.name] = {
-                "resistance": 1 / (float(on["gds"][index]) * scale),
-                "overlap": abs(float(off["cgdol"][index])) * scale,
-                "junction": abs(float(off["cjd"][index])) * scale,
-                "channel": abs(float(on["cgg"][index])) * scale,
-                "charge": (ON_SHARE * (abs(float(on["cgg"][index])) + abs(float(on["cgsol"][index]))
-                                       + abs(float(on["cgdol"][index]))) * max(drive, 0.0)
-                           + abs(float(off["cgsol"][index])) * (node + threshold)) * scale,
-                "turn_off": CONTROL_EDGE_S * max(drive, 0.0) / corner.vdd,
-                "leakage": LEAKAGE_A_PER_UM * 2 ** ((corner.temp - 85) / 10),
-            }
-        result[name] = per_corner
-    # the single-point path keeps an interpolator of every quantity it was asked for, in float64
-    tables.interpolators.clear()
-    return result
-
 
 def read_conditions(settings_path, resonator_path, limits_path, parasitics_path):
     """The conditions but the switch figures, which need the tables, and the limit rows."""
@@ -171,7 +101,7 @@ def read_inputs(settings_path, resonator_path, limits_path, parasitics_path, tab
     except TableError as error:
         raise SizingError(f"{error}; make tables builds them") from None
     switches = switch_figures(tables, extended, conditions.vref_v,
-                              {name: length for name, (_, length) in FIXED.items()})
+                              {**SEARCHED, **{name: length for name, (_, length) in FIXED.items()}})
     return replace(conditions, switches=switches), tables, rows, twins, references
 
 
@@ -196,8 +126,8 @@ def design_of(vectors):
     design["load_w"], design["load_l"] = mirror * design["diode_w"], design["diode_l"]
     for name, (width, length) in FIXED.items():
         design[f"{name}_w"], design[f"{name}_l"] = np.full_like(ibias, width), np.full_like(ibias, length)
-    for name in ("hold", "reset"):
-        design[f"{name}_w"] = snap(values[f"{name}_w"], WIDTH_STEP_UM)
+    for name, length in SEARCHED.items():
+        design[f"{name}_w"], design[f"{name}_l"] = snap(values[f"{name}_w"], WIDTH_STEP_UM), np.full_like(ibias, length)
     design["caz"] = snap(values["caz"], SIDE_STEP_UM)
     design["decouple"] = np.full_like(ibias, DECOUPLE_UM)
     return design
@@ -236,15 +166,10 @@ def figures(tables, conditions, design, twins, references, scales=SCALES, detail
         result[f"zt_{value:g}"] = zt[value]
         result[f"psrr_{value:g}"] = psrr[value]
         result[f"beta_{value:g}"] = evaluation.feedback_factor(value)
-        terms, slope = evaluation.level_terms(value)
-        at_trim, _ = trimmed.level_terms(value)
-        drift = {name: np.abs(term - at_trim[name][:, references]) for name, term in terms.items()}
-        result[f"level_{value:g}"] = sum(drift.values()) + 0.5 * TRIM_STEP_S * slope
-        result[f"level_terms_{value:g}"] = drift
+        result[f"level_{value:g}"], result[f"level_terms_{value:g}"] = level_budget(evaluation, trimmed,
+                                                                                   references, value)
 
-    # the integrate state at the largest setting, where beta is highest, and the unity-gain states at every one;
-    # the search takes the margins at nominal ibias only, as +/-10 % moves them by under a degree, and the
-    # final figures take them at every scale
+    # the search takes phase margins at nominal ibias only, because +/-10 % moves them by under a degree
     margin_scales = evaluation if detail else evaluation.at_scale(1.0)
     pairs = [(state, value) for state in STATES
              for value in ([max(conditions.settings_ff)] if state == "integrate" else conditions.settings_ff)]
@@ -278,18 +203,6 @@ def schematic_bank(conditions):
     return replace(conditions, bank=bank)
 
 
-def scheme_one(tables, conditions, design, scales):
-    """The level budget with one release delay for every die, set at tt with nominal ibias, and a constant
-    ibias of +/-10 %: the first scheme, kept as a record of why it was left."""
-    constant = Evaluation(tables, conditions, design, scales, bias_law="constant")
-    result = {}
-    for value in conditions.settings_ff:
-        terms, slope = constant.level_terms(value)
-        drift = {name: np.abs(term - term[:, :1, 1:2]) for name, term in terms.items()}
-        result[value] = (sum(drift.values()) + 0.5 * TRIM_STEP_S * slope, drift)
-    return result
-
-
 # swing
 
 def check_rails(conditions):
@@ -320,10 +233,10 @@ def swing_summary(result, corners, scales=SCALES):
     """The worst margin of each setting over the corners and scales, for the report and the sizes file."""
     summary = {}
     for value, entry in result.items():
-        margin = entry["margin"][0]
+        margin = entry["margin"][CANDIDATE]
         corner, scale = np.unravel_index(int(np.argmin(margin)), margin.shape)
-        summary[f"{value:g}"] = {"amplitude_v": round(float(entry["amplitude"][0, corner, scale]), 4),
-                                 "room_v": round(float(entry["room"][0, corner, scale]), 4),
+        summary[f"{value:g}"] = {"amplitude_v": round(float(entry["amplitude"][CANDIDATE, corner, scale]), 4),
+                                 "room_v": round(float(entry["room"][CANDIDATE, corner, scale]), 4),
                                  "margin_v": round(float(margin[corner, scale]), 4),
                                  "corner": corners[corner].name, "ibias_scale": scales[scale]}
     return summary
@@ -374,7 +287,7 @@ def objective(vectors, tables, conditions, rows, twins, references):
         return np.full(vectors.shape[0], 1e6)
     worst, _ = margins(result, rows, conditions.settings_ff)
     shortfall = sum(np.maximum(0.0, 1.0 - value) for value in worst.values())
-    idd = 1e6 * result["idd"][:, 0, 1]
+    idd = 1e6 * result["idd"][:, TYPICAL, NOMINAL]
     return idd + 1e3 * shortfall
 
 
@@ -402,21 +315,21 @@ def beta_terms(evaluation, setting, corner):
     """The capacitances that set the feedback factor at one corner, in fF."""
     conditions = evaluation.conditions
     groups = dict(zip(conditions.settings_ff, evaluation.groups_f()))
-    caz = evaluation.capacitor("caz")[0, corner, 1]
-    gate = (evaluation.m1["cgg"] + evaluation.m1["cgsol"] + evaluation.m1["cgdol"])[0, corner, 1]
-    switches = sum((evaluation.switch(name, "overlap") + evaluation.switch(name, "junction"))[0, corner, 1]
+    caz = evaluation.capacitor("caz")[CANDIDATE, corner, NOMINAL]
+    gate = (evaluation.m1["cgg"] + evaluation.m1["cgsol"] + evaluation.m1["cgdol"])[CANDIDATE, corner, NOMINAL]
+    switches = sum((evaluation.switch(name, "overlap") + evaluation.switch(name, "junction"))[CANDIDATE, corner, NOMINAL]
                    for name in ("reset", "hold"))
     terms = {
-        "cf": groups[setting][0, corner, 1],
+        "cf": groups[setting][CANDIDATE, corner, NOMINAL],
         "cp": conditions.cp_f,
-        "unselected": sum(groups[value][0, corner, 1] for value in conditions.settings_ff if value != setting),
+        "unselected": sum(groups[value][CANDIDATE, corner, NOMINAL] for value in conditions.settings_ff if value != setting),
         "bank_top": conditions.bank["top_ff"] * 1e-15,
         "switches": switches,
         "m1_through_caz": caz * gate / (caz + gate),
     }
     terms = {name: 1e15 * float(value) for name, value in terms.items()}
     terms["beta"] = terms["cf"] / sum(terms.values())
-    terms["beta_model"] = float(evaluation.feedback_factor(setting)[0, corner, 1])
+    terms["beta_model"] = float(evaluation.feedback_factor(setting)[CANDIDATE, corner, NOMINAL])
     return terms
 
 
@@ -428,10 +341,10 @@ def table_lines(result, corners, settings_ff):
     for index, corner in enumerate(corners):
         cells = []
         for name in columns:
-            values = result[name][0, index]
+            values = result[name][CANDIDATE, index]
             scale = 1e6 if name == "idd" else 1e3 if name.startswith(("level", "noise")) else 1.0
             worst = values.max() if name in ("idd", "noise") or name.startswith("level") else values.min()
-            cells.append(f"{scale * values[1]:7.3f}/{scale * worst:7.3f}")
+            cells.append(f"{scale * values[NOMINAL]:7.3f}/{scale * worst:7.3f}")
         lines.append(f"{corner.name:20s}" + " ".join(f"{cell:>15s}" for cell in cells))
     return lines
 
@@ -444,7 +357,7 @@ def predictions(result, corners, settings_ff):
         figures[f"psrr.atten_{value:g}_db"] = result[f"psrr_{value:g}"]
     figures["supply.idd_max_ua"] = 1e6 * result["idd"]
     figures[f"noise.vout_rms_{NOISE_SETTING_FF}_mv"] = 1e3 * result["noise"]
-    return {name: {corner.name: round(float(values[0, index, 1]), 6) for index, corner in enumerate(corners)}
+    return {name: {corner.name: round(float(values[CANDIDATE, index, NOMINAL]), 6) for index, corner in enumerate(corners)}
             for name, values in figures.items()}
 
 
@@ -460,19 +373,19 @@ def report(result, conditions, rows, worst):
         lines.append(f"  {value:g} fF: " + ", ".join(f"{name} {number:.4g}" for name, number in terms.items()))
     lines += ["", "return ratio T at fres and zt at tt, from T/(1+T) Cf_nominal/Cf and from the closed loop"]
     for value in conditions.settings_ff:
-        ratio = complex(result["loop"][value][0, 0, 1])
+        ratio = complex(result["loop"][value][CANDIDATE, TYPICAL, NOMINAL])
         phase = math.degrees(math.atan2(ratio.imag, ratio.real))
         lines.append(f"  {value:g} fF: |T| {abs(ratio):.3f}, phase {phase:.1f} deg, "
-                     f"zt {float(result['zt_ideal'][value][0, 0, 1]):.4f} from T, "
-                     f"{float(result[f'zt_{value:g}'][0, 0, 1]):.4f} closed loop")
+                     f"zt {float(result['zt_ideal'][value][CANDIDATE, TYPICAL, NOMINAL]):.4f} from T, "
+                     f"{float(result[f'zt_{value:g}'][CANDIDATE, TYPICAL, NOMINAL]):.4f} closed loop")
     lines += ["", "supply rejection at tt by term (dB of each term alone)"]
     for value in conditions.settings_ff:
         terms = result["psrr_terms"][value]
-        lines.append(f"  {value:g} fF: " + ", ".join(f"{name} {float(number[0, 0, 1]):.1f}"
+        lines.append(f"  {value:g} fF: " + ", ".join(f"{name} {float(number[CANDIDATE, TYPICAL, NOMINAL]):.1f}"
                                                     for name, number in terms.items() if name != "complex shares")
                      + f", {' and '.join(UNMODELLED_TERMS)} not modelled")
     lines += ["", f"output noise at {NOISE_SETTING_FF} fF and tt by device, mV rms from 10 kHz to 20 MHz"]
-    lines.append("  " + ", ".join(f"{name} {1e3 * float(value[0, 0, 1]):.3f}"
+    lines.append("  " + ", ".join(f"{name} {1e3 * float(value[CANDIDATE, TYPICAL, NOMINAL]):.3f}"
                                   for name, value in result["noise_by_device"].items()))
     lines += ["", "level budget after the trim (scheme 2), mV, worst corner and scale"]
     for value in conditions.settings_ff:

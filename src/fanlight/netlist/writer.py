@@ -44,7 +44,7 @@ def main(argv=None):
         return 2
     try:
         settings = read_settings(args.settings)
-        texts = module.views(settings, args.sizes) if args.sizes else module.views(settings)
+        texts = module.views(settings, args.sizes)
     except InputError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2

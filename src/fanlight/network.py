@@ -1,28 +1,28 @@
 import numpy as np
 
-NODES = ("out", "sense", "gate", "cascode", "source2", "pbias", "bias", "port", "receive", "sink")
 FIXED = ("ground", "vdd")
 
 
 class Network:
-    """Nodal conductances and capacitances of the small-signal integrator, for arrays of candidates and corners,
+    """Nodal conductances and capacitances of a small-signal circuit, for arrays of candidates and corners,
     solved at any set of frequencies.
 
     The fixed nodes are AC ground and vdd. Every element that touches vdd names its term, and the supply
     excitation gives each term its own AC voltage on vdd, so that the share of each coupling can be solved
     alone; a term left out of the excitation sees vdd at AC ground."""
 
-    def __init__(self, shape, supply=None):
+    def __init__(self, nodes, shape, supply=None):
+        self.nodes = tuple(nodes)
         self.shape = tuple(shape)
         self.supply = supply or {}
-        size = len(NODES)
+        size = len(self.nodes)
         self.conductances = np.zeros(self.shape + (size, size))
         self.capacitances = np.zeros(self.shape + (size, size))
         self.resistive_currents = np.zeros(self.shape + (size,), dtype=complex)
         self.capacitive_currents = np.zeros(self.shape + (size,), dtype=complex)
 
     def copy(self):
-        other = Network(self.shape, self.supply)
+        other = Network(self.nodes, self.shape, self.supply)
         for name in ("conductances", "capacitances", "resistive_currents", "capacitive_currents"):
             setattr(other, name, getattr(self, name).copy())
         return other
@@ -30,9 +30,9 @@ class Network:
     def index(self, node):
         if node in FIXED:
             return None
-        if node not in NODES:
-            raise KeyError(f"{node!r} is not a node of the integrator's model")
-        return NODES.index(node)
+        if node not in self.nodes:
+            raise KeyError(f"{node!r} is not a node of the network")
+        return self.nodes.index(node)
 
     def fixed_voltage(self, node, term):
         if node != "vdd":
@@ -86,4 +86,4 @@ class Network:
         matrices = self.conductances[..., None, :, :] + jw * self.capacitances[..., None, :, :]
         currents = self.resistive_currents[..., None, :] + 1j * omegas[:, None] * self.capacitive_currents[..., None, :]
         voltages = np.linalg.solve(matrices, currents[..., None])[..., 0]
-        return {node: voltages[..., position] for position, node in enumerate(NODES)}
+        return {node: voltages[..., position] for position, node in enumerate(self.nodes)}

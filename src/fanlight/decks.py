@@ -1,0 +1,95 @@
+import re
+from pathlib import Path
+
+from fanlight import kit
+from fanlight.errors import InputError
+
+INCLUDE = re.compile(r"""\.(inc\w*|lib)\s+['"]?([^'"\s]+)""", re.IGNORECASE)
+IBIAS = re.compile(r"(?im)^(\.param\b.*?\bibias_scale\s*=\s*)(\S+)")
+
+
+def deck_lines(path, root, parents=()):
+    path = Path(path)
+    try:
+        text = path.read_text(errors="replace")
+    except FileNotFoundError:
+        where = f" (included by {parents[-1]})" if parents else ""
+        raise InputError(path, "(file)", f"not found{where}") from None
+    except OSError as error:
+        raise InputError(path, "(file)", f"cannot be read: {error}") from None
+    lines = [line.strip() for line in text.split("\n")]
+    if not parents and lines and not lines[0].startswith("."):
+        lines = lines[1:]
+    text = "\n".join(re.sub(r"\s+(\$\s|;).*", "", line) for line in lines if line and line[0] != "*")
+    for line in text.replace("\n+", " ").split("\n"):
+        match = INCLUDE.match(line)
+        if not match:
+            if line.lower() not in ("", ".end"):
+                yield line
+            continue
+        if match[1].lower() == "lib":
+            raise InputError(path, line, "a bench loads no models of its own; the header gives them")
+        name = match[2]
+        other = path.parent / name if (path.parent / name).exists() else Path(root) / name
+        if other not in (*parents, path):
+            yield from deck_lines(other, root, (*parents, path))
+
+
+def instantiated(lines):
+    names, control = [], False
+    for line in lines:
+        if not line.strip():
+            continue
+        first = line.split()[0].lower()
+        control = first == ".control" or control and first != ".endc"
+        if not control and first.startswith("x"):
+            words = re.split(r"(?i)\s+(?:params:|\S+\s*=)", line)[0].split()
+            names.append(words[-1])
+    return names
+
+
+def bench_cells(path, name, lines, library, netlist_of):
+    """The netlists of the library cells that a deck reaches, each after the cells that it instantiates."""
+    ordered, texts = [], {}
+
+    def visit(cell):
+        if cell in ordered:
+            return
+        if cell not in texts:
+            path = netlist_of(cell)
+            try:
+                texts[cell] = path.read_text()
+            except FileNotFoundError:
+                raise InputError(path, "(file)", "not found; make netlist writes it") from None
+        inner = [word for word in instantiated(texts[cell].splitlines()) if word in library and word != cell]
+        for other in inner:
+            visit(other)
+        ordered.append(cell)
+
+    for cell in dict.fromkeys(word for word in instantiated(lines) if word in library):
+        visit(cell)
+    if not ordered:
+        raise InputError(path, "(file)", f"instantiates none of the cells {', '.join(library)}")
+    return "".join([f"* the cells of bench {name}\n"] + [texts[cell] for cell in ordered])
+
+
+def header(crossing):
+    folder = kit.models()
+    # the kit has diode corners at tt, ss and ff only, so the skewed processes take dio_tt as signoff does
+    diode = crossing.process if crossing.process in ("ss", "ff") else "tt"
+    sections = {"MOSlv": f"mos_{crossing.process}", "MOShv": f"mos_{crossing.process}", "RES": "res_typ",
+                "CAP": f"cap_{crossing.cap}", "HBT": "hbt_typ", "DIO": f"dio_{diode}"}
+    lines = [f".lib {folder}/corner{name}.lib {section}" for name, section in sections.items()]
+    lines += [f".include {folder}/sg13g2_bondpad.lib", ".option seed=1 ", f".temp {crossing.temp}",
+              f".param vdd={crossing.vdd}"]
+    return "\n".join(lines) + "\n"
+
+
+def deck(bench, crossing):
+    body = bench.body
+    if crossing.ibias != 1:
+        body = IBIAS.sub(lambda match: f"{match[1]}{crossing.ibias:g}", body, count=1)
+    # ngspice takes the last .param of a name, and forgets one defined twice unless more follow, as in signoff
+    spare = ".param " + " ".join(f"signoff_spare{n}=0" for n in range(100))
+    text = "\n".join([".include cells.spice", body, f".param vdd={crossing.vdd}", spare])
+    return f"* run at {crossing.title}\n{header(crossing)}{text}\n.end\n"
