@@ -138,8 +138,22 @@ the level and 50 mV of saturation headroom on every device of the signal path. T
 nominal ibias only, and the figures it writes take it at every scale. A row predicted past its limit ends the
 run with the best margin of each row and writes nothing. A row inside its limit but short of the margin is
 written, named in the sizes file and printed as a warning. The search is bounded and seeded, not exhaustive, and
-the minimum it finds is not proven global. The sizer takes 55 s and 2.9 GB at most (/usr/bin/time -v, one run on
-this machine with other work running), most of it the tables of eleven corners and their prepared curves.
+the minimum it finds is not proven global.
+
+The sizer took 46.5 s of wall time and 2.88 GB at peak against 110.2 s and 2.89 GB before this revision's changes
+to the search (whole-process medians of three runs each, in turn on one machine of 8 cores, 2026-12-22; the run
+before was of commit fd6e298 with its compressed tables). That is 2.4 times faster with the same sizes, and
+``make bench-size`` repeats the measurement. The speed-up came in three steps, each measured as the CPU time of
+one generation's objective on 128 random candidates: 1.86 s at first, 1.51 s with the iterations of the operating
+points asking the lookup for VGS alone, 0.87 s with the noise from the transposed system on 17 frequencies and the
+phase margins refined by the Illinois method, and 0.75 s with the nominal scale sliced from the full evaluation,
+the sense capacitance kept per setting and the transistors entered once per evaluation. The tables are stored
+uncompressed, which cut their loading from 4.2 s to about 0.5 s. The five times asked of the search is not
+reached. Of the 0.75 s left, the lookups of 31 operating points at 45 corner and scale columns take about 0.27 s
+and the phase margins about 0.2 s, and every figure is needed at every candidate, corner and scale for the result
+to stay the same. The search is still improving at its last generations (the best found changed at generation
+52 of 60 in a run of the search with a callback on 2026-12-22), so fewer generations or candidates would change the sizes. signoff/pending holds the row
+unbuilt:check:search_speed.
 
 The sizes file holds two sets of predictions, one with the extracted bank that the design is sized for and one
 with the schematic bank, and ``make compare`` holds each of signoff's figures to the set of its own netlist.
