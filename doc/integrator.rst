@@ -4,7 +4,7 @@ Integrator
 The integrator turns the motional current of the resonator into a voltage on a feedback capacitor of the bank. It
 is an auto-zeroed amplifier with a single NMOS gain device, M1, whose gate sits behind CAZ. NMOS and PMOS cascodes
 raise its output resistance, and a PMOS current source mirrored from a diode on vdd is its load. The feedback bank
-of doc/feedback_bank.rst sits between sense and the output side, and its top plates are on sense. The block is
+(see Feedback bank) sits between sense and the output side, and its top plates are on sense. The block is
 sized by ``make size`` and is held on the schematic until its layout exists.
 
 Circuit
@@ -17,10 +17,12 @@ diode's gate and drain bias the PMOS cascode. The load is the mirror diode repea
 the mirror node to vdd keeps the load's gate-source voltage steady at fres.
 
 The port is received in an NMOS diode, and the sink is cascoded, because both the PMOS stack and the mirror node
-must follow vdd at fres. With the port on the stacked diode itself, 10 fF of wire from the port to vss took
-psrr_150 under 26 dB (I-1 in doc/design_review.rst), and an uncascoded NMOS sink took it to 16.4 dB through its
-output conductance. The cascoded sink gives 30.1 dB at worst, and the port's wire no longer matters (30.12 dB
-with none and 30.09 dB with 0.5 pF at ss_cbcs_2v97_0c, tests/test_bias_port.py).
+must follow vdd at fres and no current drawn through the port's wire may reach them. With this circuit the wire
+does not set the supply rejection. tests/test_bias_port.py runs the psrr bench on the schematic at
+ss_cbcs_2v97_0c, the corner of the lowest psrr_150, with 1 aF, 50 fF and 0.5 pF from the port to vss, and
+requires every figure above 26 dB and the three within 0.5 dB of each other. On this revision psrr_150 reads
+30.12 dB with 1 aF and 30.09 dB with 0.5 pF. The circuits tried before are recorded under I-1 in Design review
+record, Review of the integrator at schematic level.
 
 The reset, auto-zero and hold switches are NMOS devices with their bodies on vss, and no PMOS well or gate driven
 from vdd touches the gate or sense nets. Each group of the bank has a transmission gate from its bottom plate to
@@ -28,18 +30,18 @@ out and one to vref, with a local inverter for the complement of its select, so 
 from vref. CAZ has its top plate on the gate, where its bottom plate's parasitic to the substrate would cost
 loop gain, and the decoupling capacitor has its top plate on the mirror node.
 
-============  ==================================================================================
-port          function
-============  ==================================================================================
-sense         virtual ground, to the resonator and the bank's top plates
-out           output, at vref during integration
-gate          M1's gate, brought out so that benches can hold its integrate-phase state
-vref          reference voltage, 1.65 V, and the NMOS cascode's gate
-ibias         reference current pushed into the block, PTAT, 8.54 uA at 27 C, its wire 50 fF to vss
-az, hold, rst auto-zero (gate to out), excitation hold (sense to vref) and reset (out to sense)
-sel150 ...    bank selection, one port per setting of inputs/settings.toml
-vdd, vss      3.3 V supply and ground
-============  ==================================================================================
+=============  ==================================================================================
+port           function
+=============  ==================================================================================
+sense          virtual ground, to the resonator and the bank's top plates
+out            output, at vref during integration
+gate           M1's gate, brought out so that benches can hold its integrate-phase state
+vref           reference voltage, 1.65 V, and the NMOS cascode's gate
+ibias          reference current pushed into the block, PTAT, 8.54 uA at 27 C, its wire 50 fF to vss
+az, hold, rst  auto-zero (gate to out), excitation hold (sense to vref) and reset (out to sense)
+sel150 ...     bank selection, one port per setting of inputs/settings.toml
+vdd, vss       3.3 V supply and ground
+=============  ==================================================================================
 
 One measurement takes the states below. A control at vdd closes its switch.
 
@@ -74,9 +76,9 @@ sink_cascode      nmos    4.3         0.5    1     its cascode, gate on the port
 reset             nmos    1.9         0.45   1     out to sense
 autozero          nmos    2.0         0.45   1     gate to out
 hold              nmos    297.8       0.45   30    sense to vref
-bank_n      nmos    1.0         0.45   1     transmission gates of the bank, NMOS half
-bank_p      pmos    2.0         0.45   1     transmission gates of the bank, PMOS half
-inverter    n, p    1.0, 2.0    0.45   1     select complements
+bank_n            nmos    1.0         0.45   1     transmission gates of the bank, NMOS half
+bank_p            pmos    2.0         0.45   1     transmission gates of the bank, PMOS half
+inverter          n, p    1.0, 2.0    0.45   1     select complements
 ================  ======  ==========  =====  ====  ============================================
 
 CAZ is a 49.5 um square cap_cmim (3.68 pF typical) and the decoupling capacitor a 30 um square (1.35 pF). With the
@@ -112,34 +114,48 @@ gate-drain capacitance, which tests/test_integrator.py checks against a hand cal
 
 T is the return ratio at M1's transconductance, 2.88 at -87.5 degrees for 150 fF at tt. The transimpedance figure
 is taken from the closed network, because T/(1+T)/(j w Cf) leaves out the feedthrough from sense through Cf into
-the output load and reads 0.9 % higher at 150 fF (0.910 against 0.902 at tt). Phase margin is found from T in
-the integrate state at 600 fF and in the reset and auto-zero states at every setting, all in one solve. The first
-falling crossing of |T| = 1 is bracketed on four frequencies from 100 kHz to 2 GHz and refined by five Illinois
-steps in log |T| against log f, which is close to a straight line there. tests/test_search_figures.py holds the
-margins within 0.001 degree of a 97-point grid refined by 40 steps, and a probe of 256 random candidates at every
-corner found exactly one crossing in that range in every state. Supply rejection excites vdd in every element that touches it, each named by its term, so that the
-shares of the load current (the load's own gm and the mirror node's ripple, which cancel all but their
-difference), the output junctions and the sense and gate nets can be printed apart. At tt the load current sets
-the supply rejection (32.6 dB for that term alone at 150 fF, 31.3 dB in all with the extracted bank).
-tests/test_sizer_checks.py holds that share to a hand figure from the load's gm, the ripple left on the load's
-gate and the loop's hold on out, within 1.5 dB. Output noise sums the white and flicker drain noise of every
-device through the closed loop from 10 kHz to 20 MHz, with the flicker exponent that the kit's PSP parameters give
-(1.0 for the NMOS and 1.152 for the PMOS). Every device's transfer to out comes from one solve of the transposed
-network, and the band is integrated by Simpson's rule in log f on 17 frequencies, within 0.02 % of 4001 on the
-search's result and within 0.1 % on the candidates of tests/test_search_figures.py. The 67-point trapezoid used
-before read 0.1 % high on the search's result (0.849 against 0.848 mV at tt). The supply current is ibias twice, into the port and through the PMOS stack, plus the
-mirrored current.
+the output load and reads 0.9 % higher at 150 fF (0.910 against 0.902 at tt).
 
-The search is scipy's differential evolution with seed 20261221 and 60 generations of 84 candidates, over ibias,
-N (4 to 8), M1's W and L, CAZ and the widths of the hold and reset switches. The cascodes, the diodes and the
-receiving mirror take fixed current densities. It minimises the supply current at tt with a margin on every binding row: 0.01 on each
-zt, 5 degrees over 60 on phase margin, 3 dB on supply rejection, 5 uA on supply current, 0.2 mV on noise, 2 mV on
-the level and 50 mV of saturation headroom on every device of the signal path. The search takes phase margin at
-nominal ibias only, and the figures it writes take it at every scale. A row predicted past its limit ends the
-run with the best margin of each row and writes nothing. A row inside its limit but short of the margin is
-written, named in the sizes file and printed as a warning. The search is bounded and seeded, not exhaustive, and
-the minimum it finds is not proven global. The sizer takes 55 s and 2.9 GB at most (/usr/bin/time -v, one run on
-this machine with other work running), most of it the tables of eleven corners and their prepared curves.
+Phase margin is found from T in the integrate state at 600 fF and in the reset and auto-zero states at every
+setting, all in one solve. The first frequency where the magnitude of T falls through 1 is bracketed on four
+frequencies from 100 kHz to 2 GHz and refined by five Illinois steps in the log of that magnitude against log f,
+which is close to a straight line there. tests/test_search_figures.py holds the margins within 0.001 degree of a
+97-point grid refined by 40 steps, and a probe of 256 random candidates at every corner found exactly one crossing
+in that range in every state. The worst margins of this revision, over every corner and ibias scale, are 91.3
+degrees in the integrate state, 77.5 degrees in the reset state and 78.6 degrees in the auto-zero state.
+
+Supply rejection excites vdd in every element that touches it, each named by its term, so that the share of the
+load current (the load's own gm and the mirror node's ripple, which cancel all but their difference) and that of
+the output junctions can be printed apart. At tt the load current sets the supply rejection (32.6 dB for that
+term alone at 150 fF, 31.3 dB in all with the extracted bank). tests/test_sizer_checks.py holds that share to a
+hand figure from the load's gm, the ripple left on the load's gate and the loop's hold on out, within 1.5 dB. The
+terms for the sense and gate nets are not modelled. No element of the network couples vdd to either net, and the
+two terms stay unmodelled until the extracted couplings from vdd to sense and to the gate feed them, which needs
+the integrator's layout.
+
+Output noise sums the white and flicker drain noise of every device through the closed loop from 10 kHz to
+20 MHz, with the flicker exponent that the kit's PSP parameters give (1.0 for the NMOS and 1.152 for the PMOS).
+Every device's transfer to out comes from one solve of the transposed network, and the band is integrated by
+Simpson's rule in log f on 17 frequencies, within 0.02 % of 4001 on the search's result and within 0.1 % on the
+candidates of tests/test_search_figures.py. The supply current is ibias twice, into the port and through the PMOS
+stack, plus the mirrored current.
+
+The search is scipy's differential evolution with seed 20261221 over seven variables: ibias, N (4 to 8), M1's W
+and L, CAZ and the widths of the hold and reset switches. The cascodes, the diodes and the receiving mirror take
+fixed current densities. The population factor is 12, which gives 84 candidates, and scipy rounds this up to 128,
+because its Sobol start needs a power of two. Each generation therefore evaluates 128 candidates in one call of
+the objective. The sizes file records the run as ``generations`` (60) and ``candidates`` (7808), that is 61 calls
+of 128, the first being the initial population.
+
+The search minimises the supply current at tt with a margin on every binding row: 0.01 on each zt, 5 degrees over
+60 on phase margin, 3 dB on supply rejection, 5 uA on supply current, 0.2 mV on noise, 2 mV on the level and 50 mV
+of saturation headroom on every device of the signal path. It takes phase margin at nominal ibias only, and the
+figures it writes take it at every scale. A row predicted past its limit ends the run with an error that names
+each such row and its margin, and nothing is written. A row inside its limit but short of the margin is written,
+named in the sizes file (``short_of_margin``) and printed as a warning. The search is bounded and seeded, not
+exhaustive, and the minimum it finds is not proven global. The sizer takes 55 s and 2.9 GB at most
+(/usr/bin/time -v, one run on this machine with other work running), most of it the tables of eleven corners and
+their prepared curves.
 
 The sizes file holds two sets of predictions, one with the extracted bank that the design is sized for and one
 with the schematic bank, and ``make compare`` holds each of signoff's figures to the set of its own netlist.
@@ -147,39 +163,51 @@ with the schematic bank, and ``make compare`` holds each of signoff's figures to
 Output level
 ------------
 
-The level after ring-down follows the plan's formula. The release scheme is what keeps it within 15 mV.
+After ring-down, out must settle within 15 mV of its reference at every corner (the level rows). The release
+delay is trimmed per die at 3.3 V and 27 C, and ibias is PTAT, so the level moves only by what drifts between the
+trim point and the corner. For each setting, locked corner and ibias scale the sizer takes every term below at
+the corner and at its trim twin, the corner of the same process and CAP corner at 3.3 V and 27 C with the same
+ibias scale, and sums the drifts as absolute values. The trim step is 0.25 ns, and the budget adds half of it,
+0.125 ns, times the output's slope at release, I0/Cf::
 
-Attempt 1, one release delay for every die with a constant ibias of +/-10 %, fails on paper. With the sizes
-above the sizer gives a residual of 42.0 mV at 150 fF, at ff_cbcs_2v97_85c with ibias 10 % low, of which the gm
-term is 31.1 mV, 24.3 mV at 300 fF and 15.4 mV at 600 fF.
+    level = sum over the terms of |term(corner) - term(trim twin)| + 0.5 x 0.25 ns x I0/Cf
 
-Scheme 2 trims the delay per die at 3.3 V and 27 C, with the same process and CAP corner, and takes a PTAT ibias.
-The sizer's budget at each corner is the sum of the absolute drifts from the trim point of the gm term, the reset
-switch's resistance term, its injected charge over Cf, the release delay (Cp times the hold switch's resistance
-and the reset switch's turn-off for a 1 ns control edge) times I0/Cf, the offset that integration starts from
-(auto-zero stores the gate with out at M1's gate-source voltage), the auto-zero switch's charge over CAZ, and
-leakage of 0.5 fA per um at 85 C, from the design review's probe. Half a trim step of 0.25 ns is added.
+I0 is the drive's current amplitude, the drive voltage over Rm, and Cf is the group at the corner's CAP constants.
+At tt, which is its own trim twin, the budget is the half step alone, 1.29 mV at 150 fF. The terms are those of
+level_terms in src/fanlight/integrator/model.py, where s is the share of a change on sense that reaches M1's gate
+through CAZ:
 
-Attempt 2 took the injected charge as half the reset switch's intrinsic channel charge and left out the offset
-and the auto-zero charge. It gave 12.7 mV at 150 fF for an earlier sizing, inside the 13 mV that the sizer's 2 mV
-margin leaves. A transient of the design review (I-2) showed 60 % of the whole gate charge, overlaps included,
-left on sense by a 1 ns edge, about 1.8 times that estimate, and the review's I-3 showed the offset term.
+=========  ===========  ==================================================================================
+term       150 fF (mV)  value
+=========  ===========  ==================================================================================
+injection  7.21         charge of the reset switch over Cf, 60 % of its gate charge with the overlaps over the
+                        drive above threshold, and the overlap alone for the rest of the 1 ns edge
+switch_r   5.47         I0 times the reset switch's resistance
+gm         0.99         I0 Csense / (gm1 s Cf), the charge that sense carries onto Cf at release, because the
+                        OTA in unity gain holds it I0/(gm1 s) from balance while it sinks the motional current
+offset     0.75         the sense offset that integration starts from, because auto-zero stores the gate with
+                        out at M1's gate-source voltage and at vref M1's drain and the load's output have moved
+delay      0.65         I0/Cf times the release delay, Cp times the hold switch's resistance plus the time the
+                        1 ns control edge takes to turn the reset switch off
+autozero   0.34         charge of the auto-zero switch over CAZ s
+leakage    0.00         leakage of the auto-zero switch, 0.5 fA per um at 85 C and half as much for every 10 C
+                        lower, over two ring-down time constants (2 x 2 Lm/Rm), divided by beta CAZ
+=========  ===========  ==================================================================================
 
-Attempt 3 is the present model, with that share of the gate charge, the overlap after the channel is off, the
-offset and the auto-zero charge. The search could not bring the 150 fF budget inside 13 mV. Its best, the sizes
-above, gives 13.66 mV at ss_cwcs_2v97_85c, inside 15 mV but short of the margin. It took a 298 um hold switch, at
-its bound, and the search did not bring the supply current down further, because the level's shortfall
-outweighs the current in its objective. The terms at their
-worst are injection 7.2 mV, the switch resistance 5.5 mV, gm 1.0 mV, the offset 0.8 mV, the delay 0.7 mV and the
-auto-zero charge 0.3 mV. The sum of absolute drifts is conservative, because the resistance and injection terms
-can drift in opposite senses with temperature. These figures are predictions only: the ringdown bench is not built, mismatch is
-left out, and the level rows stay open in signoff/pending.
+The 150 fF column gives each term's largest drift over every corner and scale, from ``make size`` on this
+revision (build/sizing/integrator.report). The budget at 150 fF is 13.65 mV at worst, at ss_cwcs_2v97_85c, inside
+15 mV but short of the 13 mV that the sizer's 2 mV margin leaves, so the sizes file lists level_150 in
+``short_of_margin``. The budgets at 300 and 600 fF are 10.0 and 8.2 mV. The search could not bring the 150 fF
+budget inside 13 mV. It took a hold switch of 297.8 um, near its 300 um bound, and did not bring the supply
+current down further, because the level's shortfall outweighs the current in its objective.
 
-Holding sense at vref through a switch until release removes the gm term but brings its own. An NMOS hold switch of
-one width did not meet 15 mV at both ss_cwcs_2v97_85c and ff_cbcs_3v63_0c in a behavioural probe, because the Ron
-term and the injected charge have opposite signs and do not track. The present circuit releases from unity gain
-with the hold switch already open, and the hold switch is sized for the drift of its delay, which costs 0.7 mV at
-150 fF, against about 33 mV that the model gave for the 10 um switch of a first hand-sized design.
+The sum of absolute drifts is conservative, because the resistance and injection terms can drift in opposite
+senses with temperature. These figures are predictions only. The ringdown bench is not built, mismatch is left
+out, and the level rows stay open in signoff/pending.
+
+The circuit releases from unity gain with the hold switch already open, and the hold switch is sized for the drift
+of its delay. The release schemes and level models tried before this one are recorded in Design review record,
+Earlier attempts.
 
 Results on the schematic
 ------------------------
@@ -211,10 +239,11 @@ The noise comes mostly from the bias branch: at tt the receiving mirror gives 0.
 sink, the mirror diode 0.36 mV, M1 0.30 mV and the load 0.21 mV. The 1:5 mirror carries the bias branch's noise
 into the load.
 
-The AC benches hold the integrate state as the design review's DR-2 asks: the voltage that the auto-zero operating
-point stores on CAZ (1.029 V at tt) in series with 1 MH across CAZ, and 1 MH from out to sense. Out sits at
-1.648 V in every AC bench at tt. Switched transients with real phases (auto-zero, reset, release of hold and
-reset, then a sine of 30 nA into sense or 10 mV on vdd) in tests/test_transient.py give, on this revision:
+The AC benches hold the integrate state as DR-2 asks (Design review record, First review): the voltage that the
+auto-zero operating point stores on CAZ (1.029 V at tt) in series with 1 MH across CAZ, and 1 MH from out to
+sense. Out sits at 1.648 V in every AC bench at tt. Switched transients with real phases (auto-zero, reset,
+release of hold and reset, then a sine of 30 nA into sense or 10 mV on vdd) in tests/test_transient.py give, on
+this revision:
 
 =================  =======  =============  =============  ==================
 corner             setting  zt switched    zt AC          psrr switched, AC
@@ -225,8 +254,10 @@ ss_cwcs_2v97_85c   150      0.8564         0.8564         31.87, 31.91 dB
 ss_cwcs_2v97_85c   600      0.8989         0.8990         43.51, 43.52 dB
 =================  =======  =============  =============  ==================
 
-The 1 MH elements do not move the noise figure down to 10 kHz. Scaling them to 0.1 MH and 10 MH moves it by less
-than 0.02 % at tt, while 1 kH moves it by 4.2 % (tests/test_noise_hold.py runs the noise bench at those values).
+The 1 MH elements do not move the noise figure down to 10 kHz. tests/test_noise_hold.py runs the noise bench at
+tt with them at 1 kH, 0.1 MH, 1 MH and 10 MH, and requires the figures at 0.1 and 10 MH within 0.1 % of the one at
+1 MH and the one at 1 kH more than 2 % above it. On this revision 0.1 MH moves the figure by 0.01 % and 10 MH
+leaves it unchanged in five digits, while 1 kH raises it by 4.2 % (0.903 against 0.867 mV).
 
 Limits of this revision
 -----------------------
@@ -248,12 +279,11 @@ setting  A0 (V)  room    margin    worst corner
 =======  ======  ======  ========  ================
 
 The room is set at the high end, where the PMOS load and cascode under the stacked diode leave out at most
-1.89 V at 2.97 V and ibias x 1.1, while the low end is at 0.84 V. A probe of an earlier sizing held
-zt_150 within 2 % from 0.95 to 2.1 V, and the design review's probe of another held the sense deviation within
-1.2 % over +/-0.85 V at 2.97 V, so the estimate is pessimistic. The case is listed in signoff/pending as
-unbuilt:case:output_swing. tests/test_swing.py holds A0 to a hand figure and has the cases just past and just
-inside each of the two limits.
+1.89 V at ss_cbcs_2v97_0c and ibias x 1.1, while the low end there is at 0.84 V. Probes of earlier sizings
+suggest that the estimate is pessimistic (Design review record, Earlier attempts). The case is listed in
+signoff/pending as unbuilt:case:output_swing. tests/test_swing.py holds A0 to a hand figure and has the cases
+just past and just inside each of the two limits.
 
 The zt bench keeps only the resonator's Cp on sense, because its injected current stands for the motional
-current. With the motional arm on sense as well, Rm at fres shunts part of the current, and zt_150 at
-ss_cwcs_2v97_85c read 0.797 instead of 0.824 for an earlier sizing of the same topology.
+current. With the motional arm on sense as well, Rm at fres shunts part of the current and zt reads lower. A probe
+of an earlier sizing is recorded in Design review record, Earlier attempts.
