@@ -5,9 +5,11 @@ The plan went through a design review before any design work. Its findings (DR-1
 the fix taken into the plan and the test or run that covers each. A second set of cases (C2-1 and C2-2) was found
 later by reading the plan and the specification, and each was run in the shortest simulation that shows it, where
 one could be run. The rules that those cases add to the plan were then given to a reviewer who had only the
-specification, the plan and the two rules, and its findings are R-1 to R-5.
-Where nothing covers a finding yet, the entry says so and names the part that will, and signoff/pending holds that
-part.
+specification, the plan and the two rules, and its findings are R-1 to R-5. The findings RS-1 to RS-5 concern the
+release scheme and changed the level model and the order of release schemes. A reviewer of the integrator at
+schematic level gave I-1 to I-5. Where nothing covers a finding yet, the entry says so and names the part that
+will, and signoff/pending holds that part. The last section records the release schemes, level models, circuits
+and sizings that the present design replaced.
 
 First review
 ------------
@@ -38,10 +40,10 @@ First review
      - M1's gate is a port. The AC benches hold the auto-zero operating point with a DC source and 1 MH across CAZ and
        1 MH from out to sense, print the DC level of out, and are compared with switched transients at tt and at one
        2.97 V corner.
-     - benches/zt.sp, psrr.sp and noise.sp hold the state this way and print the DC level of out (1.648 V at tt).
+     - benches/zt.sp, psrr.sp and noise.sp hold the state this way and print the DC level of out.
        tests/test_transient.py compares zt within 5 % and psrr within 2 dB with switched transients at tt and at
-       ss_cwcs_2v97_85c, and tests/test_noise_hold.py shows that scaling the 1 MH elements by 0.1 and 10 leaves
-       the noise figure within 0.1 %.
+       ss_cwcs_2v97_85c, and tests/test_noise_hold.py scales the 1 MH elements. Their figures are in Integrator,
+       Results on the schematic.
    * - DR-3
      - An off hv PMOS on the gate net couples 0.44 fF per um and leaks 3.8 pA at ff, 85 C and 3.63 V. One fF from vdd
        to the gate gave -32 dB at 150 fF, and a 4 um PMOS switch gave 21.6 dB against 26 dB. Its leakage moved the
@@ -50,10 +52,12 @@ First review
      - NMOS-only switches with the body on vss on the gate and sense nets. The supply model adds injection into
        sense and into the gate, and the level model adds leakage. The gate net is shielded like sense.
      - The reset, auto-zero and hold switches are NMOS with their bodies on vss, and tests/test_integrator.py
-       fails if a PMOS touches the gate or sense net. The sizer's supply model carries terms on sense and on the
-       gate, and its level model the leakage term. benches/psrr.sp measures the supply rejection on the schematic
-       (30.1 dB at worst), and the divider fault (tests/faults/pmos_divider.patch) is caught by psrr_150. The switch
-       cell, the leakage bench, the extracted couplings and the layout check come with the layout.
+       fails if a PMOS touches the gate or sense net. The sizer's supply model names terms for sense and for the
+       gate but does not model them, because no element couples vdd to either net until the extracted couplings
+       from vdd to sense and to the gate feed them. The level model carries the leakage term. benches/psrr.sp
+       measures the supply rejection on the schematic (Integrator, Results on the schematic), and the divider
+       fault (tests/faults/pmos_divider.patch) is caught by psrr_150. The switch cell, the leakage bench, the
+       extracted couplings and the layout check come with the layout.
    * - DR-4
      - 33 corners and 30 Monte Carlo samples over three settings need 189 ring-down transients of 54 to 119 s each,
        85 to 190 minutes on two cores, against 60 minutes of CI.
@@ -61,7 +65,7 @@ First review
      - Locked corners are tt and seven extremes. Every other crossing runs outside CI in ``make crossings``. The
        ring-down starts from .ic and saves three vectors, for about 8 s of CPU per setting.
      - .ci/run prints the wall time of every stage. ``make crossings`` runs the shortest benches at every
-       crossing outside CI (doc/crossings.rst). The ring-down budget is not measured yet, because the ringdown
+       crossing outside CI (Crossings). The ring-down budget is not measured yet, because the ringdown
        bench is not built.
    * - DR-5
      - Calibration changed the sizes in build/, which CI did not rebuild, so either [[rebuilt]] failed or what was
@@ -90,7 +94,8 @@ First review
      - medium
      - The mirror ratio is a sizer variable of at least 1:4.
      - The mirror ratio is a variable of the sizer with a floor of 4, and tests/test_integrator.py checks the load
-       against it. The search took 5, and benches/supply.sp measures 59.5 uA at tt and 71.0 uA at worst.
+       against it. The search took 5, and benches/supply.sp measures the supply current (Integrator, Results on
+       the schematic).
    * - DR-8
      - trnoise does not repeat between runs, so fixed-seed study runs would not reproduce.
      - low
@@ -106,8 +111,8 @@ First review
      - open
      - The autozero bench prints overshoot and settling there, and the sizer checks phase margin there.
      - The sizer keeps the phase margin at least 65 degrees in the reset and auto-zero states at every setting
-       (80 degrees at worst in its model). The autozero bench, which will measure overshoot and settling, is not
-       built yet.
+       (its worst margins are in Integrator, Sizer). The autozero bench, which will measure overshoot and
+       settling, is not built yet.
 
 Second review
 -------------
@@ -131,8 +136,8 @@ Second review
        leaves about 10 mV at 1 mS. With the 300 and 600 fF groups apart, as in this bank, Csense is nearer 6.8 pF.
      - high
      - The sizer's level model carries the term at every corner, and the ringdown bench keeps releasing a quarter
-       period after a current zero. A delay tuned at one corner does not count (doc/integrator.rst). The circuit
-       that meets 15 mV is chosen with the integrator.
+       period after a current zero. A delay tuned at one corner does not count (Integrator, Output level). The
+       circuit that meets 15 mV is chosen with the integrator.
      - tests/test_release_charge.py holds the behavioural case at 1 mS within 3 % of the hand figure, and at 2 mS
        as an expected failure. The integrator's ringdown rows stay open in signoff/pending, and the case is listed
        there as unbuilt:case:release_charge.
@@ -142,7 +147,7 @@ Second review
        1.1/0.9 = 1.22) while both rows pass. Not simulated, because the band-pass is not built.
      - medium
      - The code is searched once for each process, CAP and RES combination at 3.3 V and 27 C and held at the
-       corner's own supply and temperature (doc/bandpass.rst).
+       corner's own supply and temperature (Band-pass, Trim).
      - Nothing yet. The band-pass bench will. The case is listed in signoff/pending as unbuilt:case:trim_held.
 
 Review of the added rules
@@ -165,7 +170,7 @@ of C2-1 in a second simulation with the decay removed (69.6 mV at 1 mS against 7
        needs about 4.5 mS for 15 mV. The peak gm/ID of sg13_hv_nmos there is 23.5 /V, so M1 alone needs about
        193 uA against the 100 uA limit. At 300 fF, 2.1 mS needs about 112 uA with the diode branch.
      - high
-     - The release scheme is chosen before sizing (doc/integrator.rst). The level rows stay open.
+     - The release scheme is chosen before sizing (Integrator, Output level). The level rows stay open.
      - Nothing yet. signoff/pending holds frontend:spec:level_* and unbuilt:case:release_charge.
    * - R-2
      - A kit NMOS hold switch of L 0.45 um from sense to vref, released in 1 ns at the current peak, needs W of at
@@ -173,7 +178,7 @@ of C2-1 in a second simulation with the decay removed (69.6 mV at 1 mS against 7
        +41.1 mV.
      - high
      - The level model adds I0 Ron Csense/Cf, the injected charge and the turn-off spread of the releasing device,
-       and the scheme is shown at both corners on a schematic bench before layout (doc/integrator.rst).
+       and the scheme is shown at both corners on a schematic bench before layout (Integrator, Output level).
      - Nothing yet. The integrator's schematic ringdown bench will; unbuilt:case:release_charge holds it.
    * - R-3
      - After full ring-down the decay term is I0/(w^2 tau Cf), 1.44 mV at 150 fF, not twice that, so a model that
@@ -185,9 +190,11 @@ of C2-1 in a second simulation with the decay removed (69.6 mV at 1 mS against 7
      - Only tt among the locked corners runs at 3.3 V and 27 C, so C2-2's search runs at a point that signoff never
        lists, and a bench cannot change {vdd} or the temperature that signoff gives it.
      - medium
-     - The search runs in the same deck with its own source and temperature and prints the code as a figure, and
-       ``make crossings`` runs the 3.3 V, 27 C crossing of each combination first (doc/bandpass.rst).
-     - Nothing yet. The band-pass bench will; unbuilt:case:trim_held holds it.
+     - The search runs in the same deck with its own source and temperature and prints the code as a figure, so
+       no run depends on another (Band-pass, Trim).
+     - Nothing yet. The band-pass bench will, and unbuilt:case:trim_held holds it. ``make crossings`` has no
+       band-pass bench yet. It hands every crossing of its benches to one pool of parallel jobs in no set order
+       and sorts the results afterwards.
    * - R-5
      - No resistor and no trim step are named. From 27 to 85 C rppd moves +1.0 %, rhigh -12.6 % and rsil +18.1 %,
        so with rhigh a code held from 27 C gives f0/fres of 1.145 at ff_cbcs_2v97_85c, past 1.1.
@@ -198,8 +205,7 @@ of C2-1 in a second simulation with the decay removed (69.6 mV at 1 mS against 7
 Review of the release scheme
 ----------------------------
 
-The design review record's entries RS-1 to RS-5 changed the level model and the order of release schemes. They
-are covered as follows.
+RS-1 to RS-5 changed the level model and the order of release schemes. They are covered as follows.
 
 .. list-table::
    :header-rows: 1
@@ -216,16 +222,15 @@ are covered as follows.
      - high
      - The level model takes I0 (Csense/(gm Cf) + R), and the reset switch is sized for its injection with R bounded
        by the reset state's phase margin.
-     - The sizer's level model carries both terms (src/fanlight/integrator/model.py, level_terms) and the search
-       sizes the reset switch (1.9 um, with at least 80 degrees of margin in the reset state). No bench measures the level yet;
-       the ringdown bench will.
+     - The sizer's level model carries both terms (src/fanlight/integrator/model.py, level_terms), and the search
+       sizes the reset switch (Integrator, Sizes) with its phase margin in the reset state kept at 65 degrees or
+       more (Integrator, Sizer). No bench measures the level yet. The ringdown bench will.
    * - RS-2
      - One fixed delay with ibias +/-10 % does not fit 100 uA.
      - high
      - Scheme 1 is recorded as failing on paper and scheme 2 trims the delay per die with a PTAT ibias.
-     - The sizer prints scheme 1's budget (42.0 mV at 150 fF, the gm term 31.1 mV). Scheme 2's is 13.7 mV at
-       worst, inside 15 mV but short of the sizer's 2 mV margin (doc/integrator.rst, Output level). The level rows
-       stay open.
+     - The sizer prints scheme 1's budget, which fails (Earlier attempts, below). Scheme 2's budget at 150 fF is
+       inside 15 mV but short of the sizer's 2 mV margin (Integrator, Output level). The level rows stay open.
    * - RS-3
      - The release at the simulated current peak is not what the timing logic sees; the hold switch's resistance
        delays the current by Cp R_hold.
@@ -233,7 +238,8 @@ are covered as follows.
      - The release is a drive zero crossing plus a quarter period plus td, and the sizer adds Cp R_hold and its
        spread to the budget.
      - The level budget carries the drift of Cp R_hold and of the reset switch's turn-off, and the search widened
-       the hold switch to 297.8 um for it. The ringdown bench that releases from the drive is not built yet.
+       the hold switch nearly to its 300 um bound for it (Integrator, Sizes). The ringdown bench that releases
+       from the drive is not built yet.
    * - RS-4
      - A replica delay (scheme 3) tracks Z only in its ramp.
      - high
@@ -270,8 +276,8 @@ findings and what was done:
      - high
      - ibias is received in a cascoded NMOS diode pair and mirrored, cascoded, into the PMOS stack. The benches give
        the port 50 fF to vss from inputs/settings.toml, and the sizer models it.
-     - tests/test_bias_port.py: psrr_150 at ss_cbcs_2v97_0c moves from 30.12 to 30.09 dB between no wire and 0.5 pF.
-       The sink must be cascoded: uncascoded, its output conductance gave 16.4 dB at tt.
+     - tests/test_bias_port.py holds psrr_150 over the port's wire from 1 aF to 0.5 pF (Integrator, Circuit). The
+       sink must be cascoded, because an uncascoded one failed as well (Earlier attempts, below).
    * - I-2
      - Half the reset switch's intrinsic channel charge underestimated the injection's drift with supply about 1.8
        times: a transient gave 1.24 fC more for 0.33 V more gate drive, 60 % of the whole gate charge with the
@@ -285,7 +291,8 @@ findings and what was done:
        1.1 to 1.9 mV from the trim point and was not in the budget.
      - medium-low
      - The budget adds the drift of that offset and of the auto-zero switch's charge over CAZ.
-     - The level model (offset and autozero terms, 0.8 and 0.3 mV at worst). No ringdown bench measures it yet.
+     - The level model's offset and autozero terms (Integrator, Output level). No ringdown bench measures them
+       yet.
    * - I-4
      - The predictions lay 2 to 3 % below the schematic benches, more than the extracted parasitics on sense and
        out explain (1.1 % at 150 fF).
@@ -293,11 +300,48 @@ findings and what was done:
      - The rest is the extracted groups' own 2.3 % more capacitance, which the schematic bank lacks. The sizer
        now also predicts with the schematic bank, and ``make compare`` holds each measurement to the predictions
        of its own netlist.
-     - ``make compare``: within 0.9 % in zt and 1.3 % in noise against the schematic benches, and
-       tests/test_compare.py for the choice of set.
+     - ``make compare``, whose agreement with the schematic benches is given in Integrator, Results on the
+       schematic, and tests/test_compare.py for the choice of set.
    * - I-5
      - If td is made by a delay element, each 1 % of its drift costs about 1.2 mV at 150 fF.
      - low
      - The datasheet states the drift of td that the level allows.
      - Nothing yet. The datasheet is not written; signoff/pending holds it.
 
+Earlier attempts
+----------------
+
+The level budget took three attempts. Attempt 1, scheme 1, sets one release delay for every die and takes a
+constant ibias of +/-10 %. It fails on paper. The sizer still prints its budget, the sum given in Integrator,
+Output level with every drift taken from tt at nominal ibias instead of from the trim twin. The run of ``make size`` on
+this revision (build/sizing/integrator.report) gives:
+
+=======  ===========  ================  =====  ============
+setting  budget (mV)  worst corner      ibias  gm term (mV)
+=======  ===========  ================  =====  ============
+150      42.0         ff_cbcs_2v97_85c  x 0.9  31.1
+300      24.3         ff_cbcs_2v97_85c  x 0.9  15.3
+600      15.4         ff_cbcs_2v97_85c  x 0.9  7.4
+=======  ===========  ================  =====  ============
+
+Attempt 2 trimmed the delay per die with a PTAT ibias (scheme 2), took the injected charge as half the reset
+switch's intrinsic channel charge and left out the offset and the auto-zero charge. It gave 12.7 mV at 150 fF for
+an earlier sizing, inside the 13 mV that the sizer's 2 mV margin leaves. The transient of I-2 showed 60 % of the
+whole gate charge, overlaps included, left on sense by a 1 ns edge, about 1.8 times that estimate, and I-3 showed
+the offset term. Attempt 3 is the present model, with that share of the gate charge, the overlap after the
+channel is off, the offset and the auto-zero charge (Integrator, Output level).
+
+Holding sense at vref through a switch until release removes the gm term but brings its own. An NMOS hold switch
+of one width did not meet 15 mV at both ss_cwcs_2v97_85c and ff_cbcs_3v63_0c in a behavioural probe, because the
+Ron term and the injected charge have opposite signs and do not track. The present circuit therefore releases from
+unity gain with the hold switch already open. A first hand-sized design had a 10 um hold switch, whose delay drift
+the model put at about 33 mV at 150 fF, and the search now sizes that switch for the drift.
+
+The ibias port was first on the stacked PMOS diode, where 10 fF of wire to vss took psrr_150 under 26 dB (I-1).
+An uncascoded NMOS sink then took psrr_150 to 16.4 dB at tt through its output conductance, and the present
+circuit cascodes the sink (Integrator, Circuit).
+
+Two probes of earlier sizings bear on the limits of the present one (Integrator, Limits of this revision). A probe
+of one held zt_150 within 2 % from 0.95 to 2.1 V, and a probe of another held the sense deviation within
+1.2 % over +/-0.85 V at 2.97 V, so the swing estimate is pessimistic. With the motional arm on sense as well as
+Cp, zt_150 at ss_cwcs_2v97_85c read 0.797 instead of 0.824 for an earlier sizing of the same topology.
