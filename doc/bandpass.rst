@@ -15,8 +15,9 @@ corner's own supply and temperature. Two corners that share process, CAP and RES
 temperature, such as ff_cbcs_3v63_0c and ff_cbcs_2v97_85c, must pass with the same code.
 
 Only tt among the locked corners runs at 3.3 V and 27 C, so the search runs in the same deck as the measurement,
-with the deck's own 3.3 V source and temperature for the search, and the code is printed as a figure. `make
-crossings` runs the 3.3 V, 27 C crossing of each combination first.
+with the deck's own 3.3 V source and temperature for the search, and the code is printed as a figure. No run then
+depends on another. ``make crossings`` has no band-pass bench yet. It hands every crossing of its benches to one
+pool of parallel jobs in no set order and sorts the results afterwards.
 
 The resistor of the constant-gm bias is rppd, whose value moves about 1 % between 27 and 85 C. With rhigh
 (-12.6 %) or rsil (+18.1 %) a code held from 27 C moves f0 by about 15 % at 85 C, past the 10 % limit. The trim step

@@ -21,7 +21,8 @@ b600          Metal3      bottom plates of the 600 fF group
 vss           Metal1      guard ring, dummy units and the shield
 ============  ==========  ==================================================================
 
-Every port is labelled in the top cell at the bottom edge of the block, inside the guard ring.
+The labels of top, b150, b300 and b600 are placed in the top cell along the bottom edge of the block, inside the
+guard ring. The vss label is placed on the guard ring's Metal1, at the middle of its bottom side.
 
 Unit and groups
 ---------------
@@ -29,8 +30,9 @@ Unit and groups
 The unit is a square cap_cmim whose side is the smallest that gives a quarter of the smallest setting with the kit's
 typical area and perimeter capacitance (1.5 fF/um2 and 40 aF/um). For the default settings the unit is 37.5 fF and
 its side 4.95 um (37.55 fF). A unit of at least 37.5 fF keeps the 150 fF group at four units, so a unit missing from
-the 600 fF group moves the ratio to 3.75, outside its 2 % limit. The settings reader refuses a setting that is not a
-whole number of units, a unit under 37.5 fF and a group whose count is not a multiple of four.
+the 600 fF group moves the ratio to 3.75, outside its 2 % limit. The bank plan refuses a setting that is not a
+whole number of fF or of units, a unit under 37.5 fF and a group whose count is not a multiple of four, with an
+error that names the settings file and cf_ff.
 
 The Metal5 bottom plate encloses the MIM by 0.6 um. The top plate is TopMetal1 over a 4 x 4 array of Vmim, with the
 via spacing and enclosures of the kit's cmim cell.
