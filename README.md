@@ -9,7 +9,7 @@ schematic until its layout exists. The gm-C band-pass follows.
 ## Use
 
     make          # the main job on the default inputs, into build/
-    make test     # the flow, the tests, the kit's KLayout LVS and both sign-off runs
+    make test     # the flow, the tests, the kit's KLayout LVS, check-calibration, both sign-off runs and compare
 
 Both commands set up .venv from pyproject.toml when it is missing or older than pyproject.toml, and stop with the
 name of the Debian package or the path to set when ngspice, KLayout, Magic, netgen, the kit or a Python with the
@@ -17,9 +17,9 @@ klayout module is missing. Independent targets run in parallel, one job per core
 
 `make bench-tables` times a fresh build of all tables with `make -j`, `make bench-lookup` times the vector
 path of the lookup against its single-point path, and `make bench-size` runs the sizer as a whole process into a
-folder of its own and prints its wall and CPU time and peak memory (`RUNS=N` for more runs). `make views` copies the netlists, LEF and bench includes from
-build/ to the committed netlist/, lef/ and benches/ after a change to a generator. Nothing else writes there, so a
-stale committed view is caught by sign-off.
+folder of its own and prints its wall and CPU time and peak memory (`RUNS=N` for more runs). `make views` copies
+the netlists, LEF and the two generated bench includes from build/ to the committed netlist/, lef/ and benches/
+after a change to a generator. Nothing else writes there, so a stale committed view is caught by sign-off.
 
 | target | writes |
 | --- | --- |
@@ -33,7 +33,7 @@ stale committed view is caught by sign-off.
 | calibrate | inputs/parasitics.toml, the extracted bank's capacitances from the bank bench; `check-calibration` fails when a fresh extraction has moved one by more than 2 % |
 | compare | nothing; lists every prediction of the sizer beside signoff's last measurement and fails on one without a measurement or outside its tolerance |
 | crossings | doc/crossings.rst, the shortest benches at every crossing of process, CAP corner, supply, temperature and ibias, outside CI |
-| views | netlist/, lef/ and benches/*.inc from build/ |
+| views | netlist/, lef/, benches/resonator.inc and benches/integrator.inc from build/ |
 
 The blocks are listed in src/fanlight/names.py, which the Makefile reads, with the table corners. Every rule takes
 the block's name from its target, so `make build/gds/feedback_bank.gds` builds one block.
@@ -54,10 +54,10 @@ which is the one list of what is unmet or not built yet.
 
 | path | content |
 | --- | --- |
-| inputs/ | resonator.toml with the resonator model, settings.toml with the drive, the feedback settings, the bench load and vref, and parasitics.toml, the extracted bank's capacitances written by make calibrate |
+| inputs/ | resonator.toml with the resonator model, settings.toml with the drive, the feedback settings, the bench load, vref and the wire of the ibias port to vss (bias_port_ff), and parasitics.toml, the extracted bank's capacitances written by make calibrate |
 | src/fanlight/ | the input readers, the kit's facts and rules, the ngspice runner, the gm/ID tables with their lookup and mismatch coefficients, one package per block (feedback_bank/ with its plan, leaf cells, layout, netlist and templates; integrator/ with its model, sizer, sizes, netlist and templates), the shared layout code (layers, drawing, guard ring, LEF writer), the netlister, calibration, the comparison of predictions, the crossings runner and the KLayout LVS runner |
-| benches/ | ngspice testbenches, run by signoff on the extracted netlists |
-| netlist/, lef/, benches/*.inc | generated views, committed |
+| benches/ | ngspice testbenches and integrator_fixture.inc, the stimulus of the integrator benches, written by hand. signoff runs them on the extracted netlists, or on the schematic for a block without layout (the integrator) |
+| netlist/, lef/, benches/resonator.inc, benches/integrator.inc | generated views, committed |
 | signoff/ | configurations, the locked limits (copies of the shared lock) and the pending list |
 | tests/ | tests, with cases/ for inputs written here, fixtures/ for files from elsewhere and faults/ for planted bugs |
-| doc/ | descriptions of the bank, the tables and the blocks to come, and the design review record |
+| doc/ | descriptions of the feedback bank (feedback_bank.rst), the integrator (integrator.rst), the gm/ID tables (gmid.rst) and the band-pass to come (bandpass.rst), the crossings report that make crossings writes (crossings.rst) and the design review record (design_review.rst) |
