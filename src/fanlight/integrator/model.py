@@ -36,7 +36,7 @@ TRIM_STEP_S = 0.25e-9
 # the auto-zero switch joins gate and out, which auto-zero holds at M1's VGS
 NODE_OF_AUTOZERO_V = 0.65
 
-# off-state leakage of an hv NMOS switch at 85 C, from the design review's probe (2 fA for a 4 um device)
+# off-state leakage of an hv NMOS switch at 85 C, an estimate doubling every 10 C that no bench has measured yet
 LEAKAGE_A_PER_UM = 0.5e-15
 
 # the share of the channel charge that a falling gate leaves on the released node, from the reset switch's transient

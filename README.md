@@ -55,9 +55,21 @@ which is the one list of what is unmet or not built yet.
 | path | content |
 | --- | --- |
 | inputs/ | resonator.toml with the resonator model, settings.toml with the drive, the feedback settings, the bench load, vref and the wire of the ibias port to vss (bias_port_ff), and parasitics.toml, the extracted bank's capacitances written by make calibrate |
-| src/fanlight/ | the input readers, the kit's facts and rules, the ngspice runner, the gm/ID tables with their lookup and mismatch coefficients, one package per block (feedback_bank/ with its plan, leaf cells, layout, netlist and templates; integrator/ with its model, sizer, sizes, netlist and templates), the shared layout code (layers, drawing, guard ring, LEF writer), the netlister, calibration, the comparison of predictions, the crossings runner and the KLayout LVS runner |
+| src/fanlight/ | the input readers, the kit's facts and rules, the ngspice runner, the gm/ID tables with their lookup and mismatch coefficients, one package per block (feedback_bank/ with its plan, leaf cells, layout, netlist and templates; integrator/ with its model, sizer, sizes, netlist and templates), the shared layout code (layers, drawing, guard ring, LEF writer), the small-signal network shared by the sizers, the netlister, calibration, the comparison of predictions, the crossings runner with its deck builder and the KLayout LVS runner |
 | benches/ | ngspice testbenches and integrator_fixture.inc, the stimulus of the integrator benches, written by hand. signoff runs them on the extracted netlists, or on the schematic for a block without layout (the integrator) |
 | netlist/, lef/, benches/resonator.inc, benches/integrator.inc | generated views, committed |
 | signoff/ | configurations, the locked limits (copies of the shared lock) and the pending list |
 | tests/ | tests, with cases/ for inputs written here, fixtures/ for files from elsewhere and faults/ for planted bugs |
 | doc/ | descriptions of the feedback bank (feedback_bank.rst), the integrator (integrator.rst), the gm/ID tables (gmid.rst) and the band-pass to come (bandpass.rst), the crossings report that make crossings writes (crossings.rst) and the design review record (design_review.rst) |
+
+## Adding a block
+
+A block is a package under src/fanlight/ named in `BLOCKS` in src/fanlight/names.py. Its netlist module gives
+`views(settings, sizes_path=None)`, the spice and cdl texts rendered from its templates/ folder, and refuses a
+sizes file it does not take (or, for a sized block, the lack of one). A block with a layout.py and a cells package
+is laid out, gets its GDS, LEF and KLayout LVS from the same pattern rules as the bank, and lists its leaf cells as
+the modules of its cells package. A block with a sizer.py is sized: `make size` runs
+`python -m fanlight.BLOCK.sizer --out build/sizing/BLOCK.json --bench build/benches/BLOCK.inc`, the netlister is
+given that sizes file, and its benches run at every ibias scale in `make crossings`. A sizer builds its
+small-signal model on src/fanlight/network.py with its own node list. Its benches and limit rows go into the
+signoff configuration, and whatever is not built yet goes into signoff/pending.
