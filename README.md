@@ -65,12 +65,11 @@ which is the one list of what is unmet or not built yet.
 ## Adding a block
 
 A block is a package under src/fanlight/ named in `BLOCKS` in src/fanlight/names.py. Its netlist module gives
-`views(settings, sizes_path=None)`, the spice and cdl texts rendered from its templates/ folder, and refuses a
-sizes file it does not take (or, for a sized block, the lack of one). A block with a layout.py and a cells package
-is laid out, gets its GDS, LEF and KLayout LVS from the same pattern rules as the bank, and lists its leaf cells as
-the modules of its cells package. A block with a sizer.py is sized: `make size` runs
-`python -m fanlight.BLOCK.sizer --out build/sizing/BLOCK.json --bench build/benches/BLOCK.inc`, the netlister is
-given that sizes file, and the shortest benches that `BENCHES` in src/fanlight/crossings.py names for it run
-at every ibias scale in `make crossings`. A sizer builds its
-small-signal model on src/fanlight/network.py with its own node list. Its benches and limit rows go into the
-signoff configuration, and whatever is not built yet goes into signoff/pending.
+`views(settings, sizes_path=None)`, the spice and cdl texts rendered from its templates/ folder, and refuses a sizes
+file it does not take (or, for a sized block, the lack of one). A block with a layout.py and a cells package is laid
+out, gets its GDS, LEF and KLayout LVS from the same pattern rules as the bank, and lists its leaf cells as the
+modules of its cells package. A block with a sizer.py is sized: `make size` runs `python -m fanlight.BLOCK.sizer
+--out build/sizing/BLOCK.json --bench build/benches/BLOCK.inc`, the netlister is given that sizes file, and the
+shortest benches that `BENCHES` in src/fanlight/crossings.py names for it run at every ibias scale in `make
+crossings`. A sizer builds its small-signal model on src/fanlight/network.py with its own node list. Its benches and
+limit rows go into the signoff configuration, and whatever is not built yet goes into signoff/pending.
