@@ -1,28 +1,14 @@
-* stimulus of the integrator benches: supply, reference, PTAT bias, phase controls and the held integrate state
 .param s150=1 s300=0 s600=0 az_on=1 hold_on=1 rst_on=0 held_caz=0 held_link=0 stored=0 supply_ac=0 input_ac=0 ibias_scale=1
 .param hold_inductance=1e6
 
 vdd vdd 0 dc {vdd} ac {supply_ac}
-vref vref 0 {integrator_vref}
-* the bias is pushed into the port from vdd, as a mirror of the chip's bias would, and the port's wire loads it
-* to vss
-bbias vdd ibias i = {integrator_ibias * ibias_scale} * (temper + 273.15) / 300.15
-cport ibias 0 {integrator_port}
+.include benches/integrator_dut.inc
 
 * controls follow vdd when asserted
 eaz az 0 vdd 0 {az_on}
 ehold hold 0 vdd 0 {hold_on}
 erst rst 0 vdd 0 {rst_on}
-esel150 sel150 0 vdd 0 {s150}
-esel300 sel300 0 vdd 0 {s300}
-esel600 sel600 0 vdd 0 {s600}
 
-xdut sense out gate vref ibias az hold rst sel150 sel300 sel600 vdd 0 integrator
-
-* the injected current stands for the motional current, so only the feed-through capacitance is kept
-cfeedthrough drive sense {resonator_cp}
-vdrive drive 0 0
-cload out 0 {integrator_load}
 iin 0 sense dc 0 ac {input_ac}
 
 * held integrate state: the voltage that auto-zero stores on CAZ in series with 1 MH across CAZ, and out joined

@@ -10,22 +10,8 @@ alterparam s150 = 0
 alterparam s300 = 1
 alterparam s600 = 0
 
-* auto-zero operating point, for the voltage stored on CAZ
-alterparam az_on = 1
-alterparam hold_on = 1
-alterparam held_caz = 0
-alterparam held_link = 0
-reset
-op
-let stored_v = v(sense) - v(gate)
-set stored_text = "$&stored_v"
-
-* integrate state held at that voltage
-alterparam stored = $stored_text
-alterparam az_on = 0
-alterparam hold_on = 0
-alterparam held_caz = 1
-alterparam held_link = 1
+.include benches/autozero_phase.inc
+.include benches/integrate_phase.inc
 reset
 op
 let out_dc = v(out)

@@ -13,23 +13,9 @@ foreach setting 150 300 600
   alterparam s600 = 0
   alterparam s$setting = 1
 
-  * auto-zero operating point, for the voltage stored on CAZ
-  alterparam az_on = 1
-  alterparam hold_on = 1
-  alterparam held_caz = 0
-  alterparam held_link = 0
-  alterparam supply_ac = 0
-  reset
-  op
-  let stored_v = v(sense) - v(gate)
-  set stored_text = "$&stored_v"
-
-  * integrate state held at that voltage, AC on vdd only
-  alterparam stored = $stored_text
-  alterparam az_on = 0
-  alterparam hold_on = 0
-  alterparam held_caz = 1
-  alterparam held_link = 1
+  .include benches/autozero_phase.inc
+  .include benches/integrate_phase.inc
+  * AC on vdd only
   alterparam supply_ac = 1
   reset
   op

@@ -6,39 +6,29 @@ integrator supply current over the reset, auto-zero and integrate states and the
 
 .control
 set numdgt=10
-set states = ( integrate autozero reset )
-set az_levels = ( 0 1 0 )
-set hold_levels = ( 0 1 1 )
-set rst_levels = ( 0 0 1 )
-set caz_levels = ( 1 0 1 )
-set link_levels = ( 1 0 0 )
 set peak_text = "0"
 
-foreach index 1 2 3
+foreach state integrate autozero reset
   foreach setting 150 300 600
-    set state = $states[$index]
     alterparam s150 = 0
     alterparam s300 = 0
     alterparam s600 = 0
     alterparam s$setting = 1
 
-    * auto-zero operating point, for the voltage stored on CAZ
-    alterparam az_on = 1
-    alterparam hold_on = 1
-    alterparam rst_on = 0
-    alterparam held_caz = 0
-    alterparam held_link = 0
-    reset
-    op
-    let stored_v = v(sense) - v(gate)
-    set stored_text = "$&stored_v"
+    .include benches/autozero_phase.inc
+    strcmp integrating "$state" "integrate"
+    if $integrating = 0
+      .include benches/integrate_phase.inc
+    end
 
-    alterparam stored = $stored_text
-    alterparam az_on = $az_levels[$index]
-    alterparam hold_on = $hold_levels[$index]
-    alterparam rst_on = $rst_levels[$index]
-    alterparam held_caz = $caz_levels[$index]
-    alterparam held_link = $link_levels[$index]
+    * reset closed with CAZ held, from the auto-zero state
+    strcmp resetting "$state" "reset"
+    if $resetting = 0
+      alterparam az_on = 0
+      alterparam rst_on = 1
+      alterparam held_caz = 1
+    end
+
     reset
     op
     let idd = -i(vdd) * 1e6

@@ -23,7 +23,8 @@ CASES = [(corner, setting) for corner in CORNERS for setting in SETTINGS]
 
 INCLUDES = ("build/netlist/feedback_bank.spice", "build/netlist/integrator.spice", "build/benches/resonator.inc",
             "build/benches/integrator.inc")
-AC_SOURCES = ("benches/zt.sp", "benches/psrr.sp", "benches/integrator_fixture.inc")
+AC_SOURCES = ("benches/zt.sp", "benches/psrr.sp", "benches/integrator_fixture.inc", "benches/integrator_dut.inc",
+              "benches/autozero_phase.inc", "benches/integrate_phase.inc")
 
 
 def zt_agrees(transient, ac):
