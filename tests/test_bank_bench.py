@@ -8,11 +8,10 @@ GROUPS = ("150", "300", "600")
 PLANTED_FF = 40.0
 
 
-def bench_deck(root, corner="cap_typ"):
+def bench_deck(root, cap="typ"):
     lines = (root / "benches" / "bank.sp").read_text().splitlines(keepends=True)
-    models = kit.models() / "cornerCAP.lib"
-    netlist = root / "netlist" / "feedback_bank.spice"
-    return lines[0] + f".lib {models} {corner}\n.include {netlist}\n" + "".join(lines[1:])
+    header = [*kit.model_lines(cap=cap), f".include {root / 'netlist' / 'feedback_bank.spice'}"]
+    return lines[0] + "".join(f"{line}\n" for line in header) + "".join(lines[1:])
 
 
 def unit_cap(w_um, l_um, corner):
@@ -35,7 +34,7 @@ def test_bank_bench_follows_the_cap_corner(root, tmp_path):
     side = plan_bank(read_settings(root / "inputs" / "settings.toml")).side_um
     expected = unit_cap(side, side, "cap_wcs") / unit_cap(side, side, "cap_typ")
     typical = ngspice.run(bench_deck(root), tmp_path / "typ", ["c150_ff"])["c150_ff"]
-    worst = ngspice.run(bench_deck(root, "cap_wcs"), tmp_path / "wcs", ["c150_ff"])["c150_ff"]
+    worst = ngspice.run(bench_deck(root, "wcs"), tmp_path / "wcs", ["c150_ff"])["c150_ff"]
     assert worst / typical == pytest.approx(expected, rel=1e-4)
 
 

@@ -51,7 +51,7 @@ def corners(*names):
 def operating_deck(devices, process, temperature):
     """devices holds (device, L, VGS, VDS, VSB) as magnitudes; every one gets its own nodes."""
     lines = [f"direct operating points, {process}, {temperature} C",
-             f".lib {kit.models() / 'cornerMOShv.lib'} mos_{process}", f".temp {temperature}"]
+             *kit.model_lines(process), f".temp {temperature}"]
     for index, (device, length, vgs, vds, vsb) in enumerate(devices):
         sign = -1 if device == "pmos" else 1
         lines += [

@@ -311,7 +311,7 @@ def test_switch_resistance_against_a_direct_operating_point(root, tmp_path):
     # a 10 um switch with its source on vref, its gate at vdd and 1 mV across it
     deck = "\n".join([
         "reset switch on-resistance",
-        f".lib {kit.models() / 'cornerMOShv.lib'} mos_tt",
+        *kit.model_lines("tt"),
         "xs d g s 0 sg13_hv_nmos w=10u l=0.45u ng=1",
         "vg g 0 3.3", "vs s 0 1.65", "vd d 0 1.651",
         ".control", "op", "let resistance = 1e-3 / abs(i(vd))", "print resistance", ".endc", ".end", ""])

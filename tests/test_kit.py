@@ -1,9 +1,12 @@
+import re
 import shutil
+from pathlib import Path
 
 import pytest
 
 from fanlight import kit
 from fanlight.errors import InputError
+from fanlight.names import CAP_CORNERS, PROCESSES
 
 
 def test_mim_constants_from_the_kit():
@@ -96,3 +99,33 @@ def test_flicker_exponent_missing(monkeypatch, tmp_path, text, key):
     with pytest.raises(InputError) as caught:
         kit.flicker_exponent("pmos")
     assert caught.value.key == key
+
+
+# model libraries
+
+def sections(path):
+    return re.findall(r"^\.LIB\s+(\S+)", path.read_text(), re.MULTILINE | re.IGNORECASE)
+
+
+@pytest.mark.parametrize("mismatch", [False, True])
+@pytest.mark.parametrize("process", PROCESSES)
+def test_model_lines_name_a_section_of_the_kit(process, mismatch):
+    (line,) = kit.model_lines(process, mismatch=mismatch)
+    _, path, section = line.split()
+    assert Path(path) == kit.models() / "cornerMOShv.lib"
+    assert section == (f"mos_{process}_mismatch" if mismatch else f"mos_{process}")
+    assert section in sections(Path(path))
+
+
+@pytest.mark.parametrize("cap", CAP_CORNERS)
+def test_model_lines_of_a_cap_corner(cap):
+    mos, capacitor = kit.model_lines("ss", cap)
+    assert mos.endswith(" mos_ss")
+    _, path, section = capacitor.split()
+    assert Path(path) == kit.models() / "cornerCAP.lib" and section == f"cap_{cap}"
+    assert section in sections(Path(path))
+    assert kit.model_lines(cap=cap) == [capacitor]
+
+
+def test_model_lines_of_nothing():
+    assert kit.model_lines() == []

@@ -97,7 +97,7 @@ def test_cascode_saturation_against_ngspice(inputs, evaluation, tmp_path):
     # out at vref, the cascode's gate on vref and its source on M1's drain, as the model biases it
     deck = "\n".join([
         "nmos cascode saturation voltage",
-        f".lib {kit.models() / 'cornerMOShv.lib'} mos_tt",
+        *kit.model_lines("tt"),
         ".temp 27",
         f"xn d g s 0 sg13_hv_nmos w={width:g}u l={length:g}u ng=1",
         f"vd d 0 {conditions.vref_v:.6f}", f"vg g 0 {gate:.6f}", f"vs s 0 {source:.6f}",

@@ -46,11 +46,9 @@ def corner_header(root, name):
     corner = next((entry for entry in limits["corner"] if entry["name"] == name), None)
     if corner is None:
         pytest.fail(f"frontend.limits.toml has no corner {name}")
-    models = kit.models()
-    return (f".lib {models / 'cornerMOShv.lib'} mos_{corner['process']}\n"
-            f".lib {models / 'cornerCAP.lib'} cap_{corner.get('cap', 'typ')}\n"
-            f".temp {corner['temp']:g}\n"
-            f".param vdd={corner['vdd']:g}\n")
+    lines = kit.model_lines(corner["process"], corner.get("cap", "typ"))
+    lines += [f".temp {corner['temp']:g}", f".param vdd={corner['vdd']:g}"]
+    return "".join(f"{line}\n" for line in lines)
 
 
 def switched_deck(root, cases, corner, setting, input_amplitude=0.0, supply_amplitude=0.0):

@@ -29,8 +29,8 @@ def extract(config, cell, root="."):
 
 def bank_figures(bench, netlist, folder):
     lines = Path(bench).read_text().splitlines(keepends=True)
-    models = kit.models() / "cornerCAP.lib"
-    deck = lines[0] + f".lib {models} cap_typ\n.include {Path(netlist).resolve()}\n" + "".join(lines[1:])
+    header = [*kit.model_lines(cap="typ"), f".include {Path(netlist).resolve()}"]
+    deck = lines[0] + "".join(f"{line}\n" for line in header) + "".join(lines[1:])
     return ngspice.run(deck, folder, BANK_FIGURES)
 
 

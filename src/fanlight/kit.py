@@ -22,6 +22,22 @@ def models():
     return root() / "libs.tech" / "ngspice" / "models"
 
 
+def corner_line(kind, section):
+    """A .lib line of one of the kit's corner files, cornerMOShv.lib at mos_ss say."""
+    return f".lib {models() / f'corner{kind}.lib'} {section}"
+
+
+def model_lines(process=None, cap=None, mismatch=False):
+    """The .lib lines of the hv devices at a process corner, with their mismatch if asked, and of the MIM at a CAP
+    corner."""
+    lines = []
+    if process is not None:
+        lines.append(corner_line("MOShv", f"mos_{process}_mismatch" if mismatch else f"mos_{process}"))
+    if cap is not None:
+        lines.append(corner_line("CAP", f"cap_{cap}"))
+    return lines
+
+
 def _param(text, name, path):
     match = re.search(rf"^\s*\.param\s+{name}\s*=\s*(\S+)", text, re.MULTILINE | re.IGNORECASE)
     if not match:

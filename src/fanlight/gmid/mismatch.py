@@ -53,7 +53,7 @@ def monte_carlo(device, folder, w_um=10.0, l_um=1.0, samples=30, seed=1):
     lines = [
         f"mismatch of sg13_hv_{device}, {samples} samples, seed {seed}",
         f".options seed={seed}",
-        f".lib {kit.models() / 'cornerMOShv.lib'} mos_tt_mismatch",
+        *kit.model_lines("tt", mismatch=True),
         f"vg g 0 {sign * 1.2:g}",
         f"vd d 0 {sign * 1.6:g}",
     ]

@@ -49,7 +49,7 @@ def deck(process, temperature):
     vectors = " ".join(f"{instance(device)}[{quantity}]" for device in DEVICES for quantity in QUANTITIES)
     lines = [
         f"gm/id table of sg13_hv_nmos and sg13_hv_pmos, {process}, {temperature} C",
-        f".lib {kit.models() / 'cornerMOShv.lib'} mos_{process}",
+        *kit.model_lines(process),
         f".temp {temperature}",
         f"xn dn gn 0 bn sg13_hv_nmos w={WIDTH_UM:g}u l=1u ng=1",
         f"xp dp gp 0 bp sg13_hv_pmos w={WIDTH_UM:g}u l=1u ng=1",
