@@ -14,7 +14,8 @@ from fanlight.errors import InputError
 from fanlight.gmid import tables
 from fanlight.gmid.lookup import RangeError, Tables, load
 from fanlight.gmid.mismatch import coefficients, monte_carlo
-from fanlight.gmid.tables import PROCESSES, QUANTITIES, TEMPERATURES, TableError, build, parse_name, read_sweep
+from fanlight.gmid.tables import QUANTITIES, TableError, build, parse_name, read_sweep
+from fanlight.names import PROCESSES, TEMPERATURES, table_name
 
 from conftest import ROOT
 
@@ -440,7 +441,7 @@ def test_every_table_name_parses():
     assert parse_name("tt_27") == ("tt", 27)
     for process in PROCESSES:
         for temperature in TEMPERATURES:
-            assert parse_name(tables.name(process, temperature)) == (process, temperature)
+            assert parse_name(table_name(process, temperature)) == (process, temperature)
 
 
 @pytest.mark.parametrize("text", [

@@ -7,6 +7,7 @@ import numpy as np
 from scipy.interpolate import RegularGridInterpolator
 
 from fanlight.gmid.tables import QUANTITIES, TableError
+from fanlight.names import table_name
 
 LOGARITHMIC = {"ids", "gm", "gds", "gmb", "cgg", "sid", "sfl"}
 FLOOR = 1e-30
@@ -216,7 +217,7 @@ class Tables:
         self.tables = [load(path) for path in paths]
         first = self.tables[0]
         for name, path, table in zip(self.names, paths, self.tables):
-            stored = f"{table['process']}_{table['temperature']}"
+            stored = table_name(table["process"], table["temperature"])
             if stored != name:
                 raise TableError(f"{path}: holds {stored}, not {name}")
             for key in ("devices", "lengths_um", "source_bulk_v", "drain_v", "gate_v", "width_um"):

@@ -8,7 +8,7 @@ import numpy as np
 
 from fanlight import kit, ngspice
 from fanlight.errors import InputError
-from fanlight.names import PROCESSES, TEMPERATURES
+from fanlight.names import PROCESSES, TEMPERATURES, table_name, table_names
 
 DEVICES = ("nmos", "pmos")
 WIDTH_UM = 10.0
@@ -35,10 +35,6 @@ def drain_axis():
 
 def points_per_table():
     return len(DEVICES) * len(LENGTHS_UM) * len(SOURCE_BULK_V) * len(drain_axis()) * len(gate_axis())
-
-
-def name(process, temperature):
-    return f"{process}_{temperature}"
 
 
 def instance(device):
@@ -103,8 +99,8 @@ def build(process, temperature, out_dir, binary="ngspice", scratch=None):
         raise TableError(f"temperature {temperature!r} is not one of {', '.join(map(str, TEMPERATURES))}")
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
-    target = out_dir / f"{name(process, temperature)}.npz"
-    folder = Path(tempfile.mkdtemp(prefix=f"gmid-{name(process, temperature)}-", dir=scratch))
+    target = out_dir / f"{table_name(process, temperature)}.npz"
+    folder = Path(tempfile.mkdtemp(prefix=f"gmid-{target.stem}-", dir=scratch))
     try:
         try:
             output, seconds = ngspice.execute(deck(process, temperature), folder, binary=binary)
@@ -136,14 +132,12 @@ def build(process, temperature, out_dir, binary="ngspice", scratch=None):
 
 
 def parse_name(text):
-    process, _, temperature = text.partition("_")
-    try:
-        value = int(temperature)
-    except ValueError:
-        raise TableError(f"{text!r} is not a table name such as tt_27") from None
-    if process not in PROCESSES or value not in TEMPERATURES:
-        raise TableError(f"{text!r} is not one of the tables, {PROCESSES} at {TEMPERATURES} C")
-    return process, value
+    """The process and temperature of a table's name, tt_27 say."""
+    for process in PROCESSES:
+        for temperature in TEMPERATURES:
+            if table_name(process, temperature) == text:
+                return process, temperature
+    raise TableError(f"{text!r} is not the name of a table; the tables are {', '.join(table_names())}")
 
 
 def main(argv=None):
