@@ -12,7 +12,7 @@ import pytest
 from fanlight import kit, ngspice
 from fanlight.errors import InputError
 from fanlight.gmid import tables
-from fanlight.gmid.lookup import RangeError, Tables, load
+from fanlight.gmid.lookup import RangeError, Tables, derive, load
 from fanlight.gmid.mismatch import coefficients, monte_carlo
 from fanlight.gmid.tables import QUANTITIES, TableError, build, parse_name, read_sweep
 from fanlight.names import PROCESSES, TEMPERATURES, table_name
@@ -223,6 +223,61 @@ def test_corners_come_in_the_order_named(names):
         for position, table in enumerate(each):
             assert solved[quantity][position] == table.by_density("pmos", 0.3e-6, 1.1, 1.2, 0.0)[quantity][0]
 
+
+
+# snapping and the figures derived from the quantities
+
+@pytest.mark.parametrize("offset, snapped", [(0.5e-12, True), (2e-12, False), (-0.5e-12, True), (-2e-12, False)])
+def test_brackets_snap_to_a_node(offset, snapped):
+    axis = np.array([0.0, 1.0, 2.0])
+    weights = corners("tt_27").brackets(axis, 1.0 + offset)
+    assert (weights == [(1, 1.0)]) == snapped
+    assert sum(weight for _, weight in weights) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("offset, snapped", [(0.5e-12, True), (2e-12, False), (-0.5e-12, True), (-2e-12, False)])
+def test_quadratic_snaps_to_a_node(offset, snapped):
+    axis = np.array([0.0, 0.5, 1.0, 1.5])
+    weights = corners("tt_27").quadratic(axis, 1.0 + offset)
+    assert (weights == [(2, 1.0)]) == snapped
+    assert sum(weight for _, weight in weights) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("held, derived", [
+    ({"ids", "gm", "cgg"}, {"id_per_um", "gmid", "ft"}),
+    ({"ids"}, {"id_per_um"}),
+    ({"gm", "cgg"}, {"ft"}),
+    ({"ids", "gm"}, {"id_per_um", "gmid"}),
+    ({"vth"}, set()),
+])
+def test_derived_figures(held, derived):
+    values = {"ids": np.array([2e-6]), "gm": np.array([3e-5]), "cgg": np.array([4e-15]), "vth": np.array([0.6])}
+    result = derive({quantity: values[quantity] for quantity in held}, 10.0)
+    assert set(result) == held | derived
+    expected = {"id_per_um": 2e-7, "gmid": 15.0, "ft": 3e-5 / (2 * math.pi * 4e-15)}
+    for figure in derived:
+        assert result[figure][0] == pytest.approx(expected[figure], rel=1e-12), figure
+
+
+def test_both_paths_derive_alike():
+    table = corners("tt_27", "ss_85")
+    single = table.by_density("nmos", 0.3e-6, 1.0, 1.6, 0.0)
+    vector = table.by_density_vector("nmos", 0.3e-6, 1.0, 1.6, 0.0)
+    for figure in ("id_per_um", "gmid", "ft"):
+        assert vector[figure] == pytest.approx(single[figure], rel=1e-5), figure
+    assert single["id_per_um"] == pytest.approx(0.3e-6, rel=1e-6)
+
+
+@pytest.mark.parametrize("vds, vsb, expected", [
+    (-0.01, -0.01, (0.0, 0.0)),
+    (0.0, 0.0, (0.0, 0.0)),
+    (1.6, 1.1, (1.6, 1.1)),
+    (3.3, 2.0, (3.3, 2.0)),
+    (3.31, 2.01, (3.3, 2.0)),
+])
+def test_clip_holds_bias_to_the_grid(vds, vsb, expected):
+    clipped = corners("tt_27").clip(np.array([vds]), np.array([vsb]))
+    assert (float(clipped[0][0]), float(clipped[1][0])) == expected
 
 # range
 

@@ -50,6 +50,17 @@ def load(path):
     return table
 
 
+def derive(result, width):
+    """Adds ID/W, gm/ID and fT to a lookup's answer, each where the quantities it takes are there."""
+    if "ids" in result:
+        result["id_per_um"] = result["ids"] / width
+    if {"ids", "gm"} <= set(result):
+        result["gmid"] = result["gm"] / result["ids"]
+    if {"gm", "cgg"} <= set(result):
+        result["ft"] = result["gm"] / (2 * np.pi * result["cgg"])
+    return result
+
+
 def check_range(name, value, axis):
     low, high = float(np.min(axis)), float(np.max(axis))
     if not low <= value <= high:
@@ -248,6 +259,10 @@ class Tables:
             self.interpolators[key] = RegularGridInterpolator(self.axes, values, bounds_error=True)
         return self.interpolators[key]
 
+    def clip(self, vds, vsb):
+        """VDS and VSB held to the grid, for estimates that may stray past its edges."""
+        return np.clip(vds, self.drain.min(), self.drain.max()), np.clip(vsb, self.bulk.min(), self.bulk.max())
+
     def check(self, l_um, vsb, vds, vgs=None):
         check_range("L (um)", l_um, self.lengths)
         check_range("VSB (V)", vsb, self.bulk)
@@ -283,14 +298,14 @@ class Tables:
         index = min(max(index, 0), len(axis) - 2)
         low, high = axis[index], axis[index + 1]
         share = (value - low) / (high - low)
-        if share < 1e-12:
+        if share < SNAP:
             return [(index, 1.0)]
-        if share > 1 - 1e-12:
+        if share > 1 - SNAP:
             return [(index + 1, 1.0)]
         return [(index, 1 - share), (index + 1, share)]
 
     def quadratic(self, axis, value):
-        exact = np.flatnonzero(np.abs(axis - value) < 1e-12)
+        exact = np.flatnonzero(np.abs(axis - value) < SNAP)
         if exact.size:
             return [(int(exact[0]), 1.0)]
         nearest = int(np.argmin(np.abs(axis - value)))
@@ -360,11 +375,7 @@ class Tables:
                         blended[quantity] = blended.get(quantity, 0.0) + length_weight * bulk_weight * term
             for quantity, value in blended.items():
                 result.setdefault(quantity, []).append(np.exp(value) if quantity in LOGARITHMIC else value)
-        result = {quantity: np.array(values) for quantity, values in result.items()}
-        result["id_per_um"] = result["ids"] / self.width
-        result["gmid"] = result["gm"] / result["ids"]
-        result["ft"] = result["gm"] / (2 * np.pi * result["cgg"])
-        return result
+        return derive({quantity: np.array(values) for quantity, values in result.items()}, self.width)
 
     def by_gmid(self, device, gmid, l_um, vds, vsb):
         if not gmid > 0:
@@ -580,13 +591,7 @@ class Tables:
         shape = ((len(self.tables),) + shape) if corner is None else shape
         result = {quantity: values[index].reshape(shape) for index, quantity in enumerate(quantities)}
         result["vgs"] = vgs.reshape(shape)
-        if "ids" in result:
-            result["id_per_um"] = result["ids"] / self.width
-        if {"ids", "gm"} <= set(result):
-            result["gmid"] = result["gm"] / result["ids"]
-        if {"gm", "cgg"} <= set(result):
-            result["ft"] = result["gm"] / (2 * np.pi * result["cgg"])
-        return result
+        return derive(result, self.width)
 
     def by_gmid_vector(self, device, gmid, l_um, vds, vsb, corner=None, quantities=QUANTITIES):
         """The quantities and VGS at each point of arrays that broadcast together with corner, which holds indices
