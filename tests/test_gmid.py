@@ -9,71 +9,26 @@ import sys
 import numpy as np
 import pytest
 
-from fanlight import kit, ngspice
+from fanlight import kit
 from fanlight.errors import InputError
 from fanlight.gmid import tables
 from fanlight.gmid.lookup import RangeError, Tables, derive, load
 from fanlight.gmid.mismatch import coefficients, monte_carlo
-from fanlight.gmid.tables import QUANTITIES, TableError, build, parse_name, read_sweep
+from fanlight.gmid.tables import QUANTITIES, WIDTH_UM, TableError, build, parse_name, read_sweep
 from fanlight.names import PROCESSES, TEMPERATURES, table_name
 
 from conftest import ROOT
+from gmid_points import COMPARED, MISSES, POINTS, operating_points
 
 FOLDER = ROOT / "build" / "gmid"
-COMPARED = ("ids", "gm", "gds", "gmb", "cgg", "sid", "sfl")
 LOGARITHMIC = {"ids", "gm", "gds", "gmb", "cgg", "sid", "sfl"}
 KEYS = ("values", "quantities", "devices", "lengths_um", "source_bulk_v", "drain_v", "gate_v", "width_um", "process",
         "temperature")
-
-# device, L (um), ID/W (A/um), VDS, VSB
-POINTS = {
-    "nmos-1.0um": ("nmos", 1.0, 0.3e-6, 1.6, 0.0),
-    "nmos-1.1um": ("nmos", 1.1, 1e-6, 1.65, 0.0),
-    "nmos-0.9um": ("nmos", 0.9, 0.5e-6, 0.85, 1.1),
-    "pmos-2.0um": ("pmos", 2.0, 0.1e-6, 1.6, 0.0),
-    "pmos-1.1um": ("pmos", 1.1, 0.3e-6, 1.2, 0.0),
-    "pmos-3.5um": ("pmos", 3.5, 0.2e-6, 0.75, 0.35),
-    "nmos-2.5um-weak": ("nmos", 2.5, 0.02e-6, 1.0, 1.25),
-}
-MISSES = {
-    ("nmos-2.5um-weak", "gm"): "the 25 mV VGS step leaves gm 1.2 % low in weak inversion at VSB 1.25 V",
-    ("nmos-2.5um-weak", "gds"): "the 25 mV VGS step leaves gds 1.1 % low in weak inversion at VSB 1.25 V",
-    ("nmos-2.5um-weak", "gmb"): "the 25 mV VGS step leaves gmb 1.2 % low in weak inversion at VSB 1.25 V",
-    ("nmos-2.5um-weak", "sid"): "the 25 mV VGS step leaves sid 1.1 % low in weak inversion at VSB 1.25 V",
-    ("nmos-2.5um-weak", "sfl"): "the 25 mV VGS step leaves sfl 2.2 % low in weak inversion at VSB 1.25 V",
-}
 
 
 @functools.cache
 def corners(*names):
     return Tables(list(names), folder=FOLDER)
-
-
-def operating_deck(devices, process, temperature):
-    """devices holds (device, L, VGS, VDS, VSB) as magnitudes; every one gets its own nodes."""
-    lines = [f"direct operating points, {process}, {temperature} C",
-             *kit.model_lines(process), f".temp {temperature}"]
-    for index, (device, length, vgs, vds, vsb) in enumerate(devices):
-        sign = -1 if device == "pmos" else 1
-        lines += [
-            f"x{index} d{index} g{index} 0 b{index} sg13_hv_{device} w=10u l={length:g}u ng=1",
-            f"vg{index} g{index} 0 {sign * vgs:.9g}",
-            f"vd{index} d{index} 0 {sign * vds:.9g}",
-            f"vb{index} b{index} 0 {-sign * vsb:.9g}",
-        ]
-    lines += [".control", "op"]
-    for index, (device, *_) in enumerate(devices):
-        for quantity in QUANTITIES:
-            lines.append(f"let x{index}_{quantity} = @n.x{index}.nsg13_hv_{device}[{quantity}]")
-            lines.append(f"print x{index}_{quantity}")
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
-
-
-def operating_points(folder, devices, process="tt", temperature=27):
-    wanted = [f"x{index}_{quantity}" for index in range(len(devices)) for quantity in QUANTITIES]
-    figures = ngspice.run(operating_deck(devices, process, temperature), folder, wanted)
-    return [{quantity: figures[f"x{index}_{quantity}"] for quantity in QUANTITIES} for index in range(len(devices))]
 
 
 def write_table(path, **changes):
@@ -118,7 +73,7 @@ def stored(device, l_um, vsb, vds, vgs):
 @pytest.fixture(scope="module")
 def answers():
     table = corners("tt_27")
-    assert table.width == 10.0
+    assert table.width == WIDTH_UM
     return {label: table.by_density(device, density, length, vds, vsb)
             for label, (device, length, density, vds, vsb) in POINTS.items()}
 
@@ -340,7 +295,7 @@ def test_gmid_past_the_largest(device, factor, inside):
 @pytest.mark.parametrize("device", ["nmos", "pmos"])
 @pytest.mark.parametrize("factor, inside", [(0.999, True), (1.001, False)])
 def test_density_past_the_largest(device, factor, inside):
-    largest = abs(stored(device, 1.0, 0.0, 1.6, 3.3)[0]) / 10.0
+    largest = abs(stored(device, 1.0, 0.0, 1.6, 3.3)[0]) / WIDTH_UM
     table = corners("tt_27")
     if inside:
         result = table.by_density(device, factor * largest, 1.0, 1.6, 0.0)

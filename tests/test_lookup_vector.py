@@ -6,10 +6,10 @@ import numpy as np
 import pytest
 
 from fanlight.gmid.lookup import FLOOR, LOGARITHMIC, RangeError, Tables, load
-from fanlight.gmid.tables import QUANTITIES, TableError
+from fanlight.gmid.tables import QUANTITIES, WIDTH_UM, TableError
 
 from conftest import ROOT
-from test_gmid import COMPARED, MISSES, POINTS, operating_points
+from gmid_points import COMPARED, MISSES, POINTS, operating_points
 
 FOLDER = ROOT / "build" / "gmid"
 CORNERS = ("ss_85", "tt_27", "ff_0")
@@ -276,7 +276,7 @@ def test_every_quantity_answers(kind):
     result = vector(kind)
     assert set(result) == set(QUANTITIES) | {"vgs", "gmid", "id_per_um", "ft"}
     assert result["ft"] == pytest.approx(result["gm"] / (2 * np.pi * result["cgg"]), rel=1e-12)
-    assert result["id_per_um"] == pytest.approx(result["ids"] / 10.0, rel=1e-12)
+    assert result["id_per_um"] == pytest.approx(result["ids"] / WIDTH_UM, rel=1e-12)
 
 
 @pytest.mark.parametrize("kind", ["density", "gmid"])
@@ -387,7 +387,7 @@ def stored_curve(device):
     ("largest", 0.999, True), ("largest", 1.001, False), ("smallest", 1.001, True), ("smallest", 0.999, False),
 ])
 def test_density_past_each_end(device, end, factor, inside):
-    curve = np.abs(stored_curve(device)[:, QUANTITIES.index("ids")]) / 10.0
+    curve = np.abs(stored_curve(device)[:, QUANTITIES.index("ids")]) / WIDTH_UM
     density = factor * (curve[-1] if end == "largest" else curve[0])
     if inside:
         result = vector("density", device=device, names=("tt_27",), target=density)
@@ -418,7 +418,7 @@ def test_gmid_past_each_end(device, end, factor, inside):
 @pytest.mark.parametrize("device", ["nmos", "pmos"])
 @pytest.mark.parametrize("changes", [{"l_um": 1.0 + 1e-13}, {"vsb": 1e-13}], ids=["l_um", "vsb"])
 def test_a_hair_from_a_node_is_the_node(device, changes):
-    density = 0.999 * np.abs(stored_curve(device)[-1, QUANTITIES.index("ids")]) / 10.0
+    density = 0.999 * np.abs(stored_curve(device)[-1, QUANTITIES.index("ids")]) / WIDTH_UM
     for name, value in changes.items():
         nudged = dict(BIAS, **{name: value + 0.01})
         with pytest.raises(RangeError):
