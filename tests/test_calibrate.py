@@ -93,7 +93,8 @@ def calibrated(root, tmp_path, monkeypatch, bank, planted=""):
 
 
 def mim_ff(bank, corner="cap_typ"):
-    return {group.name: group.units * bank.unit_cap_f(*kit.mim_constants(corner)) * 1e15 for group in bank.groups}
+    unit = kit.mim(bank.side_um, *kit.mim_constants(corner))
+    return {group.name: group.units * unit * 1e15 for group in bank.groups}
 
 
 def test_groups_read_their_units_at_cap_typ(root, tmp_path, monkeypatch, bank):

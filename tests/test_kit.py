@@ -2,10 +2,12 @@ import re
 import shutil
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from fanlight import kit
 from fanlight.errors import InputError
+from fanlight.feedback_bank.plan import unit_side
 from fanlight.names import CAP_CORNERS, PROCESSES
 
 
@@ -14,6 +16,23 @@ def test_mim_constants_from_the_kit():
     assert carea == pytest.approx(1.5e-15)
     assert cperi == pytest.approx(40e-18)
 
+
+
+def test_mim_by_hand():
+    # a 10 um square at 1.5 fF/um2 and 40 aF/um: 150 fF of area and 1.6 fF of edge
+    assert kit.mim(10.0, 1.5e-15, 40e-18) == pytest.approx(151.6e-15, rel=1e-12)
+    sides = np.array([5.0, 10.0])
+    assert kit.mim(sides, 1.5e-15, 40e-18) == pytest.approx([38.3e-15, 151.6e-15], rel=1e-12)
+
+
+@pytest.mark.parametrize("unit_ff", [37.5, 50.0, 120.0])
+def test_bank_unit_side_is_the_smallest_on_grid(unit_ff):
+    carea, cperi = kit.mim_constants()
+    grid = kit.grid()
+    side = unit_side(unit_ff * 1e-15, carea, cperi, grid)
+    assert kit.mim(side, carea, cperi) >= unit_ff * 1e-15 * (1 - 1e-12)
+    assert kit.mim(side - grid, carea, cperi) < unit_ff * 1e-15
+    assert side / grid == pytest.approx(round(side / grid), abs=1e-9)
 
 def test_missing_kit(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))

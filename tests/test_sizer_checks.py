@@ -63,8 +63,7 @@ def test_level_terms_against_hand_figures(inputs, evaluation, switches_at_tt, se
 
     # at the typical CAP corner a group is exactly its extracted capacitance
     cf = conditions.bank[f"c{setting:g}_ff"] * 1e-15
-    carea, cperi = kit.mim_constants("cap_typ")
-    caz = carea * design["caz"][0] ** 2 + 4 * cperi * design["caz"][0]
+    caz = kit.mim(design["caz"][0], *kit.mim_constants("cap_typ"))
     current = conditions.drive_v / conditions.rm_ohm
     reset, autozero, hold = (switches_at_tt[name] for name in ("reset", "autozero", "hold"))
     reset_w, hold_w = design["reset_w"][0], design["hold_w"][0]

@@ -6,6 +6,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
+from fanlight import kit
 from fanlight.inputs import read_settings
 from fanlight.integrator import sizer
 from fanlight.integrator.model import groups_at_corners, ringdown_amplitude
@@ -32,7 +33,7 @@ def test_amplitude_against_a_hand_calculation(conditions):
     # 150 fF is 16 units of the bank at CAP bcs with its extracted wiring at typ on top
     constants = conditions.cap_constants
     side = conditions.unit_side_um
-    unit = {cap: constants[cap]["carea"] * side ** 2 + 4 * constants[cap]["cperi"] * side for cap in constants}
+    unit = {cap: kit.mim(side, constants[cap]["carea"], constants[cap]["cperi"]) for cap in constants}
     units = conditions.group_units[0]
     cf = units * unit["bcs"] + conditions.bank["c150_ff"] * 1e-15 - units * unit["typ"]
     fres = 1 / (2 * math.pi * math.sqrt(3.01 * 2.16e-15))

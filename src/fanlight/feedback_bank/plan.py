@@ -58,9 +58,6 @@ class Bank:
     def dummies(self):
         return self.placement.size ** 2 - self.active_units
 
-    def unit_cap_f(self, carea, cperi):
-        return carea * self.side_um ** 2 + 4 * cperi * self.side_um
-
 
 def unit_side(unit_f, carea, cperi, grid):
     side = (-4 * cperi + math.sqrt((4 * cperi) ** 2 + 4 * carea * unit_f)) / (2 * carea)
