@@ -1,6 +1,6 @@
 import pytest
 
-from fanlight import kit, ngspice
+from fanlight import files, kit, ngspice
 from fanlight.feedback_bank.plan import plan_bank
 from fanlight.inputs import read_settings
 
@@ -20,7 +20,7 @@ def unit_cap(w_um, l_um, corner):
 
 
 def test_bank_bench_against_hand_calculation(root, tmp_path):
-    bank = plan_bank(read_settings(root / "inputs" / "settings.toml"))
+    bank = plan_bank(read_settings(root / files.SETTINGS))
     assert tuple(group.name for group in bank.groups) == GROUPS
     unit = unit_cap(bank.side_um, bank.side_um, "cap_typ")
     figures = ngspice.run(bench_deck(root), tmp_path, ["c150_ff", "c300_ff", "c600_ff", "ratio_600_150"])
@@ -31,7 +31,7 @@ def test_bank_bench_against_hand_calculation(root, tmp_path):
 
 
 def test_bank_bench_follows_the_cap_corner(root, tmp_path):
-    side = plan_bank(read_settings(root / "inputs" / "settings.toml")).side_um
+    side = plan_bank(read_settings(root / files.SETTINGS)).side_um
     expected = unit_cap(side, side, "cap_wcs") / unit_cap(side, side, "cap_typ")
     typical = ngspice.run(bench_deck(root), tmp_path / "typ", ["c150_ff"])["c150_ff"]
     worst = ngspice.run(bench_deck(root, "wcs"), tmp_path / "wcs", ["c150_ff"])["c150_ff"]

@@ -2,7 +2,7 @@ import klayout.db as db
 import pytest
 
 from conftest import write_settings
-from fanlight import kit
+from fanlight import files, kit
 from fanlight.feedback_bank.cells import dummy_cap, unit_cap
 from fanlight.feedback_bank.layout import build
 from fanlight.feedback_bank.plan import plan_bank
@@ -45,7 +45,7 @@ def unit_mims(layout, cell, name):
 
 @pytest.fixture(scope="module")
 def default_bank(root, tmp_path_factory):
-    return built(tmp_path_factory.mktemp("default"), read_settings(root / "inputs" / "settings.toml"))
+    return built(tmp_path_factory.mktemp("default"), read_settings(root / files.SETTINGS))
 
 
 def test_layout_units_and_labels(default_bank):

@@ -7,11 +7,12 @@ import tracemalloc
 
 import pytest
 
+from fanlight import files
 from fanlight.gmid.lookup import Tables
 
 from conftest import CASES, ROOT
 
-FOLDER = ROOT / "build" / "gmid"
+FOLDER = ROOT / files.TABLES
 RATE_CORNERS = ("tt_27", "ss_85")
 
 

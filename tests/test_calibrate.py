@@ -1,6 +1,6 @@
 import pytest
 
-from fanlight import calibrate, kit
+from fanlight import calibrate, files, kit
 from fanlight.calibrate import BANK_FIGURES, bank_figures, moved, read_parasitics, text
 from fanlight.errors import InputError
 from fanlight.feedback_bank.netlist import view
@@ -52,7 +52,7 @@ def test_bad_parasitics_name_file_and_key(tmp_path, content, key):
 
 
 def test_committed_parasitics_read(root):
-    values = read_parasitics(root / "inputs" / "parasitics.toml")
+    values = read_parasitics(root / files.PARASITICS)
     assert values["c600_ff"] / values["c150_ff"] == pytest.approx(4.0, rel=0.02)
 
 
@@ -76,7 +76,7 @@ WIRE_FF = 3.0
 
 @pytest.fixture(scope="module")
 def bank(root):
-    return plan_bank(read_settings(root / "inputs" / "settings.toml"))
+    return plan_bank(read_settings(root / files.SETTINGS))
 
 
 def calibrated(root, tmp_path, monkeypatch, bank, planted=""):

@@ -6,6 +6,7 @@ import tomllib
 import pytest
 
 from conftest import write_settings
+from fanlight import files
 from fanlight.feedback_bank.plan import plan_bank
 from fanlight.inputs import read_settings
 from fanlight.names import BLOCKS, leaf_cells, table_names
@@ -74,14 +75,14 @@ def test_names_for_the_makefile(root):
 # files that cannot read the settings must agree with them
 
 def test_signoff_ports_follow_the_settings(root):
-    bank = plan_bank(read_settings(root / "inputs" / "settings.toml"))
-    config = tomllib.loads((root / "signoff" / "frontend.toml").read_text())
+    bank = plan_bank(read_settings(root / files.SETTINGS))
+    config = tomllib.loads((root / files.CONFIG).read_text())
     ports = {cell["name"]: cell["ports"] for cell in config["cell"]}
     assert ports["feedback_bank"] == " ".join(["top", *(group.pin for group in bank.groups), "vss"])
 
 
 def test_bank_bench_follows_the_settings(root):
-    bank = plan_bank(read_settings(root / "inputs" / "settings.toml"))
+    bank = plan_bank(read_settings(root / files.SETTINGS))
     lines = (root / "benches" / "bank.sp").read_text().splitlines()
     instances = [line.split() for line in lines if line.startswith("x") and not line.startswith("xtop")]
     pins = [group.pin for group in bank.groups]

@@ -2,6 +2,7 @@ import json
 
 import pytest
 
+from fanlight import files
 from fanlight.compare import compare, main, read_predictions, read_values
 from fanlight.errors import InputError
 from fanlight.limits import read_limits
@@ -9,7 +10,7 @@ from fanlight.limits import read_limits
 
 @pytest.fixture(scope="module")
 def rows(root):
-    return read_limits(root / "signoff" / "frontend.limits.toml")[1]
+    return read_limits(root / files.LIMITS)[1]
 
 
 def values_of(pairs):
@@ -73,7 +74,7 @@ def test_command(root, tmp_path):
     values = tmp_path / "values.csv"
     sizes.write_text(json.dumps({"predictions": {"zt.ratio_150": {"tt": 0.9}}}))
     values.write_text("row,where,value,unit,netlist\nzt_150,tt,0.91,ratio,schematic\n")
-    limits = str(root / "signoff" / "frontend.limits.toml")
+    limits = str(root / files.LIMITS)
     assert main(["--sizes", str(sizes), "--values", str(values), "--limits", limits]) == 0
     values.write_text("row,where,value,unit,netlist\nzt_150,tt,0.99,ratio,schematic\n")
     assert main(["--sizes", str(sizes), "--values", str(values), "--limits", limits]) == 1

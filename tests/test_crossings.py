@@ -8,7 +8,7 @@ import sys
 
 import pytest
 
-from fanlight import crossings, ngspice
+from fanlight import crossings, files, ngspice
 from fanlight.crossings import Bench, Crossing, Result
 from fanlight.errors import InputError
 from fanlight.limits import CAP_CORNERS, Row, read_limits
@@ -63,7 +63,7 @@ def signoff_runs(root, tmp_path_factory):
 
 @pytest.mark.parametrize("corner_name", SIGNOFF_CORNERS)
 def test_locked_corner_deck_and_figures_equal_signoffs(root, tmp_path, signoff_runs, corner_name):
-    corners, _ = read_limits(root / "signoff" / "frontend.limits.toml")
+    corners, _ = read_limits(root / files.LIMITS)
     corner = next(corner for corner in corners if corner.name == corner_name)
     crossing = Crossing(corner.process, corner.cap, corner.vdd, corner.temp)
     benches, _, _ = crossings.load(CONFIG, root)

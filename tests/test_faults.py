@@ -4,12 +4,13 @@ import tomllib
 import pytest
 
 from conftest import ROOT
+from fanlight import files
 
 PATCHES = sorted((ROOT / "tests" / "faults").glob("*.patch"))
 
 
 def test_every_patch_is_planted_by_signoff(root):
-    config = tomllib.loads((root / "signoff" / "frontend.toml").read_text())
+    config = tomllib.loads((root / files.CONFIG).read_text())
     planted = {fault["patch"] for fault in config["fault"]}
     assert planted == {str(path.relative_to(root)) for path in PATCHES}
     assert all("build/gmid/*.npz" in fault.get("needs", []) for fault in config["fault"])

@@ -9,7 +9,7 @@ import sys
 import numpy as np
 import pytest
 
-from fanlight import kit
+from fanlight import files, kit
 from fanlight.errors import InputError
 from fanlight.gmid import tables
 from fanlight.gmid.lookup import RangeError, Tables, derive, load
@@ -20,7 +20,7 @@ from fanlight.names import PROCESSES, TEMPERATURES, table_name
 from conftest import ROOT
 from gmid_points import COMPARED, MISSES, POINTS, operating_points
 
-FOLDER = ROOT / "build" / "gmid"
+FOLDER = ROOT / files.TABLES
 LOGARITHMIC = {"ids", "gm", "gds", "gmb", "cgg", "sid", "sfl"}
 KEYS = ("values", "quantities", "devices", "lengths_um", "source_bulk_v", "drain_v", "gate_v", "width_um", "process",
         "temperature")

@@ -9,13 +9,14 @@ import numpy as np
 import pytest
 
 from conftest import ROOT, write_settings
+from fanlight import files
 from fanlight.errors import InputError
 from fanlight.inputs import read_settings
 from fanlight.integrator import sizer
 from fanlight.integrator.netlist import views
 from fanlight.integrator.sizes import read_sizes
 
-SIZES = ROOT / "build" / "sizing" / "integrator.json"
+SIZES = ROOT / files.SIZES
 
 
 @pytest.fixture(scope="module")
@@ -25,7 +26,7 @@ def sized():
 
 @pytest.fixture(scope="module")
 def texts(root):
-    return views(read_settings(root / "inputs" / "settings.toml"), SIZES)
+    return views(read_settings(root / files.SETTINGS), SIZES)
 
 
 def instances(text):
@@ -122,8 +123,8 @@ def test_garbled_or_missing_sizes(tmp_path):
 @pytest.fixture(scope="module")
 def evaluated(root):
     conditions, tables, rows, twins, references = sizer.read_inputs(
-        root / "inputs" / "settings.toml", root / "inputs" / "resonator.toml",
-        root / "signoff" / "frontend.limits.toml", root / "inputs" / "parasitics.toml", root / "build" / "gmid")
+        root / files.SETTINGS, root / "inputs" / "resonator.toml",
+        root / files.LIMITS, root / files.PARASITICS, root / files.TABLES)
     table = good_sizes()
     design = {"ibias_a": np.array([table["ibias_ua"] * 1e-6]), "mirror": np.array([float(table["mirror"])])}
     for name, device in table["devices"].items():
@@ -216,7 +217,7 @@ def test_missing_table(root, tmp_path):
 
 def test_garbled_limits(root, tmp_path):
     limits = tmp_path / "limits.toml"
-    limits.write_text((root / "signoff" / "frontend.limits.toml").read_text().replace('process = "ss"', 'process = 5', 1))
+    limits.write_text((root / files.LIMITS).read_text().replace('process = "ss"', 'process = 5', 1))
     done = run_sizer(root, tmp_path, "--limits", str(limits))
     assert done.returncode == 2
     assert f"{limits}: corner[1].process:" in done.stderr
@@ -231,7 +232,7 @@ def test_setting_the_bank_cannot_build(root, tmp_path):
 
 def test_infeasible_specification_reports_its_best_margin(root, tmp_path):
     limits = tmp_path / "frontend.limits.toml"
-    text = (root / "signoff" / "frontend.limits.toml").read_text()
+    text = (root / files.LIMITS).read_text()
     row = 'figure = "supply.idd_max_ua"\ncell = "integrator"\nunit = "uA"\nmax = 100\n'
     assert text.count(row) == 1
     limits.write_text(text.replace(row, row.replace("max = 100", "max = 10")))
@@ -281,7 +282,7 @@ def margin_case(first, second):
 def test_margins_take_the_worst_corner_in_either_order(root, first, second):
     from fanlight.limits import read_limits
 
-    rows = read_limits(root / "signoff" / "frontend.limits.toml")[1]
+    rows = read_limits(root / files.LIMITS)[1]
     worst, _ = sizer.margins(margin_case(first, second), rows, (150, 300, 600))
     # 1.19 lies 0.01 inside 1.2 and 0.83 lies 0.03 inside 0.8, so the high one binds
     assert worst["zt_150"][0] == pytest.approx(1.0)
@@ -292,7 +293,7 @@ def test_margins_take_the_worst_corner_in_either_order(root, first, second):
 def test_phase_margin_just_past_its_margin(root, phase, kept):
     from fanlight.limits import read_limits
 
-    rows = read_limits(root / "signoff" / "frontend.limits.toml")[1]
+    rows = read_limits(root / files.LIMITS)[1]
     result = margin_case(1.0, 1.0)
     result["phase_reset"][0, 1, 2] = phase
     worst, _ = sizer.margins(result, rows, (150, 300, 600))
@@ -304,8 +305,8 @@ def test_switch_resistance_against_a_direct_operating_point(root, tmp_path):
     from fanlight.gmid.lookup import Tables
     from fanlight.limits import read_limits
 
-    corners, _ = read_limits(root / "signoff" / "frontend.limits.toml")
-    tables = Tables(["tt_27"], folder=root / "build" / "gmid")
+    corners, _ = read_limits(root / files.LIMITS)
+    tables = Tables(["tt_27"], folder=root / files.TABLES)
     figures = sizer.switch_figures(tables, corners[:1], 1.65, {"reset": 0.45})
     per_um = figures["reset"]["tt"]["resistance"]
     # a 10 um switch with its source on vref, its gate at vdd and 1 mV across it

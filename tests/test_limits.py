@@ -2,6 +2,7 @@ import math
 
 import pytest
 
+from fanlight import files
 from fanlight.errors import InputError
 from fanlight.limits import read_limits
 
@@ -10,7 +11,7 @@ ROW = '[[spec]]\nname = "idd"\nfigure = "supply.idd_max_ua"\nmax = 100\n'
 
 
 def test_locked_limits(root):
-    corners, rows = read_limits(root / "signoff" / "frontend.limits.toml")
+    corners, rows = read_limits(root / files.LIMITS)
     assert len(corners) == 8
     assert corners[0].table == "tt_27" and corners[0].cap_library == "cap_typ"
     assert corners[1].name == "ss_cwcs_2v97_85c" and corners[1].table == "ss_85" and corners[1].cap == "wcs"

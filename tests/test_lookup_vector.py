@@ -5,13 +5,14 @@ import re
 import numpy as np
 import pytest
 
+from fanlight import files
 from fanlight.gmid.lookup import FLOOR, LOGARITHMIC, RangeError, Tables, load
 from fanlight.gmid.tables import QUANTITIES, WIDTH_UM, TableError
 
 from conftest import ROOT
 from gmid_points import COMPARED, MISSES, POINTS, operating_points
 
-FOLDER = ROOT / "build" / "gmid"
+FOLDER = ROOT / files.TABLES
 CORNERS = ("ss_85", "tt_27", "ff_0")
 RATIOS = LOGARITHMIC | {"id_per_um", "gmid", "ft"}
 

@@ -3,6 +3,7 @@ import re
 import pytest
 
 from conftest import ROOT, write_settings
+from fanlight import files
 from fanlight.feedback_bank.netlist import view as feedback_bank
 from fanlight.feedback_bank.plan import plan_bank
 from fanlight.inputs import read_settings
@@ -11,7 +12,7 @@ from fanlight.integrator.netlist import views as integrator_views
 
 @pytest.fixture(scope="module")
 def bank(root):
-    return plan_bank(read_settings(root / "inputs" / "settings.toml"))
+    return plan_bank(read_settings(root / files.SETTINGS))
 
 
 def devices(text):
@@ -66,7 +67,7 @@ def test_netlister_does_not_import_the_layout(root):
 
 # pass gates of the bank in the integrator
 
-SIZES = ROOT / "build" / "sizing" / "integrator.json"
+SIZES = ROOT / files.SIZES
 KINDS = {"sg13_hv_nmos": "n", "sg13_hv_pmos": "p"}
 
 

@@ -1,6 +1,7 @@
 import pytest
 
 from conftest import write_settings
+from fanlight import files
 from fanlight.errors import InputError
 import fanlight.feedback_bank.plan as bank_plan
 from fanlight.feedback_bank.plan import Group, Placement, map_text, place, placement_faults, plan_bank
@@ -9,7 +10,7 @@ from fanlight.inputs import read_settings
 
 @pytest.fixture(scope="module")
 def bank(root):
-    return plan_bank(read_settings(root / "inputs" / "settings.toml"))
+    return plan_bank(read_settings(root / files.SETTINGS))
 
 
 def changed(placement, edits):

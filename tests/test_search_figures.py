@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from fanlight import files
 from fanlight.gmid.tables import QUANTITIES
 from fanlight.integrator import model, sizer
 from fanlight.integrator.model import Evaluation
@@ -13,9 +14,9 @@ VECTORS = np.array([[8.53851802, 5.0, 0.45828492, 133.99483587, 49.73503105, 297
 
 @pytest.fixture(scope="module")
 def inputs(root):
-    return sizer.read_inputs(root / "inputs" / "settings.toml", root / "inputs" / "resonator.toml",
-                             root / "signoff" / "frontend.limits.toml", root / "inputs" / "parasitics.toml",
-                             root / "build" / "gmid")
+    return sizer.read_inputs(root / files.SETTINGS, root / "inputs" / "resonator.toml",
+                             root / files.LIMITS, root / files.PARASITICS,
+                             root / files.TABLES)
 
 
 @pytest.fixture(scope="module")

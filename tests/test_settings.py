@@ -1,13 +1,14 @@
 import pytest
 
 from conftest import write_settings
+from fanlight import files
 from fanlight.feedback_bank.plan import UNIT_FLOOR_FF, plan_bank
 from fanlight.errors import InputError
 from fanlight.inputs import read_settings
 
 
 def test_default_settings(root):
-    settings = read_settings(root / "inputs" / "settings.toml")
+    settings = read_settings(root / files.SETTINGS)
     assert settings.drive_mv == 200
     assert settings.cf_ff == (150, 300, 600)
     assert settings.load_pf == 0.3

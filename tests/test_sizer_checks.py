@@ -4,7 +4,7 @@ import re
 import numpy as np
 import pytest
 
-from fanlight import kit, ngspice
+from fanlight import files, kit, ngspice
 from fanlight.errors import InputError
 from fanlight.integrator import model, sizer
 from fanlight.integrator.network import NODES
@@ -20,9 +20,9 @@ SETTINGS_FF = (150, 300, 600)
 
 @pytest.fixture(scope="module")
 def inputs(root):
-    return sizer.read_inputs(root / "inputs" / "settings.toml", root / "inputs" / "resonator.toml",
-                             root / "signoff" / "frontend.limits.toml", root / "inputs" / "parasitics.toml",
-                             root / "build" / "gmid")
+    return sizer.read_inputs(root / files.SETTINGS, root / "inputs" / "resonator.toml",
+                             root / files.LIMITS, root / files.PARASITICS,
+                             root / files.TABLES)
 
 
 @pytest.fixture(scope="module")
@@ -34,7 +34,7 @@ def evaluation(inputs):
 
 @pytest.fixture(scope="module")
 def rows(root):
-    return read_limits(root / "signoff" / "frontend.limits.toml")[1]
+    return read_limits(root / files.LIMITS)[1]
 
 
 def cascode_passes(evaluation):
@@ -179,15 +179,15 @@ def test_margins_without_a_row_name_it(rows, missing):
 
 
 def test_limits_without_a_constrained_row_name_the_file(root, tmp_path):
-    text = (root / "signoff" / "frontend.limits.toml").read_text()
+    text = (root / files.LIMITS).read_text()
     blocks = text.split("[[spec]]")
     kept = [block for block in blocks if not block.lstrip().startswith('name = "idd"\n')]
     assert len(kept) == len(blocks) - 1
     limits = tmp_path / "frontend.limits.toml"
     limits.write_text("[[spec]]".join(kept))
     with pytest.raises(InputError) as caught:
-        sizer.read_inputs(root / "inputs" / "settings.toml", root / "inputs" / "resonator.toml", limits,
-                          root / "inputs" / "parasitics.toml", root / "build" / "gmid")
+        sizer.read_inputs(root / files.SETTINGS, root / "inputs" / "resonator.toml", limits,
+                          root / files.PARASITICS, root / files.TABLES)
     assert caught.value.path == str(limits) and caught.value.key == "idd"
 
 

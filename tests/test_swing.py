@@ -6,7 +6,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from fanlight import kit
+from fanlight import files, kit
 from fanlight.inputs import read_settings
 from fanlight.integrator import sizer
 from fanlight.integrator.model import groups_at_corners, ringdown_amplitude
@@ -17,9 +17,9 @@ SWING = "integrator/swing"
 
 @pytest.fixture(scope="module")
 def conditions(root):
-    conditions, _ = sizer.read_conditions(root / "inputs" / "settings.toml", root / "inputs" / "resonator.toml",
-                                          root / "signoff" / "frontend.limits.toml",
-                                          root / "inputs" / "parasitics.toml")
+    conditions, _ = sizer.read_conditions(root / files.SETTINGS, root / "inputs" / "resonator.toml",
+                                          root / files.LIMITS,
+                                          root / files.PARASITICS)
     return conditions
 
 

@@ -8,7 +8,7 @@ import tomllib
 import numpy as np
 import pytest
 
-from fanlight import kit, ngspice
+from fanlight import files, kit, ngspice
 
 CORNERS = ("tt", "ss_cwcs_2v97_85c")
 SETTINGS = (150, 300, 600)
@@ -42,7 +42,7 @@ def digest(root):
 
 
 def corner_header(root, name):
-    limits = tomllib.loads((root / "signoff" / "frontend.limits.toml").read_text())
+    limits = tomllib.loads((root / files.LIMITS).read_text())
     corner = next((entry for entry in limits["corner"] if entry["name"] == name), None)
     if corner is None:
         pytest.fail(f"frontend.limits.toml has no corner {name}")

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from fanlight import kit, ngspice
 from fanlight.errors import InputError
-from fanlight.files import write_text
+from fanlight.files import CONFIG, PARASITICS, write_text
 from fanlight.inputs import read_toml
 
 COMMAND = "python -m fanlight.calibrate (make calibrate)"
@@ -67,9 +67,9 @@ def moved(committed, fresh, tolerance=TOLERANCE):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="bank parasitics from the extracted layout into inputs/parasitics.toml")
-    parser.add_argument("--config", default="signoff/frontend.toml")
+    parser.add_argument("--config", default=CONFIG)
     parser.add_argument("--bench", default="benches/bank.sp")
-    parser.add_argument("--out", default="inputs/parasitics.toml")
+    parser.add_argument("--out", default=PARASITICS)
     parser.add_argument("--run-dir", default="build/calibrate")
     parser.add_argument("--check", action="store_true", help="extract again and fail if a value moved by over 2 %")
     args = parser.parse_args(argv)

@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from fanlight.errors import InputError
-from fanlight.files import read_json
+from fanlight.files import LIMITS, SIZES, read_json
 from fanlight.limits import read_limits
 
 # relative tolerance, or absolute in dB for the figures in dB
@@ -99,9 +99,9 @@ def compare(predictions, values, rows):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="the sizer's predictions beside signoff's measurements")
-    parser.add_argument("--sizes", default="build/sizing/integrator.json")
+    parser.add_argument("--sizes", default=SIZES)
     parser.add_argument("--values", default="build/signoff/frontend/spec/values.csv")
-    parser.add_argument("--limits", default="signoff/frontend.limits.toml")
+    parser.add_argument("--limits", default=LIMITS)
     args = parser.parse_args(argv)
     try:
         _, rows = read_limits(args.limits)

@@ -3,6 +3,14 @@ from pathlib import Path
 
 from fanlight.errors import InputError
 
+# default paths, from the project's root
+SETTINGS = "inputs/settings.toml"
+PARASITICS = "inputs/parasitics.toml"
+LIMITS = "signoff/frontend.limits.toml"
+CONFIG = "signoff/frontend.toml"
+TABLES = "build/gmid"
+SIZES = "build/sizing/integrator.json"
+
 
 def write_text(path, text):
     path = Path(path)

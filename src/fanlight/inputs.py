@@ -4,6 +4,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from fanlight.errors import InputError
+from fanlight.files import SETTINGS
 
 
 @dataclass(frozen=True)
@@ -50,7 +51,7 @@ def check_keys(path, table, known):
         raise InputError(path, unknown[0], "unknown key")
 
 
-def read_settings(path="inputs/settings.toml"):
+def read_settings(path=SETTINGS):
     path = Path(path)
     table = read_toml(path)
     check_keys(path, table, SETTINGS_KEYS)

@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 from scipy.interpolate import RegularGridInterpolator
 
+from fanlight.files import TABLES
 from fanlight.gmid.tables import QUANTITIES, TableError
 from fanlight.names import table_name
 
@@ -220,7 +221,7 @@ def numbers(name, value):
 class Tables:
     """Tables of several corners on one grid, queried together."""
 
-    def __init__(self, names, folder="build/gmid"):
+    def __init__(self, names, folder=TABLES):
         if not names:
             raise TableError("no table was named")
         self.names = list(names)

@@ -5,6 +5,7 @@ import time
 
 import numpy as np
 
+from fanlight.files import TABLES
 from fanlight.gmid.lookup import RangeError, Tables
 from fanlight.gmid.tables import DEVICES, TableError, parse_name
 
@@ -63,7 +64,7 @@ def main(argv=None):
                         help="queries of the vector path, one bias point at one corner each")
     parser.add_argument("--single-queries", type=count, default=60, help="queries of the single-point path")
     parser.add_argument("--corners", type=corner_names, default=["tt_27", "ss_85"], help="for example tt_27,ss_85")
-    parser.add_argument("--folder", default="build/gmid")
+    parser.add_argument("--folder", default=TABLES)
     parser.add_argument("--device", choices=DEVICES, default="nmos")
     parser.add_argument("--repeats", type=count, default=7)
     parser.add_argument("--seed", type=int, default=1)

@@ -8,6 +8,7 @@ import numpy as np
 
 from fanlight import kit, ngspice
 from fanlight.errors import InputError
+from fanlight.files import TABLES
 from fanlight.names import PROCESSES, TEMPERATURES, table_name, table_names
 
 DEVICES = ("nmos", "pmos")
@@ -143,7 +144,7 @@ def parse_name(text):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="gm/ID table of the hv devices at one process and temperature")
     parser.add_argument("table", help="PROCESS_TEMP, for example tt_27")
-    parser.add_argument("--out", default="build/gmid")
+    parser.add_argument("--out", default=TABLES)
     args = parser.parse_args(argv)
     try:
         target, seconds = build(*parse_name(args.table), args.out)

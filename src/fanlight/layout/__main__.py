@@ -3,13 +3,14 @@ import importlib
 import sys
 
 from fanlight.errors import InputError
+from fanlight.files import SETTINGS
 from fanlight.names import check_block
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m fanlight.layout", description="the GDS of a block from its leaf cells")
     parser.add_argument("block", help="for example feedback_bank")
-    parser.add_argument("--settings", default="inputs/settings.toml")
+    parser.add_argument("--settings", default=SETTINGS)
     parser.add_argument("--cells", default="build/gds/cells")
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)

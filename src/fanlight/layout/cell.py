@@ -3,13 +3,14 @@ import importlib
 import sys
 
 from fanlight.errors import InputError
+from fanlight.files import SETTINGS
 from fanlight.names import split_cell
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="one leaf cell of a block, named BLOCK_CELL")
     parser.add_argument("cell", help="for example feedback_bank_unit_cap")
-    parser.add_argument("--settings", default="inputs/settings.toml")
+    parser.add_argument("--settings", default=SETTINGS)
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
 

@@ -1,0 +1,20 @@
+import re
+
+import pytest
+
+from fanlight import files
+
+# the Makefile's variable for each default path of the package
+MAKE_VARIABLES = {"SETTINGS": files.SETTINGS, "PARASITICS": files.PARASITICS, "LIMITS": files.LIMITS,
+                  "GMID": files.TABLES, "SIZES": files.SIZES}
+
+
+@pytest.mark.parametrize("variable", MAKE_VARIABLES)
+def test_makefile_agrees_with_the_default_paths(root, variable):
+    found = re.findall(rf"^{variable}\s*[:?]?=\s*(\S+)\s*$", (root / "Makefile").read_text(), re.MULTILINE)
+    assert found == [MAKE_VARIABLES[variable]]
+
+
+@pytest.mark.parametrize("path", [files.SETTINGS, files.PARASITICS, files.LIMITS, files.CONFIG])
+def test_committed_inputs_are_where_the_defaults_say(root, path):
+    assert (root / path).is_file()
