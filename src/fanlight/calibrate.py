@@ -6,12 +6,12 @@ from pathlib import Path
 
 from fanlight import kit, ngspice
 from fanlight.errors import InputError
-from fanlight.files import CONFIG, PARASITICS, write_text
-from fanlight.inputs import read_toml
+from fanlight.feedback_bank.plan import plan_bank
+from fanlight.files import CONFIG, PARASITICS, SETTINGS, write_text
+from fanlight.inputs import read_settings, read_toml
 
 COMMAND = "python -m fanlight.calibrate (make calibrate)"
 TOLERANCE = 0.02
-BANK_FIGURES = ("c150_ff", "c300_ff", "c600_ff", "bottom150_ff", "bottom300_ff", "bottom600_ff", "top_ff")
 
 
 class CalibrationError(Exception):
@@ -27,25 +27,40 @@ def extract(config, cell, root="."):
     return netlist
 
 
-def bank_figures(bench, netlist, folder):
+def figure_names(bank):
+    """Each group's capacitance between its plates, each bottom plate's to the rest and the top plate's, in fF."""
+    return ([f"c{group.name}_ff" for group in bank.groups] + [f"bottom{group.name}_ff" for group in bank.groups]
+            + ["top_ff"])
+
+
+def bank_figures(bench, netlist, folder, bank):
     lines = Path(bench).read_text().splitlines(keepends=True)
     header = [*kit.model_lines(cap="typ"), f".include {Path(netlist).resolve()}"]
     deck = lines[0] + "".join(f"{line}\n" for line in header) + "".join(lines[1:])
-    return ngspice.run(deck, folder, BANK_FIGURES)
+    names = figure_names(bank)
+    figures = ngspice.run(deck, folder, names)
+    return {name: figures[name] for name in names}
 
 
 def text(figures, cell):
     lines = [f"# written by {COMMAND} from the extracted {cell} at CAP typ; generated, do not edit", f"[{cell}]"]
-    lines += [f"{name} = {figures[name]:.6g}" for name in BANK_FIGURES]
+    lines += [f"{name} = {value:.6g}" for name, value in figures.items()]
     return "\n".join(lines) + "\n"
 
 
-def read_parasitics(path, cell="feedback_bank"):
+def read_parasitics(path, bank=None, cell="feedback_bank"):
+    """The figures of every group of the bank, by default the bank of the default settings."""
+    if bank is None:
+        bank = plan_bank(read_settings(SETTINGS))
     table = read_toml(path)
     if cell not in table or not isinstance(table[cell], dict):
         raise InputError(path, cell, "no table of that name")
+    names = figure_names(bank)
+    unknown = sorted(set(table[cell]) - set(names))
+    if unknown:
+        raise InputError(path, f"{cell}.{unknown[0]}", "is not a figure of the bank that the settings plan")
     values = {}
-    for name in BANK_FIGURES:
+    for name in names:
         if name not in table[cell]:
             raise InputError(path, f"{cell}.{name}", "missing")
         value = table[cell][name]
@@ -57,8 +72,8 @@ def read_parasitics(path, cell="feedback_bank"):
 
 def moved(committed, fresh, tolerance=TOLERANCE):
     faults = []
-    for name in BANK_FIGURES:
-        old, new = committed[name], fresh[name]
+    for name, old in committed.items():
+        new = fresh[name]
         change = abs(new - old) / max(abs(old), 1e-12)
         if change > tolerance:
             faults.append(f"{name} moved from {old:g} to {new:g} fF ({100 * change:.1f} % > {100 * tolerance:g} %)")
@@ -68,6 +83,7 @@ def moved(committed, fresh, tolerance=TOLERANCE):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="bank parasitics from the extracted layout into inputs/parasitics.toml")
     parser.add_argument("--config", default=CONFIG)
+    parser.add_argument("--settings", default=SETTINGS)
     parser.add_argument("--bench", default="benches/bank.sp")
     parser.add_argument("--out", default=PARASITICS)
     parser.add_argument("--run-dir", default="build/calibrate")
@@ -75,10 +91,11 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
+        bank = plan_bank(read_settings(args.settings))
         netlist = extract(args.config, "feedback_bank")
-        fresh = bank_figures(args.bench, netlist, Path(args.run_dir) / "feedback_bank")
+        fresh = bank_figures(args.bench, netlist, Path(args.run_dir) / "feedback_bank", bank)
         if args.check:
-            faults = moved(read_parasitics(args.out), fresh)
+            faults = moved(read_parasitics(args.out, bank), fresh)
             if faults:
                 print(f"calibrate: {args.out} is stale: " + "; ".join(faults), file=sys.stderr)
                 return 1
