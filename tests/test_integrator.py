@@ -9,12 +9,12 @@ import numpy as np
 import pytest
 
 from conftest import ROOT, write_settings
-from fanlight import files
+from fanlight import files, kit
 from fanlight.errors import InputError
 from fanlight.inputs import read_settings
 from fanlight.integrator import sizer
 from fanlight.integrator.netlist import views
-from fanlight.integrator.sizes import read_sizes
+from fanlight.integrator.sizes import CAPACITORS, read_sizes
 
 SIZES = ROOT / files.SIZES
 
@@ -106,6 +106,48 @@ def test_bad_sizes_name_file_and_key(tmp_path, edit, key):
     with pytest.raises(InputError) as caught:
         read_sizes(path)
     assert caught.value.key == key and caught.value.path == str(path)
+
+
+@pytest.mark.parametrize("device, field, rule", [
+    ("hold", "l", "Gat_a3"),
+    ("inverter_p", "l", "Gat_a3"),
+    ("reset", "w", "Act_a"),
+    ("cascodep", "w", "Act_a"),
+])
+@pytest.mark.parametrize("step, kept", [(0.0, True), (-0.001, False)])
+def test_device_sizes_at_the_kit_rules(tmp_path, device, field, rule, step, kept):
+    table = good_sizes()
+    table["devices"][device][field] = kit.rule(rule) + step
+    path = tmp_path / "integrator.json"
+    path.write_text(json.dumps(table))
+    if kept:
+        read_sizes(path)
+        return
+    with pytest.raises(InputError) as caught:
+        read_sizes(path)
+    assert caught.value.key == f"devices.{device}.{field}"
+
+
+@pytest.mark.parametrize("name", CAPACITORS)
+@pytest.mark.parametrize("step, kept", [(0.0, True), (-0.001, False)])
+def test_capacitor_sides_at_the_kit_rule(tmp_path, name, step, kept):
+    table = good_sizes()
+    table["capacitors"][name] = kit.rule("Mim_a") + step
+    path = tmp_path / "integrator.json"
+    path.write_text(json.dumps(table))
+    if kept:
+        read_sizes(path)
+        return
+    with pytest.raises(InputError) as caught:
+        read_sizes(path)
+    assert caught.value.key == f"capacitors.{name}"
+
+
+def test_sizes_without_the_kit(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(InputError) as caught:
+        read_sizes(SIZES)
+    assert caught.value.key == "PDK_ROOT"
 
 
 def test_garbled_or_missing_sizes(tmp_path):

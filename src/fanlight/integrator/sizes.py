@@ -1,6 +1,7 @@
 import math
 from pathlib import Path
 
+from fanlight import kit
 from fanlight.errors import InputError
 from fanlight.files import read_json
 
@@ -9,8 +10,12 @@ MOS = ("m1", "cascoden", "cascodep", "load", "diode", "stack", "receiver", "rece
 NMOS = {"m1", "cascoden", "receiver", "receiver_cascode", "sink", "sink_cascode", "reset", "autozero", "hold",
         "inverter_n", "bank_n"}
 CAPACITORS = ("caz", "decouple")
-SMALLEST_LENGTH_UM = 0.45
-SMALLEST_SIDE_UM = 1.14
+
+# the kit's rules that bound the sizes; the pmos is held to the nmos rule, Gat_a3, rather than its own Gat_a4,
+# because the gm/ID tables start at that length
+SHORTEST_GATE = "Gat_a3"
+NARROWEST_ACTIVE = "Act_a"
+NARROWEST_MIM = "Mim_a"
 
 
 def read_sizes(path):
@@ -44,15 +49,15 @@ def check_sizes(path, table):
         kind = "nmos" if name in NMOS else "pmos"
         if device.get("kind") != kind:
             raise InputError(path, f"devices.{name}.kind", f"must be {kind!r}, not {device.get('kind')!r}")
-        length(path, f"devices.{name}.l", device.get("l"), SMALLEST_LENGTH_UM)
-        length(path, f"devices.{name}.w", device.get("w"), 0.15)
+        length(path, f"devices.{name}.l", device.get("l"), kit.rule(SHORTEST_GATE))
+        length(path, f"devices.{name}.w", device.get("w"), kit.rule(NARROWEST_ACTIVE))
         fingers = device.get("ng")
         if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
             raise InputError(path, f"devices.{name}.ng", f"must be a whole number of fingers, not {fingers!r}")
     for name in CAPACITORS:
         if not isinstance(table["capacitors"], dict) or name not in table["capacitors"]:
             raise InputError(path, f"capacitors.{name}", "missing")
-        length(path, f"capacitors.{name}", table["capacitors"][name], SMALLEST_SIDE_UM)
+        length(path, f"capacitors.{name}", table["capacitors"][name], kit.rule(NARROWEST_MIM))
     load, diode = devices["load"], devices["diode"]
     if (abs(load["w"] - mirror * diode["w"]) > 1e-6 or load["l"] != diode["l"]
             or load["ng"] != mirror * diode["ng"]):
