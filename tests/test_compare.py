@@ -19,37 +19,43 @@ def values_of(pairs):
 
 @pytest.mark.parametrize("predicted, inside", [(1.0499, True), (1.0501, False), (0.9501, True), (0.9499, False)])
 def test_relative_tolerance_both_ways(rows, predicted, inside):
-    lines, faults = compare({"zt.ratio_150": {"tt": predicted}}, values_of({("zt_150", "tt"): 1.0}), rows)
+    lines, faults = compare({"extracted": {"zt.ratio_150": {"tt": predicted}}}, values_of({("zt_150", "tt"): 1.0}),
+                            rows)
     assert (not faults) == inside
     assert len(lines) == 1
 
 
 @pytest.mark.parametrize("predicted, inside", [(41.99, True), (42.01, False), (38.01, True), (37.99, False)])
 def test_decibels_both_ways(rows, predicted, inside):
-    _, faults = compare({"psrr.atten_150_db": {"tt": predicted}}, values_of({("psrr_150", "tt"): 40.0}), rows)
+    _, faults = compare({"extracted": {"psrr.atten_150_db": {"tt": predicted}}},
+                        values_of({("psrr_150", "tt"): 40.0}), rows)
     assert (not faults) == inside
 
 
 def test_a_prediction_without_a_measurement_fails(rows):
-    _, faults = compare({"supply.idd_max_ua": {"tt": 40.0, "ss_cwcs_2v97_85c": 48.0}},
+    _, faults = compare({"extracted": {"supply.idd_max_ua": {"tt": 40.0, "ss_cwcs_2v97_85c": 48.0}}},
                         values_of({("idd", "tt"): 40.0}), rows)
     assert faults == ["supply.idd_max_ua at ss_cwcs_2v97_85c: predicted 48, no measurement"]
 
 
 def test_a_figure_that_no_row_measures_fails(rows):
-    _, faults = compare({"zt.ratio_450": {"tt": 1.0}}, {}, rows)
+    _, faults = compare({"extracted": {"zt.ratio_450": {"tt": 1.0}}}, {}, rows)
     assert faults == ["zt.ratio_450: no row of the limits measures it"]
 
 
 def test_a_figure_without_tolerance_is_an_error(rows):
     with pytest.raises(InputError):
-        compare({"counting.resolution_ppm": {"tt": 1.0}}, {}, rows)
+        compare({"extracted": {"counting.resolution_ppm": {"tt": 1.0}}}, {}, rows)
 
 
 @pytest.mark.parametrize("text, key", [
-    ("row,where,value\nzt_150,tt,high\n", "line 2"),
-    ("row,where,value\nzt_150,tt,nan\n", "line 2"),
-    ("row,value\nzt_150,1\n", "line 2"),
+    ("row,where,value,netlist\nzt_150,tt,high,layout\n", "line 2"),
+    ("row,where,value,netlist\nzt_150,tt,nan,layout\n", "line 2"),
+    ("row,value,netlist\nzt_150,1,layout\n", "line 2"),
+    ("row,where,value\nzt_150,tt,1\n", "line 2"),
+    ("row,where,value,netlist\nzt_150,tt,1,layout\nzt_150,ss,1,extracted\n", "line 3"),
+    ("row,where,value,netlist\nzt_150,tt,1,\n", "line 2"),
+    ("row,where,value,netlist\nzt_150,tt,1\n", "line 2"),
 ])
 def test_garbled_values(tmp_path, text, key):
     path = tmp_path / "values.csv"
@@ -83,7 +89,8 @@ def test_command(root, tmp_path):
 
 @pytest.mark.parametrize("predicted, inside", [(0.5249, True), (0.5251, False), (0.4751, True), (0.4749, False)])
 def test_noise_tolerance_both_ways(rows, predicted, inside):
-    _, faults = compare({"noise.vout_rms_300_mv": {"tt": predicted}}, values_of({("noise_300", "tt"): 0.5}), rows)
+    _, faults = compare({"extracted": {"noise.vout_rms_300_mv": {"tt": predicted}}},
+                        values_of({("noise_300", "tt"): 0.5}), rows)
     assert (not faults) == inside
 
 
@@ -115,6 +122,25 @@ def test_every_value_of_a_repeated_row_is_compared(rows, tmp_path, first, last):
                     f"zt_150,tt,{last},ratio,schematic\n")
     values = read_values(path)
     assert values == {("zt_150", "tt"): [(first, "schematic"), (last, "schematic")]}
-    lines, faults = compare({"zt.ratio_150": {"tt": 0.9}}, values, rows)
+    lines, faults = compare({"extracted": {"zt.ratio_150": {"tt": 0.9}}}, values, rows)
     assert len(lines) == 2
     assert faults == ["zt.ratio_150 at tt: predicted 0.9, measured 0.99, -9.09 % against 5 %"]
+
+
+@pytest.mark.parametrize("netlist, held", [("schematic", "schematic"), ("layout", "extracted"),
+                                           ("configured", "extracted")])
+def test_each_netlist_that_signoff_writes(rows, tmp_path, netlist, held):
+    path = tmp_path / "values.csv"
+    path.write_text(f"row,where,value,unit,netlist\nzt_150,tt,1.0,ratio,{netlist}\n")
+    predictions = {"extracted": {"zt.ratio_150": {"tt": 0.90}}, "schematic": {"zt.ratio_150": {"tt": 1.00}}}
+    lines, faults = compare(predictions, read_values(path), rows)
+    assert bool(faults) == (held == "extracted")
+    assert lines[0].endswith(f"({netlist})")
+
+
+def test_an_unknown_netlist_names_file_and_line(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\nzt_150,tt,1.0,ratio,schematic\nzt_150,ss,1.0,ratio,extracted\n")
+    with pytest.raises(InputError, match="'extracted' is not one of schematic, layout, configured") as caught:
+        read_values(path)
+    assert caught.value.key == "line 3" and caught.value.path == str(path)

@@ -12,6 +12,10 @@ from fanlight.limits import read_limits
 TOLERANCES = {"zt.": ("relative", 0.05), "supply.": ("relative", 0.05), "psrr.": ("absolute", 2.0),
               "noise.": ("relative", 0.05)}
 
+# the netlist column of signoff's values, and the set of predictions that each is held to
+NETLISTS = {"schematic": "schematic", "layout": "extracted", "configured": "extracted"}
+COLUMNS = ("row", "where", "value", "netlist")
+
 
 def tolerance(figure):
     for prefix, value in TOLERANCES.items():
@@ -29,8 +33,10 @@ def read_values(path):
         raise InputError(path, "(file)", "not found; run signoff first") from None
     values = {}
     for number, row in enumerate(rows, start=2):
-        if not {"row", "where", "value"} <= set(row):
-            raise InputError(path, f"line {number}", "lacks the row, where or value column")
+        if not set(COLUMNS) <= set(row):
+            raise InputError(path, f"line {number}", f"lacks one of the columns {', '.join(COLUMNS)}")
+        if row["netlist"] not in NETLISTS:
+            raise InputError(path, f"line {number}", f"netlist {row['netlist']!r} is not one of {', '.join(NETLISTS)}")
         try:
             value = float(row["value"])
         except (TypeError, ValueError):
@@ -38,7 +44,7 @@ def read_values(path):
         if not math.isfinite(value):
             raise InputError(path, f"line {number}", f"value {row['value']} is not finite")
         # a row that prints several values at a corner has a line for each, and every one is compared
-        values.setdefault((row["row"], row["where"]), []).append((value, row.get("netlist", "")))
+        values.setdefault((row["row"], row["where"]), []).append((value, row["netlist"]))
     return values
 
 
@@ -62,8 +68,6 @@ def compare(predictions, values, rows):
     measurement or outside its tolerance. values holds every value of a row at a corner. predictions holds a set
     for each netlist that signoff may have measured (extracted, schematic), and each measurement is held to the set
     of its own netlist, the extracted one where the other is missing."""
-    if "extracted" not in predictions and "schematic" not in predictions:
-        predictions = {"extracted": predictions}
     primary = predictions.get("extracted") or predictions["schematic"]
     by_figure = {}
     for row in rows.values():
@@ -83,7 +87,7 @@ def compare(predictions, values, rows):
                 lines.append(f"{figure:24s} {corner:18s} {predicted:10.4g} {'none':>10s}")
                 continue
             for value, netlist in measured:
-                chosen = predictions.get("schematic" if netlist == "schematic" else "extracted") or primary
+                chosen = predictions.get(NETLISTS[netlist]) or primary
                 expected = chosen.get(figure, {}).get(corner, predicted)
                 error = (expected - value) / abs(value) if kind == "relative" else expected - value
                 shown = f"{100 * error:+.2f} %" if kind == "relative" else f"{error:+.2f} dB"
@@ -116,7 +120,7 @@ def main(argv=None):
         for fault in faults:
             print(f"  {fault}", file=sys.stderr)
         return 1
-    print(f"compare: every prediction is within its tolerance of signoff's value")
+    print("compare: every prediction is within its tolerance of signoff's value")
     return 0
 
 
