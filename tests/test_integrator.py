@@ -1,7 +1,6 @@
 import json
 import os
 import re
-import shutil
 import subprocess
 import sys
 
@@ -228,7 +227,6 @@ def test_flicker_follows_the_kit_exponent(evaluated):
 
 def test_supply_current_is_every_branch(evaluated):
     _, result = evaluated
-    evaluation = result["evaluation"]
     table = good_sizes()
     at_tt = 1e6 * result["idd"][0, 0, 1]
     assert at_tt == pytest.approx(table["ibias_ua"] * (2 + table["mirror"]), rel=1e-9)
