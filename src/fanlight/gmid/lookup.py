@@ -7,7 +7,7 @@ import numpy as np
 from scipy.interpolate import RegularGridInterpolator
 
 from fanlight.files import TABLES
-from fanlight.gmid.tables import QUANTITIES, TableError
+from fanlight.gmid.tables import QUANTITIES, TableError, table_file
 from fanlight.names import table_name
 
 LOGARITHMIC = {"ids", "gm", "gds", "gmb", "cgg", "sid", "sfl"}
@@ -225,7 +225,7 @@ class Tables:
         if not names:
             raise TableError("no table was named")
         self.names = list(names)
-        paths = [Path(folder) / f"{name}.npz" for name in self.names]
+        paths = [table_file(folder, name) for name in self.names]
         self.tables = [load(path) for path in paths]
         first = self.tables[0]
         for name, path, table in zip(self.names, paths, self.tables):

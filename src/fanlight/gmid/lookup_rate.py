@@ -32,13 +32,13 @@ def corner_names(text):
     return names
 
 
-def draw(points, seed):
+def draw(points, seed, tables):
     """Random biases across the grid away from VDS 0, with targets that the curves of both devices reach."""
     rng = np.random.default_rng(seed)
     return {
-        "l_um": np.exp(rng.uniform(np.log(0.45), np.log(10.0), points)),
-        "vds": rng.uniform(0.3, 3.3, points),
-        "vsb": rng.uniform(0.0, 2.0, points),
+        "l_um": np.exp(rng.uniform(np.log(tables.lengths.min()), np.log(tables.lengths.max()), points)),
+        "vds": rng.uniform(0.3, tables.drain.max(), points),
+        "vsb": rng.uniform(tables.bulk.min(), tables.bulk.max(), points),
         "density": np.exp(rng.uniform(np.log(1e-9), np.log(1e-6), points)),
         "gmid": rng.uniform(5.0, 18.0, points),
     }
@@ -73,7 +73,6 @@ def main(argv=None):
     corners = len(args.corners)
     points = -(-args.queries // corners)
     single_points = -(-args.single_queries // corners)
-    bias = draw(points, args.seed)
     load = os.getloadavg()
     print(f"lookup of {args.device} at {', '.join(args.corners)}: {points} points at {corners} corners = "
           f"{points * corners} queries; load {load[0]:.1f} {load[1]:.1f} {load[2]:.1f} on {os.cpu_count()} cores")
@@ -81,6 +80,7 @@ def main(argv=None):
         start = time.perf_counter()
         tables = Tables(args.corners, folder=args.folder)
         print(f"tables loaded: {time.perf_counter() - start:.2f} s")
+        bias = draw(points, args.seed, tables)
 
         calls = {kind: vector_call(tables, kind, args.device, bias) for kind in KINDS}
         start = time.perf_counter()

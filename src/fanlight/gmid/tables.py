@@ -38,6 +38,10 @@ def points_per_table():
     return len(DEVICES) * len(LENGTHS_UM) * len(SOURCE_BULK_V) * len(drain_axis()) * len(gate_axis())
 
 
+def table_file(folder, name):
+    return Path(folder) / f"{name}.npz"
+
+
 def instance(device):
     return f"@n.x{device[0]}.nsg13_hv_{device}"
 
@@ -100,7 +104,7 @@ def build(process, temperature, out_dir, binary="ngspice", scratch=None):
         raise TableError(f"temperature {temperature!r} is not one of {', '.join(map(str, TEMPERATURES))}")
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
-    target = out_dir / f"{table_name(process, temperature)}.npz"
+    target = table_file(out_dir, table_name(process, temperature))
     folder = Path(tempfile.mkdtemp(prefix=f"gmid-{target.stem}-", dir=scratch))
     try:
         try:

@@ -9,7 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
-from fanlight.gmid.tables import DEVICES, LENGTHS_UM, SOURCE_BULK_V, drain_axis, gate_axis, points_per_table
+from fanlight.gmid.tables import (DEVICES, LENGTHS_UM, SOURCE_BULK_V, drain_axis, gate_axis, points_per_table,
+                                  table_file)
 from fanlight.names import table_names
 
 
@@ -47,7 +48,7 @@ def main(argv=None):
           f"{len(drain_axis())} VDS x {len(gate_axis())} VGS = {per_table} points a table")
     seconds = []
     for name in table_names():
-        path = folder / f"{name}.npz"
+        path = table_file(folder, name)
         try:
             with np.load(path) as table:
                 value = float(table["seconds"])
