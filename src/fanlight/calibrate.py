@@ -12,6 +12,7 @@ from fanlight.inputs import read_settings, read_toml
 
 COMMAND = "python -m fanlight.calibrate (make calibrate)"
 TOLERANCE = 0.02
+TOP_FIGURE = "top_ff"
 
 
 class CalibrationError(Exception):
@@ -27,10 +28,18 @@ def extract(config, cell, root="."):
     return netlist
 
 
+def group_figure(cf_ff):
+    return f"c{cf_ff:g}_ff"
+
+
+def bottom_figure(cf_ff):
+    return f"bottom{cf_ff:g}_ff"
+
+
 def figure_names(bank):
     """Each group's capacitance between its plates, each bottom plate's to the rest and the top plate's, in fF."""
-    return ([f"c{group.name}_ff" for group in bank.groups] + [f"bottom{group.name}_ff" for group in bank.groups]
-            + ["top_ff"])
+    return ([group_figure(group.cf_ff) for group in bank.groups] + [bottom_figure(group.cf_ff) for group in bank.groups]
+            + [TOP_FIGURE])
 
 
 def bank_figures(bench, netlist, folder, bank):
