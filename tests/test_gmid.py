@@ -12,7 +12,7 @@ import pytest
 from fanlight import files, kit
 from fanlight.errors import InputError
 from fanlight.gmid import tables
-from fanlight.gmid.lookup import RangeError, Tables, derive, load
+from fanlight.gmid.lookup import FLOOR, RangeError, Tables, derive, load
 from fanlight.gmid.mismatch import coefficients, monte_carlo
 from fanlight.gmid.tables import QUANTITIES, WIDTH_UM, TableError, build, parse_name, read_sweep
 from fanlight.names import PROCESSES, TEMPERATURES, table_name
@@ -211,7 +211,7 @@ def test_derived_figures(held, derived):
     assert set(result) == held | derived
     expected = {"id_per_um": 2e-7, "gmid": 15.0, "ft": 3e-5 / (2 * math.pi * 4e-15)}
     for figure in derived:
-        assert result[figure][0] == pytest.approx(expected[figure], rel=1e-12), figure
+        assert result[figure][0] == pytest.approx(expected[figure], rel=1e-12, abs=0), figure
 
 
 def test_both_paths_derive_alike():
@@ -219,8 +219,8 @@ def test_both_paths_derive_alike():
     single = table.by_density("nmos", 0.3e-6, 1.0, 1.6, 0.0)
     vector = table.by_density_vector("nmos", 0.3e-6, 1.0, 1.6, 0.0)
     for figure in ("id_per_um", "gmid", "ft"):
-        assert vector[figure] == pytest.approx(single[figure], rel=1e-5), figure
-    assert single["id_per_um"] == pytest.approx(0.3e-6, rel=1e-6)
+        assert vector[figure] == pytest.approx(single[figure], rel=1e-5, abs=0), figure
+    assert single["id_per_um"] == pytest.approx(0.3e-6, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("vds, vsb, expected", [
@@ -233,6 +233,7 @@ def test_both_paths_derive_alike():
 def test_clip_holds_bias_to_the_grid(vds, vsb, expected):
     clipped = corners("tt_27").clip(np.array([vds]), np.array([vsb]))
     assert (float(clipped[0][0]), float(clipped[1][0])) == expected
+
 
 # range
 
@@ -255,8 +256,9 @@ def test_at_range(device, axis, value, inside):
         result = table.at(device, **bias)
         values = stored(device, bias["l_um"], bias["vsb"], bias["vds"], bias["vgs"])
         for index, quantity in enumerate(QUANTITIES):
-            expected = abs(values[index]) if quantity in LOGARITHMIC else values[index]
-            assert result[quantity][0] == pytest.approx(expected, rel=1e-3), quantity
+            # the lookup floors the logarithmic quantities, so a currentless corner reads the floor
+            expected = max(abs(values[index]), FLOOR) if quantity in LOGARITHMIC else values[index]
+            assert result[quantity][0] == pytest.approx(expected, rel=1e-3, abs=0), quantity
     else:
         with pytest.raises(RangeError):
             table.at(device, **bias)
@@ -272,7 +274,7 @@ def test_solve_range(method, target, axis, value, inside):
     solve = getattr(corners("tt_27"), method)
     if inside:
         reached = "id_per_um" if method == "by_density" else "gmid"
-        assert solve("nmos", target, **bias)[reached][0] == pytest.approx(target, rel=1e-3)
+        assert solve("nmos", target, **bias)[reached][0] == pytest.approx(target, rel=1e-3, abs=0)
     else:
         with pytest.raises(RangeError):
             solve("nmos", target, **bias)

@@ -208,10 +208,10 @@ def test_noise_of_m1_against_a_hand_calculation(evaluated):
     white, _ = evaluation.noise_density(300, frequency)["m1"]
     m1 = evaluation.m1
     hand = m1["sid"] / (m1["gm"] * evaluation.gate_share() * evaluation.feedback_factor(300)) ** 2
-    assert white[0, 0, 1, 0] == pytest.approx(hand[0, 0, 1], rel=0.05)
+    assert white[0, 0, 1, 0] == pytest.approx(hand[0, 0, 1], rel=0.05, abs=0)
     total = result["noise"][0, 0, 1]
     parts = sum(value[0, 0, 1] ** 2 for value in result["noise_by_device"].values())
-    assert total ** 2 == pytest.approx(parts, rel=1e-9)
+    assert total ** 2 == pytest.approx(parts, rel=1e-9, abs=0)
     assert result["noise_by_device"]["m1"][0, 0, 1] < total < 2e-3
 
 

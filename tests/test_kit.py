@@ -13,16 +13,16 @@ from fanlight.names import CAP_CORNERS, PROCESSES
 
 def test_mim_constants_from_the_kit():
     carea, cperi = kit.mim_constants()
-    assert carea == pytest.approx(1.5e-15)
-    assert cperi == pytest.approx(40e-18)
+    assert carea == pytest.approx(1.5e-15, abs=0)
+    assert cperi == pytest.approx(40e-18, abs=0)
 
 
 
 def test_mim_by_hand():
     # a 10 um square at 1.5 fF/um2 and 40 aF/um: 150 fF of area and 1.6 fF of edge
-    assert kit.mim(10.0, 1.5e-15, 40e-18) == pytest.approx(151.6e-15, rel=1e-12)
+    assert kit.mim(10.0, 1.5e-15, 40e-18) == pytest.approx(151.6e-15, rel=1e-12, abs=0)
     sides = np.array([5.0, 10.0])
-    assert kit.mim(sides, 1.5e-15, 40e-18) == pytest.approx([38.3e-15, 151.6e-15], rel=1e-12)
+    assert kit.mim(sides, 1.5e-15, 40e-18) == pytest.approx([38.3e-15, 151.6e-15], rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("unit_ff", [37.5, 50.0, 120.0])
@@ -92,7 +92,7 @@ def test_missing_technology_file(tech_copy):
 
 @pytest.mark.parametrize("corner, carea", [("cap_typ", 1.5e-15), ("cap_wcs", 1.65e-15), ("cap_bcs", 1.35e-15)])
 def test_mim_constants_at_each_cap_corner(corner, carea):
-    assert kit.mim_constants(corner) == (pytest.approx(carea), pytest.approx(40e-18))
+    assert kit.mim_constants(corner) == (pytest.approx(carea, abs=0), pytest.approx(40e-18, abs=0))
 
 
 def test_unknown_cap_corner():

@@ -277,7 +277,7 @@ def test_every_quantity_answers(kind):
     result = vector(kind)
     assert set(result) == set(QUANTITIES) | {"vgs", "gmid", "id_per_um", "ft"}
     assert result["ft"] == pytest.approx(result["gm"] / (2 * np.pi * result["cgg"]), rel=1e-12)
-    assert result["id_per_um"] == pytest.approx(result["ids"] / WIDTH_UM, rel=1e-12)
+    assert result["id_per_um"] == pytest.approx(result["ids"] / WIDTH_UM, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("kind", ["density", "gmid"])
@@ -358,7 +358,7 @@ def test_vector_range(device, kind, axis, value, inside):
     if inside:
         result = vector(kind, device=device, **{axis: value})
         reached = "id_per_um" if kind == "density" else "gmid"
-        assert result[reached] == pytest.approx(TARGETS[kind], rel=RATIO_TOLERANCE)
+        assert result[reached] == pytest.approx(TARGETS[kind], rel=RATIO_TOLERANCE, abs=0)
         bias = dict(BIAS, **{axis: value})
         if kind == "density" or not near_leakage(device, bias["l_um"], bias["vds"], bias["vsb"]):
             single = getattr(corners(*CORNERS), f"by_{kind}")(device, TARGETS[kind], **bias)
@@ -392,7 +392,7 @@ def test_density_past_each_end(device, end, factor, inside):
     density = factor * (curve[-1] if end == "largest" else curve[0])
     if inside:
         result = vector("density", device=device, names=("tt_27",), target=density)
-        assert result["id_per_um"][0] == pytest.approx(density, rel=RATIO_TOLERANCE)
+        assert result["id_per_um"][0] == pytest.approx(density, rel=RATIO_TOLERANCE, abs=0)
     else:
         with pytest.raises(RangeError, match=re.escape(f"ID/W (A/um) = {density:g} is outside")):
             vector("density", device=device, names=("tt_27",), target=density)

@@ -176,7 +176,7 @@ def test_include_in_ngspice(root, tmp_path):
     assert figures["peak_hz"] == pytest.approx(resonator.fres_hz, rel=1e-3)
     assert figures["admittance_s"] == pytest.approx(1 / resonator.rm_ohm, rel=1e-2)
     assert figures["bandwidth_q"] == pytest.approx(resonator.q, rel=1e-2)
-    assert figures["cp_f"] == pytest.approx(resonator.cp_f, rel=1e-3)
+    assert figures["cp_f"] == pytest.approx(resonator.cp_f, rel=1e-3, abs=0)
     assert figures["fres_hz"] == pytest.approx(resonator.fres_hz, rel=1e-8)
     assert figures["q"] == pytest.approx(resonator.q, rel=1e-8)
 
