@@ -5,8 +5,8 @@ import pytest
 from fanlight import files
 
 # the Makefile's variable for each default path of the package
-MAKE_VARIABLES = {"SETTINGS": files.SETTINGS, "PARASITICS": files.PARASITICS, "LIMITS": files.LIMITS,
-                  "GMID": files.TABLES, "SIZES": files.SIZES}
+MAKE_VARIABLES = {"SETTINGS": files.SETTINGS, "RESONATOR": files.RESONATOR, "PARASITICS": files.PARASITICS,
+                  "LIMITS": files.LIMITS, "GMID": files.TABLES, "SIZES": files.SIZES}
 
 
 @pytest.mark.parametrize("variable", MAKE_VARIABLES)
@@ -15,6 +15,6 @@ def test_makefile_agrees_with_the_default_paths(root, variable):
     assert found == [MAKE_VARIABLES[variable]]
 
 
-@pytest.mark.parametrize("path", [files.SETTINGS, files.PARASITICS, files.LIMITS, files.CONFIG])
+@pytest.mark.parametrize("path", [files.SETTINGS, files.RESONATOR, files.PARASITICS, files.LIMITS, files.CONFIG])
 def test_committed_inputs_are_where_the_defaults_say(root, path):
     assert (root / path).is_file()

@@ -164,7 +164,7 @@ def test_garbled_or_missing_sizes(tmp_path):
 @pytest.fixture(scope="module")
 def evaluated(root):
     conditions, tables, rows, twins, references = sizer.read_inputs(
-        root / files.SETTINGS, root / "inputs" / "resonator.toml",
+        root / files.SETTINGS, root / files.RESONATOR,
         root / files.LIMITS, root / files.PARASITICS, root / files.TABLES)
     table = good_sizes()
     design = {"ibias_a": np.array([table["ibias_ua"] * 1e-6]), "mirror": np.array([float(table["mirror"])])}

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from fanlight import ngspice
+from fanlight import files, ngspice
 from fanlight.errors import InputError
 from fanlight.resonator import Resonator, read_resonator, write_include
 
@@ -62,7 +62,7 @@ def run(root, *arguments):
 
 
 def test_default_resonator(root):
-    resonator = read_resonator(root / "inputs" / "resonator.toml")
+    resonator = read_resonator(root / files.RESONATOR)
     assert resonator.fres_hz == pytest.approx(1.9738e6, rel=1e-4)
     # 296.3 is rounded from 296.269, which is 1.05e-4 below it, so the quoted figure is held to its last digit
     assert resonator.q == pytest.approx(296.3, abs=0.05)
@@ -73,7 +73,7 @@ def test_default_resonator(root):
 
 
 def test_motional_current(root):
-    resonator = read_resonator(root / "inputs" / "resonator.toml")
+    resonator = read_resonator(root / files.RESONATOR)
     assert resonator.motional_current_a(0.2) == pytest.approx(1.5873e-6, rel=1e-4)
 
 
@@ -131,7 +131,7 @@ def test_values_must_be_positive_numbers(tmp_path, key, value):
 
 def test_include_command(root, tmp_path):
     out = tmp_path / "benches" / "resonator.inc"
-    done = run(root, "--resonator", str(root / "inputs" / "resonator.toml"), "--out", str(out))
+    done = run(root, "--resonator", str(root / files.RESONATOR), "--out", str(out))
     assert done.returncode == 0, done.stderr
     lines = out.read_text().splitlines()
     assert lines[0] == FIRST_LINE
@@ -168,7 +168,7 @@ def test_bad_input_writes_nothing_and_keeps_what_was_built(root, tmp_path, chang
 
 
 def test_include_in_ngspice(root, tmp_path):
-    resonator = read_resonator(root / "inputs" / "resonator.toml")
+    resonator = read_resonator(root / files.RESONATOR)
     include = tmp_path / "resonator.inc"
     write_include(resonator, include)
     deck = f"resonator include: admittance of the motional branch\n.include {include}\n" + ADMITTANCE_BENCH

@@ -14,7 +14,7 @@ VECTORS = np.array([[8.53851802, 5.0, 0.45828492, 133.99483587, 49.73503105, 297
 
 @pytest.fixture(scope="module")
 def inputs(root):
-    return sizer.read_inputs(root / files.SETTINGS, root / "inputs" / "resonator.toml",
+    return sizer.read_inputs(root / files.SETTINGS, root / files.RESONATOR,
                              root / files.LIMITS, root / files.PARASITICS,
                              root / files.TABLES)
 

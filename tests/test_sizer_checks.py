@@ -20,7 +20,7 @@ SETTINGS_FF = (150, 300, 600)
 
 @pytest.fixture(scope="module")
 def inputs(root):
-    return sizer.read_inputs(root / files.SETTINGS, root / "inputs" / "resonator.toml",
+    return sizer.read_inputs(root / files.SETTINGS, root / files.RESONATOR,
                              root / files.LIMITS, root / files.PARASITICS,
                              root / files.TABLES)
 
@@ -186,7 +186,7 @@ def test_limits_without_a_constrained_row_name_the_file(root, tmp_path):
     limits = tmp_path / "frontend.limits.toml"
     limits.write_text("[[spec]]".join(kept))
     with pytest.raises(InputError) as caught:
-        sizer.read_inputs(root / files.SETTINGS, root / "inputs" / "resonator.toml", limits,
+        sizer.read_inputs(root / files.SETTINGS, root / files.RESONATOR, limits,
                           root / files.PARASITICS, root / files.TABLES)
     assert caught.value.path == str(limits) and caught.value.key == "idd"
 

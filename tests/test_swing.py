@@ -17,7 +17,7 @@ SWING = "integrator/swing"
 
 @pytest.fixture(scope="module")
 def conditions(root):
-    conditions, _ = sizer.read_conditions(root / files.SETTINGS, root / "inputs" / "resonator.toml",
+    conditions, _ = sizer.read_conditions(root / files.SETTINGS, root / files.RESONATOR,
                                           root / files.LIMITS,
                                           root / files.PARASITICS)
     return conditions

@@ -5,6 +5,7 @@ from fanlight.errors import InputError
 
 # default paths, from the project's root
 SETTINGS = "inputs/settings.toml"
+RESONATOR = "inputs/resonator.toml"
 PARASITICS = "inputs/parasitics.toml"
 LIMITS = "signoff/frontend.limits.toml"
 CONFIG = "signoff/frontend.toml"

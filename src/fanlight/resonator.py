@@ -6,7 +6,7 @@ from pathlib import Path
 
 from fanlight.errors import InputError
 from fanlight.inputs import check_keys, positive, read_toml
-from fanlight.files import write_text
+from fanlight.files import RESONATOR, write_text
 
 COMMAND = "python -m fanlight.resonator (make resonator)"
 ELEMENT_KEYS = ("rm_ohm", "lm_h", "cm_f", "cp_f")
@@ -51,7 +51,7 @@ def check_stated(path, key, stated, recomputed, formula):
                                     f"by {100 * error:.2f} %, more than {100 * STATED_TOLERANCE:g} %")
 
 
-def read_resonator(path="inputs/resonator.toml"):
+def read_resonator(path=RESONATOR):
     path = Path(path)
     table = read_toml(path)
     check_keys(path, table, RESONATOR_KEYS)
@@ -93,7 +93,7 @@ def write_include(resonator, path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="SPICE include of the resonator model for testbenches")
-    parser.add_argument("--resonator", default="inputs/resonator.toml")
+    parser.add_argument("--resonator", default=RESONATOR)
     parser.add_argument("--out", default="build/benches/resonator.inc")
     args = parser.parse_args(argv)
 
