@@ -9,70 +9,26 @@ import sys
 import numpy as np
 import pytest
 
-from fanlight import kit, ngspice
+from fanlight import files, kit
 from fanlight.errors import InputError
 from fanlight.gmid import tables
-from fanlight.gmid.lookup import RangeError, Tables, load
+from fanlight.gmid.lookup import FLOOR, RangeError, Tables, derive, load
 from fanlight.gmid.mismatch import coefficients, monte_carlo
-from fanlight.gmid.tables import PROCESSES, QUANTITIES, TEMPERATURES, TableError, build, parse_name, read_sweep
+from fanlight.gmid.tables import QUANTITIES, WIDTH_UM, TableError, build, parse_name, read_sweep
+from fanlight.names import PROCESSES, TEMPERATURES, table_name
 
 from conftest import ROOT
+from gmid_points import COMPARED, MISSES, POINTS, operating_points
 
-FOLDER = ROOT / "build" / "gmid"
-COMPARED = ("ids", "gm", "gds", "gmb", "cgg", "sid", "sfl")
+FOLDER = ROOT / files.TABLES
 LOGARITHMIC = {"ids", "gm", "gds", "gmb", "cgg", "sid", "sfl"}
 KEYS = ("values", "quantities", "devices", "lengths_um", "source_bulk_v", "drain_v", "gate_v", "width_um", "process",
         "temperature")
-
-# device, L (um), ID/W (A/um), VDS, VSB
-POINTS = {
-    "nmos-1.0um": ("nmos", 1.0, 0.3e-6, 1.6, 0.0),
-    "nmos-1.1um": ("nmos", 1.1, 1e-6, 1.65, 0.0),
-    "nmos-0.9um": ("nmos", 0.9, 0.5e-6, 0.85, 1.1),
-    "pmos-2.0um": ("pmos", 2.0, 0.1e-6, 1.6, 0.0),
-    "pmos-1.1um": ("pmos", 1.1, 0.3e-6, 1.2, 0.0),
-    "pmos-3.5um": ("pmos", 3.5, 0.2e-6, 0.75, 0.35),
-    "nmos-2.5um-weak": ("nmos", 2.5, 0.02e-6, 1.0, 1.25),
-}
-MISSES = {
-    ("nmos-2.5um-weak", "gm"): "the 25 mV VGS step leaves gm 1.2 % low in weak inversion at VSB 1.25 V",
-    ("nmos-2.5um-weak", "gds"): "the 25 mV VGS step leaves gds 1.1 % low in weak inversion at VSB 1.25 V",
-    ("nmos-2.5um-weak", "gmb"): "the 25 mV VGS step leaves gmb 1.2 % low in weak inversion at VSB 1.25 V",
-    ("nmos-2.5um-weak", "sid"): "the 25 mV VGS step leaves sid 1.1 % low in weak inversion at VSB 1.25 V",
-    ("nmos-2.5um-weak", "sfl"): "the 25 mV VGS step leaves sfl 2.2 % low in weak inversion at VSB 1.25 V",
-}
 
 
 @functools.cache
 def corners(*names):
     return Tables(list(names), folder=FOLDER)
-
-
-def operating_deck(devices, process, temperature):
-    """devices holds (device, L, VGS, VDS, VSB) as magnitudes; every one gets its own nodes."""
-    lines = [f"direct operating points, {process}, {temperature} C",
-             f".lib {kit.models() / 'cornerMOShv.lib'} mos_{process}", f".temp {temperature}"]
-    for index, (device, length, vgs, vds, vsb) in enumerate(devices):
-        sign = -1 if device == "pmos" else 1
-        lines += [
-            f"x{index} d{index} g{index} 0 b{index} sg13_hv_{device} w=10u l={length:g}u ng=1",
-            f"vg{index} g{index} 0 {sign * vgs:.9g}",
-            f"vd{index} d{index} 0 {sign * vds:.9g}",
-            f"vb{index} b{index} 0 {-sign * vsb:.9g}",
-        ]
-    lines += [".control", "op"]
-    for index, (device, *_) in enumerate(devices):
-        for quantity in QUANTITIES:
-            lines.append(f"let x{index}_{quantity} = @n.x{index}.nsg13_hv_{device}[{quantity}]")
-            lines.append(f"print x{index}_{quantity}")
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
-
-
-def operating_points(folder, devices, process="tt", temperature=27):
-    wanted = [f"x{index}_{quantity}" for index in range(len(devices)) for quantity in QUANTITIES]
-    figures = ngspice.run(operating_deck(devices, process, temperature), folder, wanted)
-    return [{quantity: figures[f"x{index}_{quantity}"] for quantity in QUANTITIES} for index in range(len(devices))]
 
 
 def write_table(path, **changes):
@@ -117,7 +73,7 @@ def stored(device, l_um, vsb, vds, vgs):
 @pytest.fixture(scope="module")
 def answers():
     table = corners("tt_27")
-    assert table.width == 10.0
+    assert table.width == WIDTH_UM
     return {label: table.by_density(device, density, length, vds, vsb)
             for label, (device, length, density, vds, vsb) in POINTS.items()}
 
@@ -223,6 +179,62 @@ def test_corners_come_in_the_order_named(names):
             assert solved[quantity][position] == table.by_density("pmos", 0.3e-6, 1.1, 1.2, 0.0)[quantity][0]
 
 
+
+# snapping and the figures derived from the quantities
+
+@pytest.mark.parametrize("offset, snapped", [(0.5e-12, True), (2e-12, False), (-0.5e-12, True), (-2e-12, False)])
+def test_brackets_snap_to_a_node(offset, snapped):
+    axis = np.array([0.0, 1.0, 2.0])
+    weights = corners("tt_27").brackets(axis, 1.0 + offset)
+    assert (weights == [(1, 1.0)]) == snapped
+    assert sum(weight for _, weight in weights) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("offset, snapped", [(0.5e-12, True), (2e-12, False), (-0.5e-12, True), (-2e-12, False)])
+def test_quadratic_snaps_to_a_node(offset, snapped):
+    axis = np.array([0.0, 0.5, 1.0, 1.5])
+    weights = corners("tt_27").quadratic(axis, 1.0 + offset)
+    assert (weights == [(2, 1.0)]) == snapped
+    assert sum(weight for _, weight in weights) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("held, derived", [
+    ({"ids", "gm", "cgg"}, {"id_per_um", "gmid", "ft"}),
+    ({"ids"}, {"id_per_um"}),
+    ({"gm", "cgg"}, {"ft"}),
+    ({"ids", "gm"}, {"id_per_um", "gmid"}),
+    ({"vth"}, set()),
+])
+def test_derived_figures(held, derived):
+    values = {"ids": np.array([2e-6]), "gm": np.array([3e-5]), "cgg": np.array([4e-15]), "vth": np.array([0.6])}
+    result = derive({quantity: values[quantity] for quantity in held}, 10.0)
+    assert set(result) == held | derived
+    expected = {"id_per_um": 2e-7, "gmid": 15.0, "ft": 3e-5 / (2 * math.pi * 4e-15)}
+    for figure in derived:
+        assert result[figure][0] == pytest.approx(expected[figure], rel=1e-12, abs=0), figure
+
+
+def test_both_paths_derive_alike():
+    table = corners("tt_27", "ss_85")
+    single = table.by_density("nmos", 0.3e-6, 1.0, 1.6, 0.0)
+    vector = table.by_density_vector("nmos", 0.3e-6, 1.0, 1.6, 0.0)
+    for figure in ("id_per_um", "gmid", "ft"):
+        assert vector[figure] == pytest.approx(single[figure], rel=1e-5, abs=0), figure
+    assert single["id_per_um"] == pytest.approx(0.3e-6, rel=1e-6, abs=0)
+
+
+@pytest.mark.parametrize("vds, vsb, expected", [
+    (-0.01, -0.01, (0.0, 0.0)),
+    (0.0, 0.0, (0.0, 0.0)),
+    (1.6, 1.1, (1.6, 1.1)),
+    (3.3, 2.0, (3.3, 2.0)),
+    (3.31, 2.01, (3.3, 2.0)),
+])
+def test_clip_holds_bias_to_the_grid(vds, vsb, expected):
+    clipped = corners("tt_27").clip(np.array([vds]), np.array([vsb]))
+    assert (float(clipped[0][0]), float(clipped[1][0])) == expected
+
+
 # range
 
 BIAS = {"l_um": 1.0, "vgs": 0.8, "vds": 1.6, "vsb": 0.0}
@@ -244,8 +256,9 @@ def test_at_range(device, axis, value, inside):
         result = table.at(device, **bias)
         values = stored(device, bias["l_um"], bias["vsb"], bias["vds"], bias["vgs"])
         for index, quantity in enumerate(QUANTITIES):
-            expected = abs(values[index]) if quantity in LOGARITHMIC else values[index]
-            assert result[quantity][0] == pytest.approx(expected, rel=1e-3), quantity
+            # the lookup floors the logarithmic quantities, so a currentless corner reads the floor
+            expected = max(abs(values[index]), FLOOR) if quantity in LOGARITHMIC else values[index]
+            assert result[quantity][0] == pytest.approx(expected, rel=1e-3, abs=0), quantity
     else:
         with pytest.raises(RangeError):
             table.at(device, **bias)
@@ -261,7 +274,7 @@ def test_solve_range(method, target, axis, value, inside):
     solve = getattr(corners("tt_27"), method)
     if inside:
         reached = "id_per_um" if method == "by_density" else "gmid"
-        assert solve("nmos", target, **bias)[reached][0] == pytest.approx(target, rel=1e-3)
+        assert solve("nmos", target, **bias)[reached][0] == pytest.approx(target, rel=1e-3, abs=0)
     else:
         with pytest.raises(RangeError):
             solve("nmos", target, **bias)
@@ -284,7 +297,7 @@ def test_gmid_past_the_largest(device, factor, inside):
 @pytest.mark.parametrize("device", ["nmos", "pmos"])
 @pytest.mark.parametrize("factor, inside", [(0.999, True), (1.001, False)])
 def test_density_past_the_largest(device, factor, inside):
-    largest = abs(stored(device, 1.0, 0.0, 1.6, 3.3)[0]) / 10.0
+    largest = abs(stored(device, 1.0, 0.0, 1.6, 3.3)[0]) / WIDTH_UM
     table = corners("tt_27")
     if inside:
         result = table.by_density(device, factor * largest, 1.0, 1.6, 0.0)
@@ -440,7 +453,7 @@ def test_every_table_name_parses():
     assert parse_name("tt_27") == ("tt", 27)
     for process in PROCESSES:
         for temperature in TEMPERATURES:
-            assert parse_name(tables.name(process, temperature)) == (process, temperature)
+            assert parse_name(table_name(process, temperature)) == (process, temperature)
 
 
 @pytest.mark.parametrize("text", [

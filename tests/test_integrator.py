@@ -1,7 +1,6 @@
 import json
 import os
 import re
-import shutil
 import subprocess
 import sys
 
@@ -9,13 +8,14 @@ import numpy as np
 import pytest
 
 from conftest import ROOT, write_settings
+from fanlight import files, kit
 from fanlight.errors import InputError
 from fanlight.inputs import read_settings
 from fanlight.integrator import model, sizer
 from fanlight.integrator.netlist import views
-from fanlight.integrator.sizes import read_sizes
+from fanlight.integrator.sizes import CAPACITORS, read_sizes
 
-SIZES = ROOT / "build" / "sizing" / "integrator.json"
+SIZES = ROOT / files.SIZES
 
 
 @pytest.fixture(scope="module")
@@ -25,7 +25,7 @@ def sized():
 
 @pytest.fixture(scope="module")
 def texts(root):
-    return views(read_settings(root / "inputs" / "settings.toml"), SIZES)
+    return views(read_settings(root / files.SETTINGS), SIZES)
 
 
 def instances(text):
@@ -107,6 +107,48 @@ def test_bad_sizes_name_file_and_key(tmp_path, edit, key):
     assert caught.value.key == key and caught.value.path == str(path)
 
 
+@pytest.mark.parametrize("device, field, rule", [
+    ("hold", "l", "Gat_a3"),
+    ("inverter_p", "l", "Gat_a3"),
+    ("reset", "w", "Act_a"),
+    ("cascodep", "w", "Act_a"),
+])
+@pytest.mark.parametrize("step, kept", [(0.0, True), (-0.001, False)])
+def test_device_sizes_at_the_kit_rules(tmp_path, device, field, rule, step, kept):
+    table = good_sizes()
+    table["devices"][device][field] = kit.rule(rule) + step
+    path = tmp_path / "integrator.json"
+    path.write_text(json.dumps(table))
+    if kept:
+        read_sizes(path)
+        return
+    with pytest.raises(InputError) as caught:
+        read_sizes(path)
+    assert caught.value.key == f"devices.{device}.{field}"
+
+
+@pytest.mark.parametrize("name", CAPACITORS)
+@pytest.mark.parametrize("step, kept", [(0.0, True), (-0.001, False)])
+def test_capacitor_sides_at_the_kit_rule(tmp_path, name, step, kept):
+    table = good_sizes()
+    table["capacitors"][name] = kit.rule("Mim_a") + step
+    path = tmp_path / "integrator.json"
+    path.write_text(json.dumps(table))
+    if kept:
+        read_sizes(path)
+        return
+    with pytest.raises(InputError) as caught:
+        read_sizes(path)
+    assert caught.value.key == f"capacitors.{name}"
+
+
+def test_sizes_without_the_kit(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(InputError) as caught:
+        read_sizes(SIZES)
+    assert caught.value.key == "PDK_ROOT"
+
+
 def test_garbled_or_missing_sizes(tmp_path):
     path = tmp_path / "integrator.json"
     path.write_text("{ibias_ua: 8")
@@ -122,8 +164,8 @@ def test_garbled_or_missing_sizes(tmp_path):
 @pytest.fixture(scope="module")
 def evaluated(root):
     conditions, tables, rows, twins, references = sizer.read_inputs(
-        root / "inputs" / "settings.toml", root / "inputs" / "resonator.toml",
-        root / "signoff" / "frontend.limits.toml", root / "inputs" / "parasitics.toml", root / "build" / "gmid")
+        root / files.SETTINGS, root / files.RESONATOR,
+        root / files.LIMITS, root / files.PARASITICS, root / files.TABLES)
     table = good_sizes()
     design = {"ibias_a": np.array([table["ibias_ua"] * 1e-6]), "mirror": np.array([float(table["mirror"])])}
     for name, device in table["devices"].items():
@@ -166,10 +208,10 @@ def test_noise_of_m1_against_a_hand_calculation(evaluated):
     white, _ = evaluation.noise_density(300, frequency)["m1"]
     m1 = evaluation.m1
     hand = m1["sid"] / (m1["gm"] * evaluation.gate_share() * evaluation.feedback_factor(300)) ** 2
-    assert white[0, 0, 1, 0] == pytest.approx(hand[0, 0, 1], rel=0.05)
+    assert white[0, 0, 1, 0] == pytest.approx(hand[0, 0, 1], rel=0.05, abs=0)
     total = result["noise"][0, 0, 1]
     parts = sum(value[0, 0, 1] ** 2 for value in result["noise_by_device"].values())
-    assert total ** 2 == pytest.approx(parts, rel=1e-9)
+    assert total ** 2 == pytest.approx(parts, rel=1e-9, abs=0)
     assert result["noise_by_device"]["m1"][0, 0, 1] < total < 2e-3
 
 
@@ -185,7 +227,6 @@ def test_flicker_follows_the_kit_exponent(evaluated):
 
 def test_supply_current_is_every_branch(evaluated):
     _, result = evaluated
-    evaluation = result["evaluation"]
     table = good_sizes()
     at_tt = 1e6 * result["idd"][0, 0, 1]
     assert at_tt == pytest.approx(table["ibias_ua"] * (2 + table["mirror"]), rel=1e-9)
@@ -216,7 +257,7 @@ def test_missing_table(root, tmp_path):
 
 def test_garbled_limits(root, tmp_path):
     limits = tmp_path / "limits.toml"
-    limits.write_text((root / "signoff" / "frontend.limits.toml").read_text().replace('process = "ss"', 'process = 5', 1))
+    limits.write_text((root / files.LIMITS).read_text().replace('process = "ss"', 'process = 5', 1))
     done = run_sizer(root, tmp_path, "--limits", str(limits))
     assert done.returncode == 2
     assert f"{limits}: corner[1].process:" in done.stderr
@@ -231,7 +272,7 @@ def test_setting_the_bank_cannot_build(root, tmp_path):
 
 def test_infeasible_specification_reports_its_best_margin(root, tmp_path):
     limits = tmp_path / "frontend.limits.toml"
-    text = (root / "signoff" / "frontend.limits.toml").read_text()
+    text = (root / files.LIMITS).read_text()
     row = 'figure = "supply.idd_max_ua"\ncell = "integrator"\nunit = "uA"\nmax = 100\n'
     assert text.count(row) == 1
     limits.write_text(text.replace(row, row.replace("max = 100", "max = 10")))
@@ -281,7 +322,7 @@ def margin_case(first, second):
 def test_margins_take_the_worst_corner_in_either_order(root, first, second):
     from fanlight.limits import read_limits
 
-    rows = read_limits(root / "signoff" / "frontend.limits.toml")[1]
+    rows = read_limits(root / files.LIMITS)[1]
     worst, _ = sizer.margins(margin_case(first, second), rows, (150, 300, 600))
     # 1.19 lies 0.01 inside 1.2 and 0.83 lies 0.03 inside 0.8, so the high one binds
     assert worst["zt_150"][0] == pytest.approx(1.0)
@@ -292,7 +333,7 @@ def test_margins_take_the_worst_corner_in_either_order(root, first, second):
 def test_phase_margin_just_past_its_margin(root, phase, kept):
     from fanlight.limits import read_limits
 
-    rows = read_limits(root / "signoff" / "frontend.limits.toml")[1]
+    rows = read_limits(root / files.LIMITS)[1]
     result = margin_case(1.0, 1.0)
     result["phase_reset"][0, 1, 2] = phase
     worst, _ = sizer.margins(result, rows, (150, 300, 600))
@@ -304,14 +345,14 @@ def test_switch_resistance_against_a_direct_operating_point(root, tmp_path):
     from fanlight.gmid.lookup import Tables
     from fanlight.limits import read_limits
 
-    corners, _ = read_limits(root / "signoff" / "frontend.limits.toml")
-    tables = Tables(["tt_27"], folder=root / "build" / "gmid")
+    corners, _ = read_limits(root / files.LIMITS)
+    tables = Tables(["tt_27"], folder=root / files.TABLES)
     figures = model.switch_figures(tables, corners[:1], 1.65, {"reset": 0.45})
     per_um = figures["reset"]["tt"]["resistance"]
     # a 10 um switch with its source on vref, its gate at vdd and 1 mV across it
     deck = "\n".join([
         "reset switch on-resistance",
-        f".lib {kit.models() / 'cornerMOShv.lib'} mos_tt",
+        *kit.model_lines("tt"),
         "xs d g s 0 sg13_hv_nmos w=10u l=0.45u ng=1",
         "vg g 0 3.3", "vs s 0 1.65", "vd d 0 1.651",
         ".control", "op", "let resistance = 1e-3 / abs(i(vd))", "print resistance", ".endc", ".end", ""])

@@ -5,13 +5,14 @@ import re
 import numpy as np
 import pytest
 
+from fanlight import files
 from fanlight.gmid.lookup import FLOOR, LOGARITHMIC, RangeError, Tables, load
-from fanlight.gmid.tables import QUANTITIES, TableError
+from fanlight.gmid.tables import QUANTITIES, WIDTH_UM, TableError
 
 from conftest import ROOT
-from test_gmid import COMPARED, MISSES, POINTS, operating_points
+from gmid_points import COMPARED, MISSES, POINTS, operating_points
 
-FOLDER = ROOT / "build" / "gmid"
+FOLDER = ROOT / files.TABLES
 CORNERS = ("ss_85", "tt_27", "ff_0")
 RATIOS = LOGARITHMIC | {"id_per_um", "gmid", "ft"}
 
@@ -276,7 +277,7 @@ def test_every_quantity_answers(kind):
     result = vector(kind)
     assert set(result) == set(QUANTITIES) | {"vgs", "gmid", "id_per_um", "ft"}
     assert result["ft"] == pytest.approx(result["gm"] / (2 * np.pi * result["cgg"]), rel=1e-12)
-    assert result["id_per_um"] == pytest.approx(result["ids"] / 10.0, rel=1e-12)
+    assert result["id_per_um"] == pytest.approx(result["ids"] / WIDTH_UM, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("kind", ["density", "gmid"])
@@ -357,7 +358,7 @@ def test_vector_range(device, kind, axis, value, inside):
     if inside:
         result = vector(kind, device=device, **{axis: value})
         reached = "id_per_um" if kind == "density" else "gmid"
-        assert result[reached] == pytest.approx(TARGETS[kind], rel=RATIO_TOLERANCE)
+        assert result[reached] == pytest.approx(TARGETS[kind], rel=RATIO_TOLERANCE, abs=0)
         bias = dict(BIAS, **{axis: value})
         if kind == "density" or not near_leakage(device, bias["l_um"], bias["vds"], bias["vsb"]):
             single = getattr(corners(*CORNERS), f"by_{kind}")(device, TARGETS[kind], **bias)
@@ -387,11 +388,11 @@ def stored_curve(device):
     ("largest", 0.999, True), ("largest", 1.001, False), ("smallest", 1.001, True), ("smallest", 0.999, False),
 ])
 def test_density_past_each_end(device, end, factor, inside):
-    curve = np.abs(stored_curve(device)[:, QUANTITIES.index("ids")]) / 10.0
+    curve = np.abs(stored_curve(device)[:, QUANTITIES.index("ids")]) / WIDTH_UM
     density = factor * (curve[-1] if end == "largest" else curve[0])
     if inside:
         result = vector("density", device=device, names=("tt_27",), target=density)
-        assert result["id_per_um"][0] == pytest.approx(density, rel=RATIO_TOLERANCE)
+        assert result["id_per_um"][0] == pytest.approx(density, rel=RATIO_TOLERANCE, abs=0)
     else:
         with pytest.raises(RangeError, match=re.escape(f"ID/W (A/um) = {density:g} is outside")):
             vector("density", device=device, names=("tt_27",), target=density)
@@ -418,7 +419,7 @@ def test_gmid_past_each_end(device, end, factor, inside):
 @pytest.mark.parametrize("device", ["nmos", "pmos"])
 @pytest.mark.parametrize("changes", [{"l_um": 1.0 + 1e-13}, {"vsb": 1e-13}], ids=["l_um", "vsb"])
 def test_a_hair_from_a_node_is_the_node(device, changes):
-    density = 0.999 * np.abs(stored_curve(device)[-1, QUANTITIES.index("ids")]) / 10.0
+    density = 0.999 * np.abs(stored_curve(device)[-1, QUANTITIES.index("ids")]) / WIDTH_UM
     for name, value in changes.items():
         nudged = dict(BIAS, **{name: value + 0.01})
         with pytest.raises(RangeError):

@@ -4,7 +4,7 @@ import re
 import numpy as np
 import pytest
 
-from fanlight import kit, ngspice
+from fanlight import files, kit, ngspice
 from fanlight.errors import InputError
 from fanlight.integrator import model, sizer
 from fanlight.integrator.model import NODES
@@ -20,9 +20,9 @@ SETTINGS_FF = (150, 300, 600)
 
 @pytest.fixture(scope="module")
 def inputs(root):
-    return sizer.read_inputs(root / "inputs" / "settings.toml", root / "inputs" / "resonator.toml",
-                             root / "signoff" / "frontend.limits.toml", root / "inputs" / "parasitics.toml",
-                             root / "build" / "gmid")
+    return sizer.read_inputs(root / files.SETTINGS, root / files.RESONATOR,
+                             root / files.LIMITS, root / files.PARASITICS,
+                             root / files.TABLES)
 
 
 @pytest.fixture(scope="module")
@@ -34,7 +34,7 @@ def evaluation(inputs):
 
 @pytest.fixture(scope="module")
 def rows(root):
-    return read_limits(root / "signoff" / "frontend.limits.toml")[1]
+    return read_limits(root / files.LIMITS)[1]
 
 
 def cascode_passes(evaluation):
@@ -63,8 +63,7 @@ def test_level_terms_against_hand_figures(inputs, evaluation, switches_at_tt, se
 
     # at the typical CAP corner a group is exactly its extracted capacitance
     cf = conditions.bank[f"c{setting:g}_ff"] * 1e-15
-    carea, cperi = kit.mim_constants("cap_typ")
-    caz = carea * design["caz"][0] ** 2 + 4 * cperi * design["caz"][0]
+    caz = kit.mim(design["caz"][0], *kit.mim_constants("cap_typ"))
     current = conditions.drive_v / conditions.rm_ohm
     reset, autozero, hold = (switches_at_tt[name] for name in ("reset", "autozero", "hold"))
     reset_w, hold_w = design["reset_w"][0], design["hold_w"][0]
@@ -97,7 +96,7 @@ def test_cascode_saturation_against_ngspice(inputs, evaluation, tmp_path):
     # out at vref, the cascode's gate on vref and its source on M1's drain, as the model biases it
     deck = "\n".join([
         "nmos cascode saturation voltage",
-        f".lib {kit.models() / 'cornerMOShv.lib'} mos_tt",
+        *kit.model_lines("tt"),
         ".temp 27",
         f"xn d g s 0 sg13_hv_nmos w={width:g}u l={length:g}u ng=1",
         f"vd d 0 {conditions.vref_v:.6f}", f"vg g 0 {gate:.6f}", f"vs s 0 {source:.6f}",
@@ -180,15 +179,15 @@ def test_margins_without_a_row_name_it(rows, missing):
 
 
 def test_limits_without_a_constrained_row_name_the_file(root, tmp_path):
-    text = (root / "signoff" / "frontend.limits.toml").read_text()
+    text = (root / files.LIMITS).read_text()
     blocks = text.split("[[spec]]")
     kept = [block for block in blocks if not block.lstrip().startswith('name = "idd"\n')]
     assert len(kept) == len(blocks) - 1
     limits = tmp_path / "frontend.limits.toml"
     limits.write_text("[[spec]]".join(kept))
     with pytest.raises(InputError) as caught:
-        sizer.read_inputs(root / "inputs" / "settings.toml", root / "inputs" / "resonator.toml", limits,
-                          root / "inputs" / "parasitics.toml", root / "build" / "gmid")
+        sizer.read_inputs(root / files.SETTINGS, root / files.RESONATOR, limits,
+                          root / files.PARASITICS, root / files.TABLES)
     assert caught.value.path == str(limits) and caught.value.key == "idd"
 
 

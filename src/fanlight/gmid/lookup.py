@@ -6,7 +6,9 @@ from pathlib import Path
 import numpy as np
 from scipy.interpolate import RegularGridInterpolator
 
-from fanlight.gmid.tables import QUANTITIES, TableError
+from fanlight.files import TABLES
+from fanlight.gmid.tables import QUANTITIES, TableError, table_file
+from fanlight.names import table_name
 
 LOGARITHMIC = {"ids", "gm", "gds", "gmb", "cgg", "sid", "sfl"}
 FLOOR = 1e-30
@@ -47,6 +49,17 @@ def load(path):
     if table["values"].shape != expected:
         raise TableError(f"{path}: values of shape {table['values'].shape}, expected {expected}")
     return table
+
+
+def derive(result, width):
+    """Adds ID/W, gm/ID and fT to a lookup's answer, each where the quantities it takes are there."""
+    if "ids" in result:
+        result["id_per_um"] = result["ids"] / width
+    if {"ids", "gm"} <= set(result):
+        result["gmid"] = result["gm"] / result["ids"]
+    if {"gm", "cgg"} <= set(result):
+        result["ft"] = result["gm"] / (2 * np.pi * result["cgg"])
+    return result
 
 
 def check_range(name, value, axis):
@@ -208,15 +221,15 @@ def numbers(name, value):
 class Tables:
     """Tables of several corners on one grid, queried together."""
 
-    def __init__(self, names, folder="build/gmid"):
+    def __init__(self, names, folder=TABLES):
         if not names:
             raise TableError("no table was named")
         self.names = list(names)
-        paths = [Path(folder) / f"{name}.npz" for name in self.names]
+        paths = [table_file(folder, name) for name in self.names]
         self.tables = [load(path) for path in paths]
         first = self.tables[0]
         for name, path, table in zip(self.names, paths, self.tables):
-            stored = f"{table['process']}_{table['temperature']}"
+            stored = table_name(table["process"], table["temperature"])
             if stored != name:
                 raise TableError(f"{path}: holds {stored}, not {name}")
             for key in ("devices", "lengths_um", "source_bulk_v", "drain_v", "gate_v", "width_um"):
@@ -246,6 +259,10 @@ class Tables:
                 values = np.log(np.maximum(np.abs(values), FLOOR))
             self.interpolators[key] = RegularGridInterpolator(self.axes, values, bounds_error=True)
         return self.interpolators[key]
+
+    def clip(self, vds, vsb):
+        """VDS and VSB held to the grid, for estimates that may stray past its edges."""
+        return np.clip(vds, self.drain.min(), self.drain.max()), np.clip(vsb, self.bulk.min(), self.bulk.max())
 
     def check(self, l_um, vsb, vds, vgs=None):
         check_range("L (um)", l_um, self.lengths)
@@ -282,14 +299,14 @@ class Tables:
         index = min(max(index, 0), len(axis) - 2)
         low, high = axis[index], axis[index + 1]
         share = (value - low) / (high - low)
-        if share < 1e-12:
+        if share < SNAP:
             return [(index, 1.0)]
-        if share > 1 - 1e-12:
+        if share > 1 - SNAP:
             return [(index + 1, 1.0)]
         return [(index, 1 - share), (index + 1, share)]
 
     def quadratic(self, axis, value):
-        exact = np.flatnonzero(np.abs(axis - value) < 1e-12)
+        exact = np.flatnonzero(np.abs(axis - value) < SNAP)
         if exact.size:
             return [(int(exact[0]), 1.0)]
         nearest = int(np.argmin(np.abs(axis - value)))
@@ -359,11 +376,7 @@ class Tables:
                         blended[quantity] = blended.get(quantity, 0.0) + length_weight * bulk_weight * term
             for quantity, value in blended.items():
                 result.setdefault(quantity, []).append(np.exp(value) if quantity in LOGARITHMIC else value)
-        result = {quantity: np.array(values) for quantity, values in result.items()}
-        result["id_per_um"] = result["ids"] / self.width
-        result["gmid"] = result["gm"] / result["ids"]
-        result["ft"] = result["gm"] / (2 * np.pi * result["cgg"])
-        return result
+        return derive({quantity: np.array(values) for quantity, values in result.items()}, self.width)
 
     def by_gmid(self, device, gmid, l_um, vds, vsb):
         if not gmid > 0:
@@ -579,13 +592,7 @@ class Tables:
         shape = ((len(self.tables),) + shape) if corner is None else shape
         result = {quantity: values[index].reshape(shape) for index, quantity in enumerate(quantities)}
         result["vgs"] = vgs.reshape(shape)
-        if "ids" in result:
-            result["id_per_um"] = result["ids"] / self.width
-        if {"ids", "gm"} <= set(result):
-            result["gmid"] = result["gm"] / result["ids"]
-        if {"gm", "cgg"} <= set(result):
-            result["ft"] = result["gm"] / (2 * np.pi * result["cgg"])
-        return result
+        return derive(result, self.width)
 
     def by_gmid_vector(self, device, gmid, l_um, vds, vsb, corner=None, quantities=QUANTITIES):
         """The quantities and VGS at each point of arrays that broadcast together with corner, which holds indices

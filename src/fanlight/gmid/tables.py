@@ -8,7 +8,8 @@ import numpy as np
 
 from fanlight import kit, ngspice
 from fanlight.errors import InputError
-from fanlight.names import PROCESSES, TEMPERATURES
+from fanlight.files import TABLES
+from fanlight.names import PROCESSES, TEMPERATURES, table_name, table_names
 
 DEVICES = ("nmos", "pmos")
 WIDTH_UM = 10.0
@@ -37,8 +38,8 @@ def points_per_table():
     return len(DEVICES) * len(LENGTHS_UM) * len(SOURCE_BULK_V) * len(drain_axis()) * len(gate_axis())
 
 
-def name(process, temperature):
-    return f"{process}_{temperature}"
+def table_file(folder, name):
+    return Path(folder) / f"{name}.npz"
 
 
 def instance(device):
@@ -49,7 +50,7 @@ def deck(process, temperature):
     vectors = " ".join(f"{instance(device)}[{quantity}]" for device in DEVICES for quantity in QUANTITIES)
     lines = [
         f"gm/id table of sg13_hv_nmos and sg13_hv_pmos, {process}, {temperature} C",
-        f".lib {kit.models() / 'cornerMOShv.lib'} mos_{process}",
+        *kit.model_lines(process),
         f".temp {temperature}",
         f"xn dn gn 0 bn sg13_hv_nmos w={WIDTH_UM:g}u l=1u ng=1",
         f"xp dp gp 0 bp sg13_hv_pmos w={WIDTH_UM:g}u l=1u ng=1",
@@ -103,8 +104,8 @@ def build(process, temperature, out_dir, binary="ngspice", scratch=None):
         raise TableError(f"temperature {temperature!r} is not one of {', '.join(map(str, TEMPERATURES))}")
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
-    target = out_dir / f"{name(process, temperature)}.npz"
-    folder = Path(tempfile.mkdtemp(prefix=f"gmid-{name(process, temperature)}-", dir=scratch))
+    target = table_file(out_dir, table_name(process, temperature))
+    folder = Path(tempfile.mkdtemp(prefix=f"gmid-{target.stem}-", dir=scratch))
     try:
         try:
             output, seconds = ngspice.execute(deck(process, temperature), folder, binary=binary)
@@ -136,20 +137,18 @@ def build(process, temperature, out_dir, binary="ngspice", scratch=None):
 
 
 def parse_name(text):
-    process, _, temperature = text.partition("_")
-    try:
-        value = int(temperature)
-    except ValueError:
-        raise TableError(f"{text!r} is not a table name such as tt_27") from None
-    if process not in PROCESSES or value not in TEMPERATURES:
-        raise TableError(f"{text!r} is not one of the tables, {PROCESSES} at {TEMPERATURES} C")
-    return process, value
+    """The process and temperature of a table's name, tt_27 say."""
+    for process in PROCESSES:
+        for temperature in TEMPERATURES:
+            if table_name(process, temperature) == text:
+                return process, temperature
+    raise TableError(f"{text!r} is not the name of a table; the tables are {', '.join(table_names())}")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="gm/ID table of the hv devices at one process and temperature")
     parser.add_argument("table", help="PROCESS_TEMP, for example tt_27")
-    parser.add_argument("--out", default="build/gmid")
+    parser.add_argument("--out", default=TABLES)
     args = parser.parse_args(argv)
     try:
         target, seconds = build(*parse_name(args.table), args.out)
