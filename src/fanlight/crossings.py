@@ -12,7 +12,7 @@ import time
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
-from fanlight import kit, ngspice
+from fanlight import files, kit, ngspice
 from fanlight.errors import InputError
 from fanlight.decks import IBIAS, bench_cells, deck, deck_lines
 from fanlight.files import write_text
@@ -367,7 +367,7 @@ def values_text(results):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="the shortest benches at every crossing of the ranges")
-    parser.add_argument("--config", default="signoff/frontend.toml")
+    parser.add_argument("--config", default=files.CONFIG)
     parser.add_argument("--out", default="doc/crossings.rst")
     parser.add_argument("--jobs", type=int, default=1)
     parser.add_argument("--run-dir", default="build/crossings")

@@ -74,13 +74,12 @@ def bench_cells(path, name, lines, library, netlist_of):
 
 
 def header(crossing):
-    folder = kit.models()
     # the kit has diode corners at tt, ss and ff only, so the skewed processes take dio_tt as signoff does
     diode = crossing.process if crossing.process in ("ss", "ff") else "tt"
     sections = {"MOSlv": f"mos_{crossing.process}", "MOShv": f"mos_{crossing.process}", "RES": "res_typ",
                 "CAP": f"cap_{crossing.cap}", "HBT": "hbt_typ", "DIO": f"dio_{diode}"}
-    lines = [f".lib {folder}/corner{name}.lib {section}" for name, section in sections.items()]
-    lines += [f".include {folder}/sg13g2_bondpad.lib", ".option seed=1 ", f".temp {crossing.temp}",
+    lines = [kit.corner_line(name, section) for name, section in sections.items()]
+    lines += [f".include {kit.models() / 'sg13g2_bondpad.lib'}", ".option seed=1 ", f".temp {crossing.temp}",
               f".param vdd={crossing.vdd}"]
     return "\n".join(lines) + "\n"
 

@@ -1,6 +1,7 @@
 import math
 from dataclasses import dataclass
 
+from fanlight import files
 from fanlight.errors import InputError
 from fanlight.inputs import read_toml
 from fanlight.names import CAP_CORNERS, PROCESSES, TEMPERATURES, table_name
@@ -73,7 +74,7 @@ def read_row(path, index, table):
                bool(table.get("stretch", False)))
 
 
-def read_limits(path="signoff/frontend.limits.toml"):
+def read_limits(path=files.LIMITS):
     """The corners and rows of a locked limits file, as signoff reads them."""
     table = read_toml(path)
     corners = table.get("corner")

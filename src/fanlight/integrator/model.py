@@ -5,6 +5,7 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.integrate import simpson
 
+from fanlight.calibrate import TOP_FIGURE, bottom_figure, group_figure
 from fanlight.gmid.tables import QUANTITIES
 from fanlight.network import Network
 from fanlight.integrator.sizes import NMOS
@@ -79,7 +80,7 @@ def groups_at_corners(conditions):
     typical = mim(conditions.unit_side_um, constants["typ"]["carea"], constants["typ"]["cperi"])
     result = []
     for setting, units in zip(conditions.settings_ff, conditions.group_units):
-        wiring = conditions.bank[f"c{setting:g}_ff"] * 1e-15 - units * typical
+        wiring = conditions.bank[group_figure(setting)] * 1e-15 - units * typical
         result.append(units * unit + max(wiring, 0.0))
     return result
 
@@ -237,7 +238,7 @@ class Evaluation:
         """The operating point of a device, or with full false its VGS alone, for the iterations."""
         width = self.device(name, "w")
         point = self.tables.by_density_vector(kind, current / width, self.device(name, "l"),
-                                              np.clip(vds, 0.0, 3.3), np.clip(vsb, 0.0, 2.0),
+                                              *self.tables.clip(vds, vsb),
                                               corner=self.corner_index, quantities=QUANTITIES if full else ())
         if not full:
             return point
@@ -414,11 +415,11 @@ class Evaluation:
         # resonator, bank, offset storage and load
         groups = self.groups_f()
         bank = conditions.bank
-        network.capacitance("sense", "ground", conditions.cp_f + bank["top_ff"] * 1e-15)
+        network.capacitance("sense", "ground", conditions.cp_f + bank[TOP_FIGURE] * 1e-15)
         for index, (value, capacitance) in enumerate(zip(conditions.settings_ff, groups)):
             if value == setting:
                 network.capacitance("sense", "out", capacitance)
-                network.capacitance("out", "ground", bank[f"bottom{value:g}_ff"] * 1e-15)
+                network.capacitance("out", "ground", bank[bottom_figure(value)] * 1e-15)
             else:
                 network.capacitance("sense", "ground", capacitance)
         network.capacitance("gate", "sense", self.capacitor("caz"))

@@ -8,6 +8,8 @@ import tempfile
 import time
 from pathlib import Path
 
+from fanlight import files
+
 
 def count(text):
     value = int(text)
@@ -45,7 +47,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="times the integrator's sizer as a whole process")
     parser.add_argument("--runs", type=count, default=1)
     parser.add_argument("--generations", type=count, default=None, help="the search's generations, as the sizer's own")
-    parser.add_argument("--tables", default="build/gmid")
+    parser.add_argument("--tables", default=files.TABLES)
     args = parser.parse_args(argv)
 
     with tempfile.TemporaryDirectory(prefix="search_rate.") as folder:

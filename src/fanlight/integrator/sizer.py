@@ -7,8 +7,8 @@ from dataclasses import replace
 import numpy as np
 from scipy.optimize import differential_evolution
 
-from fanlight import kit
-from fanlight.calibrate import read_parasitics
+from fanlight import files, kit
+from fanlight.calibrate import TOP_FIGURE, bottom_figure, group_figure, read_parasitics
 from fanlight.errors import InputError
 from fanlight.feedback_bank.plan import plan_bank
 from fanlight.files import write_text
@@ -74,7 +74,7 @@ def read_conditions(settings_path, resonator_path, limits_path, parasitics_path)
     for name in constrained + ["idd", f"noise_{NOISE_SETTING_FF}"]:
         if name not in rows:
             raise InputError(limits_path, name, "the row the sizer constrains is not in the limits file")
-    parasitics = read_parasitics(parasitics_path)
+    parasitics = read_parasitics(parasitics_path, bank)
     constants = {}
     for cap in ("typ", "bcs", "wcs"):
         carea, cperi = kit.mim_constants(f"cap_{cap}")
@@ -196,10 +196,11 @@ def schematic_bank(conditions):
     """The conditions with the bank as its schematic has it, without the extracted wiring and parasitics, for
     predictions that the schematic-level benches can be held to."""
     carea, cperi = conditions.cap_constants["typ"]["carea"], conditions.cap_constants["typ"]["cperi"]
-    unit = carea * conditions.unit_side_um ** 2 + 4 * cperi * conditions.unit_side_um
-    bank = {f"c{value:g}_ff": units * unit * 1e15 for value, units in zip(conditions.settings_ff,
-                                                                          conditions.group_units)}
-    bank.update({f"bottom{value:g}_ff": 0.0 for value in conditions.settings_ff}, top_ff=0.0)
+    unit = kit.mim(conditions.unit_side_um, carea, cperi)
+    bank = {group_figure(value): units * unit * 1e15
+            for value, units in zip(conditions.settings_ff, conditions.group_units)}
+    bank.update({bottom_figure(value): 0.0 for value in conditions.settings_ff})
+    bank[TOP_FIGURE] = 0.0
     return replace(conditions, bank=bank)
 
 
@@ -323,7 +324,7 @@ def beta_terms(evaluation, setting, corner):
         "cf": groups[setting][CANDIDATE, corner, NOMINAL],
         "cp": conditions.cp_f,
         "unselected": sum(groups[value][CANDIDATE, corner, NOMINAL] for value in conditions.settings_ff if value != setting),
-        "bank_top": conditions.bank["top_ff"] * 1e-15,
+        "bank_top": conditions.bank[TOP_FIGURE] * 1e-15,
         "switches": switches,
         "m1_through_caz": caz * gate / (caz + gate),
     }
@@ -416,12 +417,12 @@ def bench_include(sizes, settings):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="sizes of the integrator over the locked corners")
-    parser.add_argument("--settings", default="inputs/settings.toml")
-    parser.add_argument("--resonator", default="inputs/resonator.toml")
-    parser.add_argument("--limits", default="signoff/frontend.limits.toml")
-    parser.add_argument("--parasitics", default="inputs/parasitics.toml")
-    parser.add_argument("--tables", default="build/gmid")
-    parser.add_argument("--out", default="build/sizing/integrator.json")
+    parser.add_argument("--settings", default=files.SETTINGS)
+    parser.add_argument("--resonator", default=files.RESONATOR)
+    parser.add_argument("--limits", default=files.LIMITS)
+    parser.add_argument("--parasitics", default=files.PARASITICS)
+    parser.add_argument("--tables", default=files.TABLES)
+    parser.add_argument("--out", default=files.SIZES)
     parser.add_argument("--bench", default="build/benches/integrator.inc")
     parser.add_argument("--generations", type=int, default=GENERATIONS)
     args = parser.parse_args(argv)

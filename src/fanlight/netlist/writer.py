@@ -6,6 +6,7 @@ from pathlib import Path
 import jinja2
 
 from fanlight.errors import InputError
+from fanlight import files
 from fanlight.files import write_text
 from fanlight.names import check_block
 
@@ -30,7 +31,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m fanlight.netlist",
                                      description="the simulation and LVS views of a block")
     parser.add_argument("block", help="for example feedback_bank")
-    parser.add_argument("--settings", default="inputs/settings.toml")
+    parser.add_argument("--settings", default=files.SETTINGS)
     parser.add_argument("--sizes", help="the sizing JSON of a sized block, for example build/sizing/integrator.json")
     parser.add_argument("--out", default="build/netlist")
     args = parser.parse_args(argv)
