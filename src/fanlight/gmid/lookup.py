@@ -157,16 +157,14 @@ def corner_curves(values, label, axes):
     refuse(label, ~flat & np.any(steps <= 0, axis=-1), axes, "has a current that does not rise with VGS")
 
     # gm/ID peaks
-    # the pmos gm turns negative in leakage at low VGS, where |gm|/ID can top the true peak, so a curve is
-    # searched only where gm is positive or zero
+    # the pmos gm turns negative in leakage at low VGS, where |gm|/ID can top the true peak, so it is left out
     valid = values[..., QUANTITIES.index("gm")] >= 0
     refuse(label, ~np.any(valid, axis=-1), axes, "has no positive gm")
     refuse(label, np.any(np.diff(valid.astype(np.int8), axis=-1) < 0, axis=-1), axes,
            "has a negative gm above a positive one")
     first = np.argmax(valid, axis=-1)
     peaks = np.argmax(np.where(valid, gmid, -np.inf), axis=-1)
-    # a constant curve, the currentless one at VDS 0, takes the peak of the next, since its blend with that
-    # curve peaks where the next one does
+    # the currentless curve at VDS 0 takes the peak of the next, where their blend peaks
     constant = np.all(gmid == gmid[..., :1], axis=-1)
     for drain in range(constant.shape[-1] - 2, -1, -1):
         peaks[..., drain] = np.where(constant[..., drain], peaks[..., drain + 1], peaks[..., drain])
@@ -175,8 +173,7 @@ def corner_curves(values, label, axes):
     bad = np.any(rising & (steps <= 0), axis=-1) | np.any((nodes >= peaks[..., None]) & (steps > 0), axis=-1)
     refuse(label, ~constant & bad, axes, "has more than one gm/ID peak")
 
-    # neighbours in VDS
-    # with peaks at most one gate node apart a blend of two curves peaks at one of the two and falls beyond it
+    # neighbours in VDS, whose blend peaks at one of the two when their peaks are one gate node apart
     lower, upper = peaks[..., :-1], peaks[..., 1:]
     bad = (np.abs(upper - lower) > 1) | (lower < first[..., 1:]) | (upper < first[..., :-1])
     refuse(label, np.pad(bad, [(0, 0), (0, 0), (0, 1)]), axes, "peaks in gm/ID far from the curve at the next VDS")
@@ -198,8 +195,7 @@ def prepare_curves(tables, labels, axes):
         parts.append(part)
     density, gmid, peaks, flat = (np.concatenate(arrays) for arrays in zip(*parts))
 
-    # search windows
-    # the level range leaves out the currentless curves at VDS 0, which would double it
+    # search windows, without the currentless curves, which would double the level range
     ranged = ~flat
     return Curves(
         block=block,
@@ -333,9 +329,8 @@ class Tables:
         ids = np.maximum(self.evaluate(corner, device, "ids", points), FLOOR)
         gm = self.evaluate(corner, device, "gm", points)
         if kind == "gmid":
-            # search on log gm/ID, which the log interpolation of gm and ID makes linear between gate nodes,
-            # as a linear search missed the target by up to 0.2 %; the logarithm drops the sign of gm, which
-            # turns negative in the pmos leakage at low VGS, so the stored sign keeps the search out of there
+            # log gm/ID is linear between gate nodes, where gm/ID itself missed by up to 0.2 %; the stored sign
+            # keeps the search out of the pmos leakage, where gm turns negative
             measure = np.where(self.raw_gm(corner, device, length, bulk, vds) > 0, np.log(gm / ids), -np.inf)
             start = int(np.argmax(measure))
             rising = np.diff(measure[start:]) > 0
