@@ -26,3 +26,12 @@ def write_settings(folder, **changes):
     path = Path(folder) / "settings.toml"
     path.write_text("".join(f"{key} = {value}\n" for key, value in values.items() if value is not None))
     return path
+
+
+@pytest.fixture(scope="session")
+def sizer_inputs(root):
+    """The integrator sizer's conditions, tables, rows, trim twins and their references on the default inputs."""
+    from fanlight import files
+    from fanlight.integrator import sizer
+    return sizer.read_inputs(root / files.SETTINGS, root / files.RESONATOR, root / files.LIMITS, root / files.PARASITICS,
+                             root / files.TABLES)

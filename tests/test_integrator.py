@@ -117,14 +117,7 @@ def test_bad_sizes_name_file_and_key(tmp_path, edit, key):
 def test_device_sizes_at_the_kit_rules(tmp_path, device, field, rule, step, kept):
     table = good_sizes()
     table["devices"][device][field] = kit.rule(rule) + step
-    path = tmp_path / "integrator.json"
-    path.write_text(json.dumps(table))
-    if kept:
-        read_sizes(path)
-        return
-    with pytest.raises(InputError) as caught:
-        read_sizes(path)
-    assert caught.value.key == f"devices.{device}.{field}"
+    expect_read(tmp_path, table, kept, f"devices.{device}.{field}")
 
 
 @pytest.mark.parametrize("name", CAPACITORS)
@@ -132,6 +125,10 @@ def test_device_sizes_at_the_kit_rules(tmp_path, device, field, rule, step, kept
 def test_capacitor_sides_at_the_kit_rule(tmp_path, name, step, kept):
     table = good_sizes()
     table["capacitors"][name] = kit.rule("Mim_a") + step
+    expect_read(tmp_path, table, kept, f"capacitors.{name}")
+
+
+def expect_read(tmp_path, table, kept, key):
     path = tmp_path / "integrator.json"
     path.write_text(json.dumps(table))
     if kept:
@@ -139,7 +136,7 @@ def test_capacitor_sides_at_the_kit_rule(tmp_path, name, step, kept):
         return
     with pytest.raises(InputError) as caught:
         read_sizes(path)
-    assert caught.value.key == f"capacitors.{name}"
+    assert caught.value.key == key
 
 
 def test_sizes_without_the_kit(tmp_path, monkeypatch):

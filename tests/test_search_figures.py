@@ -1,7 +1,6 @@
 import numpy as np
 import pytest
 
-from fanlight import files
 from fanlight.gmid.tables import QUANTITIES
 from fanlight.integrator import model, sizer
 from fanlight.integrator.model import Evaluation
@@ -13,10 +12,8 @@ VECTORS = np.array([[8.53851802, 5.0, 0.45828492, 133.99483587, 49.73503105, 297
 
 
 @pytest.fixture(scope="module")
-def inputs(root):
-    return sizer.read_inputs(root / files.SETTINGS, root / files.RESONATOR,
-                             root / files.LIMITS, root / files.PARASITICS,
-                             root / files.TABLES)
+def inputs(sizer_inputs):
+    return sizer_inputs
 
 
 @pytest.fixture(scope="module")

@@ -19,10 +19,8 @@ SETTINGS_FF = (150, 300, 600)
 
 
 @pytest.fixture(scope="module")
-def inputs(root):
-    return sizer.read_inputs(root / files.SETTINGS, root / files.RESONATOR,
-                             root / files.LIMITS, root / files.PARASITICS,
-                             root / files.TABLES)
+def inputs(sizer_inputs):
+    return sizer_inputs
 
 
 @pytest.fixture(scope="module")
