@@ -12,13 +12,8 @@ VECTORS = np.array([[8.53851802, 5.0, 0.45828492, 133.99483587, 49.73503105, 297
 
 
 @pytest.fixture(scope="module")
-def inputs(sizer_inputs):
-    return sizer_inputs
-
-
-@pytest.fixture(scope="module")
-def evaluation(inputs):
-    conditions, tables, _, _, _ = inputs
+def evaluation(sizer_inputs):
+    conditions, tables, _, _, _ = sizer_inputs
     return Evaluation(tables, conditions, sizer.design_of(VECTORS), sizer.SCALES)
 
 
@@ -57,8 +52,8 @@ def test_a_return_ratio_that_never_crosses_gives_no_margin(evaluation, monkeypat
     assert np.all(np.isnan(margins)) and np.all(np.isnan(crossovers))
 
 
-def test_one_scale_sliced_equals_one_scale_evaluated(inputs, evaluation):
-    conditions, tables, _, _, _ = inputs
+def test_one_scale_sliced_equals_one_scale_evaluated(sizer_inputs, evaluation):
+    conditions, tables, _, _, _ = sizer_inputs
     sliced = evaluation.at_scale(1.0)
     fresh = Evaluation(tables, conditions, sizer.design_of(VECTORS), (1.0,))
     assert sliced.shape == fresh.shape
@@ -92,8 +87,8 @@ def test_each_state_and_setting_builds_its_own_network(evaluation):
     assert np.array_equal(evaluation.network("integrate", 150).conductances, integrate)
 
 
-def test_the_iterations_lookup_gives_the_full_lookups_vgs(inputs):
-    _, tables, _, _, _ = inputs
+def test_the_iterations_lookup_gives_the_full_lookups_vgs(sizer_inputs):
+    _, tables, _, _, _ = sizer_inputs
     density, length = np.array([1e-7, 2e-6]), np.array([0.5, 1.5])
     full = tables.by_density_vector("pmos", density, length, 0.9, 0.3, corner=np.array([0, 1]))
     bare = tables.by_density_vector("pmos", density, length, 0.9, 0.3, corner=np.array([0, 1]), quantities=())

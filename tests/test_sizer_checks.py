@@ -19,13 +19,8 @@ SETTINGS_FF = (150, 300, 600)
 
 
 @pytest.fixture(scope="module")
-def inputs(sizer_inputs):
-    return sizer_inputs
-
-
-@pytest.fixture(scope="module")
-def evaluation(inputs):
-    conditions, tables, _, _, _ = inputs
+def evaluation(sizer_inputs):
+    conditions, tables, _, _, _ = sizer_inputs
     assert conditions.corners[0].name == "tt" and conditions.settings_ff == SETTINGS_FF
     return model.Evaluation(tables, conditions, sizer.design_of(VECTOR))
 
@@ -45,16 +40,16 @@ def cascode_passes(evaluation):
 # level budget
 
 @pytest.fixture(scope="module")
-def switches_at_tt(inputs):
-    conditions, tables, _, _, _ = inputs
+def switches_at_tt(sizer_inputs):
+    conditions, tables, _, _, _ = sizer_inputs
     lengths = {**sizer.SEARCHED, "autozero": sizer.FIXED["autozero"][1]}
     figures = model.switch_figures(tables, conditions.corners[:1], conditions.vref_v, lengths)
     return {name: per_corner["tt"] for name, per_corner in figures.items()}
 
 
 @pytest.mark.parametrize("setting", SETTINGS_FF)
-def test_level_terms_against_hand_figures(inputs, evaluation, switches_at_tt, setting):
-    conditions = inputs[0]
+def test_level_terms_against_hand_figures(sizer_inputs, evaluation, switches_at_tt, setting):
+    conditions = sizer_inputs[0]
     design = evaluation.design
     terms, slope = evaluation.level_terms(setting)
     terms = {name: value[TT] for name, value in terms.items()}
@@ -81,8 +76,8 @@ def test_level_terms_against_hand_figures(inputs, evaluation, switches_at_tt, se
 
 # headroom
 
-def test_cascode_saturation_against_ngspice(inputs, evaluation, tmp_path):
-    conditions = inputs[0]
+def test_cascode_saturation_against_ngspice(sizer_inputs, evaluation, tmp_path):
+    conditions = sizer_inputs[0]
     design = evaluation.design
     cascode = evaluation.cascoden
     source = evaluation.drain1[TT]
@@ -113,8 +108,8 @@ def test_cascode_saturation_against_ngspice(inputs, evaluation, tmp_path):
 
 
 @pytest.mark.parametrize("first, second", [(0.21, 0.13), (0.13, 0.21)])
-def test_headroom_takes_the_least_device_in_either_order(monkeypatch, inputs, evaluation, first, second):
-    conditions, tables, _, twins, references = inputs
+def test_headroom_takes_the_least_device_in_either_order(monkeypatch, sizer_inputs, evaluation, first, second):
+    conditions, tables, _, twins, references = sizer_inputs
 
     def headroom(self):
         values = {"m1": first, "cascoden": second, "load": 0.4, "cascodep": 0.5}
@@ -193,8 +188,8 @@ def test_limits_without_a_constrained_row_name_the_file(root, tmp_path):
 
 @pytest.mark.parametrize("order", [(61.0, 72.0, 83.0), (83.0, 72.0, 61.0)])
 @pytest.mark.parametrize("detail", [False, True])
-def test_phase_takes_the_least_setting_in_either_order(monkeypatch, inputs, evaluation, order, detail):
-    conditions, tables, _, twins, references = inputs
+def test_phase_takes_the_least_setting_in_either_order(monkeypatch, sizer_inputs, evaluation, order, detail):
+    conditions, tables, _, twins, references = sizer_inputs
     margins = dict(zip(SETTINGS_FF, order))
 
     def phase_margins(self, pairs):
@@ -234,8 +229,8 @@ def test_unity_gain_return_ratio_against_a_hand_figure(evaluation, state, settin
 
 # supply rejection
 
-def test_load_current_share_against_a_hand_figure(inputs, evaluation):
-    conditions = inputs[0]
+def test_load_current_share_against_a_hand_figure(sizer_inputs, evaluation):
+    conditions = sizer_inputs[0]
     omega = 2 * math.pi * conditions.fres_hz
     _, terms = evaluation.supply_rejection(detail=True)
     load, diode, cascode = evaluation.load, evaluation.diode, evaluation.cascodep
@@ -311,8 +306,8 @@ def test_bank_switch_channel_against_the_oxide(evaluation, name, device):
     assert 0.6 < channel / (oxide_capacitance(device) * width * length) < 1.2
 
 
-def test_switch_figures_follow_the_width(inputs, evaluation):
-    conditions, tables, _, _, _ = inputs
+def test_switch_figures_follow_the_width(sizer_inputs, evaluation):
+    conditions, tables, _, _, _ = sizer_inputs
     design = dict(evaluation.design)
     for name in ("bank_n", "bank_p", "reset", "hold"):
         design[f"{name}_w"] = np.array([3.0])
