@@ -107,7 +107,7 @@ def test_larger_bank_places():
     assert placement.inner * placement.inner >= 60
 
 
-# sizes by hand: the smallest even square of at least the units, which the groups fill in whole sets of
+# expected sizes: the smallest even square of at least the units, which the groups fill in whole sets of
 # mirrored places, and a ring of dummies around it
 @pytest.mark.parametrize("cf_ff, size, dummies", [
     ("[150]", 4, 12),
