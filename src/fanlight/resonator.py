@@ -78,6 +78,8 @@ def include_text(resonator):
         f".param resonator_fres = {number(resonator.fres_hz)}\n"
         f".param resonator_q = {number(resonator.q)}\n"
         f".param resonator_cp = {number(resonator.cp_f)}\n"
+        f".param resonator_rm = {number(resonator.rm_ohm)} resonator_lm = {number(resonator.lm_h)} "
+        f"resonator_cm = {number(resonator.cm_f)}\n"
         ".subckt resonator drive sense\n"
         f"rm drive motional1 {number(resonator.rm_ohm)}\n"
         f"cm motional1 motional2 {number(resonator.cm_f)}\n"

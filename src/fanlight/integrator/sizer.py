@@ -409,10 +409,20 @@ def report(result, conditions, rows, worst):
     return "\n".join(lines) + "\n"
 
 
-def bench_include(sizes, settings):
+def bench_include(sizes, settings, conditions):
+    """The bias of the benches, the drive, and each group's capacitance at CAP typ with its MIM area, from which
+    the ringdown bench takes Cf at the run's own CAP corner."""
+    carea, cperi = conditions.cap_constants["typ"]["carea"], conditions.cap_constants["typ"]["cperi"]
+    groups = []
+    for value, units in zip(conditions.settings_ff, conditions.group_units):
+        area = units * conditions.unit_side_um ** 2
+        groups.append(f".param integrator_cf{value:g} = {units * kit.mim(conditions.unit_side_um, carea, cperi):.6g} "
+                      f"integrator_area{value:g} = {area:.6g}\n")
     return (f"* written by {COMMAND}; generated, do not edit\n"
             f".param integrator_ibias = {sizes['ibias_ua'] * 1e-6:.6g} integrator_vref = {settings.vref_v:g} "
-            f"integrator_load = {settings.load_pf * 1e-12:.6g} integrator_port = {settings.bias_port_ff * 1e-15:.6g}\n")
+            f"integrator_load = {settings.load_pf * 1e-12:.6g} integrator_port = {settings.bias_port_ff * 1e-15:.6g}\n"
+            f".param integrator_drive = {settings.drive_mv * 1e-3:g} integrator_carea_typ = {carea:.6g}\n"
+            + "".join(groups))
 
 
 def main(argv=None):
@@ -462,7 +472,7 @@ def main(argv=None):
         print(f"warning: {line}", file=sys.stderr)
     settings = read_settings(args.settings)
     write_text(args.out, json.dumps(document, indent=1) + "\n")
-    write_text(args.bench, bench_include(sizes, settings))
+    write_text(args.bench, bench_include(sizes, settings, conditions))
     return 0
 
 
