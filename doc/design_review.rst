@@ -7,7 +7,8 @@ later by reading the plan and the specification, and each was run in the shortes
 one could be run. The rules that those cases add to the plan were then given to a reviewer who had only the
 specification, the plan and the two rules, and its findings are R-1 to R-5. The findings RS-1 to RS-5 concern the
 release scheme and changed the level model and the order of release schemes. A reviewer of the integrator at
-schematic level gave I-1 to I-5. Where nothing covers a finding yet, the entry says so and names the part that
+schematic level gave I-1 to I-5, and the review of the ring-down plan gave RL-1 to RL-5, of which RL-1 to RL-4
+are answered with the bench that measures the level. Where nothing covers a finding yet, the entry says so and names the part that
 will, and signoff/pending holds that part. The last section records the release schemes, level models, circuits
 and sizings that the present design replaced.
 
@@ -307,6 +308,46 @@ findings and what was done:
      - low
      - The datasheet states the drift of td that the level allows.
      - Nothing yet. The datasheet is not written; signoff/pending holds it.
+
+Ring-down at schematic level
+----------------------------
+
+The ringdown bench (Integrator, Ring-down bench) now measures the level at every locked corner. What covers the
+findings that waited for it:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 92
+
+   * - id
+     - covered by
+   * - DR-1
+     - The bench releases at a drive zero crossing plus a quarter period plus the trimmed td, and the level rows
+       are measured at every corner (signoff, level_150, level_300, level_600).
+   * - RS-1
+     - The bench's levels include the switch's resistance and the charge that sense carries at release. The
+       terms are not yet compared one at a time (signoff/pending, unbuilt:case:release_charge).
+   * - RS-2
+     - Scheme 2 runs in the bench: the code is searched at 3.3 V and 27 C and held at the corner. It meets
+       level_300, level_600 and the Monte Carlo rows at tt and misses level_150 at ff_cbcs_2v97_85c by 0.02 mV.
+   * - RS-3
+     - The bench releases from the drive's zero crossing, not from the simulated current peak. The excitation
+       itself, with its Cp R_hold lag, is not simulated: the bench starts from the ideal state at the stop.
+   * - I-2 to I-4
+     - Their terms are inside the measured levels. The sizer's unsigned budget predicted 13.65 mV at worst, and
+       the bench measured 15.02 mV at ff_cbcs_2v97_85c, a corner where the budget gave less.
+   * - RL-1
+     - Not as planned: the level must be taken two decay times after the release, so a run costs about 9 s of
+       CPU, not 4 s (signoff/pending, unbuilt:check:ringdown_cost).
+   * - RL-2
+     - A probe of the ring-down at the 2.97 V corners (Integrator, Limits of this revision) found the clipping
+       worth under 1 mV of level, so the swing stays a warning and the bias is kept.
+   * - RL-3
+     - ``option temp`` is set after the last ``reset`` of each trim run, and tests/test_ringdown.py checks the
+       trim's bias witness at ss_cwcs_2v97_85c.
+   * - RL-4
+     - The turn-off is inside the measured levels. The sizer's model of it is unchanged, and no term is checked
+       against the bench yet.
 
 Earlier attempts
 ----------------

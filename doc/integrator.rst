@@ -214,9 +214,71 @@ revision (build/sizing/integrator.report). The budget at 150 fF is 13.65 mV at w
 budget inside 13 mV. It took a hold switch of 297.8 um, near its 300 um bound, and did not bring the supply
 current down further, because the level's shortfall outweighs the current in its objective.
 
-The sum of absolute drifts is conservative, because the resistance and injection terms can drift in opposite
-senses with temperature. These figures are predictions only. The ringdown bench is not built, mismatch is left
-out, and the level rows stay open in signoff/pending.
+The sum of absolute drifts is conservative where the resistance and injection terms drift in opposite senses,
+but it is not a bound: the ringdown bench measures more than the budget at ff_cbcs_2v97_85c (below). The budget
+is unsigned, so ``make compare`` cannot hold it to the bench yet, and mismatch is left out of it.
+
+Ring-down bench
+~~~~~~~~~~~~~~~
+
+benches/ringdown.sp runs the ring-down at schematic level. The motional arm of the resonator (Rm, Lm and Cm from
+benches/resonator.inc) sits on sense beside Cp, and the drive stops at a rising zero crossing, where Lm carries no
+current and Cm holds its swing I0/(w Cm). That swing is stepped in series with Cm at the stop, because an element's
+initial condition holds only with uic, which would lose the amplifier's operating point, so the build-up of the
+excitation is not simulated. The phase controls are sources at the supply's level with a 1 ns edge:
+
+============  ================================================================================
+time          event
+============  ================================================================================
+0             operating point in auto-zero, with the hold switch on and the reset off
+200 ns        auto-zero ends
+300 ns        the reset closes, so the OTA is in unity gain
+500 ns        the drive stops at 0 V and the hold switch opens
++ T/4 + td    the reset opens at the peak of the motional current, plus the trimmed delay td
+============  ================================================================================
+
+The level is the mean of out over the last ten whole cycles of a run that lasts two decay times (2 x 2 Lm/Rm)
+and ten cycles past the release, less vref and less the charge that the motional current still delivers after
+each point of that window, divided by Cf. That charge comes from the current's running integral and, past the end
+of the run, from the decay's own tail (2 a i + di/dt)/(a^2 + w^2), with a = Rm/(2 Lm). A shorter window cannot serve.
+A probe of this circuit (2026-12-22, an earlier form of the bench at 200 mV and at 0 and 50 mV) found that the mean
+of sense stays shifted by up to 95 uV for about two decay times after the release, which moves out's mean by up
+to 7 mV at 150 fF in the first cycles, so a ten-cycle window after the release read -4.0 to +3.1 mV off the late
+level. A run therefore takes about 9 s of CPU at a step of T/100 against the 4 s budgeted (signoff/pending,
+unbuilt:check:ringdown_cost). tests/test_ringdown.py shows that halving the step moves the 150 fF level at tt by
+less than 1 mV.
+
+For each setting the bench first runs at 3.3 V and 27 C with td = 0, with ``option temp`` set after the last
+``reset``, because ``reset`` brings back the deck's own temperature. It prints the PTAT bias current of that run
+as a witness (8.5385 uA at 27 C, 10.19 uA at 85 C), which tests/test_ringdown.py checks at ss_cwcs_2v97_85c. The
+code is the level over I0/Cf times the 0.25 ns step, rounded, with Cf at the run's own CAP corner from the kit's
+cap_carea, and the sign that a later release raises the level. tests/test_ringdown.py holds I0/Cf to two runs at
+tt 1 ns apart within 5 %. The code is then held at the corner's supply and temperature for a second run, except
+at the trim point itself, where the level is the first run's less the code's step. The deck prints each
+setting's code, the first run's level and level_err_150_mv, level_err_300_mv and level_err_600_mv.
+
+The signoff run of this revision (2026-12-22, schematic, nominal ibias) gives, in mV:
+
+=================  =======  =======  =======  ====================
+corner             150 fF   300 fF   600 fF   codes (150/300/600)
+=================  =======  =======  =======  ====================
+tt                 +0.47    +0.09    +0.19    24, 25, 27
+ss_cwcs_2v97_85c   -12.24   -8.36    -6.97    25, 26, 27
+ss_cbcs_2v97_0c    -11.37   -5.90    -4.55    24, 25, 25
+ff_cbcs_3v63_0c    +6.25    +4.51    +3.03    23, 25, 28
+ff_cwcs_3v63_85c   +2.35    +1.96    +0.14    24, 27, 30
+ff_cbcs_2v97_85c   -15.02   -9.15    -6.85    23, 25, 28
+sf_cwcs_2v97_85c   -11.26   -8.97    -6.72    25, 25, 27
+fs_cbcs_3v63_0c    +5.73    +4.93    +3.21    23, 25, 27
+=================  =======  =======  =======  ====================
+
+level_150 fails at ff_cbcs_2v97_85c by 0.02 mV and keeps less than 3 mV at the other 2.97 V corners, which the
+row's own margin of 2 mV treats as too little once mismatch and extraction are added. The Monte Carlo rows at tt,
+30 samples each trimmed in its own deck, span -2.64 to +2.27, -1.17 to +1.35 and -0.64 to +0.54 mV at three
+sigma about their means. The level moves with
+the supply more than with temperature (-11.4 to -15.0 mV at 2.97 V, +2.3 to +6.2 mV at 3.63 V), which points at
+the reset switch, whose gate drive follows vdd. The attempts on this row are recorded in Design review record,
+Ring-down at schematic level.
 
 The circuit releases from unity gain with the hold switch already open, and the hold switch is sized for the drift
 of its delay. The release schemes and level models tried before this one are recorded in Design review record,
@@ -292,10 +354,17 @@ setting  A0 (V)  room    margin    worst corner
 =======  ======  ======  ========  ================
 
 The room is set at the high end, where the PMOS load and cascode under the stacked diode leave out at most
-1.89 V at ss_cbcs_2v97_0c and ibias x 1.1, while the low end there is at 0.84 V. Probes of earlier sizings
-suggest that the estimate is pessimistic (Design review record, Earlier attempts). The case is listed in
-signoff/pending as unbuilt:case:output_swing. tests/test_swing.py holds A0 to a hand figure and has the cases
-just past and just inside each of the two limits.
+1.89 V at ss_cbcs_2v97_0c and ibias x 1.1, while the low end there is at 0.84 V. tests/test_swing.py holds A0 to a hand figure and has the cases just past and just inside each of the
+two limits.
+
+The clipping costs the level too little to bind the swing. A probe of this circuit at 150 fF (2026-12-22, the
+ring-down from the drive stop with an ideal release, at the four 2.97 V locked corners and at tt, with runs at 0
+and 50 mV of drive beside the 200 mV one) found out swinging from 0.72 to 2.42 V. The PMOS cascode left
+saturation by up to 0.34 V at ss_cbcs_2v97_0c, and the NMOS cascode by up to 0.16 V at ff_cbcs_2v97_85c, while M1
+and the load stayed saturated. The level after the ring-down departed from the linear figure (the 0 mV level plus
+four times the step to 50 mV) by 0.56 to 0.94 mV at the 2.97 V corners against 0.69 mV at tt, where almost nothing
+clips, and the level was a smooth quadratic in the drive with no kink. Sense peaked 5.6 to 6.4 mV from its rest,
+1.4 to 2.7 % more than linear. The swing therefore stays a warning and the bias is kept as it is.
 
 The zt bench keeps only the resonator's Cp on sense, because its injected current stands for the motional
 current. With the motional arm on sense as well, Rm at fres shunts part of the current and zt reads lower. A probe
