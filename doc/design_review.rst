@@ -180,13 +180,15 @@ of C2-1 in a second simulation with the decay removed (69.6 mV at 1 mS against 7
      - high
      - The level model adds I0 Ron Csense/Cf, the injected charge and the turn-off spread of the releasing device,
        and the scheme is shown at both corners on a schematic bench before layout (Integrator, Output level).
-     - Nothing yet. The integrator's schematic ringdown bench will; unbuilt:case:release_charge holds it.
+     - The ringdown bench shows the hold scheme at every locked corner (Ring-down at schematic level, below); its
+       terms one at a time wait in unbuilt:case:release_charge.
    * - R-3
      - After full ring-down the decay term is I0/(w^2 tau Cf), 1.44 mV at 150 fF, not twice that, so a model that
        takes the factor 2 lies 1.44 mV from the bench.
      - low
      - The model uses I0/(w^2 tau Cf) with tau = 2 Lm/Rm, and the bench averages whole cycles from release.
-     - Nothing yet. The sizer's level model and the ringdown bench will.
+     - The ringdown bench takes the level two decay times after the release and subtracts the charge still to
+       come (Integrator, Ring-down bench). The sizer's budget leaves this term out, because the bench corrects for it.
    * - R-4
      - Only tt among the locked corners runs at 3.3 V and 27 C, so C2-2's search runs at a point that signoff never
        lists, and a bench cannot change {vdd} or the temperature that signoff gives it.
@@ -225,7 +227,7 @@ RS-1 to RS-5 changed the level model and the order of release schemes. They are 
        by the reset state's phase margin.
      - The sizer's level model carries both terms (src/fanlight/integrator/model.py, level_terms), and the search
        sizes the reset switch (Integrator, Sizes) with its phase margin in the reset state kept at 65 degrees or
-       more (Integrator, Sizer). No bench measures the level yet. The ringdown bench will.
+       more (Integrator, Sizer). The ringdown bench measures the level (Ring-down at schematic level, below).
    * - RS-2
      - One fixed delay with ibias +/-10 % does not fit 100 uA.
      - high
@@ -251,8 +253,7 @@ RS-1 to RS-5 changed the level model and the order of release schemes. They are 
      - medium
      - ``make crossings`` runs the ringdown at 150 fF at ibias +/-10 % and the Monte Carlo away from the trim point.
      - The sizer evaluates every row at ibias 0.9, 1 and 1.1, and ``make crossings`` runs the zt, psrr and
-       supply benches at those scales. The ringdown and its Monte Carlo are not built, so the crossings do not run
-       them yet.
+       supply benches at those scales. The crossings do not run the ringdown bench or its Monte Carlo yet.
 
 Review of the integrator at schematic level
 -------------------------------------------
@@ -286,14 +287,14 @@ findings and what was done:
      - medium
      - The injected charge is 60 % of the gate charge with overlaps over the drive, and the overlap alone for the
        rest of the edge.
-     - The level model (ON_SHARE in the sizer). No ringdown bench measures the level yet.
+     - The level model (ON_SHARE in the model) and the ringdown bench's levels (Ring-down at schematic level,
+       below).
    * - I-3
      - The offset between the auto-zero and integrate states, -2.2 to -5.0 mV on the benches, drifts by about
        1.1 to 1.9 mV from the trim point and was not in the budget.
      - medium-low
      - The budget adds the drift of that offset and of the auto-zero switch's charge over CAZ.
-     - The level model's offset and autozero terms (Integrator, Output level). No ringdown bench measures them
-       yet.
+     - The level model's offset and autozero terms (Integrator, Output level) and the ringdown bench's levels.
    * - I-4
      - The predictions lay 2 to 3 % below the schematic benches, more than the extracted parasitics on sense and
        out explain (1.1 % at 150 fF).
