@@ -280,6 +280,30 @@ the supply more than with temperature (-11.4 to -15.0 mV at 2.97 V, +2.3 to +6.2
 the reset switch, whose gate drive follows vdd. The attempts on this row are recorded in Design review record,
 Ring-down at schematic level.
 
+The sizer also gives a signed level after the trim (``level_after_trim`` in the sizes file and the report). It
+takes each term at the release on the peak of the current into sense, with the gm and switch-resistance terms
+below zero and the injection, delay and offset terms above, takes the code from the twin's level rounded to the
+step, and holds it at the corner. With the schematic bank, ``make size`` of this revision gives at 150 fF, beside
+the bench (mV):
+
+=================  =========  =======
+corner             predicted  bench
+=================  =========  =======
+tt                 +0.08      +0.47
+ss_cwcs_2v97_85c   -9.98      -12.24
+ss_cbcs_2v97_0c    -10.94     -11.37
+ff_cbcs_3v63_0c    +7.19      +6.25
+ff_cwcs_3v63_85c   +7.40      +2.35
+ff_cbcs_2v97_85c   -12.20     -15.02
+sf_cwcs_2v97_85c   -8.98      -11.26
+fs_cbcs_3v63_0c    +10.05     +5.73
+=================  =========  =======
+
+Within 2 mV or 30 %, whichever is larger, the prediction misses the bench at ff_cwcs_3v63_85c and
+fs_cbcs_3v63_0c at 150 fF, and at ff_cwcs_3v63_85c and ff_cbcs_2v97_85c at 600 fF, and it puts the untrimmed level
+at tt at -52.8 mV against the bench's -63.5 mV (codes 20 and 24). The terms have not been compared with the bench
+one at a time, so the prediction is not in ``make compare`` yet (signoff/pending, unbuilt:check:predictions).
+
 The circuit releases from unity gain with the hold switch already open, and the hold switch is sized for the drift
 of its delay. The release schemes and level models tried before this one are recorded in Design review record,
 Earlier attempts.

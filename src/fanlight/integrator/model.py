@@ -173,6 +173,23 @@ def level_budget(evaluation, trimmed, references, setting):
     return sum(drift.values()) + 0.5 * TRIM_STEP_S * slope, drift
 
 
+# the sense of each level term at a release on the peak of the current into sense, where the OTA in unity gain
+# holds sense and the switch's drop against the current, the falling gate pushes electrons onto sense, and a
+# later release lets more charge onto Cf
+LEVEL_SIGNS = {"offset": 1, "autozero": 1, "gm": -1, "switch_r": -1, "injection": 1, "delay": 1, "leakage": 1}
+
+
+def level_after_trim(evaluation, trimmed, references, setting):
+    """The signed level at each corner after the trim: the code is taken from the level at the trim twin, rounded
+    to the step, and held at the corner, where a later release raises the level by I0/Cf per second."""
+    terms, slope = evaluation.level_terms(setting)
+    at_trim, trim_slope = trimmed.level_terms(setting)
+    level = sum(LEVEL_SIGNS[name] * term for name, term in terms.items())
+    twin = sum(LEVEL_SIGNS[name] * term for name, term in at_trim.items())[:, references]
+    code = np.floor(-twin / (trim_slope[:, references] * TRIM_STEP_S) + 0.5)
+    return level + slope * code * TRIM_STEP_S, code
+
+
 class Evaluation:
     """Every figure of a set of candidate designs at every corner and bias scale, as arrays of shape
     (candidates, corners, scales)."""
@@ -357,13 +374,15 @@ class Evaluation:
         network.transconductance("out", "cascode", "ground", "cascode", nmos_cascode["gm"] + nmos_cascode["gmb"])
         network.conductance("out", "cascode", nmos_cascode["gds"])
         network.capacitance("cascode", "ground", nmos_cascode["cgs"] + nmos_cascode["cgsol"] + nmos_cascode["cjs"])
-        network.capacitance("out", "ground", nmos_cascode["cgd"] + nmos_cascode["cgdol"] + nmos_cascode["cdb"] + nmos_cascode["cjd"])
+        network.capacitance("out", "ground", nmos_cascode["cgd"] + nmos_cascode["cgdol"] + nmos_cascode["cdb"]
+                            + nmos_cascode["cjd"])
 
         # ibias into the cascoded nmos receiver, with the wire of the port, and the mirror into the pmos stack
         receiver, upper = self.receiver, self.receiver_cascode
         sink, lower_cascode = self.sink, self.sink_cascode
         network.conductance("receive", "ground", receiver["gm"] + receiver["gds"])
-        network.capacitance("receive", "ground", receiver["cgg"] + receiver["cgsol"] + receiver["cdb"] + receiver["cjd"])
+        network.capacitance("receive", "ground",
+                            receiver["cgg"] + receiver["cgsol"] + receiver["cdb"] + receiver["cjd"])
         network.conductance("port", "receive", upper["gm"] + upper["gds"])
         network.transconductance("port", "receive", "ground", "receive", upper["gmb"])
         network.capacitance("port", "receive", upper["cgs"] + upper["cgsol"])
@@ -641,7 +660,8 @@ class Evaluation:
         gate-source voltage, and at vref M1's drain and the load's output have moved."""
         m1, pmos_cascode, load = self.m1, self.cascodep, self.load
         autozero_out = m1["vgs"]
-        load_conductance = pmos_cascode["gds"] * load["gds"] / (pmos_cascode["gm"] + pmos_cascode["gmb"] + pmos_cascode["gds"] + load["gds"])
+        load_conductance = (pmos_cascode["gds"] * load["gds"]
+                            / (pmos_cascode["gm"] + pmos_cascode["gmb"] + pmos_cascode["gds"] + load["gds"]))
         current = m1["gds"] * (self.drain1 - autozero_out) + load_conductance * (self.conditions.vref_v - autozero_out)
         return current / (m1["gm"] * self.gate_share())
 

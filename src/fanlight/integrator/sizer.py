@@ -15,8 +15,9 @@ from fanlight.files import write_text
 from fanlight.gmid.lookup import RangeError, Tables
 from fanlight.gmid.tables import TableError
 from fanlight.inputs import read_settings
-from fanlight.integrator.model import (STATES, TRIM_STEP_S, UNMODELLED_TERMS, Conditions, Evaluation, level_budget,
-                                      ringdown_amplitude, scheme_one, switch_figures, with_trim_corners)
+from fanlight.integrator.model import (STATES, TRIM_STEP_S, UNMODELLED_TERMS, Conditions, Evaluation,
+                                      level_after_trim, level_budget, ringdown_amplitude, scheme_one, switch_figures,
+                                      with_trim_corners)
 from fanlight.integrator.sizes import CAPACITORS, MOS, NMOS
 from fanlight.limits import read_limits
 from fanlight.names import IBIAS_SCALES
@@ -154,7 +155,7 @@ def sizes_of(design, index=0):
 
 # figures and margins
 
-def figures(tables, conditions, design, twins, references, scales=SCALES, detail=True):
+def figures(tables, conditions, design, twins, references, scales=SCALES, detail=True, signed=None):
     """Every predicted figure at the locked corners, as arrays (candidates, corners, scales); without detail the
     supply rejection is not split into its terms, for the search."""
     evaluation = Evaluation(tables, conditions, design, scales)
@@ -168,6 +169,9 @@ def figures(tables, conditions, design, twins, references, scales=SCALES, detail
         result[f"beta_{value:g}"] = evaluation.feedback_factor(value)
         result[f"level_{value:g}"], result[f"level_terms_{value:g}"] = level_budget(evaluation, trimmed,
                                                                                    references, value)
+        if detail if signed is None else signed:
+            result[f"level_signed_{value:g}"], result[f"level_code_{value:g}"] = level_after_trim(
+                evaluation, trimmed, references, value)
 
     # the search takes phase margins at nominal ibias only, because +/-10 % moves them by under a degree
     margin_scales = evaluation if detail else evaluation.at_scale(1.0)
@@ -318,12 +322,14 @@ def beta_terms(evaluation, setting, corner):
     groups = dict(zip(conditions.settings_ff, evaluation.groups_f()))
     caz = evaluation.capacitor("caz")[CANDIDATE, corner, NOMINAL]
     gate = (evaluation.m1["cgg"] + evaluation.m1["cgsol"] + evaluation.m1["cgdol"])[CANDIDATE, corner, NOMINAL]
-    switches = sum((evaluation.switch(name, "overlap") + evaluation.switch(name, "junction"))[CANDIDATE, corner, NOMINAL]
+    switches = sum((evaluation.switch(name, "overlap") + evaluation.switch(name, "junction"))
+                   [CANDIDATE, corner, NOMINAL]
                    for name in ("reset", "hold"))
     terms = {
         "cf": groups[setting][CANDIDATE, corner, NOMINAL],
         "cp": conditions.cp_f,
-        "unselected": sum(groups[value][CANDIDATE, corner, NOMINAL] for value in conditions.settings_ff if value != setting),
+        "unselected": sum(groups[value][CANDIDATE, corner, NOMINAL] for value in conditions.settings_ff
+                          if value != setting),
         "bank_top": conditions.bank[TOP_FIGURE] * 1e-15,
         "switches": switches,
         "m1_through_caz": caz * gate / (caz + gate),
@@ -350,6 +356,16 @@ def table_lines(result, corners, settings_ff):
     return lines
 
 
+def signed_levels(result, conditions):
+    """The signed level after the trim at nominal ibias, in mV, by setting and corner, beside the ringdown bench's."""
+    levels = {}
+    for value in conditions.settings_ff:
+        level = result[f"level_signed_{value:g}"]
+        levels[f"{value:g}"] = {corner.name: round(1e3 * float(level[CANDIDATE, index, NOMINAL]), 3)
+                                for index, corner in enumerate(conditions.corners)}
+    return levels
+
+
 def predictions(result, corners, settings_ff):
     """The figures that signoff measures, by its figure name, at nominal ibias, for make compare."""
     figures = {}
@@ -358,7 +374,8 @@ def predictions(result, corners, settings_ff):
         figures[f"psrr.atten_{value:g}_db"] = result[f"psrr_{value:g}"]
     figures["supply.idd_max_ua"] = 1e6 * result["idd"]
     figures[f"noise.vout_rms_{NOISE_SETTING_FF}_mv"] = 1e3 * result["noise"]
-    return {name: {corner.name: round(float(values[CANDIDATE, index, NOMINAL]), 6) for index, corner in enumerate(corners)}
+    return {name: {corner.name: round(float(values[CANDIDATE, index, NOMINAL]), 6)
+                   for index, corner in enumerate(corners)}
             for name, values in figures.items()}
 
 
@@ -391,8 +408,16 @@ def report(result, conditions, rows, worst):
     lines += ["", "level budget after the trim (scheme 2), mV, worst corner and scale"]
     for value in conditions.settings_ff:
         terms = result[f"level_terms_{value:g}"]
-        lines.append(f"  {value:g} fF: " + ", ".join(f"{name} {1e3 * float(number.max()):.2f}" for name, number in terms.items())
+        lines.append(f"  {value:g} fF: "
+                     + ", ".join(f"{name} {1e3 * float(number.max()):.2f}" for name, number in terms.items())
                      + f", half trim step {0.5 * TRIM_STEP_S * 1e9:.3g} ns")
+    lines += ["", "signed level after the trim at nominal ibias, mV, and the trim code, by corner"]
+    for value in conditions.settings_ff:
+        level, code = result[f"level_signed_{value:g}"], result[f"level_code_{value:g}"]
+        lines.append(f"  {value:g} fF: " + ", ".join(
+            f"{corner.name} {1e3 * float(level[CANDIDATE, index, NOMINAL]):+.2f} "
+            f"({int(code[CANDIDATE, index, NOMINAL])})"
+            for index, corner in enumerate(corners)))
     lines += ["", "level budget with one delay set at tt and a constant ibias (scheme 1), mV, worst corner and scale"]
     for value in conditions.settings_ff:
         total, terms = result["scheme_one"][value]
@@ -452,14 +477,16 @@ def main(argv=None):
     worst = {name: float(value[0]) for name, value in worst.items()}
     broken = {name: value for name, value in worst.items() if value < 0.0}
     short = {name: value for name, value in worst.items() if 0.0 <= value < 1.0}
-    schematic = figures(tables, schematic_bank(conditions), design, twins, references, detail=False)
+    schematic = figures(tables, schematic_bank(conditions), design, twins, references, detail=False, signed=True)
     document = dict(sizes, written_by=COMMAND, generations=int(found.nit), candidates=int(found.candidates),
                     predictions=predictions(result, conditions.corners, conditions.settings_ff),
                     predictions_schematic=predictions(schematic, conditions.corners, conditions.settings_ff),
                     margins={name: round(float(value), 4) for name, value in worst.items()},
                     beta={f"{value:g}": beta_terms(result["evaluation"], value, 0)
                           for value in conditions.settings_ff},
-                    swing=swing_summary(result["swing"], conditions.corners))
+                    swing=swing_summary(result["swing"], conditions.corners),
+                    level_after_trim={netlist: signed_levels(figures_of, conditions)
+                                      for netlist, figures_of in (("extracted", result), ("schematic", schematic))})
     if broken:
         print("error: the specification is not met: "
               + "; ".join(f"{name} at {value:.2f} of its margin" for name, value in broken.items()), file=sys.stderr)
