@@ -4,10 +4,10 @@
 vdd vdd 0 dc {vdd} ac {supply_ac}
 .include benches/integrator_dut.inc
 
-* controls follow vdd when asserted
+* controls follow vdd when asserted, but the reset's, which comes from a regulated level
 eaz az 0 vdd 0 {az_on}
 ehold hold 0 vdd 0 {hold_on}
-erst rst 0 vdd 0 {rst_on}
+vrst rst 0 dc {rst_on * integrator_reset_gate}
 
 iin 0 sense dc 0 ac {input_ac}
 

@@ -6,11 +6,13 @@
 
 vdd vdd 0 dc {vdd}
 
-* phases at the supply's level with the stated edge: auto-zero with sense held, the reset closed, the drive
-* stopped at a rising zero crossing with the hold released, then the reset released a quarter period and td later
+* phases with the stated edge, at the supply's level but the reset's, at its regulated level: auto-zero with sense
+* held, the reset closed, the drive stopped at a rising zero crossing with the hold released, then the reset
+* released a quarter period and td later
 vaz az 0 pwl(0 {vdd} {az_release} {vdd} {az_release + edge} 0)
 vhold hold 0 pwl(0 {vdd} {stop} {vdd} {stop + edge} 0)
-vrst rst 0 pwl(0 0 {reset_close} 0 {reset_close + edge} {vdd} {release} {vdd} {release + edge} 0)
+vrst rst 0 pwl(0 0 {reset_close} 0 {reset_close + edge} {integrator_reset_gate} {release} {integrator_reset_gate}
++ {release + edge} 0)
 
 .include benches/integrator_dut.inc
 

@@ -21,7 +21,7 @@ def cases():
 
 def write_settings(folder, **changes):
     values = {"drive_mv": "200", "cf_ff": "[150, 300, 600]", "load_pf": "0.3", "vref_v": "1.65",
-              "bias_port_ff": "50"}
+              "bias_port_ff": "50", "reset_gate_v": "2.8"}
     values.update(changes)
     path = Path(folder) / "settings.toml"
     path.write_text("".join(f"{key} = {value}\n" for key, value in values.items() if value is not None))

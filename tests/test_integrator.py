@@ -344,14 +344,14 @@ def test_switch_resistance_against_a_direct_operating_point(root, tmp_path):
 
     corners, _ = read_limits(root / files.LIMITS)
     tables = Tables(["tt_27"], folder=root / files.TABLES)
-    figures = model.switch_figures(tables, corners[:1], 1.65, {"reset": 0.45})
+    figures = model.switch_figures(tables, corners[:1], 1.65, {"reset": 0.45}, 2.8)
     per_um = figures["reset"]["tt"]["resistance"]
-    # a 10 um switch with its source on vref, its gate at vdd and 1 mV across it
+    # a 10 um switch with its source on vref, its gate at the regulated 2.8 V and 1 mV across it
     deck = "\n".join([
         "reset switch on-resistance",
         *kit.model_lines("tt"),
         "xs d g s 0 sg13_hv_nmos w=10u l=0.45u ng=1",
-        "vg g 0 3.3", "vs s 0 1.65", "vd d 0 1.651",
+        "vg g 0 2.8", "vs s 0 1.65", "vd d 0 1.651",
         ".control", "op", "let resistance = 1e-3 / abs(i(vd))", "print resistance", ".endc", ".end", ""])
     direct = ngspice.run(deck, tmp_path, ["resistance"])["resistance"]
     assert per_um / 10 == pytest.approx(direct, rel=0.02)

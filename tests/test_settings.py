@@ -14,6 +14,7 @@ def test_default_settings(root):
     assert settings.load_pf == 0.3
     assert settings.vref_v == 1.65
     assert settings.bias_port_ff == 50
+    assert settings.reset_gate_v == 2.8
     bank = plan_bank(settings)
     assert [(group.pin, group.units) for group in bank.groups] == [("b150", 4), ("b300", 8), ("b600", 16)]
     assert bank.unit_ff >= UNIT_FLOOR_FF
@@ -37,7 +38,7 @@ def test_bad_settings_name_file_and_key(cases, case, key):
     assert str(path) in str(caught.value)
 
 
-@pytest.mark.parametrize("key", ["drive_mv", "load_pf", "vref_v", "bias_port_ff"])
+@pytest.mark.parametrize("key", ["drive_mv", "load_pf", "vref_v", "bias_port_ff", "reset_gate_v"])
 @pytest.mark.parametrize("value", ["0", "-0.3", "nan", "inf", "true", "[1]"])
 def test_values_must_be_positive_numbers(tmp_path, key, value):
     with pytest.raises(InputError) as caught:
@@ -45,7 +46,7 @@ def test_values_must_be_positive_numbers(tmp_path, key, value):
     assert caught.value.key == key
 
 
-@pytest.mark.parametrize("key", ["drive_mv", "load_pf", "vref_v", "cf_ff", "bias_port_ff"])
+@pytest.mark.parametrize("key", ["drive_mv", "load_pf", "vref_v", "cf_ff", "bias_port_ff", "reset_gate_v"])
 def test_missing_key(tmp_path, key):
     with pytest.raises(InputError) as caught:
         read_settings(write_settings(tmp_path, **{key: None}))

@@ -43,7 +43,7 @@ def cascode_passes(evaluation):
 def switches_at_tt(sizer_inputs):
     conditions, tables, _, _, _ = sizer_inputs
     lengths = {**sizer.SEARCHED, "autozero": sizer.FIXED["autozero"][1]}
-    figures = model.switch_figures(tables, conditions.corners[:1], conditions.vref_v, lengths)
+    figures = model.switch_figures(tables, conditions.corners[:1], conditions.vref_v, lengths, conditions.reset_gate_v)
     return {name: per_corner["tt"] for name, per_corner in figures.items()}
 
 
@@ -69,8 +69,8 @@ def test_level_terms_against_hand_figures(sizer_inputs, evaluation, switches_at_
     assert terms["gm"] == pytest.approx(current * csense / (gm * share * cf), rel=0.01)
     assert terms["switch_r"] == pytest.approx(current * reset["resistance"] / reset_w, rel=0.01)
     assert terms["autozero"] == pytest.approx(autozero["charge"] * autozero_w / (caz * share), rel=0.01)
-    delay = conditions.cp_f * hold["resistance"] / hold_w + reset["turn_off"]
-    assert terms["delay"] == pytest.approx(current / cf * delay, rel=0.01)
+    assert terms["hold_delay"] == pytest.approx(current / cf * conditions.cp_f * hold["resistance"] / hold_w, rel=0.01)
+    assert terms["turn_off"] == pytest.approx(current / cf * reset["turn_off"], rel=0.01)
     assert slope[TT] == pytest.approx(current / cf, rel=0.01)
 
 

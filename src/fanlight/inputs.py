@@ -15,9 +15,10 @@ class Settings:
     load_pf: float
     vref_v: float
     bias_port_ff: float
+    reset_gate_v: float
 
 
-SETTINGS_KEYS = {"drive_mv", "cf_ff", "load_pf", "vref_v", "bias_port_ff"}
+SETTINGS_KEYS = {"drive_mv", "cf_ff", "load_pf", "vref_v", "bias_port_ff", "reset_gate_v"}
 
 
 def read_toml(path):
@@ -74,5 +75,6 @@ def read_settings(path=SETTINGS):
         load_pf=positive(path, table, "load_pf"),
         vref_v=positive(path, table, "vref_v"),
         bias_port_ff=positive(path, table, "bias_port_ff"),
+        reset_gate_v=positive(path, table, "reset_gate_v"),
     )
     return settings

@@ -54,6 +54,7 @@ class Conditions:
     lm_h: float
     cp_f: float
     vref_v: float
+    reset_gate_v: float
     load_f: float
     port_f: float
     settings_ff: tuple
@@ -122,9 +123,10 @@ def with_trim_corners(corners):
     return tuple(twins), references
 
 
-def switch_figures(tables, corners, vref, lengths):
+def switch_figures(tables, corners, vref, lengths, reset_gate_v):
     """On-resistance, off overlap and junction capacitance per terminal, channel capacitance and charge, turn-off
-    delay and leakage of each switch at each corner for 1 um of width, from the tables at VDS = 0."""
+    delay and leakage of each switch at each corner for 1 um of width, from the tables at VDS = 0. The reset
+    switch's gate is driven from a regulated level and the others' from vdd."""
     answers = {}
     quantities = ("vth", "gds", "cgg", "cgsol", "cgdol", "cjd")
 
@@ -142,11 +144,12 @@ def switch_figures(tables, corners, vref, lengths):
         per_corner = {}
         for corner in corners:
             index = tables.names.index(corner.table)
+            high = reset_gate_v if name == "reset" else corner.vdd
             bulk = node if kind == "nmos" else corner.vdd - node
-            on = answer(kind, length, corner.vdd - node if kind == "nmos" else node, bulk)
+            on = answer(kind, length, high - node if kind == "nmos" else node, bulk)
             off = answer(kind, length, 0.0, bulk)
             threshold = float(on["vth"][index])
-            drive = corner.vdd - node - threshold
+            drive = high - node - threshold
             per_corner[corner.name] = {
                 "resistance": 1 / (float(on["gds"][index]) * scale),
                 "overlap": abs(float(off["cgdol"][index])) * scale,
@@ -155,7 +158,7 @@ def switch_figures(tables, corners, vref, lengths):
                 "charge": (ON_SHARE * (abs(float(on["cgg"][index])) + abs(float(on["cgsol"][index]))
                                        + abs(float(on["cgdol"][index]))) * max(drive, 0.0)
                            + abs(float(off["cgsol"][index])) * (node + threshold)) * scale,
-                "turn_off": CONTROL_EDGE_S * max(drive, 0.0) / corner.vdd,
+                "turn_off": CONTROL_EDGE_S * max(drive, 0.0) / high,
                 "leakage": LEAKAGE_A_PER_UM * 2 ** ((corner.temp - 85) / 10),
             }
         result[name] = per_corner
@@ -174,9 +177,10 @@ def level_budget(evaluation, trimmed, references, setting):
 
 
 # the sense of each level term at a release on the peak of the current into sense, where the OTA in unity gain
-# holds sense and the switch's drop against the current, the falling gate pushes electrons onto sense, and a
-# later release lets more charge onto Cf
-LEVEL_SIGNS = {"offset": 1, "autozero": 1, "gm": -1, "switch_r": -1, "injection": 1, "delay": 1, "leakage": 1}
+# holds sense and the switch's drop against the current, the falling gate pushes electrons onto sense, a later
+# turn-off lets more charge onto Cf, and the hold switch's Cp R delays the current, which the release then leads
+LEVEL_SIGNS = {"offset": 1, "autozero": 1, "gm": -1, "switch_r": -1, "injection": 1, "hold_delay": -1, "turn_off": 1,
+               "leakage": 1}
 
 
 def level_after_trim(evaluation, trimmed, references, setting):
@@ -674,14 +678,14 @@ class Evaluation:
         transconductance = self.m1["gm"] * self.gate_share()
         csense = self.sense_capacitance(setting)
         slope = current / cf
-        delay = conditions.cp_f * self.switch("hold", "resistance") + self.switch("reset", "turn_off")
         return {
             "offset": self.offset(),
             "autozero": self.switch("autozero", "charge") / (self.capacitor("caz") * self.gate_share()),
             "gm": current * csense / (transconductance * cf),
             "switch_r": current * self.switch("reset", "resistance"),
             "injection": self.switch("reset", "charge") / cf,
-            "delay": slope * delay,
+            "hold_delay": slope * conditions.cp_f * self.switch("hold", "resistance"),
+            "turn_off": slope * self.switch("reset", "turn_off"),
             # CAZ leaks for the whole window, two ring-down time constants of 2 Lm/Rm, and out sees it over beta
             "leakage": self.switch("autozero", "leakage") * 2 * 2 * conditions.lm_h / conditions.rm_ohm
             / (self.feedback_factor(setting) * self.capacitor("caz")),

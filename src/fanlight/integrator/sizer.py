@@ -82,7 +82,8 @@ def read_conditions(settings_path, resonator_path, limits_path, parasitics_path)
         constants[cap] = {"carea": carea, "cperi": cperi}
     conditions = Conditions(
         fres_hz=resonator.fres_hz, drive_v=settings.drive_mv * 1e-3, rm_ohm=resonator.rm_ohm,
-        lm_h=resonator.lm_h, cp_f=resonator.cp_f, vref_v=settings.vref_v, load_f=settings.load_pf * 1e-12,
+        lm_h=resonator.lm_h, cp_f=resonator.cp_f, vref_v=settings.vref_v, reset_gate_v=settings.reset_gate_v,
+        load_f=settings.load_pf * 1e-12,
         port_f=settings.bias_port_ff * 1e-15,
         settings_ff=tuple(group.cf_ff for group in bank.groups),
         group_units=tuple(group.units for group in bank.groups), unit_side_um=bank.side_um, bank=parasitics,
@@ -102,7 +103,8 @@ def read_inputs(settings_path, resonator_path, limits_path, parasitics_path, tab
     except TableError as error:
         raise SizingError(f"{error}; make tables builds them") from None
     switches = switch_figures(tables, extended, conditions.vref_v,
-                              {**SEARCHED, **{name: length for name, (_, length) in FIXED.items()}})
+                              {**SEARCHED, **{name: length for name, (_, length) in FIXED.items()}},
+                              conditions.reset_gate_v)
     return replace(conditions, switches=switches), tables, rows, twins, references
 
 
@@ -446,7 +448,8 @@ def bench_include(sizes, settings, conditions):
     return (f"* written by {COMMAND}; generated, do not edit\n"
             f".param integrator_ibias = {sizes['ibias_ua'] * 1e-6:.6g} integrator_vref = {settings.vref_v:g} "
             f"integrator_load = {settings.load_pf * 1e-12:.6g} integrator_port = {settings.bias_port_ff * 1e-15:.6g}\n"
-            f".param integrator_drive = {settings.drive_mv * 1e-3:g} integrator_carea_typ = {carea:.6g}\n"
+            f".param integrator_drive = {settings.drive_mv * 1e-3:g} integrator_carea_typ = {carea:.6g} "
+            f"integrator_reset_gate = {settings.reset_gate_v:g}\n"
             + "".join(groups))
 
 

@@ -2,3 +2,4 @@ drive_mv = 200
 cf_ff = [150, 300, 600
 load_pf = 0.3
 bias_port_ff = 50
+reset_gate_v = 2.8

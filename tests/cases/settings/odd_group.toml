@@ -3,3 +3,4 @@ cf_ff = [150, 225, 600]
 load_pf = 0.3
 vref_v = 1.65
 bias_port_ff = 50
+reset_gate_v = 2.8

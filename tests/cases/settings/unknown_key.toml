@@ -4,3 +4,4 @@ load_pf = 0.3
 vref_v = 1.65
 vdd_v = 3.3
 bias_port_ff = 50
+reset_gate_v = 2.8
