@@ -2,9 +2,10 @@ import re
 
 import pytest
 
-from fanlight import ngspice
+from fanlight import files, ngspice
 from fanlight.crossings import Bench, Crossing
 from fanlight.decks import bench_cells, deck, deck_lines
+from fanlight.integrator.sizes import read_sizes
 from fanlight.names import BLOCKS
 
 BENCH = "benches/ringdown.sp"
@@ -31,9 +32,10 @@ def typical(root, tmp_path_factory):
 
 
 def test_the_trim_runs_at_27_c_at_a_hot_corner(root, tmp_path):
-    # reset brings back the deck's own 85 C, so a trim taken before option temp would print 10.19 uA
+    # reset brings back the deck's own 85 C, so a trim taken before option temp would print 1.193 times as much
+    nominal = read_sizes(root / files.SIZES)["ibias_ua"]
     figures = run(root, tmp_path, Crossing("ss", "wcs", 2.97, 85))
-    assert figures["trim_ibias_150_ua"] == pytest.approx(8.5385, abs=1e-3)
+    assert figures["trim_ibias_150_ua"] == pytest.approx(nominal, abs=1e-3)
     assert -20 < figures["level_err_150_mv"] < 20
 
 
