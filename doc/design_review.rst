@@ -329,14 +329,15 @@ findings that waited for it:
      - The bench's levels include the switch's resistance and the charge that sense carries at release. The
        terms are not yet compared one at a time (signoff/pending, unbuilt:case:release_charge).
    * - RS-2
-     - Scheme 2 runs in the bench: the code is searched at 3.3 V and 27 C and held at the corner. It meets
-       level_300, level_600 and the Monte Carlo rows at tt and misses level_150 at ff_cbcs_2v97_85c by 0.02 mV.
+     - Scheme 2 runs in the bench: the code is searched at 3.3 V and 27 C and held at the corner. With the reset's
+       gate on a regulated level (the attempts below) it meets every level row at every locked corner.
    * - RS-3
      - The bench releases from the drive's zero crossing, not from the simulated current peak. The excitation
        itself, with its Cp R_hold lag, is not simulated: the bench starts from the ideal state at the stop.
    * - I-2 to I-4
-     - Their terms are inside the measured levels. The sizer's unsigned budget predicted 13.65 mV at worst, and
-       the bench measured 15.02 mV at ff_cbcs_2v97_85c, a corner where the budget gave less.
+     - Their terms are inside the measured levels. On the design before the attempts below, the sizer's unsigned
+       budget predicted 13.65 mV at worst and the bench measured 15.02 mV at ff_cbcs_2v97_85c, a corner where the
+       budget gave less, so the budget is not a bound.
    * - RL-1
      - Not as planned: the level must be taken two decay times after the release, so a run costs about 9 s of
        CPU, not 4 s (signoff/pending, unbuilt:check:ringdown_cost).
@@ -347,8 +348,8 @@ findings that waited for it:
      - ``option temp`` is set after the last ``reset`` of each trim run, and tests/test_ringdown.py checks the
        trim's bias witness at ss_cwcs_2v97_85c.
    * - RL-4
-     - The turn-off is inside the measured levels. The sizer's model of it is unchanged, and no term is checked
-       against the bench yet.
+     - The sizer takes the hold switch's Cp R and the reset's turn-off as two terms of opposite sense. The turn-off
+       is still the control edge's time to the switch's threshold, and no term is checked against the bench yet.
 
 Earlier attempts
 ----------------
