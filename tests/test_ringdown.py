@@ -12,14 +12,15 @@ BENCH = "benches/ringdown.sp"
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
 
 
-def run(root, folder, crossing, changes=()):
-    """The ringdown bench at one crossing, 150 fF alone, with text changes to its flattened body."""
+def run(root, folder, crossing, changes=(), settings="150"):
+    """The ringdown bench at one crossing, at the settings given, with text changes to its flattened body."""
     lines = list(deck_lines(root / BENCH, root))
-    body = "\n".join(lines).replace("foreach setting 150 300 600", "foreach setting 150")
+    body = "\n".join(lines).replace("foreach setting 150 300 600", f"foreach setting {settings}")
     for old, new in changes:
         assert old in body, old
         body = body.replace(old, new)
-    cells = bench_cells(root / BENCH, "ringdown", lines, list(BLOCKS), lambda cell: root / "build" / "netlist" / f"{cell}.spice")
+    cells = bench_cells(root / BENCH, "ringdown", lines, list(BLOCKS),
+                        lambda cell: root / "build" / "netlist" / f"{cell}.spice")
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "cells.spice").write_text(cells)
     output, _ = ngspice.execute(deck(Bench("ringdown", "integrator", body, cells, (), True), crossing), folder)
@@ -28,7 +29,7 @@ def run(root, folder, crossing, changes=()):
 
 @pytest.fixture(scope="module")
 def typical(root, tmp_path_factory):
-    return run(root, tmp_path_factory.mktemp("typical"), Crossing("tt", "typ", 3.3, 27))
+    return run(root, tmp_path_factory.mktemp("typical"), Crossing("tt", "typ", 3.3, 27), settings="150 300 600")
 
 
 def test_the_trim_runs_at_27_c_at_a_hot_corner(root, tmp_path):
@@ -47,8 +48,10 @@ def test_the_trim_point_needs_no_second_run(typical):
 
 
 def test_half_the_time_step_moves_the_level_less_than_a_millivolt(root, tmp_path, typical):
-    finer = run(root, tmp_path, Crossing("tt", "typ", 3.3, 27), [("let step = period / 100", "let step = period / 200")])
-    assert abs(finer["trim_level_150_mv"] - typical["trim_level_150_mv"]) < 1.0
+    finer = run(root, tmp_path, Crossing("tt", "typ", 3.3, 27),
+                [("let step = period / 100", "let step = period / 200")], settings="150 300 600")
+    for setting in (150, 300, 600):
+        assert abs(finer[f"trim_level_{setting}_mv"] - typical[f"trim_level_{setting}_mv"]) < 1.0, setting
 
 
 def test_a_later_release_raises_the_level_by_i0_over_cf(root, tmp_path, typical):
