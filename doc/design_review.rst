@@ -351,6 +351,32 @@ findings that waited for it:
      - The sizer takes the hold switch's Cp R and the reset's turn-off as two terms of opposite sense. The turn-off
        is still the control edge's time to the switch's threshold, and no term is checked against the bench yet.
 
+The first signoff run of the bench, on the design sized with the reset switch's gate driven from vdd (reset
+1.9 um, hold 297.8 um, ibias 8.54 uA), missed level_150 at ff_cbcs_2v97_85c with -15.02 mV and kept less than
+3 mV at the other 2.97 V corners. Four attempts were run on the bench at ff_cbcs_2v97_85c and, where they helped,
+at every locked corner (2026-12-22, copies of the netlist and bench changed one at a time):
+
+1. Diagnosis. With the reset switch made ideal the drift from the trim twin at td = 0 fell from -11.9 to -2.4 mV,
+   with the hold switch ideal it stayed at -12.3 mV, and without Cp it was -10.4 mV. The reset switch carried
+   about 9.5 mV of it: injection about -5.8 mV, on-resistance -2.8 mV and the turn-off about -1 mV, all in the
+   same sense, because a lower supply lowers the switch's gate drive.
+2. Resizing. A reset switch of 1.0, 1.3 and 3.8 um gave -13.27, -13.06 and -19.25 mV, and a hold switch of 150
+   and 450 um gave -14.60 and -12.57 mV. Resizing trades one reset term against the other and does not fix the
+   row.
+3. A dummy switch on sense driven in anti-phase from vdd. 1.4 um gave -6.25, -6.54 and -6.06 mV at worst over the
+   eight corners, but it puts a vdd-driven gate on sense, which the plan forbids for supply rejection, and a
+   dummy on out did nothing.
+4. The reset's gate from a level that does not follow vdd. At 3.3 V with the 1.9 um switch the worst levels were
+   -6.40, -3.86 and -3.26 mV, and at 2.8 V, a level that a regulator can hold from the 2.97 V supply, with a
+   3.8 um switch -4.54, -3.28 and -2.60 mV.
+
+The design takes attempt 4. The reset switch's gate is driven from a regulated 2.8 V level (reset_gate_v in
+inputs/settings.toml), the sizer models the switch at that level, and the release delay's two parts, the hold
+switch's Cp R and the reset's turn-off, are separate terms with opposite senses (RL-4). The sizer then re-sized
+the whole amplifier (Integrator, Sizes), and the bench's results are in Integrator, Ring-down bench. The level
+moved by about 48 mV per volt of the reset's level in attempt 4, so the rail must stay within about 40 mV over
+supply and temperature, which the datasheet must state (signoff/pending, unbuilt:view:datasheet).
+
 Earlier attempts
 ----------------
 
