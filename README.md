@@ -54,7 +54,7 @@ which is the one list of what is unmet or not built yet.
 
 | path | content |
 | --- | --- |
-| inputs/ | resonator.toml with the resonator model, settings.toml with the drive, the feedback settings, the bench load, vref and the wire of the ibias port to vss (bias_port_ff), and parasitics.toml, the extracted bank's capacitances written by make calibrate |
+| inputs/ | resonator.toml with the resonator model, settings.toml with the drive, the feedback settings, the bench load, vref, the wire of the ibias port to vss (bias_port_ff) and the reset switch's regulated gate level (reset_gate_v), and parasitics.toml, the extracted bank's capacitances written by make calibrate |
 | src/fanlight/ | the input readers, the kit's facts and rules, the ngspice runner, the gm/ID tables with their lookup and mismatch coefficients, one package per block (feedback_bank/ with its plan, leaf cells, layout, netlist and templates; integrator/ with its model, sizer, sizes, netlist and templates), the shared layout code (layers, drawing, guard ring, LEF writer), the small-signal network shared by the sizers, the netlister, calibration, the comparison of predictions, the crossings runner with its deck builder and the KLayout LVS runner |
 | benches/ | ngspice testbenches and integrator_fixture.inc, the stimulus of the integrator benches, which is not generated. signoff runs them on the extracted netlists, or on the schematic for a block without layout (the integrator) |
 | netlist/, lef/, benches/resonator.inc, benches/integrator.inc | generated views, committed |
