@@ -95,7 +95,7 @@ First review
      - medium
      - The mirror ratio is a sizer variable of at least 1:4.
      - The mirror ratio is a variable of the sizer with a floor of 4, and tests/test_integrator.py checks the load
-       against it. The search took 5, and benches/supply.sp measures the supply current (Integrator, Results on
+       against it. The search took 8, and benches/supply.sp measures the supply current (Integrator, Results on
        the schematic).
    * - DR-8
      - trnoise does not repeat between runs, so fixed-seed study runs would not reproduce.
@@ -232,17 +232,18 @@ RS-1 to RS-5 changed the level model and the order of release schemes. They are 
      - One fixed delay with ibias +/-10 % does not fit 100 uA.
      - high
      - Scheme 1 is recorded as failing on paper and scheme 2 trims the delay per die with a PTAT ibias.
-     - The sizer prints scheme 1's budget, which fails (Earlier attempts, below). Scheme 2's budget at 150 fF is
-       inside 15 mV but short of the sizer's 2 mV margin (Integrator, Output level). The level rows stay open.
+     - The sizer prints scheme 1's budget, which fails (Earlier attempts, below). Scheme 2's budget at 150 fF
+       keeps the sizer's 2 mV margin on the present design, and the ringdown bench meets the level rows
+       (Integrator, Output level and Ring-down bench).
    * - RS-3
      - The release at the simulated current peak is not what the timing logic sees; the hold switch's resistance
        delays the current by Cp R_hold.
      - high
      - The release is a drive zero crossing plus a quarter period plus td, and the sizer adds Cp R_hold and its
        spread to the budget.
-     - The level budget carries the drift of Cp R_hold and of the reset switch's turn-off, and the search widened
-       the hold switch nearly to its 300 um bound for it (Integrator, Sizes). The ringdown bench that releases
-       from the drive is not built yet.
+     - The level budget carries the drift of Cp R_hold and of the reset switch's turn-off as two terms, and the
+       search sizes the hold switch for it (Integrator, Sizes). The ringdown bench releases from the drive's zero
+       crossing (Ring-down at schematic level, below).
    * - RS-4
      - A replica delay (scheme 3) tracks Z only in its ramp.
      - high
@@ -388,9 +389,9 @@ this revision (build/sizing/integrator.report) gives:
 =======  ===========  ================  =====  ============
 setting  budget (mV)  worst corner      ibias  gm term (mV)
 =======  ===========  ================  =====  ============
-150      42.0         ff_cbcs_2v97_85c  x 0.9  31.1
-300      24.3         ff_cbcs_2v97_85c  x 0.9  15.3
-600      15.4         ff_cbcs_2v97_85c  x 0.9  7.4
+150      52.9         ff_cbcs_2v97_85c  x 0.9  34.0
+300      29.0         ff_cbcs_2v97_85c  x 0.9  16.7
+600      17.0         ff_cbcs_2v97_85c  x 0.9  8.1
 =======  ===========  ================  =====  ============
 
 Attempt 2 trimmed the delay per die with a PTAT ibias (scheme 2), took the injected charge as half the reset
