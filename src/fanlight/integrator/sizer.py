@@ -71,6 +71,10 @@ def read_conditions(settings_path, resonator_path, limits_path, parasitics_path)
     bank = plan_bank(settings)
     resonator = read_resonator(resonator_path)
     corners, rows = read_limits(limits_path)
+    lowest = min(corner.vdd for corner in corners)
+    if not settings.vref_v < settings.reset_gate_v <= lowest:
+        raise InputError(settings_path, "reset_gate_v", f"{settings.reset_gate_v:g} V must lie above vref "
+                         f"({settings.vref_v:g} V) and at most the lowest supply ({lowest:g} V), as a regulated level")
     constrained = [f"{kind}_{group.cf_ff:g}" for kind in ("zt", "psrr", "level") for group in bank.groups]
     for name in constrained + ["idd", f"noise_{NOISE_SETTING_FF}"]:
         if name not in rows:
