@@ -37,7 +37,8 @@ moved the switch's resistance, injected charge and turn-off with the supply betw
 so the level at 150 fF went past its limit at a 2.97 V corner. The attempts that led to the regulated level are
 recorded in Design review record, Ring-down at schematic level. The regulator is not part of the block. The
 benches drive rst from an ideal source at that level and the sizer takes the switch's figures there, so no figure
-in this document includes the regulator's own drift.
+in this document includes the regulator's own drift. The sizer refuses a level at or below vref or above the
+lowest supply.
 
 =============  ==================================================================================
 port           function
