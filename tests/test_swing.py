@@ -115,3 +115,14 @@ def test_the_summary_picks_the_worst_corner_and_scale_in_both_orders(conditions)
         entry = sizer.swing_summary(result, conditions.corners)["150"]
         assert entry["corner"] == conditions.corners[worst].name and entry["ibias_scale"] == sizer.SCALES[2]
         assert entry["margin_v"] == pytest.approx(-0.2)
+
+
+@pytest.mark.parametrize("first, second", [(2.97, 2.80), (2.80, 2.97)])
+def test_the_rails_name_the_worse_of_two_failing_corners_in_either_order(conditions, first, second):
+    # at 340 mV of drive 2 A0 is about 3.1 V at CAP bcs, past both supplies; the lower one is the worse
+    picked = [corner for corner in conditions.corners if corner.cap == "bcs"][:2]
+    corners = (Corner("one", picked[0].process, "bcs", first, picked[0].temp),
+               Corner("two", picked[1].process, "bcs", second, picked[1].temp))
+    with pytest.raises(sizer.SizingError) as caught:
+        sizer.check_rails(replace(conditions, drive_v=0.34, corners=corners))
+    assert ("one" if first < second else "two") in str(caught.value)

@@ -9,13 +9,7 @@ import time
 from pathlib import Path
 
 from fanlight import files
-
-
-def count(text):
-    value = int(text)
-    if value < 1:
-        raise argparse.ArgumentTypeError(f"{value} is not a positive count")
-    return value
+from fanlight.gmid.lookup_rate import count
 
 
 def measure(command):
