@@ -35,12 +35,6 @@ op
 let corner_temp = @bbias[i] / bias * 300.15 - 273.15
 set corner_temp_text = "$&corner_temp"
 set corner_vdd_text = "$&corner_vdd"
-set at_trim_point = 0
-if abs(corner_vdd - 3.3) < 1e-6
-  if abs(corner_temp - 27) < 1e-3
-    set at_trim_point = 1
-  end
-end
 
 foreach setting 150 300 600
   alterparam s150 = 0
@@ -58,33 +52,32 @@ foreach setting 150 300 600
   echo "trim_ibias_{$setting}_ua = $&witness"
   set finish_text = "$run_length_text"
   tran $step_text $run_end_text 0 $step_text
+  * the transient's analysis time, on one thread its CPU time
+  rusage time
   .include benches/ringdown_level.inc
   let trim_level = level * 1e3
   echo "trim_level_{$setting}_mv = $&trim_level"
   * a later release raises the level by I0/Cf per second
   let code = floor(-level / (motional / cf * code_step) + 0.5)
   echo "trim_code_$setting = $&code"
-  let result = (level + motional / cf * code * code_step) * 1e3
-  set result_text = "$&result"
   let delay = code * code_step
   set delay_text = "$&delay"
 
-  * the code held at the corner's supply and temperature
-  if $at_trim_point = 0
-    alterparam vdd = $corner_vdd_text
-    alterparam trim_delay = $delay_text
-    reset
-    option temp = $corner_temp_text
-    let finish = $run_length_text + $delay_text
-    set finish_text = "$&finish"
-    let run_end = finish + $step_text
-    set run_end_text = "$&run_end"
-    tran $step_text $run_end_text 0 $step_text
-    .include benches/ringdown_level.inc
-    let result = level * 1e3
-    set result_text = "$&result"
-  end
-  echo "level_err_{$setting}_mv = $result_text"
+  * the code held at the corner's supply and temperature; at the trim point too, because the level rises a
+  * little less than I0/Cf per second of delay
+  alterparam vdd = $corner_vdd_text
+  alterparam trim_delay = $delay_text
+  reset
+  option temp = $corner_temp_text
+  let finish = $run_length_text + $delay_text
+  set finish_text = "$&finish"
+  let run_end = finish + $step_text
+  set run_end_text = "$&run_end"
+  tran $step_text $run_end_text 0 $step_text
+  rusage time
+  .include benches/ringdown_level.inc
+  let result = level * 1e3
+  echo "level_err_{$setting}_mv = $&result"
 end
 .endc
 .end

@@ -241,9 +241,10 @@ RS-1 to RS-5 changed the level model and the order of release schemes. They are 
      - high
      - The release is a drive zero crossing plus a quarter period plus td, and the sizer adds Cp R_hold and its
        spread to the budget.
-     - The level budget carries the drift of Cp R_hold and of the reset switch's turn-off as two terms, and the
-       search sizes the hold switch for it (Integrator, Sizes). The ringdown bench releases from the drive's zero
-       crossing (Ring-down at schematic level, below).
+     - The ringdown bench releases from the drive's zero crossing (Ring-down at schematic level, below). The
+       bench shows that the hold switch's Cp R_hold does not reach the level in this phase sequence, because the
+       hold switch opens a quarter period before the release, so the budget no longer carries it (Level model
+       against the bench, below).
    * - RS-4
      - A replica delay (scheme 3) tracks Z only in its ramp.
      - high
@@ -327,8 +328,9 @@ findings that waited for it:
      - The bench releases at a drive zero crossing plus a quarter period plus the trimmed td, and the level rows
        are measured at every corner (signoff, level_150, level_300, level_600).
    * - RS-1
-     - The bench's levels include the switch's resistance and the charge that sense carries at release. The
-       terms are not yet compared one at a time (signoff/pending, unbuilt:case:release_charge).
+     - tests/test_level_terms.py compares the reset switch's terms, the hold switch, the auto-zero switch and Cp
+       one at a time with the bench at tt (Level model against the bench, below). The amplifier's own offset
+       misses (signoff/pending, unbuilt:case:level_offset).
    * - RS-2
      - Scheme 2 runs in the bench: the code is searched at 3.3 V and 27 C and held at the corner. With the reset's
        gate on a regulated level (the attempts below) it meets every level row at every locked corner.
@@ -349,8 +351,10 @@ findings that waited for it:
      - ``option temp`` is set after the last ``reset`` of each trim run, and tests/test_ringdown.py checks the
        trim's bias witness at ss_cwcs_2v97_85c.
    * - RL-4
-     - The sizer takes the hold switch's Cp R and the reset's turn-off as two terms of opposite sense. The turn-off
-       is still the control edge's time to the switch's threshold, and no term is checked against the bench yet.
+     - The turn-off is the control edge's time to the switch's source plus its threshold. The bench found no Cp R
+       term: the hold switch opens a quarter period before the release, and making it ideal moves the level by
+       under 0.4 mV at every locked corner, so the sizer no longer carries it. Each term is checked against the
+       bench one at a time (Level model against the bench, below).
 
 The first signoff run of the bench, on the design sized with the reset switch's gate driven from vdd (reset
 1.9 um, hold 297.8 um, ibias 8.54 uA), missed level_150 at ff_cbcs_2v97_85c with -15.02 mV and kept less than
@@ -372,11 +376,41 @@ at every locked corner (2026-12-22, copies of the netlist and bench changed one 
    3.8 um switch -4.54, -3.28 and -2.60 mV.
 
 The design takes attempt 4. The reset switch's gate is driven from a regulated 2.8 V level (reset_gate_v in
-inputs/settings.toml), the sizer models the switch at that level, and the release delay's two parts, the hold
-switch's Cp R and the reset's turn-off, are separate terms with opposite senses (RL-4). The sizer then re-sized
-the whole amplifier (Integrator, Sizes), and the bench's results are in Integrator, Ring-down bench. The level
+inputs/settings.toml) and the sizer models the switch at that level. The sizer then re-sized the whole
+amplifier, and re-sized it again after the level model was checked against the bench (below). The level
 moved by about 48 mV per volt of the reset's level in attempt 4, so the rail must stay within about 40 mV over
 supply and temperature, which the datasheet must state (signoff/pending, unbuilt:view:datasheet).
+
+Level model against the bench
+-----------------------------
+
+The sizer's signed level after the trim missed the ringdown bench by up to 4.3 mV at 150 fF, so each term was
+compared with the bench one at a time. At tt and at every locked corner and trim twin of the design before this
+one (M1 121.9 um, hold switch 60.9 um), the bench ran without the trim (td = 0) with one part changed at a time:
+the reset, hold or auto-zero switch replaced by an ideal switch (1 ohm, opening at the start of its control edge),
+Cp left out, and all of these together with and without the drive (2026-12-22, copies of the deck, 14 corners and
+trim twins, three settings). Four findings changed the model:
+
+1. The hold switch is no term. It opens at the drive stop, a quarter period before the release, while the closed
+   reset holds sense, so its Cp R delays nothing that the release sees. Making it ideal moved the level by -0.36
+   to +0.04 mV, where the model carried -0.6 to -9.5 mV.
+2. The offset had the wrong sense. With every switch ideal, no Cp and no drive, the level was -2.77 mV at tt and
+   -5.98 mV at ff_cbcs_3v3_27c, against +0.20 and +2.91 mV in the model. In unity gain M1's drain sits higher
+   than in auto-zero, so M1 draws more current and its gate, and with it sense, settles lower. With the sense
+   reversed the model's difference between the two corners, -2.71 mV, matches the bench's -3.21 mV, but about
+   2.6 mV of the bench's offset remains unexplained (signoff/pending, unbuilt:case:level_offset).
+3. A later release raises the level by less than I0/Cf. Held runs at the seven trim twins gave 0.971 to 0.976
+   of I0/Cf per second of delay at 150 fF, 0.980 to 0.982 at 300 fF and 0.981 to 0.986 at 600 fF. At tt the
+   deck had taken the trim point's level as the first run's less the code's step, +0.07 mV, where the held run
+   reads -1.56 mV. The deck now holds the code for a second run at every corner, the trim point included. The
+   model's release slope takes the sense error's phase from the network in the reset state at fres and the share
+   of a charge on sense that the finite loop gain keeps there, which gives 0.979, 0.983 and 0.985 at tt.
+4. The gm and switch_r terms are taken from the same network: the sense error at the current's peak is 7 % larger
+   than I0/(gm1 s), because out's load also sinks part of the current.
+
+The reset switch's three terms together read 12 % above the bench and the auto-zero switch's 17 % above it, inside
+30 %, and are left as they were. With these changes the sizer re-sized the amplifier (Integrator, Sizes). The term
+figures of the present design are in Integrator, Output level.
 
 Earlier attempts
 ----------------

@@ -20,7 +20,7 @@ The port is received in an NMOS diode, and the sink is cascoded, because both th
 must follow vdd at fres and no current drawn through the port's wire may reach them. With this circuit the wire
 does not set the supply rejection. tests/test_bias_port.py runs the psrr bench on the schematic at
 ss_cbcs_2v97_0c, the corner of the lowest psrr_150, with 1 aF, 50 fF and 0.5 pF from the port to vss, and
-requires every figure above 26 dB and the three within 0.5 dB of each other. On the earlier design, the one sized
+requires every figure above 26 dB and the three within 0.5 dB of each other. On an earlier design, the one sized
 before the reset's gate was moved to its regulated level (below), psrr_150 read 30.12 dB with 1 aF and 30.09 dB
 with 0.5 pF, and the test has not been run again on this one. The circuits tried before are recorded under I-1
 in Design review record, Review of the integrator at schematic level.
@@ -47,7 +47,7 @@ sense          virtual ground, to the resonator and the bank's top plates
 out            output, at vref during integration
 gate           M1's gate, brought out so that benches can hold its integrate-phase state
 vref           reference voltage, 1.65 V, and the NMOS cascode's gate
-ibias          reference current pushed into the block, PTAT, 4.71 uA at 27 C, its wire 50 fF to vss
+ibias          reference current pushed into the block, PTAT, 4.70 uA at 27 C, its wire 50 fF to vss
 az, hold       auto-zero (gate to out) and excitation hold (sense to vref), asserted at vdd
 rst            reset (out to sense), asserted at the regulated 2.8 V level, never at vdd
 sel150 ...     bank selection, one port per setting of inputs/settings.toml
@@ -74,28 +74,28 @@ netlist/integrator.spice is built from. W is the total width over ng fingers.
 ================  ======  ==========  =====  ====  ============================================
 device            type    W (um)      L      ng    role
 ================  ======  ==========  =====  ====  ============================================
-m1                nmos    121.9       0.45   13    gain device
+m1                nmos    171.0       0.45   18    gain device
 cascoden          nmos    11.8        1.0    2     cascode, gate on vref
 cascodep          pmos    5.9         0.5    1     cascode, gate on the stacked diode
 load              pmos    56.0        1.0    8     current source, eight times the diode
 diode             pmos    7.0         1.0    1     mirror diode on vdd
-stack             pmos    23.6        0.5    3     stacked diode, biases the PMOS cascode
+stack             pmos    23.5        0.5    3     stacked diode, biases the PMOS cascode
 receiver          nmos    11.8        1.0    2     diode that receives ibias
 receiver_cascode  nmos    2.4         0.5    1     its cascode diode, on the port
 sink              nmos    11.8        1.0    2     mirror of the receiver, sinks ibias from the stack
 sink_cascode      nmos    2.4         0.5    1     its cascode, gate on the port
-reset             nmos    4.2         0.45   1     out to sense
+reset             nmos    4.5         0.45   1     out to sense
 autozero          nmos    2.0         0.45   1     gate to out
-hold              nmos    60.9        0.45   7     sense to vref
+hold              nmos    31.1        0.45   4     sense to vref
 bank_n            nmos    1.0         0.45   1     transmission gates of the bank, NMOS half
 bank_p            pmos    2.0         0.45   1     transmission gates of the bank, PMOS half
 inverter          n, p    1.0, 2.0    0.45   1     select complements
 ================  ======  ==========  =====  ====  ============================================
 
-CAZ is a 50 um square cap_cmim (3.76 pF typical) and the decoupling capacitor a 30 um square (1.35 pF). With the
-1:8 mirror M1 carries 37.7 uA at 27 C, and the block draws ibias twice and the load, 47.1 uA. The search took N
-and CAZ at the top of their ranges (8 and 50 um), ibias near its 4 uA floor and a hold switch of 60.9 um, about a
-fifth of its 300 um bound.
+CAZ is a 49.5 um square cap_cmim (3.68 pF typical) and the decoupling capacitor a 30 um square (1.35 pF). With the
+1:8 mirror M1 carries 37.6 uA at 27 C, and the block draws ibias twice and the load, 47.0 uA. The search took N to
+the top of its range (8), CAZ just under its 50 um top, ibias near its 4 uA floor and a hold switch of 31.1 um,
+about a tenth of its 300 um bound.
 
 Sizer
 -----
@@ -117,30 +117,30 @@ At tt the sizer prints these terms in fF:
 =======  ======  =====  ==========  ========  ========  ==============  =======
 setting  Cf      Cp     unselected  bank top  switches  M1 through CAZ  beta
 =======  ======  =====  ==========  ========  ========  ==============  =======
-150      153.6   5480   921.9       77.2      41.6      166.3           0.0221
-300      307.1   5480   768.4       77.2      41.6      166.3           0.0443
-600      614.8   5480   460.8       77.2      41.6      166.3           0.0886
+150      153.6   5480   921.9       77.2      22.8      220.8           0.0219
+300      307.1   5480   768.4       77.2      22.8      220.8           0.0438
+600      614.8   5480   460.8       77.2      22.8      220.8           0.0876
 =======  ======  =====  ==========  ========  ========  ==============  =======
 
-The hand sum of these terms gives 0.0225 at 150 fF. The network's 0.0221 adds the Miller effect of M1's
+The hand sum of these terms gives 0.0223 at 150 fF. The network's 0.0219 adds the Miller effect of M1's
 gate-drain capacitance, which tests/test_integrator.py checks against a hand calculation within 0.5 %.
 
-T is the return ratio at M1's transconductance, 2.62 at -87.5 degrees for 150 fF at tt. The transimpedance figure
+T is the return ratio at M1's transconductance, 2.72 at -87.1 degrees for 150 fF at tt. The transimpedance figure
 is taken from the closed network, because T/(1+T)/(j w Cf) leaves out the feedthrough from sense through Cf into
-the output load and reads 0.8 % higher at 150 fF (0.899 against 0.892 at tt).
+the output load and reads 1.2 % higher at 150 fF (0.902 against 0.892 at tt).
 
 Phase margin is found from T in the integrate state at 600 fF and in the reset and auto-zero states at every
 setting, all in one solve. The first frequency where the magnitude of T falls through 1 is bracketed on four
 frequencies from 100 kHz to 2 GHz and refined by five Illinois steps in the log of that magnitude against log f,
 which is close to a straight line there. tests/test_search_figures.py holds the margins within 0.001 degree of a
 97-point grid refined by 40 steps, and a probe of 256 random candidates at every corner found exactly one crossing
-in that range in every state. The worst margins of this revision, over every corner and ibias scale, are 91.2
-degrees in the integrate state, 78.7 degrees in the reset state and 83.2 degrees in the auto-zero state.
+in that range in every state. The worst margins of this revision, over every corner and ibias scale, are 91.8
+degrees in the integrate state, 79.4 degrees in the reset state and 84.3 degrees in the auto-zero state.
 
 Supply rejection excites vdd in every element that touches it, each named by its term, so that the share of the
 load current (the load's own gm and the mirror node's ripple, which cancel all but their difference) and that of
-the output junctions can be printed apart. At tt the load current sets the supply rejection (32.8 dB for that
-term alone at 150 fF, 31.5 dB in all with the extracted bank). tests/test_sizer_checks.py holds that share to a
+the output junctions can be printed apart. At tt the load current sets the supply rejection (32.9 dB for that
+term alone at 150 fF, 31.6 dB in all with the extracted bank). tests/test_sizer_checks.py holds that share to a
 hand figure from the load's gm, the ripple left on the load's gate and the loop's hold on out, within 1.5 dB. The
 terms for the sense and gate nets are not modelled. No element of the network couples vdd to either net, and the
 two terms stay unmodelled until the extracted couplings from vdd to sense and to the gate feed them, which needs
@@ -149,7 +149,7 @@ the integrator's layout.
 Output noise sums the white and flicker drain noise of every device through the closed loop from 10 kHz to
 20 MHz, with the flicker exponent that the kit's PSP parameters give (1.0 for the NMOS and 1.152 for the PMOS).
 Every device's transfer to out comes from one solve of the transposed network, and the band is integrated by
-Simpson's rule in log f on 17 frequencies, within 0.02 % of 4001 on the earlier design's search result and within
+Simpson's rule in log f on 17 frequencies, within 0.02 % of 4001 on an earlier design's search result and within
 0.1 % on the candidates of tests/test_search_figures.py. The supply current is ibias twice, into the port and
 through the PMOS stack, plus the mirrored current.
 
@@ -168,11 +168,11 @@ each such row and its margin, and nothing is written. A row inside its limit but
 named in the sizes file (``short_of_margin``) and printed as a warning. The search is bounded and seeded, not
 exhaustive, and the minimum it finds is not proven global.
 
-On this revision ``short_of_margin`` is empty. zt_150 binds with exactly its 0.01 of margin (0.810 at worst, at
-ss_cwcs_2v97_85c and sf_cwcs_2v97_85c), psrr_150 keeps 1.10 times its 3 dB (29.30 dB at ss_cbcs_2v97_0c), and
-every other row keeps at least 2.27 times its own margin (``margins`` in the sizes file).
+On this revision ``short_of_margin`` is empty. zt_150 binds with 1.007 times its 0.01 of margin (0.810 at worst, at
+ss_cwcs_2v97_85c and sf_cwcs_2v97_85c), psrr_150 keeps 1.13 times its 3 dB (29.38 dB at ss_cbcs_2v97_0c), and
+every other row keeps at least 2.28 times its own margin (``margins`` in the sizes file).
 
-On the earlier design the sizer took 46.5 s of wall time and 2.88 GB at peak against 110.2 s and 2.89 GB before
+On an earlier design the sizer took 46.5 s of wall time and 2.88 GB at peak against 110.2 s and 2.89 GB before
 the changes to the search (whole-process medians of three runs each, in turn on one machine of 8 cores,
 2026-12-22, the run before being of commit fd6e298 with its compressed tables). That is 2.4 times faster with the
 same sizes. ``make bench-size`` repeats the measurement, and it has not been run again on this revision. The
@@ -184,7 +184,7 @@ the sense capacitance kept per setting and the transistors entered once per eval
 uncompressed, which cut their loading from 4.2 s to about 0.5 s. The five times asked of the search is not
 reached. Of the 0.75 s left, the lookups of 31 operating points at 45 corner and scale columns take about 0.27 s
 and the phase margins about 0.2 s, and every figure is needed at every candidate, corner and scale for the result
-to stay the same. The search was still improving at its last generations on the earlier design (the best found
+to stay the same. The search was still improving at its last generations on an earlier design (the best found
 changed at generation 52 of 60 in a run of the search with a callback on 2026-12-22), so fewer generations or
 candidates would change the sizes. signoff/pending holds the row unbuilt:check:search_speed.
 
@@ -198,53 +198,76 @@ After ring-down, out must settle within 15 mV of its reference at every corner (
 delay is trimmed per die at 3.3 V and 27 C, and ibias is PTAT, so the level moves only by what drifts between the
 trim point and the corner. For each setting, locked corner and ibias scale the sizer takes every term below at
 the corner and at its trim twin, the corner of the same process and CAP corner at 3.3 V and 27 C with the same
-ibias scale, and sums the drifts as absolute values. The trim step is 0.25 ns, and the budget adds half of it,
-0.125 ns, times the output's slope at release, I0/Cf::
+ibias scale, and sums the drifts as absolute values. The code is taken from the twin's level over I0/Cf, while the
+held delay raises the level by the corner's release slope S, a little less than I0/Cf, so the budget adds the
+share of the twin's level that the code leaves. The trim step is 0.25 ns, and the budget adds half of it,
+0.125 ns, times S::
 
-    level = sum over the terms of |term(corner) - term(trim twin)| + 0.5 x 0.25 ns x I0/Cf
+    level = sum over the terms of |term(corner) - term(trim twin)|
+            + |1 - S Cf / I0| x |L(trim twin)| + 0.5 x 0.25 ns x S
 
-I0 is the drive's current amplitude, the drive voltage over Rm, and Cf is the group at the corner's CAP constants.
-At tt, which is its own trim twin, the budget is the half step alone, 1.29 mV at 150 fF. The terms are those of
-level_terms in src/fanlight/integrator/model.py, where s is the share of a change on sense that reaches M1's gate
-through CAZ. The reset switch's figures are taken with its gate at reset_gate_v, and the other switches' with
-theirs at the corner's vdd. The sense column gives the way each term moves the level at a release on the peak of
-the current into sense (LEVEL_SIGNS in the same file), which the signed level below uses and the budget does not:
+I0 is the drive's current amplitude, the drive voltage over Rm, Cf is the group at the corner's CAP constants and
+L is the signed level before the trim, the sum of the terms in their senses below. At tt, which is its own trim
+twin, only the last two parts remain, 2.43 mV at 150 fF and nominal ibias. The terms are those of level_terms in
+src/fanlight/integrator/model.py, where s is the share of a change on sense that reaches M1's gate through CAZ.
+The reset switch's figures are taken with its gate at reset_gate_v, and the other switches' with theirs at the
+corner's vdd.
 
-==========  ======  ===========  ===============================================================================
-term        sense   150 fF (mV)  value
-==========  ======  ===========  ===============================================================================
-hold_delay  lowers  5.55         I0/Cf times Cp times the hold switch's resistance, the lag that the hold switch
-                                 gives the current into sense, which the release then leads
-gm          lowers  1.08         I0 Csense / (gm1 s Cf), the charge that sense carries onto Cf at release,
-                                 because the OTA in unity gain holds it I0/(gm1 s) from balance while it sinks
-                                 the motional current
-offset      raises  0.75         the sense offset that integration starts from, because auto-zero stores the gate
-                                 with out at M1's gate-source voltage and at vref M1's drain and the load's
-                                 output have moved
-switch_r    lowers  0.51         I0 times the reset switch's resistance
-injection   raises  0.35         charge of the reset switch over Cf, 60 % of its gate charge with the overlaps
-                                 over the drive above threshold, and the overlap alone for the rest of the 1 ns
-                                 edge
-autozero    raises  0.33         charge of the auto-zero switch over CAZ s
-turn_off    raises  0.09         I0/Cf times the time that the 1 ns falling edge takes to bring the reset
-                                 switch's gate from its level down to vref plus the threshold, because a later
-                                 turn-off lets more charge onto Cf
-leakage     raises  0.00         leakage of the auto-zero switch, 0.5 fA per um at 85 C and half as much for
-                                 every 10 C lower, over two ring-down time constants (2 x 2 Lm/Rm), divided by
-                                 beta CAZ
-==========  ======  ===========  ===============================================================================
+The gm and switch_r terms and S come from the sizer's network in the reset state at fres, with a unit current into
+sense in place of the motional current. Its solution gives the impedances of sense (Zs) and of out (Zo) to that
+current, and so takes in the load on out, which sinks part of the current. Csense is everything on sense but Cf,
+as beta sees it. The loop's finite gain keeps a share of any charge on sense, so every charge that reaches Cf at
+release is scaled by T0/(1 + T0), where T0 is the return ratio in the integrate state at 10 Hz. S is I0/Cf times
+that share, less the part of the sense error that the delay turns onto Cf, because the error lags the current in
+phase. It is 0.979 of I0/Cf at 150 fF at tt.
+
+The sense column gives the way each term moves the level at a release on the peak of the current into sense
+(LEVEL_SIGNS in the same file), which the signed level below uses and the budget does not:
+
+=============  ======  ===========  ===============================================================================
+term           sense   150 fF (mV)  value
+=============  ======  ===========  ===============================================================================
+release_slope  lowers  1.76         abs(1 - S Cf / I0) times the twin's level L, the part of L that a code taken
+                                    from I0/Cf leaves after the trim
+gm             lowers  1.17         T0/(1 + T0) I0 Csense Re(Zs) / Cf, the charge that sense carries onto Cf at
+                                    release, because the OTA in unity gain holds it I0 Re(Zs) from balance at the
+                                    current's peak while it sinks the motional current
+offset         lowers  0.82         the sense offset that integration starts from. Auto-zero stores the gate with
+                                    out at M1's gate-source voltage, and in unity gain out is at vref, so M1's
+                                    drain and the load's output sit higher, M1 draws more current and its gate, and
+                                    with it sense, settles lower
+switch_r       lowers  0.46         T0/(1 + T0) I0 Re(Zs - Zo), the drop across the closed reset switch at the
+                                    current's peak
+autozero       raises  0.34         charge of the auto-zero switch over CAZ s
+injection      raises  0.33         T0/(1 + T0) times the charge of the reset switch over Cf, 60 % of its gate
+                                    charge with the overlaps over the drive above threshold, and the overlap alone
+                                    for the rest of the 1 ns edge
+turn_off       raises  0.09         T0/(1 + T0) I0/Cf times the time that the 1 ns falling edge takes to bring the
+                                    reset switch's gate from its level down to vref plus the threshold, because a
+                                    later turn-off lets more charge onto Cf
+leakage        raises  0.00         leakage of the auto-zero switch, 0.5 fA per um at 85 C and half as much for
+                                    every 10 C lower, over two ring-down time constants (2 x 2 Lm/Rm), divided by
+                                    beta CAZ
+=============  ======  ===========  ===============================================================================
+
+release_slope is the budget's own term and not one of level_terms. The signed level takes it through the held
+code, and it lowers the level because the level before the trim is negative at every trim twin (-53.8 to
+-68.2 mV at 150 fF on the bench). The hold switch gives no term. It opens at the drive stop, a quarter period
+before the release, while the closed reset holds sense, so its Cp R delays nothing that the release sees.
 
 The 150 fF column gives each term's largest drift over every corner and scale, from ``make size`` on this
 revision (build/sizing/integrator.report). The reset switch's gate drive moves only with its threshold between
-the trim point and the corner, so its terms are small, and the delay that the hold switch (Sizes) gives the
-current is the largest term. The budget at 150 fF is 8.75 mV at worst, at ss_cwcs_2v97_85c, inside the 13 mV
-that the sizer's 2 mV margin leaves. The budgets at 300 and 600 fF are 4.97 and 3.16 mV.
+the trim point and the corner, so its terms are small. The largest term is the release slope's, because the code
+is taken from I0/Cf and the level before the trim is large, and the next is gm. The budget at 150 fF is 6.26 mV
+at worst, at ff_cbcs_2v97_85c, inside the 13 mV that the sizer's 2 mV margin leaves. The budgets at 300 and
+600 fF are 3.83 and 2.70 mV, at the same corner.
 
 The sum of absolute drifts is conservative where terms drift in opposite senses, but it is not a bound. On this
-revision the bench's levels (below) lie inside the budget at nominal ibias at every corner and setting, but on
-the earlier design the bench measured more than the budget at ff_cbcs_2v97_85c (Design review record, Ring-down
-at schematic level). The budget is unsigned, so ``make compare`` cannot hold it to the bench yet, and mismatch is
-left out of it.
+revision the bench's level (below) lies outside the budget of the extracted bank at nominal ibias at seven of the
+24 corners and settings, by up to 0.66 mV (-6.18 mV against a budget of 5.52 mV at 150 fF at ff_cbcs_2v97_85c),
+among them tt at 150 fF (-2.90 mV against 2.43 mV). The worst budget at 150 fF, 6.26 mV over the ibias scales, still
+lies above the bench's worst level. The budget is unsigned, so ``make compare`` holds the signed level after the
+trim (below) to the bench instead, and mismatch is left out of the budget.
 
 Ring-down bench
 ~~~~~~~~~~~~~~~
@@ -270,74 +293,116 @@ The level is the mean of out over the last ten whole cycles of a run that lasts 
 and ten cycles past the release, less vref and less the charge that the motional current still delivers after
 each point of that window, divided by Cf. That charge comes from the current's running integral and, past the end
 of the run, from the decay's own tail (2 a i + di/dt)/(a^2 + w^2), with a = Rm/(2 Lm). A shorter window cannot serve.
-A probe of the earlier design (2026-12-22, an earlier form of the bench at 200 mV and at 0 and 50 mV) found that
+A probe of an earlier design (2026-12-22, an earlier form of the bench at 200 mV and at 0 and 50 mV) found that
 the mean of sense stays shifted by up to 95 uV for about two decay times after the release, which moves out's mean
 by up to 7 mV at 150 fF in the first cycles, so a ten-cycle window after the release read -4.0 to +3.1 mV off the
-late level. A run therefore took about 9 s of CPU at a step of T/100 against the 4 s budgeted (signoff/pending,
-unbuilt:check:ringdown_cost). tests/test_ringdown.py shows that halving the step moves the 150 fF level at tt by
-less than 1 mV.
+late level. Each transient is therefore long at a step of T/100. The deck prints ngspice's ``rusage time`` after
+every transient, and a run of it at tt from this revision (2026-12-22, on a machine of 8 cores that was running
+other work) gave 7.88, 8.63, 11.38, 9.65, 10.15 and 8.49 s of analysis time for the trim and held runs at 150, 300
+and 600 fF in turn, against the 4 s budgeted for one (signoff/pending, unbuilt:check:ringdown_cost).
+tests/test_ringdown.py shows that halving the step moves the trim run's level at tt by less than 1 mV at every
+setting.
 
 For each setting the bench first runs at 3.3 V and 27 C with td = 0, with ``option temp`` set after the last
 ``reset``, because ``reset`` brings back the deck's own temperature. It prints the PTAT bias current of that run
-as a witness (4.7113 uA at 27 C, where the deck's own 85 C would give 5.62 uA), which tests/test_ringdown.py
+as a witness (4.7033 uA at 27 C, where the deck's own 85 C would give 5.61 uA), which tests/test_ringdown.py
 checks against the sizes file's ibias at ss_cwcs_2v97_85c. The code is the level over I0/Cf times the 0.25 ns
 step, rounded, with Cf at the run's own CAP corner from the kit's cap_carea, and the sign that a later release
-raises the level. tests/test_ringdown.py holds I0/Cf to two runs at tt 1 ns apart within 5 %. The code is then
-held at the corner's supply and temperature for a second run, except at the trim point itself, where the level is
-the first run's less the code's step. The deck prints each setting's code, the first run's level and
-level_err_150_mv, level_err_300_mv and level_err_600_mv.
+raises the level. The code is then held at the corner's supply and temperature for a second run at every corner,
+the trim point included. The held delay raises the level by the release slope, about 2 % less than I0/Cf, so even
+at the trim point the level is not the first run's plus the code times the step times I0/Cf. At tt and 150 fF
+that sum gives -1.30 mV, where the held run reads -2.90 mV. The deck prints each setting's code, the first run's
+level and level_err_150_mv, level_err_300_mv and level_err_600_mv.
+
+tests/test_ringdown.py holds the slope of two runs at tt and 150 fF, 1 ns apart, to the model's release slope
+within 1 % and below 0.99 of I0/Cf. At every setting it holds the held run at the trim point to the first run's
+level plus the code times the step times the model's release slope, within 0.5 mV.
 
 The signoff run of this revision (2026-12-22, schematic, nominal ibias) gives, in mV:
 
 =================  =======  =======  =======  ====================
 corner             150 fF   300 fF   600 fF   codes (150/300/600)
 =================  =======  =======  =======  ====================
-tt                 +0.07    +0.61    -0.16    24, 26, 28
-ss_cwcs_2v97_85c   -3.97    -2.47    -1.87    26, 28, 32
-ss_cbcs_2v97_0c    -2.26    +0.01    +0.16    25, 27, 30
-ff_cbcs_3v63_0c    -2.80    -0.45    +1.02    22, 24, 28
-ff_cwcs_3v63_85c   -2.85    -2.27    -1.91    24, 26, 30
-ff_cbcs_2v97_85c   -6.60    -3.99    -2.62    22, 24, 28
-sf_cwcs_2v97_85c   -4.41    -2.61    -2.28    25, 27, 30
-fs_cbcs_3v63_0c    -1.32    -0.72    +0.47    23, 24, 27
+tt                 -2.90    -0.96    -0.49    22, 24, 27
+ss_cwcs_2v97_85c   -4.60    -3.02    -2.21    24, 26, 30
+ss_cbcs_2v97_0c    -3.35    -0.76    -0.14    23, 25, 28
+ff_cbcs_3v63_0c    -2.10    +0.81    +1.04    21, 24, 28
+ff_cwcs_3v63_85c   -4.49    -2.44    -1.86    22, 25, 30
+ff_cbcs_2v97_85c   -6.18    -2.98    -2.68    21, 24, 28
+sf_cwcs_2v97_85c   -2.96    -2.06    -2.18    24, 26, 29
+fs_cbcs_3v63_0c    -0.38    -0.64    +0.88    22, 23, 27
 =================  =======  =======  =======  ====================
 
-Every level row is met at every locked corner. The worst level is -6.60 mV at 150 fF at ff_cbcs_2v97_85c, which
-leaves 8.40 mV to the 15 mV limit, and the same corner is the worst at 300 and 600 fF, with 11.01 and 12.38 mV
-left. At 150 fF the 85 C corners read -2.85 to -6.60 mV and the 0 C corners -1.32 to -2.80 mV. The Monte Carlo
-rows at tt, 30 samples each trimmed in its own deck, lie within -1.77 to +1.96, -1.26 to +1.37 and -0.54 to
-+0.52 mV at three sigma about their means. The spare at the worst corner covers the sizer's 2 mV margin and that
-spread together, but the Monte Carlo runs at tt only, and nothing here is extracted.
+Every level row is met at every locked corner. The worst level is -6.18 mV at 150 fF at ff_cbcs_2v97_85c, which
+leaves 8.82 mV to the 15 mV limit. At 300 fF the worst is -3.02 mV at ss_cwcs_2v97_85c and at 600 fF -2.68 mV at
+ff_cbcs_2v97_85c, with 11.98 and 12.32 mV left. At 150 fF the 85 C corners read -2.96 to -6.18 mV and the 0 C
+corners -0.38 to -3.35 mV. The Monte Carlo rows at tt, 30 samples each trimmed in its own deck, lie within -4.44
+to +0.72, -1.76 to +0.09 and -0.88 to +0.26 mV at three sigma about their means. The spare at the worst corner
+covers the sizer's 2 mV margin and that spread together, but the Monte Carlo runs at tt only, and nothing here is
+extracted.
 
 The sizer also gives a signed level after the trim (``level_after_trim`` in the sizes file, and in the report for
 the extracted bank with its codes). It takes each term at the release on the peak of the current into sense, in
-the sense of the budget's table, takes the code from the twin's level rounded to the step, and holds it at the
-corner. With the schematic bank, ``make size`` of this revision predicts (mV):
+the sense of the budget's table, takes the code from the twin's level and I0/Cf, rounded to the step, and holds it
+at the corner, where the held delay raises the level by the corner's release slope. With the schematic bank,
+``make size`` of this revision predicts (mV):
 
 =================  =======  =======  =======
 corner             150 fF   300 fF   600 fF
 =================  =======  =======  =======
-tt                 +0.88    -0.07    +0.12
-ss_cwcs_2v97_85c   -6.64    -3.21    -1.49
-ss_cbcs_2v97_0c    -5.76    -3.51    -1.65
-ff_cbcs_3v63_0c    +1.49    +1.24    +0.38
-ff_cwcs_3v63_85c   -0.87    +0.17    +0.69
-ff_cbcs_2v97_85c   -3.77    -1.59    -1.24
-sf_cwcs_2v97_85c   -5.40    -2.25    -1.27
-fs_cbcs_3v63_0c    -0.14    +0.85    +0.61
+tt                 -1.42    -0.05    0.00
+ss_cwcs_2v97_85c   -3.26    -1.95    -1.29
+ss_cbcs_2v97_0c    -1.01    -1.16    -0.52
+ff_cbcs_3v63_0c    -2.04    -0.23    +0.69
+ff_cwcs_3v63_85c   -2.83    -1.97    -0.95
+ff_cbcs_2v97_85c   -4.60    -2.70    -1.75
+sf_cwcs_2v97_85c   -3.22    -1.80    -1.68
+fs_cbcs_3v63_0c    -1.33    +0.46    +0.64
 =================  =======  =======  =======
 
-Taking a miss as more than 2 mV or 30 % of the bench's level, whichever is larger, the prediction misses the bench
-at four corners at 150 fF (ss_cwcs_2v97_85c, ss_cbcs_2v97_0c, ff_cbcs_3v63_0c and ff_cbcs_2v97_85c, by 2.7 to
-4.3 mV, the most at ff_cbcs_3v63_0c, where its sign is wrong), at three at 300 fF (ss_cbcs_2v97_0c,
-ff_cwcs_3v63_85c and ff_cbcs_2v97_85c, by 2.4 to 3.5 mV) and at one at 600 fF (ff_cwcs_3v63_85c, by 2.6 mV).
-ff_cwcs_3v63_85c at 150 fF is off by 1.98 mV, just inside. The sizes file holds no codes for the schematic bank,
-so the predicted codes are not set beside the bench's. The terms have not been compared with the bench one at a
-time, so the prediction is not in ``make compare`` yet (signoff/pending, unbuilt:check:predictions).
+``make compare`` holds these to the bench's levels (ringdown.level_err_150_mv and the like among the sizes file's
+predictions) within the larger of 2 mV and 30 % of the bench's level. With this revision's sizes and signoff run
+every prediction is inside but one, 150 fF at ss_cbcs_2v97_0c, where the model reads -1.01 mV against the bench's
+-3.35 mV, 2.34 mV high. signoff/compare_misses.toml lists that miss, so ``make compare`` passes while the row
+unbuilt:check:predictions in signoff/pending keeps it open, and a listed miss that comes inside its bound fails.
+At 150 fF the model reads above the bench at six of the eight corners, by up to 1.66 mV (ff_cwcs_3v63_85c) besides
+the miss, and at 300 and 600 fF it lies within 1.10 and 0.94 mV of the bench. The sizes file holds no codes for
+the schematic bank, so the predicted codes are not set beside the bench's.
 
-The circuit releases from unity gain with the hold switch already open, and the hold switch is sized for the drift
-of its delay. The release schemes and level models tried before this one are recorded in Design review record,
-Earlier attempts.
+The circuit releases from unity gain with the hold switch already open, a quarter period before the release, so
+the hold switch's resistance does not reach the level. The release schemes and level models tried before this one
+are recorded in Design review record, Earlier attempts.
+
+Terms against the bench
+~~~~~~~~~~~~~~~~~~~~~~~
+
+tests/test_level_terms.py compares the model's terms with the ringdown bench one at a time at tt and 150 fF,
+before the trim (td = 0, the first run's level). A switch is made ideal by an sw element of 1 ohm that opens at
+the start of its control edge, and Cp is cut to 1 aF. For the amplifier's own offset every switch is ideal, Cp is
+cut and Cm's swing is not stepped in, so no motional current flows. A part's share is the full bench's level less
+the level with that part changed. The test holds each share to the model's terms at tt with the schematic bank,
+within the larger of 0.5 mV and 30 % of the bench's share. For the reset switch these are switch_r, injection and
+turn_off together, for Cp the gm term less the gm term without Cp, and for the hold switch nothing. On this
+revision's design it gives, in mV:
+
+=================  ===========  ===========  =======
+part changed       bench level  bench share  model
+=================  ===========  ===========  =======
+none (full bench)  -59.43
+reset switch       -91.33       +31.90       +35.95
+hold switch        -59.27       -0.17        0
+auto-zero switch   -61.09       +1.66        +1.99
+Cp                 +12.75       -72.18       -75.16
+all, no drive      -3.47        -3.47        -0.55
+=================  ===========  ===========  =======
+
+The reset switch's terms read 13 % above the bench, the auto-zero switch's 20 % and Cp's 4 %, and the hold switch
+adds nothing, as the model has it. The offset misses. With every switch ideal, no Cp and no drive the bench reads
+-3.47 mV against the model's -0.55 mV, and that case is a strict xfail (signoff/pending,
+unbuilt:case:level_offset). The model's terms at tt (offset -0.55, autozero +1.99, gm -93.15, switch_r -4.69,
+injection +39.74 and turn_off +0.90 mV) sum to -55.76 mV against the bench's -59.43 mV, and most of the 3.7 mV is
+that offset. The check runs at tt only, and the corners' drifts of the terms are held to the bench only through the
+signed level after the trim.
 
 Results on the schematic
 ------------------------
@@ -349,34 +414,35 @@ build/signoff/frontend/spec/values.csv). Every row holds at every locked corner.
 corner             zt_150  zt_300  zt_600  psrr    psrr    psrr    idd    noise
                                            150     300     600     uA     mV
 =================  ======  ======  ======  ======  ======  ======  =====  =====
-tt                 0.927   0.966   0.983   32.1    37.8    43.6    46.9   0.945
-ss_cwcs_2v97_85c   0.847   0.882   0.897   32.0    37.7    43.5    55.9   0.953
-ss_cbcs_2v97_0c    1.017   1.067   1.089   30.3    35.9    41.7    42.6   1.002
-ff_cbcs_3v63_0c    1.019   1.068   1.088   31.5    37.1    43.0    42.8   0.993
-ff_cwcs_3v63_85c   0.849   0.882   0.896   33.2    38.9    44.8    56.0   0.944
-ff_cbcs_2v97_85c   1.015   1.066   1.087   30.7    36.3    42.2    55.9   1.154
-sf_cwcs_2v97_85c   0.848   0.882   0.896   32.4    38.0    43.9    55.9   0.954
-fs_cbcs_3v63_0c    1.019   1.068   1.088   31.5    37.1    42.9    42.8   0.990
+tt                 0.927   0.967   0.983   32.3    38.0    43.8    46.8   0.924
+ss_cwcs_2v97_85c   0.849   0.882   0.897   32.2    37.9    43.8    55.8   0.929
+ss_cbcs_2v97_0c    1.017   1.068   1.089   30.5    36.1    41.9    42.6   0.980
+ff_cbcs_3v63_0c    1.019   1.067   1.088   31.7    37.3    43.1    42.7   0.975
+ff_cwcs_3v63_85c   0.849   0.882   0.896   33.4    39.1    45.0    55.9   0.925
+ff_cbcs_2v97_85c   1.015   1.066   1.087   30.9    36.5    42.3    55.8   1.134
+sf_cwcs_2v97_85c   0.849   0.882   0.897   32.6    38.3    44.1    55.8   0.932
+fs_cbcs_3v63_0c    1.019   1.068   1.088   31.6    37.2    43.1    42.7   0.971
 =================  ======  ======  ======  ======  ======  ======  =====  =====
 
 Beside these, the comparison that ``make compare`` runs (fanlight.compare on build/sizing/integrator.json and
-these values) gives the sizer's schematic-bank predictions within 0.73 % in zt, 1.05 dB in supply rejection,
-0.63 % in supply current and 0.82 % in noise. The predictions with the extracted bank, which the search sizes
-against, lie 2.5 to 4.3 % below the measured zt, because the extracted groups are 2.3 % larger and carry their
-top- and bottom-plate parasitics. The 40 dB stretch rows of supply rejection are missed at every corner at 150
-and 300 fF and met at 600 fF, and the 1 mV stretch row of noise is missed at ss_cbcs_2v97_0c and
-ff_cbcs_2v97_85c. The level rows are given under Ring-down bench.
+these values) gives the sizer's schematic-bank predictions within 0.94 % in zt, 1.15 dB in supply rejection,
+0.63 % in supply current and 1.45 % in noise, and the signed level within 2 mV but for the one listed miss
+(Ring-down bench). The predictions with the extracted bank, which the search sizes against, lie 2.6 to 4.4 %
+below the measured zt, because the extracted groups are 2.3 % larger and carry their top- and bottom-plate
+parasitics. The 40 dB stretch rows of supply rejection are missed at every corner at 150 and 300 fF and met at
+600 fF, and the 1 mV stretch row of noise is missed at ff_cbcs_2v97_85c alone. The level rows are given under
+Ring-down bench.
 
 The noise comes mostly from the bias branch: at tt and 300 fF the sizer (``make size`` of this revision) gives
-0.53 mV each for the receiver and the sink, the mirror diode 0.40 mV, M1 0.30 mV and the load 0.21 mV. The 1:8
-mirror carries the bias branch's noise into the load.
+0.523 and 0.524 mV for the receiver and the sink, the mirror diode 0.393 mV, M1 0.290 mV and the load 0.205 mV.
+The 1:8 mirror carries the bias branch's noise into the load.
 
 The AC benches hold the integrate state as DR-2 asks (Design review record, First review): the voltage that the
-auto-zero operating point stores on CAZ (1.031 V at tt in the signoff run's zt bench) in series with 1 MH across
+auto-zero operating point stores on CAZ (1.045 V at tt in the signoff run's zt bench) in series with 1 MH across
 CAZ, and 1 MH from out to sense. Out sits at 1.648 V in every AC bench at tt. Switched transients with real phases
 (auto-zero, reset, release of hold and reset, then a sine of 30 nA into sense or 10 mV on vdd) in
-tests/test_transient.py gave the figures below on the earlier design. They have not been run again on this one,
-and they show only that the switched and AC figures agree, because their zt and psrr are the earlier design's:
+tests/test_transient.py gave the figures below on an earlier design. They have not been run again on this one,
+and they show only that the switched and AC figures agree, because their zt and psrr are that design's:
 
 =================  =======  =============  =============  ==================
 corner             setting  zt switched    zt AC          psrr switched, AC
@@ -389,7 +455,7 @@ ss_cwcs_2v97_85c   600      0.8989         0.8990         43.51, 43.52 dB
 
 The 1 MH elements do not move the noise figure down to 10 kHz. tests/test_noise_hold.py runs the noise bench at
 tt with them at 1 kH, 0.1 MH, 1 MH and 10 MH, and requires the figures at 0.1 and 10 MH within 0.1 % of the one at
-1 MH and the one at 1 kH more than 2 % above it. On the earlier design 0.1 MH moved the figure by 0.01 % and
+1 MH and the one at 1 kH more than 2 % above it. On an earlier design 0.1 MH moved the figure by 0.01 % and
 10 MH left it unchanged in five digits, while 1 kH raised it by 4.2 % (0.903 against 0.867 mV). The test has not
 been run again on this design.
 
@@ -416,7 +482,7 @@ The room is set at the high end, where the PMOS load and cascode under the stack
 1.89 V at ss_cbcs_2v97_0c and ibias x 1.1, while the low end there is at 0.84 V. tests/test_swing.py holds A0
 to a hand figure and has the cases just past and just inside each of the two limits.
 
-The clipping costs the level too little to bind the swing. A probe of the earlier design at 150 fF (2026-12-22, the
+The clipping costs the level too little to bind the swing. A probe of an earlier design at 150 fF (2026-12-22, the
 ring-down from the drive stop with an ideal release, at the four 2.97 V locked corners and at tt, with runs at 0
 and 50 mV of drive beside the 200 mV one) found out swinging from 0.72 to 2.42 V. The PMOS cascode left
 saturation by up to 0.34 V at ss_cbcs_2v97_0c, and the NMOS cascode by up to 0.16 V at ff_cbcs_2v97_85c, while M1

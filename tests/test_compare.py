@@ -3,7 +3,7 @@ import json
 import pytest
 
 from fanlight import files
-from fanlight.compare import compare, main, read_predictions, read_values
+from fanlight.compare import compare, main, read_misses, read_predictions, read_values
 from fanlight.errors import InputError
 from fanlight.limits import read_limits
 
@@ -80,11 +80,15 @@ def test_command(root, tmp_path):
     values = tmp_path / "values.csv"
     sizes.write_text(json.dumps({"predictions": {"zt.ratio_150": {"tt": 0.9}}}))
     values.write_text("row,where,value,unit,netlist\nzt_150,tt,0.91,ratio,schematic\n")
-    limits = str(root / files.LIMITS)
-    assert main(["--sizes", str(sizes), "--values", str(values), "--limits", limits]) == 0
+    misses, pending = write_misses(tmp_path, [])
+    common = ["--values", str(values), "--limits", str(root / files.LIMITS), "--misses", str(misses),
+              "--pending", str(pending)]
+    assert main(["--sizes", str(sizes), *common]) == 0
     values.write_text("row,where,value,unit,netlist\nzt_150,tt,0.99,ratio,schematic\n")
-    assert main(["--sizes", str(sizes), "--values", str(values), "--limits", limits]) == 1
-    assert main(["--sizes", str(tmp_path / "none.json"), "--values", str(values), "--limits", limits]) == 2
+    assert main(["--sizes", str(sizes), *common]) == 1
+    assert main(["--sizes", str(tmp_path / "none.json"), *common]) == 2
+    misses.write_text("[[miss]]\nfigure = 1\n")
+    assert main(["--sizes", str(sizes), *common]) == 2
 
 
 @pytest.mark.parametrize("predicted, inside", [(0.5249, True), (0.5251, False), (0.4751, True), (0.4749, False)])
@@ -144,3 +148,66 @@ def test_an_unknown_netlist_names_file_and_line(tmp_path):
     with pytest.raises(InputError, match="'extracted' is not one of schematic, layout, configured") as caught:
         read_values(path)
     assert caught.value.key == "line 3" and caught.value.path == str(path)
+
+
+@pytest.mark.parametrize("predicted, inside", [(-1.99, True), (-2.01, False), (1.99, True), (2.01, False)])
+def test_the_level_within_two_millivolts_both_ways(rows, predicted, inside):
+    _, faults = compare({"extracted": {"ringdown.level_err_150_mv": {"tt": predicted}}},
+                        values_of({("level_150", "tt"): 0.0}), rows)
+    assert (not faults) == inside
+
+
+@pytest.mark.parametrize("predicted, inside", [(-12.99, True), (-13.01, False), (-7.01, True), (-6.99, False)])
+def test_the_level_within_thirty_percent_both_ways(rows, predicted, inside):
+    _, faults = compare({"extracted": {"ringdown.level_err_150_mv": {"tt": predicted}}},
+                        values_of({("level_150", "tt"): -10.0}), rows)
+    assert (not faults) == inside
+
+
+def write_misses(folder, entries, pending="unbuilt:check:predictions   the level prediction misses\n"):
+    misses, rows_open = folder / "misses.toml", folder / "pending"
+    misses.write_text("".join(f'[[miss]]\n{entry}\n' for entry in entries))
+    rows_open.write_text(pending)
+    return misses, rows_open
+
+
+MISS = ('figure = "ringdown.level_err_150_mv"\ncorner = "tt"\nrow = "unbuilt:check:predictions"\n'
+        'reason = "the model misses the drift"')
+
+
+def test_a_listed_miss_outside_passes_and_inside_fails(rows, tmp_path):
+    misses = read_misses(*write_misses(tmp_path, [MISS]))
+    predictions = {"extracted": {"ringdown.level_err_150_mv": {"tt": 3.0}}}
+    lines, faults = compare(predictions, values_of({("level_150", "tt"): 0.0}), rows, misses)
+    assert faults == [] and "MISS (unbuilt:check:predictions)" in lines[0]
+    _, faults = compare(predictions, values_of({("level_150", "tt"): 2.0}), rows, misses)
+    assert faults == ["ringdown.level_err_150_mv at tt: listed as a miss but within 2.00 mV; take it off the list"]
+
+
+def test_a_listed_miss_that_is_not_compared_fails(rows, tmp_path):
+    misses = read_misses(*write_misses(tmp_path, [MISS.replace('"tt"', '"ss_cwcs_2v97_85c"')]))
+    _, faults = compare({"extracted": {"ringdown.level_err_150_mv": {"tt": 0.0}}},
+                        values_of({("level_150", "tt"): 0.0}), rows, misses)
+    assert faults == ["ringdown.level_err_150_mv at ss_cwcs_2v97_85c: listed as a miss but not compared"]
+
+
+@pytest.mark.parametrize("entry, pending, key", [
+    (MISS, "unbuilt:check:other   another row\n", "miss[1].row"),
+    (MISS.replace('reason = "the model misses the drift"', ''), None, "miss[1]"),
+    (MISS + '\nwhy = "no"', None, "miss[1]"),
+    (MISS.replace('corner = "tt"', 'corner = 3'), None, "miss[1]"),
+    ('figure = "ringdown.level_err_150_mv"\ncorner = [', None, "(file)"),
+])
+def test_garbled_misses(tmp_path, entry, pending, key):
+    paths = write_misses(tmp_path, [entry], *([pending] if pending else []))
+    with pytest.raises(InputError) as caught:
+        read_misses(*paths)
+    assert caught.value.key == key and caught.value.path == str(paths[0])
+
+
+def test_missing_misses_or_pending(tmp_path):
+    misses, pending = write_misses(tmp_path, [MISS])
+    with pytest.raises(InputError):
+        read_misses(tmp_path / "none.toml", pending)
+    with pytest.raises(InputError):
+        read_misses(misses, tmp_path / "none")

@@ -203,8 +203,12 @@ def test_noise_of_m1_against_a_hand_calculation(evaluated):
     # in band the loop refers M1's drain noise to the gate by 1/gm1, to sense by 1/k and to out by 1/beta
     frequency = np.array([1e5])
     white, _ = evaluation.noise_density(300, frequency)["m1"]
-    m1 = evaluation.m1
+    m1, cascode = evaluation.m1, evaluation.cascoden
     hand = m1["sid"] / (m1["gm"] * evaluation.gate_share() * evaluation.feedback_factor(300)) ** 2
+    # the noise current also moves M1's drain by 1/gm of the cascode, which Cgd couples back onto the gate
+    gate = evaluation.capacitor("caz") + m1["cgg"] + m1["cgsol"] + m1["cgdol"]
+    coupling = m1["gm"] * (m1["cgd"] + m1["cgdol"]) / ((cascode["gm"] + cascode["gmb"]) * gate)
+    hand = hand / (1 + coupling) ** 2
     assert white[0, 0, 1, 0] == pytest.approx(hand[0, 0, 1], rel=0.05, abs=0)
     total = result["noise"][0, 0, 1]
     parts = sum(value[0, 0, 1] ** 2 for value in result["noise_by_device"].values())

@@ -65,13 +65,24 @@ def test_level_terms_against_hand_figures(sizer_inputs, evaluation, switches_at_
     share = evaluation.gate_share()[TT]
     csense = evaluation.sense_capacitance(setting)[TT]
 
-    assert terms["injection"] == pytest.approx(reset["charge"] * reset_w / cf, rel=0.01)
-    assert terms["gm"] == pytest.approx(current * csense / (gm * share * cf), rel=0.01)
-    assert terms["switch_r"] == pytest.approx(current * reset["resistance"] / reset_w, rel=0.01)
+    # the charge terms reach out through the loop gain, which keeps about 1 % on sense
+    reaching = evaluation.release(setting)[2][TT]
+    assert 0.98 < reaching < 0.999
+    assert terms["injection"] == pytest.approx(reaching * reset["charge"] * reset_w / cf, rel=0.01)
+    assert terms["switch_r"] == pytest.approx(current * reset["resistance"] / reset_w, rel=0.03)
     assert terms["autozero"] == pytest.approx(autozero["charge"] * autozero_w / (caz * share), rel=0.01)
-    assert terms["hold_delay"] == pytest.approx(current / cf * conditions.cp_f * hold["resistance"] / hold_w, rel=0.01)
-    assert terms["turn_off"] == pytest.approx(current / cf * reset["turn_off"], rel=0.01)
+    assert terms["turn_off"] == pytest.approx(reaching * current / cf * reset["turn_off"], rel=0.01)
     assert slope[TT] == pytest.approx(current / cf, rel=0.01)
+
+    # the network's sense error at fres against 1/(gm share): out's load and the phase add about 7 %
+    assert terms["gm"] == pytest.approx(current * csense / (gm * share * cf), rel=0.1)
+    assert terms["gm"] > current * csense / (gm * share * cf)
+
+    # sense's error lags the current through everything on sense, by about (w Csense/(gm share))^2 of the slope,
+    # and the loop gain keeps its share; the network's deficit is held within a factor of two of that
+    lag = (2 * math.pi * conditions.fres_hz * csense / (gm * share)) ** 2
+    deficit = 1 - evaluation.release_slope(setting)[TT] / slope[TT]
+    assert 0.5 < deficit / (1 - reaching * (1 - lag)) < 2
 
 
 # headroom

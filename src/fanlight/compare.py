@@ -6,11 +6,14 @@ from pathlib import Path
 
 from fanlight.errors import InputError
 from fanlight.files import LIMITS, SIZES, read_json
+from fanlight.inputs import read_toml
 from fanlight.limits import read_limits
 
-# relative tolerance, or absolute in dB for the figures in dB
+# relative tolerance, absolute in dB for the figures in dB, and for the level the larger of 2 mV and 30 %
 TOLERANCES = {"zt.": ("relative", 0.05), "supply.": ("relative", 0.05), "psrr.": ("absolute", 2.0),
-              "noise.": ("relative", 0.05)}
+              "noise.": ("relative", 0.05), "ringdown.": ("level", (2.0, 0.3))}
+MISSES = "signoff/compare_misses.toml"
+PENDING = "signoff/pending"
 
 # the netlist column of signoff's values, and the set of predictions that each is held to
 NETLISTS = {"schematic": "schematic", "layout": "extracted", "configured": "extracted"}
@@ -63,17 +66,55 @@ def read_predictions(path):
     return result
 
 
-def compare(predictions, values, rows):
+def read_misses(path, pending=PENDING):
+    """The listed misses, (figure, corner) pairs that are known to lie outside their tolerance, each with the row
+    of signoff/pending that keeps it open."""
+    document = read_toml(path)
+    entries = document.get("miss", [])
+    if not isinstance(entries, list):
+        raise InputError(path, "miss", "is not a list of tables")
+    try:
+        open_rows = {line.split()[0] for line in Path(pending).read_text().splitlines() if line.strip()}
+    except FileNotFoundError:
+        raise InputError(pending, "(file)", "not found") from None
+    misses = {}
+    for number, entry in enumerate(entries, start=1):
+        key = f"miss[{number}]"
+        if not isinstance(entry, dict) or set(entry) != {"figure", "corner", "row", "reason"}:
+            raise InputError(path, key, "must hold exactly figure, corner, row and reason")
+        if not all(isinstance(value, str) and value for value in entry.values()):
+            raise InputError(path, key, "figure, corner, row and reason must be text")
+        if entry["row"] not in open_rows:
+            raise InputError(path, f"{key}.row", f"{entry['row']!r} is not a row of {pending}")
+        misses[(entry["figure"], entry["corner"])] = entry["row"]
+    return misses
+
+
+def judge(kind, allowed, expected, value):
+    """The signed error, its text, the bound's text and whether it is inside."""
+    if kind == "relative":
+        error = (expected - value) / abs(value)
+        return f"{100 * error:+.2f} %", f"{100 * allowed:g} %", abs(error) <= allowed
+    error = expected - value
+    if kind == "absolute":
+        return f"{error:+.2f} dB", f"{allowed:g} dB", abs(error) <= allowed
+    bound = max(allowed[0], allowed[1] * abs(value))
+    return f"{error:+.2f} mV", f"{bound:.2f} mV", abs(error) <= bound
+
+
+def compare(predictions, values, rows, misses=None):
     """One line per measured value of a predicted figure and corner, and the faults: a prediction without a
-    measurement or outside its tolerance. values holds every value of a row at a corner. predictions holds a set
-    for each netlist that signoff may have measured (extracted, schematic), and each measurement is held to the set
-    of its own netlist, the extracted one where the other is missing."""
+    measurement or outside its tolerance, unless it is a listed miss, and a listed miss that is inside or was not
+    measured. values holds every value of a row at a corner. predictions holds a set for each netlist that signoff
+    may have measured (extracted, schematic), and each measurement is held to the set of its own netlist, the
+    extracted one where the other is missing."""
+    misses = misses or {}
     primary = predictions.get("extracted") or predictions["schematic"]
     by_figure = {}
     for row in rows.values():
         if not row.stretch:
             by_figure.setdefault(row.figure, []).append(row.name)
-    lines, faults = [], []
+    lines, faults, seen = [], [], set()
     for figure, corners in primary.items():
         kind, allowed = tolerance(figure)
         names = by_figure.get(figure)
@@ -84,20 +125,24 @@ def compare(predictions, values, rows):
             measured = [found for name in names for found in values.get((name, corner), [])]
             if not measured:
                 faults.append(f"{figure} at {corner}: predicted {predicted:g}, no measurement")
-                lines.append(f"{figure:24s} {corner:18s} {predicted:10.4g} {'none':>10s}")
+                lines.append(f"{figure:26s} {corner:18s} {predicted:10.4g} {'none':>10s}")
                 continue
             for value, netlist in measured:
                 chosen = predictions.get(NETLISTS[netlist]) or primary
                 expected = chosen.get(figure, {}).get(corner, predicted)
-                error = (expected - value) / abs(value) if kind == "relative" else expected - value
-                shown = f"{100 * error:+.2f} %" if kind == "relative" else f"{error:+.2f} dB"
-                bound = f"{100 * allowed:g} %" if kind == "relative" else f"{allowed:g} dB"
-                verdict = "ok" if abs(error) <= allowed else "OUTSIDE"
-                lines.append(f"{figure:24s} {corner:18s} {expected:10.4g} {value:10.4g} {shown:>10s} {bound:>6s} "
+                shown, bound, inside = judge(kind, allowed, expected, value)
+                listed = (figure, corner) in misses
+                seen.add((figure, corner))
+                verdict = "ok" if inside else f"MISS ({misses[(figure, corner)]})" if listed else "OUTSIDE"
+                lines.append(f"{figure:26s} {corner:18s} {expected:10.4g} {value:10.4g} {shown:>10s} {bound:>8s} "
                              f"{verdict} ({netlist})")
-                if verdict != "ok":
+                if inside and listed:
+                    faults.append(f"{figure} at {corner}: listed as a miss but within {bound}; take it off the list")
+                elif not inside and not listed:
                     faults.append(f"{figure} at {corner}: predicted {expected:g}, measured {value:g}, {shown} "
                                   f"against {bound}")
+    faults += [f"{figure} at {corner}: listed as a miss but not compared" for figure, corner in misses
+               if (figure, corner) not in seen]
     return lines, faults
 
 
@@ -106,14 +151,17 @@ def main(argv=None):
     parser.add_argument("--sizes", default=SIZES)
     parser.add_argument("--values", default="build/signoff/frontend/spec/values.csv")
     parser.add_argument("--limits", default=LIMITS)
+    parser.add_argument("--misses", default=MISSES)
+    parser.add_argument("--pending", default=PENDING)
     args = parser.parse_args(argv)
     try:
         _, rows = read_limits(args.limits)
-        lines, faults = compare(read_predictions(args.sizes), read_values(args.values), rows)
+        misses = read_misses(args.misses, args.pending)
+        lines, faults = compare(read_predictions(args.sizes), read_values(args.values), rows, misses)
     except InputError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
-    print(f"{'figure':24s} {'corner':18s} {'predicted':>10s} {'measured':>10s} {'error':>10s} {'bound':>6s}")
+    print(f"{'figure':26s} {'corner':18s} {'predicted':>10s} {'measured':>10s} {'error':>10s} {'bound':>8s}")
     print("\n".join(lines))
     if faults:
         print(f"compare: {len(faults)} faults", file=sys.stderr)

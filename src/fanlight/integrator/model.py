@@ -32,6 +32,8 @@ SATURATION_FLOOR_V = 0.1
 # the release edge of the timing logic, for the turn-off delay of the reset switch
 CONTROL_EDGE_S = 1e-9
 TRIM_STEP_S = 0.25e-9
+# low enough that the loop gain has reached its DC value
+LOOP_GAIN_HZ = np.array([10.0])
 
 
 # the auto-zero switch joins gate and out, which auto-zero holds at M1's VGS
@@ -168,30 +170,35 @@ def switch_figures(tables, corners, vref, lengths, reset_gate_v):
 
 
 def level_budget(evaluation, trimmed, references, setting):
-    """Scheme 2: each level term's drift between a corner and its trim twin, summed as absolute values, and half
-    the trim step times the integration slope I0/Cf; with the drift of each term."""
+    """Scheme 2: each level term's drift between a corner and its trim twin, summed as absolute values, the share
+    of the twin's level that the code misses because the corner's release slope is not the I0/Cf it was taken
+    from, and half the trim step times that slope; with each of them."""
     terms, slope = evaluation.level_terms(setting)
-    at_trim, _ = trimmed.level_terms(setting)
+    at_trim, trim_slope = trimmed.level_terms(setting)
     drift = {name: np.abs(term - at_trim[name][:, references]) for name, term in terms.items()}
-    return sum(drift.values()) + 0.5 * TRIM_STEP_S * slope, drift
+    twin = sum(LEVEL_SIGNS[name] * term for name, term in at_trim.items())[:, references]
+    held = evaluation.release_slope(setting)
+    drift["release_slope"] = np.abs((1 - held / trim_slope[:, references]) * twin)
+    return sum(drift.values()) + 0.5 * TRIM_STEP_S * held, drift
 
 
-# the sense of each level term at a release on the peak of the current into sense, where the OTA in unity gain
-# holds sense and the switch's drop against the current, the falling gate pushes electrons onto sense, a later
-# turn-off lets more charge onto Cf, and the hold switch's Cp R delays the current, which the release then leads
-LEVEL_SIGNS = {"offset": 1, "autozero": 1, "gm": -1, "switch_r": -1, "injection": 1, "hold_delay": -1, "turn_off": 1,
-               "leakage": 1}
+# the sense of each level term at a release on the peak of the current into sense: the OTA in unity gain holds
+# sense and the switch's drop against the current, the falling gate pushes electrons onto sense and a later
+# turn-off lets more charge onto Cf. M1's drain sits higher in unity gain than in auto-zero, so M1 draws more
+# current and its gate, and with it sense, settles lower
+LEVEL_SIGNS = {"offset": -1, "autozero": 1, "gm": -1, "switch_r": -1, "injection": 1, "turn_off": 1, "leakage": 1}
 
 
 def level_after_trim(evaluation, trimmed, references, setting):
-    """The signed level at each corner after the trim: the code is taken from the level at the trim twin, rounded
-    to the step, and held at the corner, where a later release raises the level by I0/Cf per second."""
-    terms, slope = evaluation.level_terms(setting)
+    """The signed level at each corner after the trim: the code is taken from the level at the trim twin and the
+    slope I0/Cf, rounded to the step, and held at the corner, where a later release raises the level by the
+    corner's own release slope."""
+    terms, _ = evaluation.level_terms(setting)
     at_trim, trim_slope = trimmed.level_terms(setting)
     level = sum(LEVEL_SIGNS[name] * term for name, term in terms.items())
     twin = sum(LEVEL_SIGNS[name] * term for name, term in at_trim.items())[:, references]
     code = np.floor(-twin / (trim_slope[:, references] * TRIM_STEP_S) + 0.5)
-    return level + slope * code * TRIM_STEP_S, code
+    return level + evaluation.release_slope(setting) * code * TRIM_STEP_S, code
 
 
 class Evaluation:
@@ -214,6 +221,7 @@ class Evaluation:
         self.mirror = self.candidate("mirror")
         self.current = self.mirror * self.reference
         self.senses = {}
+        self.releases = {}
         self.devices = {}
         self.operating_points()
 
@@ -237,7 +245,7 @@ class Evaluation:
                 setattr(other, name, cut(value))
         other.shape = shape[:2] + (1,)
         other.scales = self.scales[index:index + 1]
-        other.senses, other.devices = {}, {}
+        other.senses, other.releases, other.devices = {}, {}, {}
         return other
 
     # shapes
@@ -669,23 +677,45 @@ class Evaluation:
         current = m1["gds"] * (self.drain1 - autozero_out) + load_conductance * (self.conditions.vref_v - autozero_out)
         return current / (m1["gm"] * self.gate_share())
 
+    def release(self, setting):
+        """The release state at fres: the impedances of sense and of out to a current into sense with the reset
+        closed, the capacitance on sense and the share of a charge on sense that reaches out through the finite
+        loop gain, cached per setting."""
+        if setting not in self.releases:
+            conditions = self.conditions
+            solved = self.solve(conditions.fres_hz, "reset", setting, inject=("sense", 1.0))
+            ratio = np.abs(self.return_ratio(LOOP_GAIN_HZ, "integrate", setting)[..., 0])
+            self.releases[setting] = (solved["sense"][..., 0], solved["out"][..., 0], ratio / (1 + ratio))
+        return self.releases[setting]
+
+    def release_slope(self, setting):
+        """The level's rise per second of release delay: the charge I0/Cf less the turn of the sense error, whose
+        phase lags the current, and less the share that the finite loop gain keeps on sense."""
+        conditions = self.conditions
+        groups = dict(zip(conditions.settings_ff, self.groups_f()))
+        cf = groups[setting]
+        sense, out, reaching = self.release(setting)
+        error = (out - sense) - self.sense_capacitance(setting) / cf * sense
+        omega = 2 * math.pi * conditions.fres_hz
+        return reaching * conditions.drive_v / conditions.rm_ohm / cf * (1 - cf * omega * error.imag)
+
     def level_terms(self, setting):
-        """The terms of the level that move with the corner, in V, before the trim takes their sum out."""
+        """The terms of the level that move with the corner, in V, before the trim takes their sum out, and the
+        slope I0/Cf from which the trim takes its code."""
         conditions = self.conditions
         groups = dict(zip(conditions.settings_ff, self.groups_f()))
         cf = groups[setting]
         current = conditions.drive_v / conditions.rm_ohm
-        transconductance = self.m1["gm"] * self.gate_share()
-        csense = self.sense_capacitance(setting)
+        sense, out, reaching = self.release(setting)
         slope = current / cf
         return {
             "offset": self.offset(),
             "autozero": self.switch("autozero", "charge") / (self.capacitor("caz") * self.gate_share()),
-            "gm": current * csense / (transconductance * cf),
-            "switch_r": current * self.switch("reset", "resistance"),
-            "injection": self.switch("reset", "charge") / cf,
-            "hold_delay": slope * conditions.cp_f * self.switch("hold", "resistance"),
-            "turn_off": slope * self.switch("reset", "turn_off"),
+            # the sense error at the current's peak, held on everything on sense but Cf, moves onto Cf at release
+            "gm": reaching * current * self.sense_capacitance(setting) * sense.real / cf,
+            "switch_r": reaching * current * (sense - out).real,
+            "injection": reaching * self.switch("reset", "charge") / cf,
+            "turn_off": reaching * slope * self.switch("reset", "turn_off"),
             # CAZ leaks for the whole window, two ring-down time constants of 2 Lm/Rm, and out sees it over beta
             "leakage": self.switch("autozero", "leakage") * 2 * 2 * conditions.lm_h / conditions.rm_ohm
             / (self.feedback_factor(setting) * self.capacitor("caz")),

@@ -140,6 +140,15 @@ def design_of(vectors):
     return design
 
 
+def vector_of(sizes):
+    """The search's variables of a sizes document, from which design_of gives the design back."""
+    devices, capacitors = sizes["devices"], sizes["capacitors"]
+    values = {"ibias_ua": sizes["ibias_ua"], "mirror": sizes["mirror"], "m1_l": devices["m1"]["l"],
+              "m1_w": devices["m1"]["w"], "caz": capacitors["caz"], "hold_w": devices["hold"]["w"],
+              "reset_w": devices["reset"]["w"]}
+    return np.array([values[name] for name, _, _ in VARIABLES], dtype=float)
+
+
 def fingers(width):
     return max(1, math.ceil(width / FINGER_UM - 1e-9))
 
@@ -378,6 +387,7 @@ def predictions(result, corners, settings_ff):
     for value in settings_ff:
         figures[f"zt.ratio_{value:g}"] = result[f"zt_{value:g}"]
         figures[f"psrr.atten_{value:g}_db"] = result[f"psrr_{value:g}"]
+        figures[f"ringdown.level_err_{value:g}_mv"] = 1e3 * result[f"level_signed_{value:g}"]
     figures["supply.idd_max_ua"] = 1e6 * result["idd"]
     figures[f"noise.vout_rms_{NOISE_SETTING_FF}_mv"] = 1e3 * result["noise"]
     return {name: {corner.name: round(float(values[CANDIDATE, index, NOMINAL]), 6)

@@ -31,7 +31,7 @@ after a change to a generator. Nothing else writes there, so a stale committed v
 | lef | build/lef/BLOCK.lef |
 | klvs | the kit's run_lvs.py on each laid-out block, failing unless its summary says `Status PASS` |
 | calibrate | inputs/parasitics.toml, the extracted bank's capacitances from the bank bench; `check-calibration` fails when a fresh extraction has moved one by more than 2 % |
-| compare | nothing; lists every prediction of the sizer beside signoff's last measurement and fails on one without a measurement or outside its tolerance |
+| compare | nothing; lists every prediction of the sizer beside signoff's last measurement and fails on one without a measurement or outside its tolerance, except a miss listed in signoff/compare_misses.toml with its row of signoff/pending, and fails on a listed miss that is back inside |
 | crossings | doc/crossings.rst, the shortest benches at every crossing of process, CAP corner, supply, temperature and ibias, outside CI |
 | views | netlist/, lef/, benches/resonator.inc and benches/integrator.inc from build/ |
 
