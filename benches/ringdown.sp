@@ -17,6 +17,9 @@ integrator ring-down through a release trimmed at 3.3 V and 27 C, for each feedb
 
 .control
 set numdgt=10
+
+* make crossings rewrites this one line to run the 150 fF setting alone away from the locked corners
+set settings = ( 150 300 600 )
 save v(out) i(vcharge) @bbias[i]
 
 * every run lasts two decay times and ten whole cycles past the release; vectors live in the plot of their run,
@@ -42,7 +45,7 @@ if abs(corner_vdd - 3.3) < 1e-6
   end
 end
 
-foreach setting 150 300 600
+foreach setting $settings
   alterparam s150 = 0
   alterparam s300 = 0
   alterparam s600 = 0

@@ -15,7 +15,9 @@ FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
 def run(root, folder, crossing, changes=(), settings="150"):
     """The ringdown bench at one crossing, at the settings given, with text changes to its flattened body."""
     lines = list(deck_lines(root / BENCH, root))
-    body = "\n".join(lines).replace("foreach setting 150 300 600", f"foreach setting {settings}")
+    body = "\n".join(lines)
+    assert "\nset settings = ( 150 300 600 )\n" in body
+    body = body.replace("set settings = ( 150 300 600 )", f"set settings = ( {settings} )")
     for old, new in changes:
         assert old in body, old
         body = body.replace(old, new)

@@ -6,6 +6,7 @@ from fanlight.errors import InputError
 
 INCLUDE = re.compile(r"""\.(inc\w*|lib)\s+['"]?([^'"\s]+)""", re.IGNORECASE)
 IBIAS = re.compile(r"(?im)^(\.param\b.*?\bibias_scale\s*=\s*)(\S+)")
+SETTINGS = re.compile(r"(?im)^(set\s+settings\s*=\s*\()([^)\n]*)(\))")
 
 
 def deck_lines(path, root, parents=()):
@@ -84,11 +85,22 @@ def header(crossing):
     return "\n".join(lines) + "\n"
 
 
-def deck(bench, crossing):
+def settings_of(body):
+    """The settings listed by each `set settings = ( ... )` line of a deck body."""
+    return [tuple(match[2].split()) for match in SETTINGS.finditer(body)]
+
+
+def deck(bench, crossing, settings=None):
     body = bench.body
+    title = crossing.title
     if crossing.ibias != 1:
         body = IBIAS.sub(lambda match: f"{match[1]}{crossing.ibias:g}", body, count=1)
+    if settings is not None and tuple(settings) != tuple(bench.settings):
+        body, count = SETTINGS.subn(lambda match: f"{match[1]} {' '.join(settings)} {match[3]}", body, count=1)
+        if count != 1:
+            raise ValueError(f"bench {bench.name} has no settings line to run {' '.join(settings)} alone")
+        title += f", settings {' '.join(settings)}"
     # ngspice takes the last .param of a name, and forgets one defined twice unless more follow, as in signoff
     spare = ".param " + " ".join(f"signoff_spare{n}=0" for n in range(100))
     text = "\n".join([".include cells.spice", body, f".param vdd={crossing.vdd}", spare])
-    return f"* run at {crossing.title}\n{header(crossing)}{text}\n.end\n"
+    return f"* run at {title}\n{header(crossing)}{text}\n.end\n"
