@@ -5,6 +5,7 @@ import queue
 import shutil
 import subprocess
 import sys
+from dataclasses import replace
 
 import pytest
 
@@ -12,7 +13,7 @@ from fanlight import crossings, decks, files, ngspice
 from fanlight.crossings import Bench, Crossing, Result
 from fanlight.errors import InputError
 from fanlight.limits import Row, read_limits
-from fanlight.names import CAP_CORNERS, PROCESSES, TEMPERATURES
+from fanlight.names import CAP_CORNERS, IBIAS_SCALES, PROCESSES, TEMPERATURES
 
 CONFIG = "signoff/frontend.toml"
 SIGNOFF_CORNERS = ("tt", "ss_cwcs_2v97_85c", "sf_cwcs_2v97_85c")
@@ -61,18 +62,19 @@ def signoff_runs(root, tmp_path_factory):
     return out / "spec"
 
 
+def lines(text):
+    return [line for line in text.splitlines() if line.strip() and not line.startswith("*")]
+
+
 @pytest.mark.parametrize("corner_name", SIGNOFF_CORNERS)
 def test_locked_corner_deck_and_figures_equal_signoffs(root, tmp_path, signoff_runs, corner_name):
     corners, _ = read_limits(root / files.LIMITS)
     corner = next(corner for corner in corners if corner.name == corner_name)
     crossing = Crossing(corner.process, corner.cap, corner.vdd, corner.temp)
-    benches, _, _ = crossings.load(CONFIG, root)
-    assert [bench.name for bench in benches] == ["bank", "zt", "psrr", "supply", "noise"]
+    benches, _, _, _ = crossings.load(CONFIG, root)
+    assert [bench.name for bench in benches] == ["bank", "zt", "psrr", "supply", "noise", "ringdown"]
 
-    def lines(text):
-        return [line for line in text.splitlines() if line.strip() and not line.startswith("*")]
-
-    for bench in benches:
+    for bench in benches[:-1]:
         folder = signoff_runs / bench.name / corner_name
         assert decks.deck(bench, crossing) == (folder / "run.sp").read_text()
         assert lines(bench.cells) == lines((folder / "cells.spice").read_text())
@@ -83,6 +85,23 @@ def test_locked_corner_deck_and_figures_equal_signoffs(root, tmp_path, signoff_r
         assert set(mine.figures) == {name.lower() for name in theirs}
         for name, value in theirs.items():
             assert mine.figures[name.lower()] == pytest.approx(value, rel=1e-6, abs=0), name
+
+
+def test_the_full_ringdown_deck_at_tt_is_signoffs(root, tmp_path):
+    # tt is the trim point, so signoff's run is three transients; its samples are left out
+    done = subprocess.run(["signoff", "sim", CONFIG, "ringdown", "--schematic", "--corner", "tt", "--samples", "0",
+                           "--out", str(tmp_path)], cwd=root, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    folder = tmp_path / "spec" / "ringdown" / "tt"
+    benches, _, _, locked = crossings.load(CONFIG, root)
+    ringdown = benches[-1]
+    assert ringdown.settings == ("150", "300", "600") and ringdown.reduced == ("150",)
+    assert at() in locked
+    assert decks.deck(ringdown, at(), ringdown.settings) == (folder / "run.sp").read_text()
+    assert lines(ringdown.cells) == lines((folder / "cells.spice").read_text())
+    figures = crossings.read_figures((folder / "run.log").read_text(), "run.log", ringdown.wanted, 27,
+                                     ringdown.trim_temp)
+    assert all(abs(figures[name]) < 15 for name in ringdown.wanted)
 
 
 # the crossing set
@@ -100,18 +119,75 @@ def test_ibias_scales_only_the_biased_benches():
     plain = toy_bench("", ())
     biased = toy_bench(".param ibias_scale=1", (), biased=True)
     found = crossings.runs([plain, biased])
-    assert sum(bench is plain for bench, _ in found) == 135
-    scales = sorted(crossing.ibias for bench, crossing in found if bench is biased)
+    assert sum(bench is plain for bench, _, _ in found) == 135
+    scales = sorted(crossing.ibias for bench, crossing, _ in found if bench is biased)
     assert scales == [0.9] * 135 + [1.0] * 135 + [1.1] * 135
 
 
 def test_ibias_is_substituted_in_the_fixture_text(root):
-    benches, _, _ = crossings.load(CONFIG, root)
+    benches, _, _, _ = crossings.load(CONFIG, root)
     zt = next(bench for bench in benches if bench.name == "zt")
     assert zt.biased
     for scale, written in ((0.9, "0.9"), (1.0, "1"), (1.1, "1.1")):
         text = decks.deck(zt, at(ibias=scale))
         assert [value for _, value in decks.IBIAS.findall(text)] == [written]
+
+
+def test_ringdown_runs_every_setting_at_the_locked_corners_and_150_elsewhere(root):
+    benches, _, _, locked = crossings.load(CONFIG, root)
+    ringdown = next(bench for bench in benches if bench.name == "ringdown")
+    found = crossings.runs([ringdown], locked)
+    assert len(locked) == 8 and len(found) == 405
+    assert len({crossing for _, crossing, _ in found}) == 405
+
+    full = {crossing for _, crossing, settings in found if settings == ("150", "300", "600")}
+    alone = {crossing for _, crossing, settings in found if settings == ("150",)}
+    assert len(full) + len(alone) == 405
+    assert full == {replace(corner, ibias=scale) for corner in locked for scale in IBIAS_SCALES}
+    assert {replace(crossing, ibias=1.0) for crossing in alone} == set(crossings.crossings()) - set(locked)
+
+
+def test_a_bench_without_reduced_settings_runs_its_deck_as_it_is(root):
+    benches, _, _, locked = crossings.load(CONFIG, root)
+    for bench in benches[:-1]:
+        assert not bench.reduced and bench.trim_temp is None
+        assert {settings for _, _, settings in crossings.runs([bench], locked)} == {()}
+
+
+def test_a_reduced_deck_differs_only_in_its_settings_line_and_title(root):
+    benches, _, _, _ = crossings.load(CONFIG, root)
+    ringdown = benches[-1]
+    place = at("ss", "wcs", 2.97, 85, 0.9)
+    full = decks.deck(ringdown, place).splitlines()
+    assert decks.deck(ringdown, place, ringdown.settings).splitlines() == full
+    reduced = decks.deck(ringdown, place, ("150",)).splitlines()
+    changed = [(old, new) for old, new in zip(full, reduced) if old != new]
+    assert len(full) == len(reduced)
+    assert changed == [(full[0], f"{full[0]}, settings 150"),
+                       ("set settings = ( 150 300 600 )", "set settings = ( 150 )")]
+
+
+@pytest.mark.parametrize("listing, count", [("", 0), ("set settings = ( 150 300 600 )\nset settings = ( 150 )\n", 2),
+                                            ("set settings = ( 300 600 )\n", 1)])
+def test_a_ringdown_deck_without_one_settings_line_with_150_is_refused(root, tmp_path, listing, count):
+    deck = tmp_path / "ringdown.sp"
+    deck.write_text(f"title\n.param ibias_scale=1\nxdut a b integrator\n.control\n{listing}.endc\n.end\n")
+    config = tmp_path / "frontend.toml"
+    config.write_text((root / CONFIG).read_text().replace('"benches/ringdown.sp"', f'"{deck}"'))
+    with pytest.raises(InputError) as caught:
+        crossings.load(config, root)
+    assert caught.value.key == "settings" and str(deck) in str(caught.value)
+    assert (f"not {count}" if count != 1 else "not 150") in str(caught.value)
+
+
+def test_a_locked_corner_off_the_crossings_is_refused(root, tmp_path):
+    limits = tmp_path / "frontend.limits.toml"
+    limits.write_text((root / files.LIMITS).read_text().replace("vdd = 3.63\ntemp = 0", "vdd = 3.6\ntemp = 0", 1))
+    config = tmp_path / "frontend.toml"
+    config.write_text((root / CONFIG).read_text().replace('"signoff/frontend.limits.toml"', f'"{limits}"'))
+    with pytest.raises(InputError) as caught:
+        crossings.load(config, root)
+    assert caught.value.key == "corner[3]" and str(limits) in str(caught.value)
 
 
 @pytest.mark.parametrize("fixture", ["", ".param ibias_scale=1\n.param ibias_scale=1\n", ".param ibias_scale=2\n"])
@@ -202,6 +278,101 @@ def test_a_garbled_output_is_refused(text, message):
         crossings.read_figures(text, "out", ("x",), 27)
 
 
+LEVELS = {row.name: row for row in (Row(f"level_{setting}", f"ringdown.level_err_{setting}_mv", "integrator", -15.0,
+                                       15.0, False) for setting in (150, 300, 600))}
+SKIPPED = ("level_err_300_mv", "level_err_600_mv")
+WANTED = ("level_err_150_mv",) + SKIPPED
+FULL = {"level_err_150_mv": 1.0, "level_err_300_mv": 2.0, "level_err_600_mv": 3.0}
+
+
+def ringdown_result(crossing, figures, error="", alone=False):
+    if alone:
+        return Result("ringdown", crossing, figures, error, 1.0, ("150",), SKIPPED)
+    return Result("ringdown", crossing, figures, error, 1.0, ("150", "300", "600"), ())
+
+
+def test_a_run_at_150_alone_does_not_fail_level_300():
+    results = [ringdown_result(at(), FULL), ringdown_result(at("ss"), {"level_err_150_mv": -4.0}, alone=True)]
+    verdicts, _ = crossings.judge(LEVELS, {}, results)
+    counts = {verdict.row.name: (verdict.runs, verdict.failing, verdict.worst) for verdict in verdicts}
+    assert counts == {"level_150": (2, 0, -4.0), "level_300": (1, 0, 2.0), "level_600": (1, 0, 3.0)}
+    assert crossings.failing_crossings(verdicts, results) == []
+
+
+@pytest.mark.parametrize("error", ["", "ngspice exited with 1"])
+def test_a_run_at_150_alone_without_its_figure_fails_level_150_only(error):
+    results = [ringdown_result(at(), FULL), ringdown_result(at("ss"), {}, error, alone=True)]
+    verdicts, _ = crossings.judge(LEVELS, {}, results)
+    counts = {verdict.row.name: (verdict.runs, verdict.failing) for verdict in verdicts}
+    assert counts == {"level_150": (2, 1), "level_300": (1, 0), "level_600": (1, 0)}
+    failing = crossings.failing_crossings(verdicts, results)
+    assert failing == [("ringdown", at("ss"), [error or "level_err_150_mv was not printed"])]
+
+
+def test_a_full_run_without_its_600_figure_fails_level_600():
+    results = [ringdown_result(at(), {"level_err_150_mv": 1.0, "level_err_300_mv": 2.0, "level_600_mv": 3.0})]
+    verdicts, _ = crossings.judge(LEVELS, {}, results)
+    assert [(verdict.runs, verdict.failing) for verdict in verdicts] == [(1, 0), (1, 0), (1, 1)]
+
+
+def test_the_skipped_figures_are_those_of_the_settings_left_out():
+    bench = Bench("ringdown", "integrator", "", "", WANTED, True, ("150", "300", "600"), ("150",))
+    assert crossings.skipped_figures(bench, ("150",)) == SKIPPED
+    assert crossings.skipped_figures(bench, ("150", "300", "600")) == ()
+    assert crossings.skipped_figures(bench, ("600",)) == ("level_err_150_mv", "level_err_300_mv")
+
+
+TOY_RINGDOWN = ("v1 a 0 dc 1\nr1 a 0 1k\n.control\nset settings = ( 150 300 600 )\nop\nforeach setting $settings\n"
+                "echo \"level_err_{$setting}_mv = $setting\"\nend\n.endc")
+
+
+@pytest.mark.parametrize("settings, printed", [(("150",), {"level_err_150_mv": 150.0}),
+                                               (None, {"level_err_150_mv": 150.0, "level_err_300_mv": 300.0,
+                                                       "level_err_600_mv": 600.0})])
+def test_a_reduced_run_prints_only_its_settings(tmp_path, settings, printed):
+    bench = Bench("ringdown", "integrator", TOY_RINGDOWN, "* no cells\n", WANTED, False, ("150", "300", "600"),
+                  ("150",), 27)
+    found = crossings.simulate(bench, at(), worker(tmp_path / "worker0"), tmp_path / "failed", settings)
+    assert not found.error
+    assert found.figures == printed
+    assert found.skipped == (SKIPPED if settings else ())
+
+
+def test_a_reduced_run_that_prints_a_skipped_figure_fails(tmp_path):
+    # the loop runs over a list of its own, as if the settings line had been left alone
+    body = TOY_RINGDOWN.replace("foreach setting $settings", "set every = ( 150 300 600 )\nforeach setting $every")
+    bench = Bench("ringdown", "integrator", body, "* no cells\n", WANTED, False, ("150", "300", "600"), ("150",), 27)
+    found = crossings.simulate(bench, at(), worker(tmp_path / "worker0"), tmp_path / "failed", ("150",))
+    assert "level_err_300_mv, level_err_600_mv was printed" in found.error
+    assert found.skipped == SKIPPED
+
+
+@pytest.mark.parametrize("temperatures, trim, message", [
+    ((85, 27, 27, 85), 27, None),
+    ((27, 27, 27), 27, None),
+    ((85, 27, 27, 85), None, "not 85 C"),
+    ((85, 0, 85), 27, "not 85 C"),
+    ((85, 27, 27), 27, "first and last analyses ran at 85 and 27 C"),
+    ((27, 85), 27, "first and last analyses ran at 27 and 85 C"),
+])
+def test_a_trimmed_deck_may_run_at_the_trim_temperature_between(temperatures, trim, message):
+    text = "".join(f"Doing analysis at TEMP = {value}.000000\n" for value in temperatures) + "x = 1\n"
+    if message is None:
+        assert crossings.read_figures(text, "out", ("x",), temperatures[0], trim) == {"x": 1.0}
+    else:
+        with pytest.raises(ngspice.SimulationError, match=message):
+            crossings.read_figures(text, "out", ("x",), 85, trim)
+
+
+def test_a_figure_printed_twice_is_refused_only_when_a_row_reads_it():
+    text = "Doing analysis at TEMP = 27.000000\ncharge_end = 1e-13\nx = 1\ncharge_end = 2e-13\n"
+    assert crossings.read_figures(text, "out", ("x",), 27) == {"x": 1.0}
+    with pytest.raises(ngspice.SimulationError, match="charge_end is printed twice"):
+        crossings.read_figures(text, "out", ("x", "charge_end"), 27)
+    with pytest.raises(ngspice.SimulationError, match="charge_end is printed twice"):
+        crossings.read_figures(text, "out", ("x",), 27, skipped=("charge_end",))
+
+
 def test_the_report_lists_every_failing_crossing():
     rows = {row.name: row for row in (TWO_SIDED, AT_MOST)}
     results = [result(0.7, at("ss")), Result("zt", at("ff"), {}, "ngspice exited with 1"),
@@ -272,15 +443,16 @@ def run_command(project):
 
 
 def test_the_wanted_figures_are_those_the_rows_name(project):
-    benches, _, _ = crossings.load("frontend.toml")
+    benches, _, _, _ = crossings.load("frontend.toml")
     assert {bench.name: bench.wanted for bench in benches} == {
-        "bank": ("ratio_600_150",), "zt": ("ratio_150", "ratio_600"), "psrr": (), "supply": (), "noise": ()}
+        "bank": ("ratio_600_150",), "zt": ("ratio_150", "ratio_600"), "psrr": (), "supply": (), "noise": (),
+        "ringdown": ("level_err_150_mv", "level_err_300_mv", "level_err_600_mv")}
 
 
 def test_a_clean_run_passes(project):
     status, text = run_command(project)
     assert status == 0
-    assert "None of the 13 runs fails a row." in text
+    assert "None of the 16 runs fails a row." in text
 
 
 def test_a_value_past_its_limit_fails_the_command(project):
@@ -309,6 +481,40 @@ def test_a_deck_that_leaves_a_figure_out_fails_its_crossing(project):
     status, text = run_command(project)
     assert status == 1
     assert text.count("ratio_600 was not printed") == 3
+
+
+@pytest.fixture
+def two_crossings(project, monkeypatch):
+    # tt is the case's one locked corner, so the ringdown runs at ss are at 150 fF alone
+    monkeypatch.setattr(crossings, "crossings", lambda: (at(), at("ss", "wcs", 2.97, 85)))
+    return project
+
+
+def test_the_report_shows_the_ringdown_runs_and_their_settings(two_crossings):
+    status, text = run_command(two_crossings)
+    assert status == 0
+    assert "None of the 32 runs fails a row." in text
+    table = [" ".join(line.split()) for line in text.splitlines() if line.startswith("integrator     ringdown")]
+    assert table == ["integrator ringdown 150, 300, 600 the locked corner 0.9, 1, 1.1 3 0.0",
+                     "integrator ringdown 150 the other 1 0.9, 1, 1.1 3 0.0"]
+    runs = {line.split()[0]: line.split()[-2] for line in text.splitlines() if line.startswith("level_")}
+    assert runs == {"level_150": "6", "level_300": "3", "level_600": "3"}
+    # one worker, so its folder holds the last run's deck
+    last = (two_crossings / "run" / "worker0" / "deck.sp").read_text()
+    assert last.startswith(f"* run at {at('ss', 'wcs', 2.97, 85, 1.1).title}, settings 150\n")
+    assert "\nset settings = ( 150 )\n" in last
+
+
+def test_a_missing_150_figure_fails_every_ringdown_run(two_crossings):
+    deck = two_crossings / "benches" / "ringdown.sp"
+    deck.write_text(deck.read_text().replace("echo level_err_{$setting}_mv = 1", "echo level_err_{$setting}_v = 1"))
+    status, text = run_command(two_crossings)
+    assert status == 1
+    failing = {line.split()[0]: line.split()[-1] for line in text.splitlines() if line.startswith("level_")}
+    assert failing == {"level_150": "6", "level_300": "3", "level_600": "3"}
+    assert text.count("level_err_150_mv, level_err_300_mv, level_err_600_mv was not printed") == 3
+    assert text.count("level_err_150_mv was not printed") == 3
+    assert "level_err_300_mv was not printed" not in text
 
 
 def test_a_result_without_its_figure_fails_the_row():

@@ -14,19 +14,26 @@ from pathlib import Path
 
 from fanlight import files, kit, ngspice
 from fanlight.errors import InputError
-from fanlight.decks import IBIAS, bench_cells, deck, deck_lines
+from fanlight.decks import IBIAS, bench_cells, deck, deck_lines, settings_of
 from fanlight.files import write_text
 from fanlight.inputs import read_toml
 from fanlight.limits import read_limits
-from fanlight.names import CAP_CORNERS, IBIAS_SCALES, PROCESSES, SUPPLIES, TEMPERATURES, corner_label, sized
+from fanlight.names import (CAP_CORNERS, IBIAS_SCALES, PROCESSES, SUPPLIES, TEMPERATURES, TRIM_TEMP, TRIM_VDD,
+                            corner_label, sized)
 
 COMMAND = "python -m fanlight.crossings (make crossings)"
 
 # the benches that run at every crossing, by block
 BENCHES = {
     "feedback_bank": ("bank",),
-    "integrator": ("zt", "psrr", "supply", "noise"),
+    "integrator": ("zt", "psrr", "supply", "noise", "ringdown"),
 }
+
+# a ring-down transient takes about 9 s of CPU, so away from the locked corners the ringdown bench runs 150 fF alone
+REDUCED = {"ringdown": ("150",)}
+
+# the ringdown deck searches its trim code at this temperature before it runs at the crossing's
+TRIMMED = {"ringdown": TRIM_TEMP}
 
 # the sized blocks take ibias, so their benches also run with ibias_scale off nominal
 BIASED = tuple(sized())
@@ -78,6 +85,9 @@ class Bench:
     cells: str
     wanted: tuple
     biased: bool
+    settings: tuple = ()
+    reduced: tuple = ()
+    trim_temp: int = None
 
 
 @dataclass(frozen=True)
@@ -87,6 +97,8 @@ class Result:
     figures: dict
     error: str = ""
     seconds: float = 0.0
+    settings: tuple = ()
+    skipped: tuple = ()
 
 
 @dataclass
@@ -105,12 +117,23 @@ def crossings():
                  for process, cap, vdd, temp in itertools.product(PROCESSES, CAP_CORNERS, SUPPLIES, TEMPERATURES))
 
 
-def runs(benches):
+def runs(benches, locked=()):
+    """Every run as its bench, crossing and settings. A reduced bench runs its own settings at the locked corners
+    and its reduced ones elsewhere."""
+    locked = {replace(corner, ibias=1.0) for corner in locked}
     found = []
     for bench in benches:
         scales = IBIAS_SCALES if bench.biased else (1.0,)
-        found += [(bench, replace(crossing, ibias=scale)) for crossing in crossings() for scale in scales]
+        for crossing in crossings():
+            settings = bench.reduced if bench.reduced and crossing not in locked else bench.settings
+            found += [(bench, replace(crossing, ibias=scale), settings) for scale in scales]
     return found
+
+
+def skipped_figures(bench, settings):
+    """The wanted figures that name a setting of the deck that the run leaves out, level_err_300_mv say."""
+    dropped = [setting for setting in bench.settings if setting not in settings]
+    return tuple(name for name in bench.wanted if any(setting in name.split("_") for setting in dropped))
 
 
 def split_figure(row):
@@ -121,14 +144,18 @@ def split_figure(row):
 
 
 def load(config, root="."):
-    """The benches of BENCHES from a signoff configuration, with the rows of its limits."""
+    """The benches of BENCHES from a signoff configuration, with the rows and the locked corners of its limits."""
     root = Path(root)
     config = Path(config)
     table = read_toml(root / config)
     if "include" not in table:
         raise InputError(config, "include", "names no limits file")
     limits = root / table["include"]
-    _, rows = read_limits(limits)
+    corners, rows = read_limits(limits)
+    locked = tuple(Crossing(corner.process, corner.cap, corner.vdd, corner.temp) for corner in corners)
+    for index, corner in enumerate(locked):
+        if corner not in crossings():
+            raise InputError(limits, f"corner[{index}]", f"{corner.label} is not one of the crossings")
     specs = {str(spec.get("name")): spec for spec in read_toml(limits).get("spec", [])}
     library = table.get("library", {})
     cells = [str(cell) for cell in library.get("cells", [])]
@@ -157,47 +184,82 @@ def load(config, root="."):
                 values = [value for _, value in IBIAS.findall(body)]
                 if values != ["1"]:
                     raise InputError(path, "ibias_scale", f"must be set to 1 by exactly one .param line, not {values}")
+            listed = settings_of(body)
+            settings = listed[0] if len(listed) == 1 else ()
+            reduced = REDUCED.get(name, ())
+            if reduced and len(listed) != 1:
+                raise InputError(path, "settings", f"must be listed by exactly one `set settings = ( ... )` line, "
+                                 f"not {len(listed)}")
+            if any(setting not in settings for setting in reduced):
+                raise InputError(path, "settings", f"lists {' '.join(settings) or 'nothing'}, not {' '.join(reduced)}")
             netlists = bench_cells(path, name, lines, cells, lambda cell: root / pattern.format(cell=cell))
             benches.append(Bench(name, block, body, netlists, tuple(dict.fromkeys(wanted.get(name, []))),
-                                 biased))
-    return benches, rows, specs
+                                 biased, settings, reduced, TRIMMED.get(name)))
+    return benches, rows, specs, locked
 
 
-def read_figures(text, source, wanted, temp):
+def read_figures(text, source, wanted, temp, trim_temp=None, skipped=()):
+    """The figures of a run. A trimmed deck may also run at trim_temp, but its first and last analyses must be at
+    the crossing's temperature. A figure printed more than once is kept only when no row reads it, because the
+    ringdown deck's measures print their results at every transient."""
     rejected = REJECTED.search(text)
     if rejected:
         raise ngspice.SimulationError(f"{source}: {rejected.group(0).strip()}")
-    temperatures = {float(value) for value in ANALYSIS_TEMP.findall(text)}
+    temperatures = [float(value) for value in ANALYSIS_TEMP.findall(text)]
     if not temperatures:
         raise ngspice.SimulationError(f"{source}: the deck ran no analysis")
-    if any(abs(value - temp) > 0.01 for value in temperatures):
-        raise ngspice.SimulationError(f"{source}: ran at {sorted(temperatures)} C, not {temp} C")
-    figures = {name.lower(): value for name, value in ngspice.parse_figures(text, source).items()}
+    allowed = [temp] + [trim_temp] * (trim_temp is not None)
+    if any(min(abs(value - other) for other in allowed) > 0.01 for value in temperatures):
+        raise ngspice.SimulationError(f"{source}: ran at {sorted(set(temperatures))} C, not {temp} C")
+    if any(abs(temperatures[index] - temp) > 0.01 for index in (0, -1)):
+        raise ngspice.SimulationError(f"{source}: its first and last analyses ran at {temperatures[0]:g} and "
+                                      f"{temperatures[-1]:g} C, not {temp} C")
+
+    printed = {}
+    for line in text.splitlines():
+        match = ngspice.FIGURE.match(line)
+        if match:
+            printed.setdefault(match[1].lower(), []).append(match[2])
+    figures = {}
+    for name, values in printed.items():
+        numbers = [ngspice.parse_figures(f"{name} = {value}", source)[name] for value in values]
+        if len(numbers) == 1:
+            figures[name] = numbers[0]
+        elif name in wanted or name in skipped:
+            raise ngspice.SimulationError(f"{source}: {name} is printed twice")
     missing = [name for name in wanted if name not in figures]
     if missing:
         raise ngspice.SimulationError(f"{source}: {', '.join(missing)} was not printed")
+    extra = [name for name in skipped if name in figures]
+    if extra:
+        raise ngspice.SimulationError(f"{source}: {', '.join(extra)} was printed, though the run leaves its "
+                                      "setting out")
     return figures
 
 
-def simulate(bench, crossing, folders, kept):
+def simulate(bench, crossing, folders, kept, settings=None):
+    settings = bench.settings if settings is None else tuple(settings)
+    skipped = skipped_figures(bench, settings)
+    wanted = tuple(name for name in bench.wanted if name not in skipped)
     folder = folders.get()
     try:
         try:
             (folder / "cells.spice").write_text(bench.cells)
-            output, seconds = ngspice.execute(deck(bench, crossing), folder)
+            output, seconds = ngspice.execute(deck(bench, crossing, settings), folder)
             text = output.read_text(errors="replace")
-            return Result(bench.name, crossing, read_figures(text, output, bench.wanted, crossing.temp), "", seconds)
+            figures = read_figures(text, output, wanted, crossing.temp, bench.trim_temp, skipped)
+            return Result(bench.name, crossing, figures, "", seconds, settings, skipped)
         except (ngspice.SimulationError, OSError) as error:
             # the worker's folder is reused by its next run, so a failing run is copied out first
             copy = kept / f"{bench.name}_{crossing.label}"
             shutil.copytree(folder, copy, dirs_exist_ok=True)
             message = " ".join(str(error).split())[:240]
-            return Result(bench.name, crossing, {}, f"{message} (kept in {copy})")
+            return Result(bench.name, crossing, {}, f"{message} (kept in {copy})", 0.0, settings, skipped)
     finally:
         folders.put(folder)
 
 
-def run_all(benches, run_dir, jobs):
+def run_all(benches, run_dir, jobs, locked=()):
     run_dir = Path(run_dir)
     kept = run_dir / "failed"
     shutil.rmtree(kept, ignore_errors=True)
@@ -208,7 +270,8 @@ def run_all(benches, run_dir, jobs):
         folder.mkdir(parents=True, exist_ok=True)
         folders.put(folder)
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = [pool.submit(simulate, bench, crossing, folders, kept) for bench, crossing in runs(benches)]
+        futures = [pool.submit(simulate, bench, crossing, folders, kept, settings)
+                   for bench, crossing, settings in runs(benches, locked)]
         results = [future.result() for future in futures]
     order = {bench.name: index for index, bench in enumerate(benches)}
     return sorted(results, key=lambda result: (order[result.bench], result.crossing.key))
@@ -235,6 +298,8 @@ def judge(rows, specs, results):
             continue
         verdict = Verdict(row, str(spec.get("unit", "")))
         for result in by_bench[bench]:
+            if name in result.skipped:
+                continue
             verdict.runs += 1
             if result.error or name not in result.figures:
                 verdict.failing += 1
@@ -301,13 +366,48 @@ def words(names):
     return names[0] if len(names) == 1 else f"{', '.join(names[:-1])} and {names[-1]}"
 
 
-def report(benches, verdicts, left_out, results, jobs, seconds, values_name="build/crossings/values.csv"):
+def locked_words(locked):
+    return "the locked corner" if len(locked) == 1 else f"the {len(locked)} locked corners"
+
+
+def coverage(places, locked):
+    every = set(crossings())
+    if places == every:
+        return f"all {len(every)}"
+    if places == locked:
+        return locked_words(locked)
+    if places == every - locked:
+        return f"the other {len(places)}"
+    return f"{len(places)} of {len(every)}"
+
+
+def bench_lines(benches, results, locked):
+    """One line per bench and settings, with the crossings that the runs cover and their simulation time."""
+    groups = {}
+    for result in results:
+        groups.setdefault((result.bench, result.settings), []).append(result)
+    lines = []
+    for bench in benches:
+        for (name, settings), found in groups.items():
+            if name != bench.name:
+                continue
+            places = {replace(result.crossing, ibias=1.0) for result in found}
+            scales = sorted({result.crossing.ibias for result in found})
+            lines.append((bench.block, bench.name, ", ".join(settings) or "all", coverage(places, locked),
+                          ", ".join(f"{scale:g}" for scale in scales), len(found),
+                          f"{sum(result.seconds for result in found) / 60:.1f}"))
+    return table(("Block", "Bench", "Settings", "Crossings", "ibias", "Runs", "Simulation (min)"), lines)
+
+
+def report(benches, verdicts, left_out, results, jobs, seconds, values_name="build/crossings/values.csv",
+           locked=()):
     failing = failing_crossings(verdicts, results)
     simulated = sum(result.seconds for result in results)
+    locked = {replace(corner, ibias=1.0) for corner in locked}
     biased = [block for block in BENCHES if block in BIASED]
     plain = [block for block in BENCHES if block not in BIASED]
     lines = [f".. written by {COMMAND}; generated, do not edit", "", "Crossings", "=========", ""]
-    text = (f"The shortest benches of each block were run at every crossing of process ({', '.join(PROCESSES)}), "
+    text = (f"The benches below were run at every crossing of process ({', '.join(PROCESSES)}), "
             f"CAP corner ({', '.join(CAP_CORNERS)}), supply ({words(f'{vdd:g}' for vdd in SUPPLIES)} V) and "
             f"temperature ({words(str(temp) for temp in TEMPERATURES)} C), {len(crossings())} crossings in all.")
     if biased:
@@ -320,18 +420,30 @@ def report(benches, verdicts, left_out, results, jobs, seconds, values_name="bui
              f"{values_name}.")
     lines += [text, ""]
 
-    counts = {}
-    for result in results:
-        counts[result.bench] = counts.get(result.bench, 0) + 1
-    lines += table(("Block", "Bench", "ibias", "Runs"),
-                   [(bench.block, bench.name, ", ".join(f"{scale:g}" for scale in IBIAS_SCALES) if bench.biased
-                     else "1", counts.get(bench.name, 0)) for bench in benches]) + [""]
+    for bench in benches:
+        sentences = []
+        if bench.trim_temp is not None:
+            sentences.append(f"The {bench.name} deck searches its release trim at {TRIM_VDD:g} V and "
+                             f"{bench.trim_temp} C at the crossing's process, CAP corner and ibias scale and holds it "
+                             "at the crossing's supply and temperature.")
+        if bench.reduced:
+            sentences.append(f"The {bench.name} transients are long, so the bench ran its settings "
+                             f"({words(bench.settings)} fF) at {locked_words(locked)} and "
+                             f"{words(bench.reduced)} fF alone at the other crossings. Such a reduced deck differs "
+                             "from the full one only in its settings line and title.")
+        if sentences:
+            lines += [" ".join(sentences), ""]
+
+    lines += bench_lines(benches, results, locked) + [""]
     lines += [f"The run took {seconds / 60:.1f} min on {jobs} jobs, for {len(results)} ngspice runs with "
               f"{simulated / 60:.1f} min of simulation in all.", ""]
 
     lines += ["Rows", "----", ""]
-    lines += ["A row fails at a crossing when its figure is outside the limit or when the run gave no figure. The "
-              "worst value is the one nearest to a limit or furthest past it.", ""]
+    text = ("A row fails at a crossing when its figure is outside the limit or when the run gave no figure. The "
+            "worst value is the one nearest to a limit or furthest past it.")
+    if any(result.skipped for result in results):
+        text += " A run that leaves a setting out by design counts only for the rows of the settings that it ran."
+    lines += [text, ""]
     lines += row_lines([verdict for verdict in verdicts if not verdict.row.stretch], "Failing") + [""]
 
     stretch = [verdict for verdict in verdicts if verdict.row.stretch]
@@ -376,7 +488,7 @@ def main(argv=None):
         parser.error(f"--jobs must be at least 1, not {args.jobs}")
 
     try:
-        benches, rows, specs = load(args.config)
+        benches, rows, specs, locked = load(args.config)
         kit.spiceinit()
         if shutil.which("ngspice") is None:
             raise InputError("PATH", "ngspice", "not found")
@@ -385,12 +497,12 @@ def main(argv=None):
         return 2
 
     start = time.perf_counter()
-    results = run_all(benches, args.run_dir, args.jobs)
+    results = run_all(benches, args.run_dir, args.jobs, locked)
     seconds = time.perf_counter() - start
     verdicts, left_out = judge(rows, specs, results)
     values = Path(args.run_dir) / "values.csv"
     write_text(values, values_text(results))
-    text, failing = report(benches, verdicts, left_out, results, args.jobs, seconds, values)
+    text, failing = report(benches, verdicts, left_out, results, args.jobs, seconds, values, locked)
     write_text(args.out, text)
 
     print(f"crossings: {len(results)} runs on {args.jobs} jobs in {seconds / 60:.1f} min, "

@@ -23,3 +23,7 @@ deck = "benches/supply.sp"
 [[bench]]
 name = "noise"
 deck = "benches/noise.sp"
+
+[[bench]]
+name = "ringdown"
+deck = "benches/ringdown.sp"

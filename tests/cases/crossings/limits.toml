@@ -21,3 +21,21 @@ name = "ratio_600_150"
 figure = "bank.ratio_600_150"
 min = 3.9
 max = 4.1
+
+[[spec]]
+name = "level_150"
+figure = "ringdown.level_err_150_mv"
+min = -15
+max = 15
+
+[[spec]]
+name = "level_300"
+figure = "ringdown.level_err_300_mv"
+min = -15
+max = 15
+
+[[spec]]
+name = "level_600"
+figure = "ringdown.level_err_600_mv"
+min = -15
+max = 15
