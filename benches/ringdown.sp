@@ -11,6 +11,7 @@ integrator ring-down through a release trimmed at 3.3 V and 27 C, for each feedb
 .csparam corner_vdd = {vdd}
 .csparam stop = {stop}
 .csparam code_step = 0.25e-9
+.csparam only = {ringdown_setting}
 .csparam cf150 = {integrator_cf150 + integrator_area150 * (cap_carea - integrator_carea_typ)}
 .csparam cf300 = {integrator_cf300 + integrator_area300 * (cap_carea - integrator_carea_typ)}
 .csparam cf600 = {integrator_cf600 + integrator_area600 * (cap_carea - integrator_carea_typ)}
@@ -20,6 +21,10 @@ set numdgt=10
 
 * make crossings rewrites this one line to run the 150 fF setting alone away from the locked corners
 set settings = ( 150 300 600 )
+* a row that judges one setting names it in ringdown_setting, so that the others are not simulated
+if only > 0
+  set settings = ( $&only )
+end
 save v(out) i(vcharge) @bbias[i]
 
 * every run lasts two decay times and ten whole cycles past the release; vectors live in the plot of their run,

@@ -338,8 +338,7 @@ leaves 8.82 mV to the 15 mV limit. At 300 fF the worst is -3.02 mV at ss_cwcs_2v
 ff_cbcs_2v97_85c, with 11.98 and 12.32 mV left. At 150 fF the 85 C corners read -2.96 to -6.18 mV and the 0 C
 corners -0.38 to -3.35 mV. The Monte Carlo rows at tt, 30 samples each trimmed in its own deck, lie within -4.44
 to +0.72, -1.76 to +0.09 and -0.88 to +0.26 mV at three sigma about their means. The spare at the worst corner
-covers the sizer's 2 mV margin and that spread together, but the Monte Carlo runs at tt only, and nothing here is
-extracted.
+covers the sizer's 2 mV margin and that spread together, and nothing here is extracted.
 
 The sizer also gives a signed level after the trim (``level_after_trim`` in the sizes file, and in the report for
 the extracted bank with its codes). It takes each term at the release on the peak of the current into sense, in
@@ -372,6 +371,43 @@ the schematic bank, so the predicted codes are not set beside the bench's.
 The circuit releases from unity gain with the hold switch already open, a quarter period before the release, so
 the hold switch's resistance does not reach the level. The release schemes and level models tried before this one
 are recorded in Design review record, Earlier attempts.
+
+Monte Carlo away from the trim point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The locked level_mc rows run at tt, which is also the trim point, so they measure mostly the trim step. Two rows
+of this project's own configuration (signoff/frontend.toml, own_level_mc_150_2v97_85c and
+own_level_mc_150_3v63_0c) hold a die trimmed at 3.3 V and 27 C at the two far ends of supply and temperature,
+2.97 V with 85 C and 3.63 V with 0 C, with the limit and statistic of the locked rows, the mean and 3 sigma about it over 30
+fixed-seed samples within 15 mV. Each sample searches its own code in its deck as the ringdown bench does. The rows
+set the deck's parameter ringdown_setting to 150, so only the 150 fF setting is simulated, two transients per
+sample. ``make crossings`` runs the same points at 300 and 600 fF.
+
+The sizer gives each Monte Carlo point a mean and a sigma (``level_spread`` in the sizes file, and in the report).
+The mean is the level of a die trimmed with an unrounded code. The sigma adds, as a root sum of squares, the trim
+step as a uniform residual of one step of the release slope, the drift of the reset and auto-zero switches' terms
+between the trim point and the point when their threshold is one Pelgrom sigma higher, and half the spread of M1's
+current factor on the drift of the gm term, taken at 1.44 times the kit's Pelgrom figure (gm/ID tables,
+Mismatch). M1's threshold is auto-zeroed, and the load mirror's spread is not modelled.
+``make compare`` holds mean - 3 sigma and mean + 3 sigma to the two bounds that signoff reports for each row with
+samples, within the larger of 2 mV and 30 %. The trim step is almost all of the sigma, 0.73 mV at 150 fF, and the
+switches' and M1's parts are under 0.02 mV.
+
+``signoff sim`` of the ringdown bench with 30 samples at each drift point (2026-12-22, this revision, schematic)
+and the locked rows of the signoff run of this revision give, at 150 fF, in mV:
+
+=================  ====================  =============  ====================  ====================
+point              bounds, bench         sigma, bench   bounds, sizer         sigma, sizer
+=================  ====================  =============  ====================  ====================
+tt                 -4.44 to +0.72        0.86           -3.36 to +1.02        0.73
+2.97 V, 85 C       -7.36 to -1.37        1.00           -5.24 to -0.86        0.73
+3.63 V, 0 C        -4.38 to +1.72        1.02           -3.19 to +1.19        0.73
+=================  ====================  =============  ====================  ====================
+
+Every bound lies inside the 15 mV limit, the worst at -7.36 mV. The sizer's bounds are those of the extracted
+bank, and ``make compare`` holds the schematic bank's to the bench. The bench's sigma is 1.2 to 1.4 times the
+sizer's, so about 0.5 to 0.7 mV of spread in quadrature comes from mismatch that the model does not carry, and
+the sizer's means lie 0.3 to 1.3 mV above the bench's. The search does not carry the spread in its level budget.
 
 Terms against the bench
 ~~~~~~~~~~~~~~~~~~~~~~~

@@ -3,9 +3,9 @@ import json
 import pytest
 
 from fanlight import files
-from fanlight.compare import compare, main, read_misses, read_predictions, read_values
+from fanlight.compare import compare, main, place, read_misses, read_predictions, read_values
 from fanlight.errors import InputError
-from fanlight.limits import read_limits
+from fanlight.limits import Corner, read_limits, read_own_rows
 
 
 @pytest.fixture(scope="module")
@@ -211,3 +211,56 @@ def test_missing_misses_or_pending(tmp_path):
         read_misses(tmp_path / "none.toml", pending)
     with pytest.raises(InputError):
         read_misses(misses, tmp_path / "none")
+
+
+CORNERS = {"tt": Corner("tt", "tt", "typ", 3.3, 27)}
+
+
+@pytest.mark.parametrize("where, key", [
+    ("tt, 3sigma of 30 samples", "tt 3sigma"),
+    ("tt ringdown_setting=150.0 temp=85.0 vdd=2.97, 3sigma of 30 samples", "tt_ctyp_2v97_85c 3sigma"),
+    ("tt vdd=3.63 temp=0.0 ringdown_setting=150.0, 3sigma of 30 samples", "tt_ctyp_3v63_0c 3sigma"),
+    ("tt ringdown_setting=150.0, 3sigma of 30 samples", "tt 3sigma"),
+    ("ss_cwcs_2v97_85c", "ss_cwcs_2v97_85c"),
+])
+def test_the_place_of_a_row_with_samples(where, key):
+    assert place(where, CORNERS) == key
+
+
+@pytest.mark.parametrize("where", ["nokit vdd=2.97, 3sigma of 30 samples", "tt vdd=high, 3sigma of 30 samples"])
+def test_a_garbled_place_fails(tmp_path, where):
+    path = tmp_path / "values.csv"
+    path.write_text(f'row,where,value,unit,netlist\nlevel_mc_150,"{where}",1.0,mV,schematic\n')
+    with pytest.raises(InputError) as caught:
+        read_values(path, CORNERS)
+    assert caught.value.key == "line 2"
+
+
+@pytest.mark.parametrize("low, high, inside", [(-5.99, 0.99, True), (-6.01, -1.0, False), (-4.0, 1.01, False),
+                                               (-2.01, -2.99, True)])
+def test_the_bounds_of_a_row_with_samples_both_ways(rows, low, high, inside):
+    # the prediction is -4 to -1 mV; each bound is held within 2 mV, matched low to low in either order of lines
+    predictions = {"extracted": {"ringdown.level_err_150_mv": {"tt 3sigma": [-1.0, -4.0]}}}
+    for order in ((high, low), (low, high)):
+        values = {("level_mc_150", "tt 3sigma"): [(value, "schematic") for value in order]}
+        lines, faults = compare(predictions, values, rows)
+        assert (not faults) == inside and len(lines) == 2
+
+
+def test_bounds_against_a_row_with_another_count_fail(rows):
+    predictions = {"extracted": {"ringdown.level_err_150_mv": {"tt 3sigma": [-6.0, -2.0]}}}
+    _, faults = compare(predictions, {("level_mc_150", "tt 3sigma"): [(-4.0, "schematic")]}, rows)
+    assert faults == ["ringdown.level_err_150_mv at tt 3sigma: 2 values predicted, 1 measured by level_mc_150"]
+
+
+def test_own_rows_beside_the_locked_ones(root, tmp_path):
+    own = read_own_rows(root / files.CONFIG, read_limits(root / files.LIMITS)[1])
+    assert {"own_level_mc_150_2v97_85c", "own_level_mc_150_3v63_0c"} <= set(own)
+    path = tmp_path / "frontend.toml"
+    path.write_text('[[spec]]\nname = "level_150"\nfigure = "ringdown.level_err_150_mv"\nmax = 15\n')
+    with pytest.raises(InputError) as caught:
+        read_own_rows(path, read_limits(root / files.LIMITS)[1])
+    assert caught.value.key == "spec[0].name"
+    path.write_text('[[spec]]\nname = "own"\nfigure = "ringdown.level_err_150_mv"\n')
+    with pytest.raises(InputError):
+        read_own_rows(path)

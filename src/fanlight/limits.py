@@ -94,3 +94,18 @@ def read_limits(path=files.LIMITS):
             raise InputError(path, f"spec[{index}].name", f"{row.name!r} is also the name of spec[{named[row.name]}]")
         named[row.name] = index
     return corners, {row.name: row for row in rows}
+
+
+def read_own_rows(path=files.CONFIG, locked=()):
+    """The rows of a configuration of our own, beside the locked ones, each named apart from them."""
+    table = read_toml(path)
+    rows = table.get("spec", [])
+    if not isinstance(rows, list):
+        raise InputError(path, "spec", "is not a list of [[spec]] tables")
+    own = {}
+    for index, entry in enumerate(rows):
+        row = read_row(path, index, entry)
+        if row.name in locked or row.name in own:
+            raise InputError(path, f"spec[{index}].name", f"{row.name!r} is the name of another row")
+        own[row.name] = row
+    return own

@@ -15,6 +15,10 @@ IBIAS_SCALES = (0.9, 1.0, 1.1)
 # dies are trimmed here, at each process and CAP corner
 TRIM_VDD = 3.3
 TRIM_TEMP = 27
+# and held in the Monte Carlo rows of our own at the two far ends of supply and temperature
+DRIFT_POINTS = ((min(SUPPLIES), max(TEMPERATURES)), (max(SUPPLIES), min(TEMPERATURES)))
+# the setting that those rows simulate in CI; make crossings adds the others
+DRIFT_SETTING_FF = 150
 
 
 def table_name(process, temperature):

@@ -125,10 +125,12 @@ def with_trim_corners(corners):
     return tuple(twins), references
 
 
-def switch_figures(tables, corners, vref, lengths, reset_gate_v):
+def switch_figures(tables, corners, vref, lengths, reset_gate_v, shifts=None):
     """On-resistance, off overlap and junction capacitance per terminal, channel capacitance and charge, turn-off
     delay and leakage of each switch at each corner for 1 um of width, from the tables at VDS = 0. The reset
-    switch's gate is driven from a regulated level and the others' from vdd."""
+    switch's gate is driven from a regulated level and the others' from vdd. A shift raises a switch's threshold
+    by that many volts, looked up as the same fall of its gate-source voltage."""
+    shifts = shifts or {}
     answers = {}
     quantities = ("vth", "gds", "cgg", "cgsol", "cgdol", "cjd")
 
@@ -147,10 +149,11 @@ def switch_figures(tables, corners, vref, lengths, reset_gate_v):
         for corner in corners:
             index = tables.names.index(corner.table)
             high = reset_gate_v if name == "reset" else corner.vdd
+            shift = shifts.get(name, 0.0)
             bulk = node if kind == "nmos" else corner.vdd - node
-            on = answer(kind, length, high - node if kind == "nmos" else node, bulk)
+            on = answer(kind, length, (high - node if kind == "nmos" else node) - shift, bulk)
             off = answer(kind, length, 0.0, bulk)
-            threshold = float(on["vth"][index])
+            threshold = float(on["vth"][index]) + shift
             drive = high - node - threshold
             per_corner[corner.name] = {
                 "resistance": 1 / (float(on["gds"][index]) * scale),

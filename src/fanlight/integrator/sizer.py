@@ -15,12 +15,13 @@ from fanlight.files import write_text
 from fanlight.gmid.lookup import RangeError, Tables
 from fanlight.gmid.tables import TableError
 from fanlight.inputs import read_settings
-from fanlight.integrator.model import (STATES, TRIM_STEP_S, UNMODELLED_TERMS, Conditions, Evaluation,
+from fanlight.gmid import mismatch
+from fanlight.integrator.model import (LEVEL_SIGNS, STATES, TRIM_STEP_S, UNMODELLED_TERMS, Conditions, Evaluation,
                                       level_after_trim, level_budget, ringdown_amplitude, scheme_one, switch_figures,
-                                      with_trim_corners)
+                                      trim_twin, with_trim_corners)
 from fanlight.integrator.sizes import CAPACITORS, MOS, NMOS
-from fanlight.limits import read_limits
-from fanlight.names import IBIAS_SCALES
+from fanlight.limits import Corner, read_limits
+from fanlight.names import DRIFT_POINTS, DRIFT_SETTING_FF, IBIAS_SCALES, corner_label
 from fanlight.resonator import read_resonator
 
 COMMAND = "python -m fanlight.integrator.sizer (make size)"
@@ -53,6 +54,11 @@ SEARCHED = {"reset": 0.45, "hold": 0.45}
 FIXED = {"autozero": (2.0, 0.45), "inverter_n": (1.0, 0.45), "inverter_p": (2.0, 0.45), "bank_n": (1.0, 0.45),
          "bank_p": (2.0, 0.45)}
 DECOUPLE_UM = 30.0
+SWITCH_LENGTHS = {**SEARCHED, **{name: length for name, (_, length) in FIXED.items()}}
+
+# the Monte Carlo current-factor sigma of the hv devices against the Pelgrom figure of the kit's coefficients, as
+# tests/test_gmid.py measures it at W 10 um, L 1 um
+BETA_SPREAD = {"nmos": 1.44, "pmos": 1.32}
 
 # the margins that the search keeps on every binding row
 MARGIN = {"zt": 0.01, "phase_deg": 5.0, "psrr_db": 3.0, "idd_ua": 5.0, "level_mv": 2.0, "headroom_v": 0.05,
@@ -100,15 +106,13 @@ def read_inputs(settings_path, resonator_path, limits_path, parasitics_path, tab
     conditions, rows = read_conditions(settings_path, resonator_path, limits_path, parasitics_path)
     check_rails(conditions)
     twins, references = with_trim_corners(conditions.corners)
-    extended = conditions.corners + twins
+    extended = conditions.corners + twins + monte_carlo_points(conditions.corners)[1:]
     names = sorted({corner.table for corner in extended})
     try:
         tables = Tables(names, folder=tables_folder)
     except TableError as error:
         raise SizingError(f"{error}; make tables builds them") from None
-    switches = switch_figures(tables, extended, conditions.vref_v,
-                              {**SEARCHED, **{name: length for name, (_, length) in FIXED.items()}},
-                              conditions.reset_gate_v)
+    switches = switch_figures(tables, extended, conditions.vref_v, SWITCH_LENGTHS, conditions.reset_gate_v)
     return replace(conditions, switches=switches), tables, rows, twins, references
 
 
@@ -221,6 +225,103 @@ def schematic_bank(conditions):
     bank.update({bottom_figure(value): 0.0 for value in conditions.settings_ff})
     bank[TOP_FIGURE] = 0.0
     return replace(conditions, bank=bank)
+
+
+# Monte Carlo
+
+def monte_carlo_points(corners):
+    """The typical corner, where the locked Monte Carlo rows run and dies are trimmed, and the typical process at
+    each drift point, where the rows of our own hold a trimmed die."""
+    typical = corners[TYPICAL]
+    return (typical,) + tuple(Corner(corner_label(typical.process, typical.cap, vdd, temp), typical.process,
+                                     typical.cap, vdd, temp) for vdd, temp in DRIFT_POINTS)
+
+
+def trimmed_mean(at_points, at_twin, setting):
+    """The level of a die trimmed at the twin with an unrounded code, the release slope that holds it, and the
+    gm term at both ends with the share of the twin's that the code carries."""
+    terms, _ = at_points.level_terms(setting)
+    twin_terms, twin_slope = at_twin.level_terms(setting)
+    level = sum(LEVEL_SIGNS[name] * term for name, term in terms.items())
+    twin = sum(LEVEL_SIGNS[name] * term for name, term in twin_terms.items())
+    carried = at_points.release_slope(setting) / twin_slope
+    gm = LEVEL_SIGNS["gm"] * (terms["gm"] - carried * twin_terms["gm"])
+    return level - carried * twin, at_points.release_slope(setting), gm
+
+
+def level_spread(tables, conditions, design):
+    """The mean and sigma of the level of trimmed samples at the Monte Carlo points, by setting, for candidate 0.
+    The code's rounding leaves a uniform residual of one step. The threshold spread of the reset and auto-zero
+    switches moves their charge and turn-off at the trim point and at the point alike, so only what differs
+    between the two is left, found by taking each switch one sigma higher; M1's current factor moves the gm term
+    at both by half its spread, taken at BETA_SPREAD times the kit's Pelgrom figure. M1's threshold is auto-zeroed,
+    and the load mirror's spread is left out."""
+    points = monte_carlo_points(conditions.corners)
+    twin = trim_twin(points[0])
+    nmos = mismatch.coefficients("nmos")
+    shifts = {name: 1e-3 * nmos.sigma_vt_mv(float(design[f"{name}_w"][0]), SWITCH_LENGTHS[name])
+              for name in ("reset", "autozero")}
+    beta = BETA_SPREAD["nmos"] * nmos.sigma_beta_pct(float(design["m1_w"][0]), float(design["m1_l"][0])) / 100
+    one = {name: value[:1] for name, value in design.items()}
+
+    def means(shift):
+        switches = switch_figures(tables, points + (twin,), conditions.vref_v, SWITCH_LENGTHS,
+                                  conditions.reset_gate_v, shift)
+        at_points = Evaluation(tables, replace(conditions, corners=points, switches=switches), one, (1.0,))
+        at_twin = Evaluation(tables, replace(conditions, corners=(twin,), switches=switches), one, (1.0,))
+        return {value: trimmed_mean(at_points, at_twin, value) for value in conditions.settings_ff}
+
+    nominal = means({})
+    shifted = {name: means({name: shift}) for name, shift in shifts.items()}
+    result = {}
+    for value in conditions.settings_ff:
+        mean, held, gm = nominal[value]
+        parts = {"trim step": held * TRIM_STEP_S / math.sqrt(12)}
+        parts.update({f"{name} threshold": np.abs(shifted[name][value][0] - mean) for name in shifts})
+        parts["m1 current factor"] = np.abs(0.5 * beta * gm)
+        sigma = np.sqrt(sum(part ** 2 for part in parts.values()))
+        result[value] = {"points": points, "mean": mean, "sigma": sigma, "parts": parts}
+    return result
+
+
+def joined(first, second):
+    """Two sets of predictions by figure and place, the places of a figure in both kept together."""
+    return {figure: first.get(figure, {}) | second.get(figure, {}) for figure in first | second}
+
+
+def spread_summary(spread, settings_ff):
+    """The mean, sigma and its parts in mV, by setting and Monte Carlo point, for the sizes file."""
+    return {f"{value:g}": {point.name: {"mean_mv": round(1e3 * float(spread[value]["mean"][0, index, 0]), 4),
+                                        "sigma_mv": round(1e3 * float(spread[value]["sigma"][0, index, 0]), 4),
+                                        "parts_mv": {name: round(1e3 * float(part[0, index, 0]), 4)
+                                                     for name, part in spread[value]["parts"].items()}}
+                           for index, point in enumerate(spread[value]["points"])}
+            for value in settings_ff}
+
+
+def spread_report(spread, settings_ff):
+    lines = ["", "level of trimmed samples at the Monte Carlo points, mV: mean, sigma and its parts"]
+    for value in settings_ff:
+        entry = spread[value]
+        for index, point in enumerate(entry["points"]):
+            parts = ", ".join(f"{name} {1e3 * float(part[0, index, 0]):.3f}" for name, part in entry["parts"].items())
+            lines.append(f"  {value:g} fF at {point.name}: mean {1e3 * float(entry['mean'][0, index, 0]):+.2f}, "
+                         f"sigma {1e3 * float(entry['sigma'][0, index, 0]):.3f} ({parts})")
+    return "\n".join(lines) + "\n"
+
+
+def spread_predictions(spread, settings_ff):
+    """mean -/+ 3 sigma of the level in mV, as make compare holds the 3sigma rows: at the typical corner for
+    every setting, and at the drift points for the setting that signoff runs there."""
+    figures = {}
+    for value in settings_ff:
+        entry = spread[value]
+        points = enumerate(entry["points"] if value == DRIFT_SETTING_FF else entry["points"][:1])
+        figures[f"ringdown.level_err_{value:g}_mv"] = {
+            f"{point.name} 3sigma": [round(1e3 * float(entry["mean"][0, index, 0] + sign * 3
+                                                       * entry["sigma"][0, index, 0]), 6) for sign in (-1, 1)]
+            for index, point in points}
+    return figures
 
 
 # swing
@@ -495,9 +596,16 @@ def main(argv=None):
     broken = {name: value for name, value in worst.items() if value < 0.0}
     short = {name: value for name, value in worst.items() if 0.0 <= value < 1.0}
     schematic = figures(tables, schematic_bank(conditions), design, twins, references, detail=False, signed=True)
+    spreads = {"extracted": level_spread(tables, conditions, design),
+               "schematic": level_spread(tables, schematic_bank(conditions), design)}
+    sys.stdout.write(spread_report(spreads["extracted"], conditions.settings_ff))
     document = dict(sizes, written_by=COMMAND, generations=int(found.nit), candidates=int(found.candidates),
-                    predictions=predictions(result, conditions.corners, conditions.settings_ff),
-                    predictions_schematic=predictions(schematic, conditions.corners, conditions.settings_ff),
+                    predictions=joined(predictions(result, conditions.corners, conditions.settings_ff),
+                                       spread_predictions(spreads["extracted"], conditions.settings_ff)),
+                    predictions_schematic=joined(predictions(schematic, conditions.corners, conditions.settings_ff),
+                                                 spread_predictions(spreads["schematic"], conditions.settings_ff)),
+                    level_spread={netlist: spread_summary(spread, conditions.settings_ff)
+                                  for netlist, spread in spreads.items()},
                     margins={name: round(float(value), 4) for name, value in worst.items()},
                     beta={f"{value:g}": beta_terms(result["evaluation"], value, 0)
                           for value in conditions.settings_ff},
