@@ -19,13 +19,14 @@ integrator ring-down through a release trimmed at 3.3 V and 27 C, for each feedb
 set numdgt=10
 save v(out) i(vcharge) @bbias[i]
 
-* every run lasts two decay times and ten whole cycles past the release; vectors live in the plot of their run,
-* so what crosses from one run to the next is kept as text
+* every run ends at read_time after the release, two decay times rounded up to whole cycles and ten cycles more,
+* and the level is read over the ten cycles before it; vectors live in the plot of their run, so what crosses from
+* one run to the next is kept as text
 let period = 1 / fres
-let cycles = ceil(2 * tau / period) + 10
+let read_time = (ceil(2 * tau / period) + 10) * period
 let step = period / 100
 set step_text = "$&step"
-let run_length = stop + period / 4 + cycles * period
+let run_length = stop + period / 4 + read_time
 set run_length_text = "$&run_length"
 let run_end = run_length + step
 set run_end_text = "$&run_end"
