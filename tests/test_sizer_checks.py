@@ -74,6 +74,14 @@ def test_level_terms_against_hand_figures(sizer_inputs, evaluation, switches_at_
     assert terms["turn_off"] == pytest.approx(reaching * current / cf * reset["turn_off"], rel=0.01)
     assert slope[TT] == pytest.approx(current / cf, rel=0.01)
 
+    # the junctions on sense leak onto Cf, the gate's through CAZ over beta and its share over Cf, at 27 C a
+    # 2 ** (58/20) part of the 85 C figure, up to the middle of the read, 194 cycles after the release
+    window = 194 / conditions.fres_hz
+    cooler = 2 ** (-58 / 20)
+    on_sense = (hold_w * 2.4e-15 + reset_w * 5.9e-15) * cooler
+    on_gate = autozero_w * 2.6e-15 * cooler * (1 / (evaluation.feedback_factor(setting)[TT] * caz) + share / cf)
+    assert terms["leakage"] == pytest.approx(reaching * window * (on_sense / cf + on_gate), rel=0.01)
+
     # the network's sense error at fres against 1/(gm share): out's load and the phase add about 7 %
     assert terms["gm"] == pytest.approx(current * csense / (gm * share * cf), rel=0.1)
     assert terms["gm"] > current * csense / (gm * share * cf)

@@ -39,8 +39,15 @@ LOOP_GAIN_HZ = np.array([10.0])
 # the auto-zero switch joins gate and out, which auto-zero holds at M1's VGS
 NODE_OF_AUTOZERO_V = 0.65
 
-# off-state leakage of an hv NMOS switch at 85 C, an estimate doubling every 10 C that no bench has measured yet
-LEAKAGE_A_PER_UM = 0.5e-15
+# junction leakage of an off switch per um of width at 85 C, the largest of the five processes in one-device runs of
+# sg13_hv_nmos at L 0.45 um with gate and body on vss: a single finger at vref, the shared inner drain of a switch of
+# 10 um fingers at vref (the hold switch's side on sense) and a single finger at the gate node's 0.65 V
+LEAKAGE_A_PER_UM = {"single": 5.9e-15, "fingered": 2.4e-15, "gate": 2.6e-15}
+# the kit's junctions double their leakage every 18 to 24 C between 27 and 85 C
+LEAKAGE_DOUBLING_C = 20.0
+# the ringdown bench reads the level as the mean of out over this many whole cycles, ending two decay times and as
+# many cycles again after the release
+READ_CYCLES = 10
 
 # the share of the channel charge that a falling gate leaves on the released node, from the reset switch's transient
 # of design review I-2; once the channel is off, the overlap alone couples the rest of the edge
@@ -125,6 +132,13 @@ def with_trim_corners(corners):
     return tuple(twins), references
 
 
+def read_time(conditions):
+    """The time after the release at which the ringdown bench's read ends, two decay times of 2 Lm/Rm rounded up to
+    whole cycles and READ_CYCLES cycles more."""
+    period = 1 / conditions.fres_hz
+    return (math.ceil(2 * 2 * conditions.lm_h / conditions.rm_ohm / period) + READ_CYCLES) * period
+
+
 def switch_figures(tables, corners, vref, lengths, reset_gate_v):
     """On-resistance, off overlap and junction capacitance per terminal, channel capacitance and charge, turn-off
     delay and leakage of each switch at each corner for 1 um of width, from the tables at VDS = 0. The reset
@@ -143,6 +157,7 @@ def switch_figures(tables, corners, vref, lengths, reset_gate_v):
     for name, length in lengths.items():
         kind = "nmos" if name in NMOS else "pmos"
         node = NODE_OF_AUTOZERO_V if name == "autozero" else vref
+        junction = {"autozero": "gate", "hold": "fingered"}.get(name, "single")
         per_corner = {}
         for corner in corners:
             index = tables.names.index(corner.table)
@@ -161,7 +176,7 @@ def switch_figures(tables, corners, vref, lengths, reset_gate_v):
                                        + abs(float(on["cgdol"][index]))) * max(drive, 0.0)
                            + abs(float(off["cgsol"][index])) * (node + threshold)) * scale,
                 "turn_off": CONTROL_EDGE_S * max(drive, 0.0) / high,
-                "leakage": LEAKAGE_A_PER_UM * 2 ** ((corner.temp - 85) / 10),
+                "leakage": LEAKAGE_A_PER_UM[junction] * 2 ** ((corner.temp - 85) / LEAKAGE_DOUBLING_C),
             }
         result[name] = per_corner
     # the single-point path keeps an interpolator of every quantity it was asked for, in float64
@@ -185,7 +200,7 @@ def level_budget(evaluation, trimmed, references, setting):
 # the sense of each level term at a release on the peak of the current into sense: the OTA in unity gain holds
 # sense and the switch's drop against the current, the falling gate pushes electrons onto sense and a later
 # turn-off lets more charge onto Cf. M1's drain sits higher in unity gain than in auto-zero, so M1 draws more
-# current and its gate, and with it sense, settles lower
+# current and its gate, and with it sense, settles lower. The junctions on sense and gate leak to vss, which raises out
 LEVEL_SIGNS = {"offset": -1, "autozero": 1, "gm": -1, "switch_r": -1, "injection": 1, "turn_off": 1, "leakage": 1}
 
 
@@ -716,10 +731,23 @@ class Evaluation:
             "switch_r": reaching * current * (sense - out).real,
             "injection": reaching * self.switch("reset", "charge") / cf,
             "turn_off": reaching * slope * self.switch("reset", "turn_off"),
-            # CAZ leaks for the whole window, two ring-down time constants of 2 Lm/Rm, and out sees it over beta
-            "leakage": self.switch("autozero", "leakage") * 2 * 2 * conditions.lm_h / conditions.rm_ohm
-            / (self.feedback_factor(setting) * self.capacitor("caz")),
+            "leakage": self.leakage(setting),
         }, slope
+
+    def leakage(self, setting):
+        """The rise of out from the junctions that leak out of sense and gate during integration, up to the middle of
+        the ringdown bench's read, where a steady drift sits in the mean over the window."""
+        conditions = self.conditions
+        groups = dict(zip(conditions.settings_ff, self.groups_f()))
+        cf = groups[setting]
+        reaching = self.release(setting)[2]
+        window = read_time(conditions) - 0.5 * READ_CYCLES / conditions.fres_hz
+        sense = self.switch("hold", "leakage") + self.switch("reset", "leakage")
+        # the loop holds the gate, so the charge that the gate loses moves sense by that charge over CAZ; sense then
+        # charges all of CAZ and not the series path through M1 that beta counts, which adds the share s over Cf
+        gate = self.switch("autozero", "leakage") * (1 / (self.feedback_factor(setting) * self.capacitor("caz"))
+                                                     + self.gate_share() / cf)
+        return reaching * window * (sense / cf + gate)
 
 
 def scheme_one(tables, conditions, design, scales):
