@@ -245,9 +245,10 @@ injection      raises  0.33         T0/(1 + T0) times the charge of the reset sw
 turn_off       raises  0.09         T0/(1 + T0) I0/Cf times the time that the 1 ns falling edge takes to bring the
                                     reset switch's gate from its level down to vref plus the threshold, because a
                                     later turn-off lets more charge onto Cf
-leakage        raises  0.00         leakage of the auto-zero switch, 0.5 fA per um at 85 C and half as much for
-                                    every 10 C lower, over two ring-down time constants (2 x 2 Lm/Rm), divided by
-                                    beta CAZ
+leakage        raises  0.07         T0/(1 + T0) times the current of the hold and reset switches' junctions on
+                                    sense over Cf, and that of the auto-zero switch's on the gate over beta CAZ plus
+                                    its share s over Cf, integrated to the middle of the ringdown bench's read
+                                    (Leakage)
 =============  ======  ===========  ===============================================================================
 
 release_slope is the budget's own term and not one of level_terms. The signed level takes it through the held
@@ -403,6 +404,77 @@ unbuilt:case:level_offset). The model's terms at tt (offset -0.55, autozero +1.9
 injection +39.74 and turn_off +0.90 mV) sum to -55.76 mV against the bench's -59.43 mV, and most of the 3.7 mV is
 that offset. The check runs at tt only, and the corners' drifts of the terms are held to the bench only through the
 signed level after the trim.
+
+Leakage
+~~~~~~~
+
+During integration the junctions on sense and on the gate leak to vss, and out rises by the charge that they take.
+On sense these are the drain of the hold switch, whose inner diffusions face sense, and the source of the reset
+switch. The bank's top plates are MIM, which the kit models without leakage, and its transmission gates sit on the
+bottom plates. On the gate it is the drain of the auto-zero switch. The model takes the current on sense over Cf.
+The loop holds the gate, so the charge that the gate loses moves sense by that charge over CAZ, and sense then
+charges all of CAZ rather than the path through M1 that beta counts. The gate's current is therefore taken over
+beta CAZ plus its share s over Cf. Both are scaled by T0/(1 + T0) and integrated from the release to the middle of
+the ringdown bench's read, 194 cycles (98.29 us), because the bench reads the mean over the ten cycles that end at
+the read time, 199 cycles (100.82 us) after the release. The two benches state the read time in the same line, and
+read_time in src/fanlight/integrator/model.py gives the same time.
+
+The figures per um of width are from one-device runs of sg13_hv_nmos at L 0.45 um with gate and body on vss and
+both diffusions at the stated voltage, at the five processes. The model takes the largest at 85 C and halves it for
+every 20 C lower:
+
+==============  =======================  ============  =====  ========================
+junction        geometry and bias        85 C (fA/um)  model  doubling from 27 C at tt
+==============  =======================  ============  =====  ========================
+single finger   W 4.5 um, ng 1, 1.65 V   5.21 to 5.88  5.9    18.5 C
+fingered drain  W 40 um, ng 4, 1.65 V    2.12 to 2.33  2.4    24.1 C
+gate node       W 2 um, ng 1, 0.65 V     2.60 to 2.63  2.6    18.9 C
+==============  =======================  ============  =====  ========================
+
+The hold switch takes the fingered figure. Below 10 um it has one finger and leaks about twice as much per um, and
+with three fingers about 1.4 times (3.23 fA/um at ff and 85 C, W 30 um), which the model does not follow. With its
+source on vss, so at VDS of 1.65 V, a single finger's off channel carries 0.36 to 8.1 pA/um at 85 C, but no switch
+on sense or gate has a side near vss.
+
+benches/leakage.sp runs the phases of the ringdown bench with the drive at rest and only Cp of the resonator on
+sense, so no motional current flows. It takes the mean of out over ten cycles from ten cycles after the release and
+over the ten cycles that end at the read time. For each setting it prints the drift that this slope gives at the
+middle of the read (drift_150_mv and the like) and the current on sense that it implies, Cf at the run's CAP corner
+times the slope (leakage_150_fa and the like). The simulator's ground in this bench is vref, because the kit's
+cap_cmim has 55 mohm in series with its capacitor. With vss as the ground, the rounding of every solve on the 28
+bank units at 1.65 V moved charge onto sense. With every switch on sense and gate made ideal, that bench read
+193 fA at a step of T/10 and -140 fA at T/100 at ff_cbcs_2v97_85c, against 2.8 and 8.2 fA with vref as the ground.
+The bench runs at T/10.
+
+The runs of this revision (``signoff sim signoff/frontend.toml leakage --schematic --corner NAME``, 2026-12-22)
+give:
+
+=================  ======  ======  ======  ===================
+corner             150 fF  300 fF  600 fF  implied current
+                   (mV)    (mV)    (mV)    (fA, 150/300/600)
+=================  ======  ======  ======  ===================
+ss_cwcs_2v97_85c   0.063   0.032   0.016   106, 107, 110
+ff_cwcs_3v63_85c   0.064   0.033   0.017   108, 110, 112
+ff_cbcs_2v97_85c   0.076   0.040   0.019   105, 109, 107
+sf_cwcs_2v97_85c   0.065   0.032   0.016   109, 106, 109
+=================  ======  ======  ======  ===================
+
+At ss_cwcs_3v63_85c, which is not a locked corner, the project's runner gave 0.064 mV (107 fA) at 150 fF. At tt the
+bench reads 0.008 mV (12 fA), and at the 0 C corners -0.0024 to -0.0007 mV, inside its rounding floor. The row
+own_leakage_drift_150 of signoff/frontend.toml, which is the project's own, holds the 150 fF figure within 2 mV at
+the four 85 C corners. That is the margin that the sizer keeps on level_150 beyond its budget, so a leakage that the
+model misses cannot by itself take the level past its limit.
+
+At 150 fF the model reads 0.068, 0.068, 0.084 and 0.068 mV at the four corners, 5 to 10 % above the bench, because
+it takes the largest process. tests/test_leakage.py holds the term to the bench within 30 % at ff_cbcs_2v97_85c at
+every setting, and checks both paths there with 1 pA drawn out of a node at 150 fF. Out of sense it raised the
+drift by 0.712 mV against 0.717 mV from Cf, and out of the gate by 2.09 mV against 2.14 mV from the model, where
+beta CAZ alone gives 1.49 mV.
+
+With the term, a run of the sizer (2026-12-22) gives the sizes of build/sizing/integrator.json again. Its budget
+at 150 fF rises from 6.26 to 6.33 mV at ff_cbcs_2v97_85c (3.83 to 3.86 and 2.70 to 2.72 mV at 300 and 600 fF), and
+the signed level after the trim rises by 0.07 to 0.08 mV at 150 fF at the 85 C corners. The other figures of the
+sizer in this section are from its run before the term.
 
 Results on the schematic
 ------------------------
