@@ -1,3 +1,4 @@
+import copy
 import math
 import re
 from dataclasses import replace
@@ -63,6 +64,19 @@ def evaluation(root, sizer_inputs):
     return model.Evaluation(tables, replace(sizer.schematic_bank(conditions), corners=corners), design, sizer.SCALES)
 
 
+def leaking(root, sizer_inputs, currents):
+    """The model at the hot corner with each switch on sense or gate leaking the current given for it, or none."""
+    conditions, tables, _, _, _ = sizer_inputs
+    design = sizer.design_of(sizer.vector_of(read_sizes(root / files.SIZES)))
+    switches = copy.deepcopy(conditions.switches)
+    for name in ("hold", "reset", "autozero"):
+        for figures in switches[name].values():
+            figures["leakage"] = currents.get(name, 0.0) / float(design[f"{name}_w"][0])
+    corners = tuple(corner for corner in conditions.corners if corner.name == HOT_NAME)
+    chosen = replace(sizer.schematic_bank(conditions), corners=corners, switches=switches)
+    return model.Evaluation(tables, chosen, design, sizer.SCALES)
+
+
 def at_hot(value):
     return float(value[0, 0, NOMINAL])
 
@@ -114,24 +128,25 @@ def test_the_rounding_floor_is_a_tenth_of_the_hot_current(root, tmp_path, hot):
     assert abs(floor["leakage_150_fa"]) < 0.1 * hot["leakage_150_fa"], floor
 
 
-def test_a_current_out_of_sense_integrates_on_cf(root, tmp_path, hot, evaluation):
-    more = run(root, tmp_path, changes=injected("1p", "sense"), settings="150")
-    reaching = at_hot(evaluation.release(150)[2])
-    assert more["leakage_150_fa"] - hot["leakage_150_fa"] == pytest.approx(1000 * reaching, rel=0.02)
-
-
-def test_a_current_out_of_the_gate_takes_beta_caz_and_the_gate_share(root, tmp_path, hot, evaluation):
-    more = run(root, tmp_path, changes=injected("1p", "gate"), settings="150")
+def test_the_drift_is_counted_to_the_middle_of_the_read(hot, evaluation):
+    # the drift and the current are the same slope, taken over the window and times Cf
     cf = at_hot(dict(zip(SETTINGS, evaluation.groups_f()))[150])
-    caz = at_hot(evaluation.capacitor("caz"))
-    beta = at_hot(evaluation.feedback_factor(150))
-    share = at_hot(evaluation.gate_share())
-    reaching = at_hot(evaluation.release(150)[2])
     window = model.read_time(evaluation.conditions) - 0.5 * model.READ_CYCLES / evaluation.conditions.fres_hz
+    assert 1e-3 * hot["drift_150_mv"] / (1e-15 * hot["leakage_150_fa"]) * cf == pytest.approx(window, rel=1e-3)
+
+
+@pytest.mark.parametrize("name, node, tolerance", [("hold", "sense", 0.02), ("autozero", "gate", 0.05)])
+def test_a_current_drawn_out_of_a_node_against_the_model(root, tmp_path, sizer_inputs, hot, evaluation, name, node,
+                                                         tolerance):
+    more = run(root, tmp_path, changes=injected("1p", node), settings="150")
     rise = 1e-3 * (more["drift_150_mv"] - hot["drift_150_mv"])
-    assert rise == pytest.approx(reaching * 1e-12 * window * (1 / (beta * caz) + share / cf), rel=0.05)
-    # over beta CAZ alone it would read a third low
-    assert rise > 1.3 * 1e-12 * window / (beta * caz)
+    alone = leaking(root, sizer_inputs, {name: 1e-12})
+    assert rise == pytest.approx(at_hot(alone.leakage(150)), rel=tolerance)
+    if node == "gate":
+        # over beta CAZ alone it would read about a third low
+        beta, caz = at_hot(evaluation.feedback_factor(150)), at_hot(evaluation.capacitor("caz"))
+        window = model.read_time(evaluation.conditions) - 0.5 * model.READ_CYCLES / evaluation.conditions.fres_hz
+        assert rise > 1.3 * 1e-12 * window / (beta * caz)
 
 
 def test_a_run_that_stops_before_the_read_fails(root, tmp_path):
@@ -172,7 +187,7 @@ def devices(tmp_path_factory):
 @pytest.mark.parametrize("junction", GEOMETRIES)
 def test_the_figure_per_um_is_the_largest_of_the_processes(devices, junction):
     largest = max(figures[junction] for (_, temp), figures in devices.items() if temp == 85)
-    assert model.LEAKAGE_A_PER_UM[junction] == pytest.approx(largest, rel=0.05)
+    assert model.LEAKAGE_A_PER_UM[junction] / largest == pytest.approx(1, rel=0.05)
 
 
 def test_the_temperature_law_lies_among_the_junctions(devices):
