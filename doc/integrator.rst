@@ -467,9 +467,9 @@ model misses cannot by itself take the level past its limit.
 
 At 150 fF the model reads 0.068, 0.068, 0.084 and 0.068 mV at the four corners, 5 to 10 % above the bench, because
 it takes the largest process. tests/test_leakage.py holds the term to the bench within 30 % at ff_cbcs_2v97_85c at
-every setting, and checks both paths there with 1 pA drawn out of a node at 150 fF. Out of sense it raised the
-drift by 0.712 mV against 0.717 mV from Cf, and out of the gate by 2.09 mV against 2.14 mV from the model, where
-beta CAZ alone gives 1.49 mV.
+every setting, and checks both of the model's paths there with 1 pA drawn out of a node at 150 fF. Out of sense it
+raised the drift by 0.712 mV against the model's 0.717 mV, and out of the gate by 2.09 mV against the model's
+2.14 mV, where beta CAZ alone gives 1.49 mV.
 
 With the term, a run of the sizer (2026-12-22) gives the sizes of build/sizing/integrator.json again. Its budget
 at 150 fF rises from 6.26 to 6.33 mV at ff_cbcs_2v97_85c (3.83 to 3.86 and 2.70 to 2.72 mV at 300 and 600 fF), and
