@@ -39,15 +39,8 @@ LOOP_GAIN_HZ = np.array([10.0])
 # the auto-zero switch joins gate and out, which auto-zero holds at M1's VGS
 NODE_OF_AUTOZERO_V = 0.65
 
-# junction leakage of an off switch per um of width at 85 C, the largest of the five processes in one-device runs of
-# sg13_hv_nmos at L 0.45 um with gate and body on vss: a single finger at vref, the shared inner drain of a switch of
-# 10 um fingers at vref (the hold switch's side on sense) and a single finger at the gate node's 0.65 V
+# junction leakage of an off switch per um of width at 85 C, from one-device runs of the kit (leakage_per_um)
 LEAKAGE_A_PER_UM = {"single": 5.9e-15, "fingered": 2.4e-15, "gate": 2.6e-15}
-# the kit's junctions double their leakage every 18 to 24 C between 27 and 85 C
-LEAKAGE_DOUBLING_C = 20.0
-# the ringdown bench reads the level as the mean of out over this many whole cycles, ending two decay times and as
-# many cycles again after the release
-READ_CYCLES = 10
 
 # the share of the channel charge that a falling gate leaves on the released node, from the reset switch's transient
 # of design review I-2; once the channel is off, the overlap alone couples the rest of the edge
@@ -132,13 +125,6 @@ def with_trim_corners(corners):
     return tuple(twins), references
 
 
-def read_time(conditions):
-    """The time after the release at which the ringdown bench's read ends, two decay times of 2 Lm/Rm rounded up to
-    whole cycles and READ_CYCLES cycles more."""
-    period = 1 / conditions.fres_hz
-    return (math.ceil(2 * 2 * conditions.lm_h / conditions.rm_ohm / period) + READ_CYCLES) * period
-
-
 def switch_figures(tables, corners, vref, lengths, reset_gate_v):
     """On-resistance, off overlap and junction capacitance per terminal, channel capacitance and charge, turn-off
     delay and leakage of each switch at each corner for 1 um of width, from the tables at VDS = 0. The reset
@@ -157,7 +143,6 @@ def switch_figures(tables, corners, vref, lengths, reset_gate_v):
     for name, length in lengths.items():
         kind = "nmos" if name in NMOS else "pmos"
         node = NODE_OF_AUTOZERO_V if name == "autozero" else vref
-        junction = {"autozero": "gate", "hold": "fingered"}.get(name, "single")
         per_corner = {}
         for corner in corners:
             index = tables.names.index(corner.table)
@@ -176,7 +161,7 @@ def switch_figures(tables, corners, vref, lengths, reset_gate_v):
                                        + abs(float(on["cgdol"][index]))) * max(drive, 0.0)
                            + abs(float(off["cgsol"][index])) * (node + threshold)) * scale,
                 "turn_off": CONTROL_EDGE_S * max(drive, 0.0) / high,
-                "leakage": LEAKAGE_A_PER_UM[junction] * 2 ** ((corner.temp - 85) / LEAKAGE_DOUBLING_C),
+                "leakage": leakage_per_um(name, corner.temp),
             }
         result[name] = per_corner
     # the single-point path keeps an interpolator of every quantity it was asked for, in float64
@@ -762,3 +747,28 @@ def scheme_one(tables, conditions, design, scales):
         drift = {name: np.abs(term - term[:, :1, nominal:nominal + 1]) for name, term in terms.items()}
         result[value] = (sum(drift.values()) + 0.5 * TRIM_STEP_S * slope, drift)
     return result
+
+
+# leakage
+
+# the kit's junctions double their leakage every 18 to 24 C between 27 and 85 C
+LEAKAGE_DOUBLING_C = 20.0
+# the ringdown bench reads the level as the mean of out over this many whole cycles, ending two decay times and as
+# many cycles again after the release
+READ_CYCLES = 10
+
+
+def leakage_per_um(name, temp_c):
+    """A switch's junction leakage on sense or gate per um of width, from the largest of the five processes at 85 C
+    in one-device runs of sg13_hv_nmos at L 0.45 um with gate and body on vss. The hold switch shows sense the shared
+    inner drain of its 10 um fingers, the auto-zero switch sits at the gate node's 0.65 V, and the others are single
+    fingers at vref."""
+    junction = {"autozero": "gate", "hold": "fingered"}.get(name, "single")
+    return LEAKAGE_A_PER_UM[junction] * 2 ** ((temp_c - 85) / LEAKAGE_DOUBLING_C)
+
+
+def read_time(conditions):
+    """The time after the release at which the ringdown bench's read ends, two decay times of 2 Lm/Rm rounded up to
+    whole cycles and READ_CYCLES cycles more."""
+    period = 1 / conditions.fres_hz
+    return (math.ceil(2 * 2 * conditions.lm_h / conditions.rm_ohm / period) + READ_CYCLES) * period
