@@ -10,7 +10,7 @@ from fanlight.integrator import model, sizer
 from fanlight.integrator.model import NODES
 from fanlight.limits import read_limits
 
-# the search's variables at the sizes that make size chose
+# the search's variables of an earlier design, a fixed case that does not follow make size
 VECTOR = (8.5385, 5, 0.45, 134.0, 49.5, 297.8, 1.9)
 # candidate, corner and bias scale of tt at nominal ibias
 TT = (0, 0, 1)
