@@ -167,6 +167,13 @@ def test_a_reduced_deck_differs_only_in_its_settings_line_and_title(root):
                        ("set settings = ( 150 300 600 )", "set settings = ( 150 )")]
 
 
+def test_the_settings_taken_from_a_variable_are_not_a_listing(root):
+    benches, _, _, _ = crossings.load(CONFIG, root)
+    assert "set settings = ( $&only )" in benches[-1].body
+    assert decks.settings_of(benches[-1].body) == [("150", "300", "600")]
+    assert decks.settings_of("set settings = ( 150 )\nset settings = ( $&only )\n") == [("150",)]
+
+
 @pytest.mark.parametrize("listing, count", [("", 0), ("set settings = ( 150 300 600 )\nset settings = ( 150 )\n", 2),
                                             ("set settings = ( 300 600 )\n", 1)])
 def test_a_ringdown_deck_without_one_settings_line_with_150_is_refused(root, tmp_path, listing, count):

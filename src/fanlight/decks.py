@@ -6,7 +6,8 @@ from fanlight.errors import InputError
 
 INCLUDE = re.compile(r"""\.(inc\w*|lib)\s+['"]?([^'"\s]+)""", re.IGNORECASE)
 IBIAS = re.compile(r"(?im)^(\.param\b.*?\bibias_scale\s*=\s*)(\S+)")
-SETTINGS = re.compile(r"(?im)^(set\s+settings\s*=\s*\()([^)\n]*)(\))")
+# a list taken from a variable, ( $&only ) say, is not a listing of the deck's settings
+SETTINGS = re.compile(r"(?im)^(set\s+settings\s*=\s*\()([^$)\n]*)(\))")
 
 
 def deck_lines(path, root, parents=()):
