@@ -1,15 +1,18 @@
+import csv
 import itertools
 import math
+import re
 import os
 import queue
 import shutil
 import subprocess
 import sys
 from dataclasses import replace
+from pathlib import Path
 
 import pytest
 
-from fanlight import crossings, decks, files, ngspice
+from fanlight import crossings, decks, files, kit, ngspice
 from fanlight.crossings import Bench, Crossing, Result
 from fanlight.errors import InputError
 from fanlight.limits import Row, read_limits
@@ -167,13 +170,6 @@ def test_a_reduced_deck_differs_only_in_its_settings_line_and_title(root):
                        ("set settings = ( 150 300 600 )", "set settings = ( 150 )")]
 
 
-def test_the_settings_taken_from_a_variable_are_not_a_listing(root):
-    benches, _, _, _ = crossings.load(CONFIG, root)
-    assert "set settings = ( $&only )" in benches[-1].body
-    assert decks.settings_of(benches[-1].body) == [("150", "300", "600")]
-    assert decks.settings_of("set settings = ( 150 )\nset settings = ( $&only )\n") == [("150",)]
-
-
 @pytest.mark.parametrize("listing, count", [("", 0), ("set settings = ( 150 300 600 )\nset settings = ( 150 )\n", 2),
                                             ("set settings = ( 300 600 )\n", 1)])
 def test_a_ringdown_deck_without_one_settings_line_with_150_is_refused(root, tmp_path, listing, count):
@@ -207,6 +203,237 @@ def test_a_fixture_without_one_nominal_ibias_scale_is_refused(root, tmp_path, fi
     with pytest.raises(InputError) as caught:
         crossings.load(config, root)
     assert caught.value.key == "ibias_scale" and str(deck) in str(caught.value)
+
+
+# the Monte Carlo decks and runs
+# from a signoff sim of the row own_level_mc_150_2v97_85c: the heads of its nominal deck and of sample 10's, each
+# sample's level_err_150_mv from its run.log, and the row's two bounds from values.csv
+SIGNOFF_MC = Path(__file__).parent / "fixtures" / "ringdown_mc"
+FIXTURE_MODELS = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models"
+
+
+def signoff_header(name):
+    text = (SIGNOFF_MC / name).read_text().replace(FIXTURE_MODELS, str(kit.models()))
+    return text.splitlines()
+
+
+def test_the_ringdown_samples_300_and_600_at_the_drift_points(root):
+    benches, _, _, locked = crossings.load(CONFIG, root)
+    ringdown = benches[-1]
+    assert (ringdown.sampled, ringdown.samples) == (("300", "600"), 30)
+    assert all(not bench.sampled and not bench.samples for bench in benches[:-1])
+
+    found = crossings.sample_runs(benches)
+    assert len(found) == 60 and {bench.name for bench, _, _, _ in found} == {"ringdown"}
+    points = [at("tt", "typ", 2.97, 85), at("tt", "typ", 3.63, 0)]
+    assert [(crossing, seed) for _, crossing, _, seed in found] == [(point, seed) for point in points
+                                                                  for seed in range(1, 31)]
+    assert {settings for _, _, settings, _ in found} == {("300", "600")}
+    assert not set(points) & set(locked)
+
+
+def test_a_sample_deck_has_signoffs_mismatch_header_and_its_seed(root):
+    benches, _, _, _ = crossings.load(CONFIG, root)
+    ringdown = benches[-1]
+    hot = at("tt", "typ", 2.97, 85)
+    theirs = signoff_header("sample_10_header.sp")
+    mine = decks.deck(ringdown, hot, ("300", "600"), 10).splitlines()
+    # signoff writes the at table's numbers as floats, so the lines from .temp on differ in form only
+    assert mine[1:9] == theirs[1:9]
+    assert mine[0] == "* run at tt, 2.97 V, 85 C, settings 300 600, sample 10"
+    assert mine[9:11] == [".temp 85", ".param vdd=2.97"]
+    assert signoff_header("nominal_header.sp")[1:9] == decks.deck(ringdown, hot).splitlines()[1:9]
+
+
+def test_a_sample_deck_differs_from_the_nominal_one_in_its_header_settings_and_title_alone(root):
+    benches, _, _, _ = crossings.load(CONFIG, root)
+    ringdown = benches[-1]
+    for point in crossings.drift_points():
+        nominal = decks.deck(ringdown, point).splitlines()
+        sample = decks.deck(ringdown, point, ("300", "600"), 7).splitlines()
+        changed = [(old, new) for old, new in zip(nominal, sample) if old != new]
+        models = [f"{kit.models()}/corner{kind}.lib {section}" for kind, section in (
+            ("MOSlv", "mos_tt"), ("MOShv", "mos_tt"), ("RES", "res_typ"), ("CAP", "cap_typ"), ("HBT", "hbt_typ"))]
+        assert len(nominal) == len(sample)
+        assert changed == [(nominal[0], f"{nominal[0]}, settings 300 600, sample 7"),
+                           *[(f".lib {line}", f".lib {line}_mismatch") for line in models],
+                           (".option seed=1 ", ".option seed=7 "),
+                           ("set settings = ( 150 300 600 )", "set settings = ( 300 600 )")]
+        assert "set settings = ( $&only )" in sample
+
+
+def test_every_sample_deck_has_its_own_seed(root):
+    benches, _, _, _ = crossings.load(CONFIG, root)
+    seeds = {}
+    for bench, crossing, settings, seed in crossings.sample_runs(benches):
+        text = decks.deck(bench, crossing, settings, seed)
+        lines = text.splitlines()
+        assert [line for line in lines if line.startswith(".option seed=")] == [f".option seed={seed} "]
+        assert sum(line.endswith("_mismatch") for line in lines if line.startswith(".lib ")) == 5
+        seeds.setdefault(crossing, []).append(seed)
+    assert list(seeds.values()) == [list(range(1, 31))] * 2
+
+
+def test_no_run_at_the_crossings_is_a_sample(root):
+    benches, _, _, locked = crossings.load(CONFIG, root)
+    found = crossings.runs(benches, locked)
+    assert {len(run) for run in found} == {3}
+    for bench, crossing, settings in found:
+        if crossing in locked or bench.name == "ringdown":
+            text = decks.deck(bench, crossing, settings)
+            assert ".option seed=1 " in text.splitlines() and "_mismatch" not in text, (bench.name, crossing.label)
+
+
+def test_the_settings_taken_from_a_variable_are_not_a_listing(root):
+    benches, _, _, _ = crossings.load(CONFIG, root)
+    assert "set settings = ( $&only )" in benches[-1].body
+    assert decks.settings_of(benches[-1].body) == [("150", "300", "600")]
+    assert decks.settings_of("set settings = ( 150 )\nset settings = ( $&only )\n") == [("150",)]
+
+
+def test_three_sigma_gives_signoffs_bounds_exactly():
+    values = [float(line.split("=")[1]) for line in (SIGNOFF_MC / "level_err_150_mv.txt").read_text().splitlines()]
+    assert len(values) == 30
+    with (SIGNOFF_MC / "values.csv").open() as stream:
+        bounds = sorted(float(entry["value"]) for entry in csv.DictReader(stream))
+    assert bounds == [-7.356571768107741, -1.3697602318922604]
+    for order in (1, -1):
+        _, _, low, high = crossings.three_sigma(values[::order])
+        assert [low, high] == bounds
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_three_sigma_against_a_hand_figure(order):
+    # mean 3, squares about it 4 + 1 + 0 + 9 over 3 degrees of freedom
+    mean, sigma, low, high = crossings.three_sigma([1.0, 2.0, 3.0, 6.0][::order])
+    assert mean == 3.0 and sigma == pytest.approx(math.sqrt(14 / 3), rel=1e-12)
+    assert (low, high) == pytest.approx((3 - 3 * math.sqrt(14 / 3), 3 + 3 * math.sqrt(14 / 3)), rel=1e-12)
+
+
+MC_ROW = Row("level_mc_300", "ringdown.level_err_300_mv", "integrator", -15.0, 15.0, False)
+MC_SPEC = {"level_mc_300": {"samples": 4, "statistic": "3sigma", "unit": "mV"}}
+SAMPLED = Bench("ringdown", "integrator", "", "", ("level_err_300_mv",), False, ("150", "300"), ("150",), 27,
+                ("300",), 4)
+
+
+def sample(point, seed, value=None, error=""):
+    figures = {} if value is None else {"level_err_300_mv": value}
+    return Result("ringdown", point, figures, error, 1.0, ("300",), ("level_err_150_mv",), seed)
+
+
+def samples(point, values):
+    return [sample(point, seed, value) for seed, value in enumerate(values, 1)]
+
+
+def spreads_of(results, row=MC_ROW):
+    return {spread.point: spread for spread in crossings.judge_samples([SAMPLED], {row.name: row}, MC_SPEC, results)}
+
+
+def scaled(bound):
+    # four samples of +c and -c have mean 0 and sigma c * sqrt(4 / 3), so these put a bound at exactly +/-bound
+    step = bound / (3 * math.sqrt(4 / 3))
+    return (step, -step, step, -step)
+
+
+@pytest.mark.parametrize("bound, passes", [(15 * (1 - 1e-9), True), (15 * (1 + 1e-9), False)])
+@pytest.mark.parametrize("offset", [0.0, 1.0, -1.0])
+def test_a_bound_just_past_the_limit_fails_the_point(bound, passes, offset):
+    hot, cold = crossings.drift_points()
+    values = [value + offset for value in scaled(bound - abs(offset))]
+    found = spreads_of(samples(hot, values) + samples(cold, (1.0, 2.0, 3.0, 4.0)))
+    assert [point.label for point in found] == [hot.label, cold.label]
+    assert (not found[hot].failures) == passes
+    assert not found[cold].failures
+    if not passes:
+        assert "level_mc_300 3 sigma bounds" in found[hot].reason
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_each_point_is_judged_on_its_own_samples_in_either_order(order):
+    hot, cold = crossings.drift_points()
+    results = (samples(hot, (1.0, 2.0, 3.0, 6.0)) + samples(cold, (-14.0, -2.0, 0.0, 1.0)))[::order]
+    found = spreads_of(results)
+    assert (found[hot].mean, found[hot].failures) == (3.0, [])
+    assert found[hot].values == [1.0, 2.0, 3.0, 6.0]
+    assert found[cold].mean == -3.75 and found[cold].low < -15 and len(found[cold].failures) == 1
+
+
+@pytest.mark.parametrize("broken, reason", [
+    (lambda point: sample(point, 3, error="ngspice exited with 1"), "sample 3: ngspice exited with 1"),
+    (lambda point: sample(point, 3), "sample 3: level_err_300_mv was not printed"),
+    (None, "sample 3 was not run"),
+])
+def test_a_sample_without_its_figure_fails_the_point(broken, reason):
+    hot, cold = crossings.drift_points()
+    results = [result for result in samples(hot, (1.0, 2.0, 3.0, 4.0)) if result.seed != 3]
+    results += ([broken(hot)] if broken else []) + samples(cold, (1.0, 2.0, 3.0, 4.0))
+    found = spreads_of(results)
+    assert found[hot].failures == [reason] and found[hot].reason == reason
+    assert math.isnan(found[hot].low) and len(found[hot].values) == 3
+    assert not found[cold].failures
+
+
+def test_samples_missing_at_a_point_fail_it():
+    hot, cold = crossings.drift_points()
+    found = spreads_of(samples(cold, (1.0, 2.0, 3.0, 4.0)))
+    assert found[hot].reason == "4 of 4 samples gave no figure, the first: sample 1 was not run"
+    assert not found[cold].failures
+
+
+def test_samples_that_give_one_value_fail_the_point():
+    hot, cold = crossings.drift_points()
+    found = spreads_of(samples(hot, (2.0,) * 4) + samples(cold, (2.0, 2.0, 2.0, 2.5)))
+    assert found[hot].failures == ["all 4 samples gave 2, so mismatch did not act"]
+    assert not found[cold].failures
+
+
+def test_a_row_of_an_unsampled_setting_gets_no_spread():
+    row = Row("level_mc_150", "ringdown.level_err_150_mv", "integrator", -15.0, 15.0, False)
+    hot, _ = crossings.drift_points()
+    spec = {"level_mc_150": MC_SPEC["level_mc_300"]}
+    assert crossings.judge_samples([SAMPLED], {row.name: row}, spec, samples(hot, (1.0, 2.0))) == []
+    _, left_out = crossings.judge({row.name: row}, spec, [ringdown_result(at(), FULL)])
+    assert left_out == [("level_mc_150", "a Monte Carlo row of 4 samples that the crossings do not sample")]
+
+
+def test_the_samples_count_for_no_row_at_the_crossings():
+    hot, _ = crossings.drift_points()
+    results = [ringdown_result(at(), FULL)] + [replace(result, figures={"level_err_300_mv": 40.0})
+                                              for result in samples(hot, (1.0, 2.0, 3.0, 4.0))]
+    verdicts, left_out = crossings.judge(LEVELS, {}, results)
+    assert [(verdict.runs, verdict.failing) for verdict in verdicts] == [(1, 0), (1, 0), (1, 0)]
+    assert crossings.failing_crossings(verdicts, results + [sample(hot, 5, error="ngspice exited with 1")]) == []
+
+
+@pytest.mark.parametrize("change, key, message", [
+    ('samples = 30\nstatistic = "worst"', "level_mc_300.statistic", "must be 3sigma, not 'worst'"),
+    ("samples = 30\n", "level_mc_300.statistic", "must be 3sigma, not None"),
+    ('samples = 1\nstatistic = "3sigma"', "level_mc_300.samples", "at least 2, not 1"),
+    ('samples = 30.5\nstatistic = "3sigma"', "level_mc_300.samples", "not 30.5"),
+])
+def test_a_sampled_row_that_the_samples_cannot_judge_is_refused(root, tmp_path, change, key, message):
+    text = (root / files.LIMITS).read_text()
+    old = 'samples = 30\nstatistic = "3sigma"'
+    start = text.index(old, text.index('name = "level_mc_300"'))
+    limits = tmp_path / "frontend.limits.toml"
+    limits.write_text(text[:start] + change + text[start + len(old):])
+    config = tmp_path / "frontend.toml"
+    config.write_text((root / CONFIG).read_text().replace('"signoff/frontend.limits.toml"', f'"{limits}"'))
+    with pytest.raises(InputError) as caught:
+        crossings.load(config, root)
+    assert caught.value.key == key and str(limits) in str(caught.value) and message in str(caught.value)
+
+
+def test_a_sampled_row_that_names_no_setting_is_refused(root, tmp_path):
+    text = (root / files.LIMITS).read_text()
+    limits = tmp_path / "frontend.limits.toml"
+    limits.write_text(text.replace('name = "level_mc_600"\nfigure = "ringdown.level_err_600_mv"',
+                                   'name = "level_mc_600"\nfigure = "ringdown.level_err_mv"'))
+    config = tmp_path / "frontend.toml"
+    config.write_text((root / CONFIG).read_text().replace('"signoff/frontend.limits.toml"', f'"{limits}"'))
+    with pytest.raises(InputError) as caught:
+        crossings.load(config, root)
+    assert caught.value.key == "level_mc_600.figure" and str(limits) in str(caught.value)
 
 
 # judging a row
@@ -394,7 +621,7 @@ def test_the_report_lists_every_failing_crossing():
     for heading in ("Rows", "Failing crossings"):
         assert f"\n{heading}\n{'-' * len(heading)}\n" in text
     values = crossings.values_text(results).splitlines()
-    assert len(values) == 5 and "ff,typ,3.3,27,1,error,ngspice exited with 1" in values[2]
+    assert len(values) == 5 and "ff,typ,3.3,27,1,,error,ngspice exited with 1" in values[2]
 
 
 # bad input
@@ -444,6 +671,21 @@ def project(cases, tmp_path, monkeypatch):
     return folder
 
 
+def section(text, heading):
+    """The table lines of a report's section, without its rules and headings."""
+    lines = text.split(f"\n{heading}\n{'-' * len(heading)}\n", 1)[1].split("\n\n")
+    found = next(part.strip() for part in lines if part.strip().startswith("="))
+    return [line for line in found.splitlines()[3:-1]]
+
+
+def row_table(text):
+    return section(text, "Rows")
+
+
+def monte_carlo_table(text):
+    return [[cell.strip() for cell in re.split(r"\s{2,}", line)] for line in section(text, "Monte Carlo")]
+
+
 def run_command(project):
     status = crossings.main(["--config", "frontend.toml", "--out", "crossings.rst", "--run-dir", "run"])
     return status, (project / "crossings.rst").read_text()
@@ -459,7 +701,9 @@ def test_the_wanted_figures_are_those_the_rows_name(project):
 def test_a_clean_run_passes(project):
     status, text = run_command(project)
     assert status == 0
-    assert "None of the 16 runs fails a row." in text
+    assert "None of the 16 runs at the crossings fails a row." in text
+    assert "for 24 ngspice runs" in text
+    assert [cells[-1] for cells in monte_carlo_table(text)] == ["pass"] * 4
 
 
 def test_a_value_past_its_limit_fails_the_command(project):
@@ -500,11 +744,12 @@ def two_crossings(project, monkeypatch):
 def test_the_report_shows_the_ringdown_runs_and_their_settings(two_crossings):
     status, text = run_command(two_crossings)
     assert status == 0
-    assert "None of the 32 runs fails a row." in text
+    assert "None of the 32 runs at the crossings fails a row." in text
     table = [" ".join(line.split()) for line in text.splitlines() if line.startswith("integrator     ringdown")]
     assert table == ["integrator ringdown 150, 300, 600 the locked corner 0.9, 1, 1.1 3 0.0",
-                     "integrator ringdown 150 the other 1 0.9, 1, 1.1 3 0.0"]
-    runs = {line.split()[0]: line.split()[-2] for line in text.splitlines() if line.startswith("level_")}
+                     "integrator ringdown 150 the other 1 0.9, 1, 1.1 3 0.0",
+                     "integrator ringdown 300, 600 2 drift points, sampled 1 8 0.0"]
+    runs = {line.split()[0]: line.split()[-2] for line in row_table(text) if line.startswith("level_")}
     assert runs == {"level_150": "6", "level_300": "3", "level_600": "3"}
     # one worker, so its folder holds the last run's deck
     last = (two_crossings / "run" / "worker0" / "deck.sp").read_text()
@@ -514,14 +759,71 @@ def test_the_report_shows_the_ringdown_runs_and_their_settings(two_crossings):
 
 def test_a_missing_150_figure_fails_every_ringdown_run(two_crossings):
     deck = two_crossings / "benches" / "ringdown.sp"
-    deck.write_text(deck.read_text().replace("echo level_err_{$setting}_mv = 1", "echo level_err_{$setting}_v = 1"))
+    deck.write_text(deck.read_text().replace("echo level_err_{$setting}_mv =", "echo level_err_{$setting}_v ="))
     status, text = run_command(two_crossings)
     assert status == 1
-    failing = {line.split()[0]: line.split()[-1] for line in text.splitlines() if line.startswith("level_")}
+    failing = {line.split()[0]: line.split()[-1] for line in row_table(text) if line.startswith("level_")}
     assert failing == {"level_150": "6", "level_300": "3", "level_600": "3"}
     assert text.count("level_err_150_mv, level_err_300_mv, level_err_600_mv was not printed") == 3
     assert text.count("level_err_150_mv was not printed") == 3
     assert "level_err_300_mv was not printed" not in text
+    assert [(cells[0], cells[3], cells[-1]) for cells in monte_carlo_table(text)] == [
+        ("level_mc_300", "0 of 4", "fail"), ("level_mc_300", "0 of 4", "fail"),
+        ("level_mc_600", "0 of 4", "fail"), ("level_mc_600", "0 of 4", "fail")]
+    assert text.count("4 of 4 samples gave no figure, the first: sample 1: ") == 4
+
+
+# the Monte Carlo samples, with the fake ngspice
+def test_every_sample_runs_with_its_own_seed_at_the_drift_points_alone(project):
+    status, text = run_command(project)
+    assert status == 0
+    rows = [line.split(",") for line in (project / "run" / "values.csv").read_text().splitlines()[1:]]
+    sampled = [(cells[3], cells[4], cells[5], cells[6], cells[7], cells[8]) for cells in rows if cells[6]]
+    assert sampled == [(vdd, temp, "1", str(seed), f"level_err_{setting}_mv", f"{seed / 10:g}")
+                       for vdd, temp in (("2.97", "85"), ("3.63", "0")) for seed in range(1, 5)
+                       for setting in (300, 600)]
+    assert {(cells[0], cells[1], cells[2]) for cells in rows if cells[6]} == {("ringdown", "tt", "typ")}
+    # the locked corner's runs are seeded 1, as the fake prints
+    assert {cells[8] for cells in rows if cells[0] == "ringdown" and not cells[6]} == {"0.1"}
+    assert [cells[:4] + cells[4:8] for cells in monte_carlo_table(text)][0] == [
+        "level_mc_300", "2.97 V, 85 C", "300", "4 of 4", "0.25", "0.1291", "-0.1373", "0.6373"]
+
+
+def test_a_point_past_its_limit_fails_the_command(project):
+    limits = project / "limits.toml"
+    text = limits.read_text()
+    start = text.index('name = "level_mc_600"')
+    limits.write_text(text[:start] + text[start:].replace("max = 15", "max = 0.63", 1))
+    status, text = run_command(project)
+    assert status == 1
+    assert "None of the 16 runs at the crossings fails a row." in text
+    assert [(cells[0], cells[1], cells[-1]) for cells in monte_carlo_table(text)] == [
+        ("level_mc_300", "2.97 V, 85 C", "pass"), ("level_mc_300", "3.63 V, 0 C", "pass"),
+        ("level_mc_600", "2.97 V, 85 C", "fail"), ("level_mc_600", "3.63 V, 0 C", "fail")]
+    assert text.count("level_mc_600 3 sigma bounds -0.137298 to 0.637298 mV, limit -15 to 0.63") == 2
+
+
+def test_samples_that_all_give_the_same_fail(project):
+    deck = project / "benches" / "ringdown.sp"
+    deck.write_text(deck.read_text().replace("{$seed}e-1", "1"))
+    status, text = run_command(project)
+    assert status == 1
+    assert text.count("all 4 samples gave 1, so mismatch did not act") == 4
+
+
+def test_a_crashed_sample_is_kept_apart(project):
+    deck = project / "benches" / "ringdown.sp"
+    deck.write_text(deck.read_text() + "crash\n")
+    status, text = run_command(project)
+    assert status == 1
+    kept = sorted(path.name for path in (project / "run" / "failed").iterdir())
+    assert len(kept) == 3 + 8 and f"ringdown_{crossings.drift_points()[1].label}_sample4" in kept
+
+
+def test_the_150_row_is_left_out_of_the_samples(project):
+    _, text = run_command(project)
+    assert {cells[0] for cells in monte_carlo_table(text)} == {"level_mc_300", "level_mc_600"}
+    assert [line.split()[0] for line in section(text, "Rows left out")] == ["level_mc_150"]
 
 
 def test_a_result_without_its_figure_fails_the_row():

@@ -7,6 +7,7 @@ import math
 import queue
 import re
 import shutil
+import statistics
 import sys
 import time
 from dataclasses import dataclass, field, replace
@@ -18,8 +19,8 @@ from fanlight.decks import IBIAS, bench_cells, deck, deck_lines, settings_of
 from fanlight.files import write_text
 from fanlight.inputs import read_toml
 from fanlight.limits import read_limits
-from fanlight.names import (CAP_CORNERS, IBIAS_SCALES, PROCESSES, SUPPLIES, TEMPERATURES, TRIM_TEMP, TRIM_VDD,
-                            corner_label, sized)
+from fanlight.names import (CAP_CORNERS, DRIFT_POINTS, DRIFT_SETTING_FF, IBIAS_SCALES, PROCESSES, SUPPLIES,
+                            TEMPERATURES, TRIM_TEMP, TRIM_VDD, corner_label, sized)
 
 COMMAND = "python -m fanlight.crossings (make crossings)"
 
@@ -34,6 +35,10 @@ REDUCED = {"ringdown": ("150",)}
 
 # the ringdown deck searches its trim code at this temperature before it runs at the crossing's
 TRIMMED = {"ringdown": TRIM_TEMP}
+
+# the benches whose Monte Carlo rows are also sampled at the drift points, at the settings that the
+# configuration's own rows leave out
+SAMPLED = ("ringdown",)
 
 # the sized blocks take ibias, so their benches also run with ibias_scale off nominal
 BIASED = tuple(sized())
@@ -88,6 +93,8 @@ class Bench:
     settings: tuple = ()
     reduced: tuple = ()
     trim_temp: int = None
+    sampled: tuple = ()
+    samples: int = 0
 
 
 @dataclass(frozen=True)
@@ -99,6 +106,7 @@ class Result:
     seconds: float = 0.0
     settings: tuple = ()
     skipped: tuple = ()
+    seed: int = None
 
 
 @dataclass
@@ -110,6 +118,28 @@ class Verdict:
     worst: float = math.nan
     where: Crossing = None
     failures: list = field(default_factory=list)
+
+
+@dataclass
+class Spread:
+    row: object
+    unit: str
+    point: Crossing
+    setting: str
+    samples: int
+    values: list = field(default_factory=list)
+    mean: float = math.nan
+    sigma: float = math.nan
+    low: float = math.nan
+    high: float = math.nan
+    failures: list = field(default_factory=list)
+
+    @property
+    def reason(self):
+        missed = [failure for failure in self.failures if failure.startswith("sample ")]
+        if len(missed) > 1:
+            return f"{len(missed)} of {self.samples} samples gave no figure, the first: {missed[0]}"
+        return "; ".join(self.failures)
 
 
 def crossings():
@@ -130,6 +160,17 @@ def runs(benches, locked=()):
     return found
 
 
+def drift_points():
+    return tuple(Crossing("tt", "typ", vdd, temp) for vdd, temp in DRIFT_POINTS)
+
+
+def sample_runs(benches):
+    """Every Monte Carlo sample as its bench, drift point, settings and seed, seeded 1 and up as signoff seeds a row
+    with samples."""
+    return [(bench, point, bench.sampled, seed) for bench in benches if bench.sampled
+            for point in drift_points() for seed in range(1, bench.samples + 1)]
+
+
 def skipped_figures(bench, settings):
     """The wanted figures that name a setting of the deck that the run leaves out, level_err_300_mv say."""
     dropped = [setting for setting in bench.settings if setting not in settings]
@@ -141,6 +182,30 @@ def split_figure(row):
     if not dot or not name:
         raise InputError("limits", row.name, f"figure {row.figure!r} is not BENCH.NAME")
     return bench, name.lower()
+
+
+def sampling(path, rows, specs, name, settings):
+    """The settings of a bench that its Monte Carlo rows name, but for the one that the configuration's own rows
+    hold at the drift points, and the most samples that one of those rows asks."""
+    chosen, counts = [], []
+    for row in rows.values():
+        bench, figure = split_figure(row)
+        spec = specs.get(row.name, {})
+        if bench != name or "samples" not in spec:
+            continue
+        count, statistic = spec["samples"], spec.get("statistic")
+        if isinstance(count, bool) or not isinstance(count, int) or count < 2:
+            raise InputError(path, f"{row.name}.samples", f"must be a whole number of at least 2, not {count!r}")
+        if statistic != "3sigma":
+            raise InputError(path, f"{row.name}.statistic", f"must be 3sigma, not {statistic!r}")
+        named = [setting for setting in settings if setting in figure.split("_")]
+        if len(named) != 1:
+            raise InputError(path, f"{row.name}.figure", f"{row.figure} names not one of the settings "
+                             f"{' '.join(settings) or '(none)'}")
+        if named[0] != str(DRIFT_SETTING_FF):
+            chosen.append(named[0])
+            counts.append(count)
+    return tuple(setting for setting in settings if setting in chosen), max(counts, default=0)
 
 
 def load(config, root="."):
@@ -192,9 +257,10 @@ def load(config, root="."):
                                  f"not {len(listed)}")
             if any(setting not in settings for setting in reduced):
                 raise InputError(path, "settings", f"lists {' '.join(settings) or 'nothing'}, not {' '.join(reduced)}")
+            sampled, samples = sampling(limits, rows, specs, name, settings) if name in SAMPLED else ((), 0)
             netlists = bench_cells(path, name, lines, cells, lambda cell: root / pattern.format(cell=cell))
             benches.append(Bench(name, block, body, netlists, tuple(dict.fromkeys(wanted.get(name, []))),
-                                 biased, settings, reduced, TRIMMED.get(name)))
+                                 biased, settings, reduced, TRIMMED.get(name), sampled, samples))
     return benches, rows, specs, locked
 
 
@@ -237,7 +303,7 @@ def read_figures(text, source, wanted, temp, trim_temp=None, skipped=()):
     return figures
 
 
-def simulate(bench, crossing, folders, kept, settings=None):
+def simulate(bench, crossing, folders, kept, settings=None, seed=None):
     settings = bench.settings if settings is None else tuple(settings)
     skipped = skipped_figures(bench, settings)
     wanted = tuple(name for name in bench.wanted if name not in skipped)
@@ -245,16 +311,16 @@ def simulate(bench, crossing, folders, kept, settings=None):
     try:
         try:
             (folder / "cells.spice").write_text(bench.cells)
-            output, seconds = ngspice.execute(deck(bench, crossing, settings), folder)
+            output, seconds = ngspice.execute(deck(bench, crossing, settings, seed), folder)
             text = output.read_text(errors="replace")
             figures = read_figures(text, output, wanted, crossing.temp, bench.trim_temp, skipped)
-            return Result(bench.name, crossing, figures, "", seconds, settings, skipped)
+            return Result(bench.name, crossing, figures, "", seconds, settings, skipped, seed)
         except (ngspice.SimulationError, OSError) as error:
             # the worker's folder is reused by its next run, so a failing run is copied out first
-            copy = kept / f"{bench.name}_{crossing.label}"
+            copy = kept / f"{bench.name}_{crossing.label}{f'_sample{seed}' * (seed is not None)}"
             shutil.copytree(folder, copy, dirs_exist_ok=True)
             message = " ".join(str(error).split())[:240]
-            return Result(bench.name, crossing, {}, f"{message} (kept in {copy})", 0.0, settings, skipped)
+            return Result(bench.name, crossing, {}, f"{message} (kept in {copy})", 0.0, settings, skipped, seed)
     finally:
         folders.put(folder)
 
@@ -269,23 +335,28 @@ def run_all(benches, run_dir, jobs, locked=()):
         folder = run_dir / f"worker{index}"
         folder.mkdir(parents=True, exist_ok=True)
         folders.put(folder)
+    # the samples are among the longest runs, so they are queued first to shorten the tail of the pool
+    queued = sample_runs(benches) + [(*run, None) for run in runs(benches, locked)]
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = [pool.submit(simulate, bench, crossing, folders, kept, settings)
-                   for bench, crossing, settings in runs(benches, locked)]
+        futures = [pool.submit(simulate, bench, crossing, folders, kept, settings, seed)
+                   for bench, crossing, settings, seed in queued]
         results = [future.result() for future in futures]
     order = {bench.name: index for index, bench in enumerate(benches)}
-    return sorted(results, key=lambda result: (order[result.bench], result.crossing.key))
+    return sorted(results, key=lambda result: (order[result.bench], result.seed is not None, result.crossing.key,
+                                               result.seed or 0))
 
 
 def margin(row, value):
     return min(value - row.low, row.high - value)
 
 
-def judge(rows, specs, results):
-    """A verdict per row that a run bench measures, and the rows left out with the reason."""
+def judge(rows, specs, results, sampled=()):
+    """A verdict per row that a run bench measures at the crossings, and the rows left out with the reason. The
+    Monte Carlo rows are left out too, but for those named in sampled, which are judged on their samples."""
     by_bench = {}
     for result in results:
-        by_bench.setdefault(result.bench, []).append(result)
+        if result.seed is None:
+            by_bench.setdefault(result.bench, []).append(result)
     verdicts, left_out = [], []
     for row in rows.values():
         bench, name = split_figure(row)
@@ -294,7 +365,9 @@ def judge(rows, specs, results):
             left_out.append((row.name, f"bench {bench} is not among the crossings"))
             continue
         if "samples" in spec:
-            left_out.append((row.name, f"a Monte Carlo row of {spec['samples']} samples, not judged per crossing"))
+            if row.name not in sampled:
+                left_out.append((row.name, f"a Monte Carlo row of {spec['samples']} samples that the crossings do "
+                                 "not sample"))
             continue
         verdict = Verdict(row, str(spec.get("unit", "")))
         for result in by_bench[bench]:
@@ -315,6 +388,52 @@ def judge(rows, specs, results):
     return verdicts, left_out
 
 
+def three_sigma(values):
+    """The mean, the sample standard deviation and the mean less and plus 3 sigma, as signoff computes them."""
+    mean = statistics.fmean(values)
+    sigma = statistics.stdev(values)
+    return mean, sigma, mean - 3 * sigma, mean + 3 * sigma
+
+
+def judge_samples(benches, rows, specs, results):
+    """A spread per sampled Monte Carlo row and drift point. A point fails when a sample gave no figure, when every
+    sample gave the same, or when a bound is outside the row's limit."""
+    found = {}
+    for result in results:
+        if result.seed is not None:
+            found[(result.bench, result.crossing, result.seed)] = result
+    spreads = []
+    for bench in benches:
+        for row in rows.values():
+            source, figure = split_figure(row)
+            spec = specs.get(row.name, {})
+            setting = next((setting for setting in bench.sampled if setting in figure.split("_")), None)
+            if source != bench.name or "samples" not in spec or setting is None:
+                continue
+            for point in drift_points():
+                spread = Spread(row, str(spec.get("unit", "")), point, setting, spec["samples"])
+                for seed in range(1, spread.samples + 1):
+                    result = found.get((bench.name, point, seed))
+                    if result is None:
+                        spread.failures.append(f"sample {seed} was not run")
+                    elif result.error:
+                        spread.failures.append(f"sample {seed}: {result.error}")
+                    elif figure not in result.figures:
+                        spread.failures.append(f"sample {seed}: {figure} was not printed")
+                    else:
+                        spread.values.append(result.figures[figure])
+                if not spread.failures and len(set(spread.values)) == 1:
+                    spread.failures.append(f"all {spread.samples} samples gave {spread.values[0]:.6g}, so mismatch "
+                                           "did not act")
+                if not spread.failures:
+                    spread.mean, spread.sigma, spread.low, spread.high = three_sigma(spread.values)
+                    if spread.low < row.low or spread.high > row.high:
+                        spread.failures.append(f"{row.name} 3 sigma bounds {spread.low:.6g} to {spread.high:.6g} "
+                                               f"{spread.unit}, limit {limit(row)}")
+                spreads.append(spread)
+    return spreads
+
+
 def limit(row):
     if row.low > -math.inf and row.high < math.inf:
         return f"{row.low:g} to {row.high:g}"
@@ -331,6 +450,7 @@ def failing_crossings(verdicts, results):
             reasons.setdefault((result.bench, result.crossing), [])
             if reason not in reasons[(result.bench, result.crossing)]:
                 reasons[(result.bench, result.crossing)].append(reason)
+    results = [result for result in results if result.seed is None]
     for result in results:
         if result.error:
             reasons.setdefault((result.bench, result.crossing), [result.error])
@@ -382,27 +502,72 @@ def coverage(places, locked):
 
 
 def bench_lines(benches, results, locked):
-    """One line per bench and settings, with the crossings that the runs cover and their simulation time."""
+    """One line per bench, settings and kind of run, with the crossings that the runs cover and their simulation
+    time."""
     groups = {}
     for result in results:
-        groups.setdefault((result.bench, result.settings), []).append(result)
+        groups.setdefault((result.bench, result.settings, result.seed is not None), []).append(result)
     lines = []
     for bench in benches:
-        for (name, settings), found in groups.items():
+        for (name, settings, sampled), found in groups.items():
             if name != bench.name:
                 continue
             places = {replace(result.crossing, ibias=1.0) for result in found}
             scales = sorted({result.crossing.ibias for result in found})
-            lines.append((bench.block, bench.name, ", ".join(settings) or "all", coverage(places, locked),
+            where = f"{len(places)} drift points, sampled" if sampled else coverage(places, locked)
+            lines.append((bench.block, bench.name, ", ".join(settings) or "all", where,
                           ", ".join(f"{scale:g}" for scale in scales), len(found),
                           f"{sum(result.seconds for result in found) / 60:.1f}"))
     return table(("Block", "Bench", "Settings", "Crossings", "ibias", "Runs", "Simulation (min)"), lines)
 
 
+def point_words(point):
+    return f"{point.vdd:g} V, {point.temp} C"
+
+
+def spread_lines(spreads):
+    headings = ("Row", "Point", "Setting (fF)", "Samples", "Mean", "Sigma", "Mean - 3 sigma", "Mean + 3 sigma",
+                "Unit", "Limit", "Result")
+    lines = []
+    for spread in spreads:
+        figures = [f"{value:.4g}" if math.isfinite(value) else "none"
+                   for value in (spread.mean, spread.sigma, spread.low, spread.high)]
+        lines.append((spread.row.name, point_words(spread.point), spread.setting,
+                      f"{len(spread.values)} of {spread.samples}", *figures, spread.unit or "none", limit(spread.row),
+                      "fail" if spread.failures else "pass"))
+    return table(headings, lines)
+
+
+def monte_carlo_lines(benches, spreads):
+    sampled = [bench for bench in benches if bench.sampled]
+    if not sampled and not spreads:
+        return []
+    lines = ["Monte Carlo", "-----------", ""]
+    points = words(f"{point.vdd:g} V with {point.temp} C" for point in drift_points())
+    for bench in sampled:
+        lines += [f"The {bench.name} deck also ran {bench.samples} Monte Carlo samples at each drift point ({points}) "
+                  f"at tt, the typical CAP corner and nominal ibias, with the {words(bench.sampled)} fF settings. "
+                  f"The {DRIFT_SETTING_FF} fF setting at these points is left to the configuration's own rows. Each "
+                  "sample is a deck of its own whose header takes the kit's mismatch sections and the sample's seed, "
+                  f"1 to {bench.samples}, as signoff writes them for a row with samples."
+                  + (f" Every sample searches its own trim code at {TRIM_VDD:g} V and {bench.trim_temp} C."
+                     if bench.trim_temp is not None else ""), ""]
+    lines += ["A point passes when the mean less and plus 3 sigma both lie within the row's limit, where sigma is "
+              "the sample standard deviation. It fails when a sample gave no figure or when every sample gave the "
+              "same.", ""]
+    lines += spread_lines(spreads) + [""]
+    failing = [spread for spread in spreads if spread.failures]
+    if failing:
+        lines += table(("Row", "Point", "Reason"),
+                       [(spread.row.name, point_words(spread.point), spread.reason) for spread in failing]) + [""]
+    return lines
+
+
 def report(benches, verdicts, left_out, results, jobs, seconds, values_name="build/crossings/values.csv",
-           locked=()):
+           locked=(), spreads=()):
     failing = failing_crossings(verdicts, results)
     simulated = sum(result.seconds for result in results)
+    crossing_runs = [result for result in results if result.seed is None]
     locked = {replace(corner, ibias=1.0) for corner in locked}
     biased = [block for block in BENCHES if block in BIASED]
     plain = [block for block in BENCHES if block not in BIASED]
@@ -457,7 +622,9 @@ def report(benches, verdicts, left_out, results, jobs, seconds, values_name="bui
         lines += table(("Bench", "Crossing", "Reason"),
                        [(bench, crossing.label, "; ".join(reasons)) for bench, crossing, reasons in failing]) + [""]
     else:
-        lines += [f"None of the {len(results)} runs fails a row.", ""]
+        lines += [f"None of the {len(crossing_runs)} runs at the crossings fails a row.", ""]
+
+    lines += monte_carlo_lines(benches, spreads)
 
     if left_out:
         lines += ["Rows left out", "-------------", ""]
@@ -468,12 +635,13 @@ def report(benches, verdicts, left_out, results, jobs, seconds, values_name="bui
 def values_text(results):
     stream = io.StringIO()
     writer = csv.writer(stream, lineterminator="\n")
-    writer.writerow(("bench", "process", "cap", "vdd", "temp", "ibias", "figure", "value"))
+    writer.writerow(("bench", "process", "cap", "vdd", "temp", "ibias", "sample", "figure", "value"))
     for result in results:
+        where = (result.bench, *result.crossing.cells(), result.seed or "")
         if result.error:
-            writer.writerow((result.bench, *result.crossing.cells(), "error", result.error))
+            writer.writerow((*where, "error", result.error))
         for name, value in result.figures.items():
-            writer.writerow((result.bench, *result.crossing.cells(), name, f"{value:.10g}"))
+            writer.writerow((*where, name, f"{value:.10g}"))
     return stream.getvalue()
 
 
@@ -499,15 +667,17 @@ def main(argv=None):
     start = time.perf_counter()
     results = run_all(benches, args.run_dir, args.jobs, locked)
     seconds = time.perf_counter() - start
-    verdicts, left_out = judge(rows, specs, results)
+    spreads = judge_samples(benches, rows, specs, results)
+    verdicts, left_out = judge(rows, specs, results, {spread.row.name for spread in spreads})
     values = Path(args.run_dir) / "values.csv"
     write_text(values, values_text(results))
-    text, failing = report(benches, verdicts, left_out, results, args.jobs, seconds, values, locked)
+    text, failing = report(benches, verdicts, left_out, results, args.jobs, seconds, values, locked, spreads)
     write_text(args.out, text)
 
-    print(f"crossings: {len(results)} runs on {args.jobs} jobs in {seconds / 60:.1f} min, "
-          f"{len(failing)} failing; written to {args.out}")
-    return 1 if failing else 0
+    missed = [spread for spread in spreads if spread.failures]
+    print(f"crossings: {len(results)} runs on {args.jobs} jobs in {seconds / 60:.1f} min, {len(failing)} failing "
+          f"crossings and {len(missed)} failing Monte Carlo points; written to {args.out}")
+    return 1 if failing or missed else 0
 
 
 if __name__ == "__main__":

@@ -75,13 +75,17 @@ def bench_cells(path, name, lines, library, netlist_of):
     return "".join([f"* the cells of bench {name}\n"] + [texts[cell] for cell in ordered])
 
 
-def header(crossing):
+def header(crossing, seed=None):
+    """The models, seed, temperature and supply of a deck, with the kit's mismatch sections when a sample's seed
+    is given."""
     # the kit has diode corners at tt, ss and ff only, so the skewed processes take dio_tt as signoff does
     diode = crossing.process if crossing.process in ("ss", "ff") else "tt"
     sections = {"MOSlv": f"mos_{crossing.process}", "MOShv": f"mos_{crossing.process}", "RES": "res_typ",
-                "CAP": f"cap_{crossing.cap}", "HBT": "hbt_typ", "DIO": f"dio_{diode}"}
-    lines = [kit.corner_line(name, section) for name, section in sections.items()]
-    lines += [f".include {kit.models() / 'sg13g2_bondpad.lib'}", ".option seed=1 ", f".temp {crossing.temp}",
+                "CAP": f"cap_{crossing.cap}", "HBT": "hbt_typ"}
+    lines = [kit.corner_line(name, section, seed is not None) for name, section in sections.items()]
+    # cornerDIO.lib has no mismatch sections, so a sample keeps the plain diode corner as signoff writes it
+    lines.append(kit.corner_line("DIO", f"dio_{diode}"))
+    lines += [f".include {kit.models() / 'sg13g2_bondpad.lib'}", f".option seed={seed or 1} ", f".temp {crossing.temp}",
               f".param vdd={crossing.vdd}"]
     return "\n".join(lines) + "\n"
 
@@ -91,7 +95,7 @@ def settings_of(body):
     return [tuple(match[2].split()) for match in SETTINGS.finditer(body)]
 
 
-def deck(bench, crossing, settings=None):
+def deck(bench, crossing, settings=None, seed=None):
     body = bench.body
     title = crossing.title
     if crossing.ibias != 1:
@@ -101,7 +105,9 @@ def deck(bench, crossing, settings=None):
         if count != 1:
             raise ValueError(f"bench {bench.name} has no settings line to run {' '.join(settings)} alone")
         title += f", settings {' '.join(settings)}"
+    if seed is not None:
+        title += f", sample {seed}"
     # ngspice takes the last .param of a name, and forgets one defined twice unless more follow, as in signoff
     spare = ".param " + " ".join(f"signoff_spare{n}=0" for n in range(100))
     text = "\n".join([".include cells.spice", body, f".param vdd={crossing.vdd}", spare])
-    return f"* run at {title}\n{header(crossing)}{text}\n.end\n"
+    return f"* run at {title}\n{header(crossing, seed)}{text}\n.end\n"

@@ -22,9 +22,9 @@ def models():
     return root() / "libs.tech" / "ngspice" / "models"
 
 
-def corner_line(kind, section):
-    """A .lib line of one of the kit's corner files, cornerMOShv.lib at mos_ss say."""
-    return f".lib {models() / f'corner{kind}.lib'} {section}"
+def corner_line(kind, section, mismatch=False):
+    """A .lib line of one of the kit's corner files, cornerMOShv.lib at mos_ss say, or at mos_ss_mismatch."""
+    return f".lib {models() / f'corner{kind}.lib'} {section}{'_mismatch' * mismatch}"
 
 
 def model_lines(process=None, cap=None, mismatch=False):
@@ -32,7 +32,7 @@ def model_lines(process=None, cap=None, mismatch=False):
     corner."""
     lines = []
     if process is not None:
-        lines.append(corner_line("MOShv", f"mos_{process}_mismatch" if mismatch else f"mos_{process}"))
+        lines.append(corner_line("MOShv", f"mos_{process}", mismatch))
     if cap is not None:
         lines.append(corner_line("CAP", f"cap_{cap}"))
     return lines

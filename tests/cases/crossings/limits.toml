@@ -39,3 +39,30 @@ name = "level_600"
 figure = "ringdown.level_err_600_mv"
 min = -15
 max = 15
+
+[[spec]]
+name = "level_mc_150"
+figure = "ringdown.level_err_150_mv"
+unit = "mV"
+min = -15
+max = 15
+samples = 4
+statistic = "3sigma"
+
+[[spec]]
+name = "level_mc_300"
+figure = "ringdown.level_err_300_mv"
+unit = "mV"
+min = -15
+max = 15
+samples = 4
+statistic = "3sigma"
+
+[[spec]]
+name = "level_mc_600"
+figure = "ringdown.level_err_600_mv"
+unit = "mV"
+min = -15
+max = 15
+samples = 4
+statistic = "3sigma"
