@@ -254,8 +254,11 @@ RS-1 to RS-5 changed the level model and the order of release schemes. They are 
      - The level's worst case (150 fF, 85 C, ibias -10 %) is in no locked corner.
      - medium
      - ``make crossings`` runs the ringdown at 150 fF at ibias +/-10 % and the Monte Carlo away from the trim point.
-     - The sizer evaluates every row at ibias 0.9, 1 and 1.1, and ``make crossings`` runs the zt, psrr and
-       supply benches at those scales. The crossings do not run the ringdown bench or its Monte Carlo yet.
+     - The sizer evaluates every row at ibias 0.9, 1 and 1.1. ``make crossings`` runs the ringdown at 150 fF at
+       every crossing and at every setting at the locked corners, each at ibias 0.9, 1 and 1.1 with its trim
+       searched at the same scale, and the Monte Carlo of 30 samples at the two drift points for 300 and 600 fF
+       (Crossings). signoff runs the 150 fF Monte Carlo at those points as rows of our own (Integrator, Monte Carlo
+       away from the trim point).
 
 Review of the integrator at schematic level
 -------------------------------------------
@@ -343,7 +346,9 @@ findings that waited for it:
        budget gave less, so the budget is not a bound.
    * - RL-1
      - Not as planned: the level must be taken two decay times after the release, so a run costs about 9 s of
-       CPU, not 4 s (signoff/pending, unbuilt:check:ringdown_cost).
+       CPU, not 4 s (signoff/pending, unbuilt:check:ringdown_cost). A step of T/50 moved the held level at
+       ss_cwcs_2v97_85c by 1.7 mV through a changed code, so the step stays T/100. The Monte Carlo at the two drift
+       points runs in CI at 150 fF alone, two transients a sample, and at 300 and 600 fF in ``make crossings``.
    * - RL-2
      - A probe of the ring-down at the 2.97 V corners (Integrator, Limits of this revision) found the clipping
        worth under 1 mV of level, so the swing stays a warning and the bias is kept.
