@@ -24,6 +24,8 @@ xautozero gate az out vss sg13_hv_nmos w=2u l=0.45u ng=1
 xhold sense hold vref vss sg13_hv_nmos w=31.1u l=0.45u ng=4
 
 * feedback bank and group selection
+* the switch to vref is an nmos alone, because a pmos there would carry vref through its junctions into vdd
+* while vdd is below vref
 xbank sense bottom150 bottom300 bottom600 vss feedback_bank
 
 xinverter150n sel150_b sel150 vss vss sg13_hv_nmos w=1u l=0.45u ng=1
@@ -31,21 +33,18 @@ xinverter150p sel150_b sel150 vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1
 xout150n bottom150 sel150 out vss sg13_hv_nmos w=1u l=0.45u ng=1
 xout150p bottom150 sel150_b out vdd sg13_hv_pmos w=2u l=0.45u ng=1
 xvref150n bottom150 sel150_b vref vss sg13_hv_nmos w=1u l=0.45u ng=1
-xvref150p bottom150 sel150 vref vdd sg13_hv_pmos w=2u l=0.45u ng=1
 
 xinverter300n sel300_b sel300 vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 xinverter300p sel300_b sel300 vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1
 xout300n bottom300 sel300 out vss sg13_hv_nmos w=1u l=0.45u ng=1
 xout300p bottom300 sel300_b out vdd sg13_hv_pmos w=2u l=0.45u ng=1
 xvref300n bottom300 sel300_b vref vss sg13_hv_nmos w=1u l=0.45u ng=1
-xvref300p bottom300 sel300 vref vdd sg13_hv_pmos w=2u l=0.45u ng=1
 
 xinverter600n sel600_b sel600 vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 xinverter600p sel600_b sel600 vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1
 xout600n bottom600 sel600 out vss sg13_hv_nmos w=1u l=0.45u ng=1
 xout600p bottom600 sel600_b out vdd sg13_hv_pmos w=2u l=0.45u ng=1
 xvref600n bottom600 sel600_b vref vss sg13_hv_nmos w=1u l=0.45u ng=1
-xvref600p bottom600 sel600 vref vdd sg13_hv_pmos w=2u l=0.45u ng=1
 
 .ends integrator
 

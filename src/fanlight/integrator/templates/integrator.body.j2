@@ -28,6 +28,8 @@
 {{ mos("hold", "sense", "hold", "vref", "vss", devices.hold) }}
 
 * feedback bank and group selection
+* the switch to vref is an nmos alone, because a pmos there would carry vref through its junctions into vdd
+* while vdd is below vref
 xbank sense {% for group in groups %}{{ group.bottom }} {% endfor %}vss feedback_bank
 {% for group in groups %}
 {{ mos("inverter" ~ group.name ~ "n", group.select ~ "_b", group.select, "vss", "vss", devices.inverter_n) }}
@@ -35,6 +37,5 @@ xbank sense {% for group in groups %}{{ group.bottom }} {% endfor %}vss feedback
 {{ mos("out" ~ group.name ~ "n", group.bottom, group.select, "out", "vss", devices.bank_n) }}
 {{ mos("out" ~ group.name ~ "p", group.bottom, group.select ~ "_b", "out", "vdd", devices.bank_p) }}
 {{ mos("vref" ~ group.name ~ "n", group.bottom, group.select ~ "_b", "vref", "vss", devices.bank_n) }}
-{{ mos("vref" ~ group.name ~ "p", group.bottom, group.select, "vref", "vdd", devices.bank_p) }}
 {% endfor %}
 .ends integrator
