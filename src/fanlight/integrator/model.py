@@ -466,13 +466,14 @@ class Evaluation:
                 if end != "ground":
                     network.capacitance(end, "ground", self.switch(name, "overlap") + self.switch(name, "junction"))
 
-        # bank gates on out, the selected pair on and the others off
+        # bank gates on out, the selected pair on and the others off, with the open nmos switch to vref on the
+        # selected group's bottom plate
         for value in conditions.settings_ff:
             n_junction, p_junction = self.switch("bank_n", "junction"), self.switch("bank_p", "junction")
             n_overlap, p_overlap = self.switch("bank_n", "overlap"), self.switch("bank_p", "overlap")
             if value == setting:
-                network.capacitance("out", "vdd", 0.5 * self.switch("bank_n", "channel") + n_overlap + p_overlap
-                                    + 2 * p_junction, term="out")
+                network.capacitance("out", "vdd", 0.5 * self.switch("bank_n", "channel") + n_overlap + p_junction,
+                                    term="out")
                 network.capacitance("out", "ground", 0.5 * self.switch("bank_p", "channel") + p_overlap + n_overlap
                                     + 2 * n_junction)
             else:
