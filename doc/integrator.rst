@@ -27,9 +27,10 @@ in Design review record, Review of the integrator at schematic level.
 
 The reset, auto-zero and hold switches are NMOS devices with their bodies on vss, and no PMOS well or gate driven
 from vdd touches the gate or sense nets. Each group of the bank has a transmission gate from its bottom plate to
-out and one to vref, with a local inverter for the complement of its select, so an unselected group loads sense
-from vref. CAZ has its top plate on the gate, where its bottom plate's parasitic to the substrate would cost
-loop gain, and the decoupling capacitor has its top plate on the mirror node.
+out and an NMOS switch to vref, with a local inverter for the complement of its select, so an unselected group
+loads sense from vref. The switch to vref has no PMOS half, because the p+ diffusion of one on vref conducts into
+its n-well while vdd is below vref (Power-up). CAZ has its top plate on the gate, where its bottom plate's
+parasitic to the substrate would cost loop gain, and the decoupling capacitor has its top plate on the mirror node.
 
 The reset switch's gate is driven from a regulated 2.8 V level (reset_gate_v in inputs/settings.toml), below the
 lowest supply of 2.97 V, and not from vdd. The release delay is trimmed at 3.3 V, and a gate that followed vdd
@@ -87,8 +88,8 @@ sink_cascode      nmos    2.4         0.5    1     its cascode, gate on the port
 reset             nmos    4.5         0.45   1     out to sense
 autozero          nmos    2.0         0.45   1     gate to out
 hold              nmos    31.1        0.45   4     sense to vref
-bank_n            nmos    1.0         0.45   1     transmission gates of the bank, NMOS half
-bank_p            pmos    2.0         0.45   1     transmission gates of the bank, PMOS half
+bank_n            nmos    1.0         0.45   1     bank switches to vref, NMOS half of those to out
+bank_p            pmos    2.0         0.45   1     bank switches to out, PMOS half
 inverter          n, p    1.0, 2.0    0.45   1     select complements
 ================  ======  ==========  =====  ====  ============================================
 
@@ -458,6 +459,106 @@ tt with them at 1 kH, 0.1 MH, 1 MH and 10 MH, and requires the figures at 0.1 an
 1 MH and the one at 1 kH more than 2 % above it. On an earlier design 0.1 MH moved the figure by 0.01 % and
 10 MH left it unchanged in five digits, while 1 kH raised it by 4.2 % (0.903 against 0.867 mV). The test has not
 been run again on this design.
+
+Power-up
+~~~~~~~~
+
+vref can be present before vdd, so the block must draw no current from vref while vdd rises. benches/powerup.sp
+holds vref at 1.65 V from an ideal source and ramps vdd from 0 to the corner's supply. ibias is the PTAT current
+of the other benches, with a compliance that lets it fade as the port comes within about 0.2 V of vdd. The 150 fF
+group is selected, every control follows vdd and the reset's regulated level is capped at vdd. The bench first
+ramps vdd over 1 ms in auto-zero, where charging sense, CAZ and the bank to vref takes under 30 nA, so the largest
+current through vref (vref_slow_peak_ua) is conduction. vref_slow_quiet_vdd_v is the highest vdd at which that
+current exceeds 1 uA. Five runs of 60 us from a 10 us ramp follow:
+
+=============  ====================================================
+run            start
+=============  ====================================================
+ramp           auto-zero and hold asserted from the start
+controls_late  every control low until 20 us
+ibias_late     ibias off until 20 us and on within 1 us
+out_high       out held at vdd through 1 kOhm until 12 us
+out_low        out held at vss through 1 kOhm until 12 us
+=============  ====================================================
+
+Each run stays in auto-zero until 40 us. Auto-zero and hold then open, the reset closes until 50 us, and the block
+integrates until 60 us. The bench prints out, gate, sense and the supply current at the end of each of these three
+states (the mean over the state's last microsecond), the largest current through vref during each ramp and the
+largest difference of the three nets in any state between the first run and the others (start_spread_mv). At
+ss_cbcs_2v97_0c the operating point at vdd 0 does not converge, and ngspice starts from its transient operating
+point, which leaves up to 1.6 uA on vref for about 1 ns, so the first 20 ns of every run are left out of the vref
+figures.
+
+Before this revision the switch from each group's bottom plate to vref was a transmission gate. At vdd 0 the p+
+diffusion of its PMOS on vref is forward-biased into the n-well on vdd, and its gate, on the select, is at 0 V, so
+the PMOS also passes vref to the bottom plate, where the PMOS of the gate to out conducts into its own well. The
+path was found in a copy of the netlist with the n-well of every bank PMOS on a net of its own, fed from vdd
+through a 0 V source, whose currents were read at the bench's operating point at vdd 0. At tt vref gave 1.697 mA.
+Of this, 0.442 mA left through the well of each of the three PMOS switches to vref (78 % in all), 0.092 mA through
+the well of each PMOS switch to out (16 %), and the rest through out into the PMOS cascode and the load.
+tests/test_powerup.py repeats the probe on the present netlist with the PMOS put back.
+
+The switch to vref is now an NMOS alone, with its gate on the select's complement and its body on vss, so every
+diffusion on vref is n+ in the substrate and reverse-biased. An unselected group's switch has vdd on its gate, 1.32
+V above vref at 2.97 V. An operating point of the switch alone with 10 mV across it at vref (a scratch deck, not
+kept) gives 10.3 kOhm at ss, 2.97 V and 85 C and 3.7 kOhm at tt, against 5.6 and 2.8 kOhm for the transmission
+gate. The switch only holds an unselected bottom plate at vref, and 10.3 kOhm with the 600 fF group sets a pole at
+26 MHz, 13 times fres. The sizer no longer counts the PMOS's overlap and junction on the selected group's bottom
+plate. At the sizes of this revision that raises the predicted supply rejection by up to 0.16 dB and moves no other
+prediction by more than 0.0002 in zt. A search with the change (PYTHONPATH=src python -m fanlight.integrator.sizer,
+2026-12-22, into a file outside build/) took other sizes, a hold switch of 16.1 um, M1 of 155.3 um, ibias of 4.66
+uA and a 50 um CAZ, so the sizes above, and the netlist built from them, are those of the search before the change.
+
+The powerup bench on both circuits (signoff sim, schematic, 2026-12-22) gave:
+
+=================  =========  ==========  ========  ========  =======  ============  ============
+corner             before     before,     after,    after,    spread   out in        idd in
+                   at vdd 0   under 1 uA  1 ms      10 us     (mV)     auto-zero     auto-zero
+                   (mA)       from (V)    (nA)      (uA)               (V)           (uA)
+=================  =========  ==========  ========  ========  =======  ============  ============
+tt                 1.695      1.247       25.9      2.60      0.030    0.6046        46.84
+ss_cwcs_2v97_85c   1.781      1.262       24.0      2.41      0.019    0.6370        55.78
+ss_cbcs_2v97_0c    1.611      1.184       22.4      2.24      0.024    0.6900        42.57
+ff_cbcs_3v63_0c    1.714      1.264       27.5      2.76      0.025    0.5502        42.70
+ff_cwcs_3v63_85c   1.868      1.338       29.6      2.97      0.025    0.4966        55.87
+ff_cbcs_2v97_85c   1.868      1.337       22.3      2.24      0.062    0.4965        55.78
+sf_cwcs_2v97_85c   1.845      1.318       24.1      2.42      0.032    0.6019        55.77
+fs_cbcs_3v63_0c    1.636      1.203       27.4      2.75      0.023    0.5851        42.68
+=================  =========  ==========  ========  ========  =======  ============  ============
+
+With the NMOS switch, vref gives no conduction current at any corner, and the 10 us ramp draws at most 2.97 uA
+from it to charge sense, CAZ and the bank. Every start ends in the same state within 0.062 mV. In every run and
+state the supply current lies within 0.001 uA of the supply bench's operating point, sense sits at vref in
+auto-zero and out and gate sit at M1's gate-source voltage, so the block has no second stable state from these
+starts. Three rows of our own in signoff/frontend.toml hold these figures at every locked corner:
+
+===================  =====  ==================  ===========================
+row                  limit  figure              worst on the schematic
+===================  =====  ==================  ===========================
+own_vref_forward_ua  1 uA   vref_slow_peak_ua   0.030 uA, ff_cwcs_3v63_85c
+own_vref_inrush_ua   10 uA  vref_peak_ramp_ua   2.97 uA, ff_cwcs_3v63_85c
+own_start_spread_mv  1 mV   start_spread_mv     0.062 mV, ff_cbcs_2v97_85c
+===================  =====  ==================  ===========================
+
+The circuit before the mend misses the first two at every locked corner. It also misses own_start_spread_mv at
+ff_cbcs_2v97_85c (3.55 mV) and ff_cwcs_3v63_85c (2.91 mV), in the integrate state, where out drifted by
+0.38 mV/us in some runs and stayed flat in others. With reltol 1e-5 in place of the bench's 1e-4 at
+ff_cbcs_2v97_85c, out drifted alike in the two runs tried (ramp and out_high), so that miss comes from the
+tolerance and not from a second state, and the drift itself was not traced. The mended circuit showed no drift
+there at either tolerance. The chip's vref source must supply the charge that the ramp draws, and the datasheet is
+to give that current with the bound of own_vref_inrush_ua.
+
+The circuit before the mend was run from netlist/integrator.spice of the revision before, copied into
+build/netlist for those runs only.
+
+The mend moved the other benches little. signoff sim of zt, psrr, noise and supply at the locked corners on both
+circuits (2026-12-22, schematic) moved zt by at most 0.0009 (0.8485 to 0.8476 at 150 fF and ss_cwcs_2v97_85c) and
+noise by at most 0.001 mV, left idd unchanged and raised psrr by 0.14 to 0.25 dB, because out lost the PMOS
+junction and overlap on vdd. The ringdown bench moved the level by at most 0.09 mV but at two points. At
+ss_cwcs_2v97_85c the trim code at 300 fF went from 26 to 27, which took the level from -3.02 to -1.79 mV, and at
+sf_cwcs_2v97_85c the level at 150 fF went from -2.96 to -2.50 mV with the same code. The worst level is now -6.14
+mV at 150 fF and ff_cbcs_2v97_85c, and the ends of the Monte Carlo spans at tt moved by at most 0.15 mV. The
+figures under Ring-down bench and in the first table of this section are of the circuit before the mend.
 
 Limits of this revision
 -----------------------
