@@ -47,7 +47,7 @@ def test_ports_and_kit_devices_only(texts, view):
 
 def test_views_share_devices_and_differ_in_prefix(texts):
     spice, cdl = instances(texts["spice"]), instances(texts["cdl"])
-    assert len(spice) == len(cdl) == 34
+    assert len(spice) == len(cdl) == 31
     for simulated, checked in zip(spice, cdl):
         assert simulated[1:] == checked[1:]
         if simulated[-1] == "feedback_bank":
