@@ -3,25 +3,25 @@
 .subckt integrator sense out gate vref ibias az hold rst sel150 sel300 sel600 vdd vss
 
 * gain device and cascodes
-Mm1 drain1 gate vss vss sg13_hv_nmos w=171u l=0.45u ng=18
-Mcascoden out vref drain1 vss sg13_hv_nmos w=11.8u l=1u ng=2
-Mcascodep out bias source2 vdd sg13_hv_pmos w=5.9u l=0.5u ng=1
+Mm1 drain1 gate vss vss sg13_hv_nmos w=155.3u l=0.45u ng=16
+Mcascoden out vref drain1 vss sg13_hv_nmos w=11.6u l=1u ng=2
+Mcascodep out bias source2 vdd sg13_hv_pmos w=5.8u l=0.5u ng=1
 Mload source2 pbias vdd vdd sg13_hv_pmos w=56u l=1u ng=8
 
 * bias branch: ibias into a cascoded nmos mirror, its output into the pmos stack, and the load at 1:8
-Mreceiver receive receive vss vss sg13_hv_nmos w=11.8u l=1u ng=2
-Mreceivercascode ibias ibias receive vss sg13_hv_nmos w=2.4u l=0.5u ng=1
-Msink sink receive vss vss sg13_hv_nmos w=11.8u l=1u ng=2
-Msinkcascode bias ibias sink vss sg13_hv_nmos w=2.4u l=0.5u ng=1
+Mreceiver receive receive vss vss sg13_hv_nmos w=11.6u l=1u ng=2
+Mreceivercascode ibias ibias receive vss sg13_hv_nmos w=2.3u l=0.5u ng=1
+Msink sink receive vss vss sg13_hv_nmos w=11.6u l=1u ng=2
+Msinkcascode bias ibias sink vss sg13_hv_nmos w=2.3u l=0.5u ng=1
 Mdiode pbias pbias vdd vdd sg13_hv_pmos w=7u l=1u ng=1
-Mstack bias bias pbias vdd sg13_hv_pmos w=23.5u l=0.5u ng=3
+Mstack bias bias pbias vdd sg13_hv_pmos w=23.3u l=0.5u ng=3
 Cdecouple pbias vdd cap_cmim w=30u l=30u
 
 * offset storage and phase switches
-Ccaz gate sense cap_cmim w=49.5u l=49.5u
-Mreset out rst sense vss sg13_hv_nmos w=4.5u l=0.45u ng=1
+Ccaz gate sense cap_cmim w=50u l=50u
+Mreset out rst sense vss sg13_hv_nmos w=3.8u l=0.45u ng=1
 Mautozero gate az out vss sg13_hv_nmos w=2u l=0.45u ng=1
-Mhold sense hold vref vss sg13_hv_nmos w=31.1u l=0.45u ng=4
+Mhold sense hold vref vss sg13_hv_nmos w=16.1u l=0.45u ng=2
 
 * feedback bank and group selection
 * the switch to vref is an nmos alone, because a pmos there would carry vref through its junctions into vdd

@@ -1,27 +1,27 @@
 * written by python -m fanlight.netlist (make netlist); generated, do not edit
-* integrator from build/sizing/integrator.json: ibias 4.7033 uA at 27 C, M1 at 37.6264 uA
+* integrator from build/sizing/integrator.json: ibias 4.6595 uA at 27 C, M1 at 37.276 uA
 .subckt integrator sense out gate vref ibias az hold rst sel150 sel300 sel600 vdd vss
 
 * gain device and cascodes
-xm1 drain1 gate vss vss sg13_hv_nmos w=171u l=0.45u ng=18
-xcascoden out vref drain1 vss sg13_hv_nmos w=11.8u l=1u ng=2
-xcascodep out bias source2 vdd sg13_hv_pmos w=5.9u l=0.5u ng=1
+xm1 drain1 gate vss vss sg13_hv_nmos w=155.3u l=0.45u ng=16
+xcascoden out vref drain1 vss sg13_hv_nmos w=11.6u l=1u ng=2
+xcascodep out bias source2 vdd sg13_hv_pmos w=5.8u l=0.5u ng=1
 xload source2 pbias vdd vdd sg13_hv_pmos w=56u l=1u ng=8
 
 * bias branch: ibias into a cascoded nmos mirror, its output into the pmos stack, and the load at 1:8
-xreceiver receive receive vss vss sg13_hv_nmos w=11.8u l=1u ng=2
-xreceivercascode ibias ibias receive vss sg13_hv_nmos w=2.4u l=0.5u ng=1
-xsink sink receive vss vss sg13_hv_nmos w=11.8u l=1u ng=2
-xsinkcascode bias ibias sink vss sg13_hv_nmos w=2.4u l=0.5u ng=1
+xreceiver receive receive vss vss sg13_hv_nmos w=11.6u l=1u ng=2
+xreceivercascode ibias ibias receive vss sg13_hv_nmos w=2.3u l=0.5u ng=1
+xsink sink receive vss vss sg13_hv_nmos w=11.6u l=1u ng=2
+xsinkcascode bias ibias sink vss sg13_hv_nmos w=2.3u l=0.5u ng=1
 xdiode pbias pbias vdd vdd sg13_hv_pmos w=7u l=1u ng=1
-xstack bias bias pbias vdd sg13_hv_pmos w=23.5u l=0.5u ng=3
+xstack bias bias pbias vdd sg13_hv_pmos w=23.3u l=0.5u ng=3
 xdecouple pbias vdd cap_cmim w=30u l=30u
 
 * offset storage and phase switches
-xcaz gate sense cap_cmim w=49.5u l=49.5u
-xreset out rst sense vss sg13_hv_nmos w=4.5u l=0.45u ng=1
+xcaz gate sense cap_cmim w=50u l=50u
+xreset out rst sense vss sg13_hv_nmos w=3.8u l=0.45u ng=1
 xautozero gate az out vss sg13_hv_nmos w=2u l=0.45u ng=1
-xhold sense hold vref vss sg13_hv_nmos w=31.1u l=0.45u ng=4
+xhold sense hold vref vss sg13_hv_nmos w=16.1u l=0.45u ng=2
 
 * feedback bank and group selection
 * the switch to vref is an nmos alone, because a pmos there would carry vref through its junctions into vdd
