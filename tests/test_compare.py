@@ -264,3 +264,8 @@ def test_own_rows_beside_the_locked_ones(root, tmp_path):
     path.write_text('[[spec]]\nname = "own"\nfigure = "ringdown.level_err_150_mv"\n')
     with pytest.raises(InputError):
         read_own_rows(path)
+
+
+def test_the_listed_misses_read_against_the_pending_list(root):
+    misses = read_misses(root / "signoff" / "compare_misses.toml", root / "signoff" / "pending")
+    assert all(row.startswith("unbuilt:") or ":spec:" in row for row in misses.values())
