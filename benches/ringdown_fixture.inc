@@ -1,6 +1,8 @@
 * stimulus of the ringdown bench: supply, phase controls, the integrator and the resonator's motional arm
 .param s150=1 s300=0 s600=0 ibias_scale=1 trim_delay=0
-.param edge=1n az_release=200n reset_close=300n stop=500n
+.param edge=1n az_release={integrator_autozero}
+.param reset_close={az_release + integrator_reset_gap}
+.param stop={reset_close + integrator_unity_gain}
 .param release={stop + 1 / (4 * resonator_fres) + trim_delay}
 .param cm_swing={integrator_drive / resonator_rm * sqrt(resonator_lm / resonator_cm)}
 

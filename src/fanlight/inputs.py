@@ -8,6 +8,13 @@ from fanlight.files import SETTINGS
 
 
 @dataclass(frozen=True)
+class Phases:
+    autozero_ns: float
+    reset_gap_ns: float
+    unity_gain_ns: float
+
+
+@dataclass(frozen=True)
 class Settings:
     path: Path
     drive_mv: float
@@ -16,9 +23,11 @@ class Settings:
     vref_v: float
     bias_port_ff: float
     reset_gate_v: float
+    phases: Phases
 
 
-SETTINGS_KEYS = {"drive_mv", "cf_ff", "load_pf", "vref_v", "bias_port_ff", "reset_gate_v"}
+SETTINGS_KEYS = {"drive_mv", "cf_ff", "load_pf", "vref_v", "bias_port_ff", "reset_gate_v", "phases"}
+PHASE_KEYS = ("autozero_ns", "reset_gap_ns", "unity_gain_ns")
 
 
 def read_toml(path):
@@ -52,6 +61,17 @@ def check_keys(path, table, known):
         raise InputError(path, unknown[0], "unknown key")
 
 
+def read_phases(path, table):
+    if "phases" not in table:
+        raise InputError(path, "phases", "missing; a table of the phase lengths in ns")
+    phases = table["phases"]
+    if not isinstance(phases, dict):
+        raise InputError(path, "phases", f"must be a table of the phase lengths in ns, not {phases!r}")
+    named = {f"phases.{key}": value for key, value in phases.items()}
+    check_keys(path, named, {f"phases.{key}" for key in PHASE_KEYS})
+    return Phases(*(positive(path, named, f"phases.{key}") for key in PHASE_KEYS))
+
+
 def read_settings(path=SETTINGS):
     path = Path(path)
     table = read_toml(path)
@@ -76,5 +96,6 @@ def read_settings(path=SETTINGS):
         vref_v=positive(path, table, "vref_v"),
         bias_port_ff=positive(path, table, "bias_port_ff"),
         reset_gate_v=positive(path, table, "reset_gate_v"),
+        phases=read_phases(path, table),
     )
     return settings

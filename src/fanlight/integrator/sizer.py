@@ -451,9 +451,10 @@ def report(result, conditions, rows, worst):
 
 
 def bench_include(sizes, settings, conditions):
-    """The bias of the benches, the drive, and each group's capacitance at CAP typ with its MIM area, from which
-    the ringdown bench takes Cf at the run's own CAP corner."""
+    """The bias of the benches, the drive, the phase lengths in seconds, and each group's capacitance at CAP typ
+    with its MIM area, from which the ringdown bench takes Cf at the run's own CAP corner."""
     carea, cperi = conditions.cap_constants["typ"]["carea"], conditions.cap_constants["typ"]["cperi"]
+    phases = settings.phases
     groups = []
     for value, units in zip(conditions.settings_ff, conditions.group_units):
         area = units * conditions.unit_side_um ** 2
@@ -464,6 +465,9 @@ def bench_include(sizes, settings, conditions):
             f"integrator_load = {settings.load_pf * 1e-12:.6g} integrator_port = {settings.bias_port_ff * 1e-15:.6g}\n"
             f".param integrator_drive = {settings.drive_mv * 1e-3:g} integrator_carea_typ = {carea:.6g} "
             f"integrator_reset_gate = {settings.reset_gate_v:g}\n"
+            f".param integrator_autozero = {phases.autozero_ns * 1e-9:.6g} "
+            f"integrator_reset_gap = {phases.reset_gap_ns * 1e-9:.6g} "
+            f"integrator_unity_gain = {phases.unity_gain_ns * 1e-9:.6g}\n"
             + "".join(groups))
 
 

@@ -9,3 +9,8 @@ amplitude_v = 0.401
 
 [inside]
 amplitude_v = 0.399
+
+[phases]
+autozero_ns = 200
+reset_gap_ns = 100
+unity_gain_ns = 200
