@@ -111,9 +111,11 @@ First review
      - Stability in the unity-gain auto-zero and reset states, where beta is near 1, was not settled.
      - open
      - The autozero bench prints overshoot and settling there, and the sizer checks phase margin there.
-     - The sizer keeps the phase margin at least 65 degrees in the reset and auto-zero states at every setting
-       (its worst margins are in Integrator, Sizer). The autozero bench, which will measure overshoot and
-       settling, is not built yet.
+     - The sizer keeps the phase margin at least 65 degrees in the reset and auto-zero states at every setting,
+       and its worst are 79.4 and 84.3 degrees. benches/autozero.sp, run on the schematic at every locked
+       corner, shows the gate in auto-zero and sense in the reset state settling inside their phases with at
+       most 0.034 % overshoot, and the rows own_az_residual_* and own_unity_residual_* hold what is left when
+       az and the reset open to a tenth of the level limit (Integrator, Auto-zero settling).
 
 Second review
 -------------

@@ -404,6 +404,86 @@ injection +39.74 and turn_off +0.90 mV) sum to -55.76 mV against the bench's -59
 that offset. The check runs at tt only, and the corners' drifts of the terms are held to the bench only through the
 signed level after the trim.
 
+Auto-zero settling
+~~~~~~~~~~~~~~~~~~
+
+The phase lengths are stated once, in the phases table of inputs/settings.toml: 200 ns of auto-zero
+(autozero_ns), a gap of 100 ns before the reset closes (reset_gap_ns) and 200 ns with the reset closed before the
+drive stops (unity_gain_ns). read_settings refuses a length that is missing, not a number, zero or negative, and
+the sizer writes the three into build/benches/integrator.inc in seconds (integrator_autozero,
+integrator_reset_gap and integrator_unity_gain), from which the ringdown bench and benches/autozero.sp take their
+phase times.
+
+benches/autozero.sp runs that sequence at every setting with no drive and no motional arm, so only the phase
+changes move the nodes. The reset opens a quarter period after the drive stop, with no trimmed delay. Auto-zero
+starts where an integration ends, because .ic puts out at vref and the gate at the level that the auto-zero
+operating point gives. Each phase is held for 2 us in a run of its own that follows the sequence up to it, and
+the run's last point, 10 ns before the next change, is taken as the value that the phase settles to. Settling is
+counted from the start of the control edge until the node stays within 0.1 mV of that value, or within 10 uV for
+sense, whose error reaches the level about 45 times larger. The step and the overshoot past the final value are
+taken from the end of the 1 ns edge, after the kick of the edge itself.
+
+Two residuals bear on the level. The gate's distance from its settled value when az opens stays on the gate, and
+the loop takes it off again in the reset state and in integration, so sense and the level move by minus that
+residual over k, the share CAZ/(CAZ + M1's input) of a change on sense that reaches the gate (0.932 to 0.946 over
+the locked corners). The charge on sense is kept through the release and the loop brings sense back to the value
+that the reset state settles to, so residuals left on sense and across the reset switch when the reset opens move
+the level by::
+
+    (out - sense residual) - (1/beta - 1) x (sense residual)
+
+1/beta - 1 is Csense/Cf with everything on sense but Cf as beta counts it, 45.0 at tt and 150 fF and at most 49.3,
+24.2 and 11.6 over the locked corners for the three settings (at CAP bcs). tests/test_autozero.py holds both
+relations within 3 % at tt and 150 fF by drawing 10 ns of current out of the gate or sense 30 ns before az or the
+reset opens. On this revision a gate residual of -65.96 uV moved the level by +70.00 uV against +70.16 uV from k,
+and a sense residual of -21.03 uV with +50.56 uV across the switch moved it by +0.9939 mV against +0.9980 mV.
+
+The project's own rows hold each residual so that its share of the level is at most a tenth of the 15 mV limit:
+
+=====================================  ====================================  ==========  ================
+rows                                   figures (autozero bench)              limit (mV)  level share (mV)
+=====================================  ====================================  ==========  ================
+own_az_residual_150, _300, _600        residual_az_gate_150_mv and so on     +/-1.35     1.45
+own_unity_residual_150                 residual_rst_sense_150_mv             +/-0.03     1.48
+own_unity_residual_300                 residual_rst_sense_300_mv             +/-0.06     1.45
+own_unity_residual_600                 residual_rst_sense_600_mv             +/-0.12     1.39
+=====================================  ====================================  ==========  ================
+
+The runs of ``signoff sim signoff/frontend.toml autozero --corner CORNER --schematic`` on this revision
+(2026-12-22, one per locked corner) meet all six rows at every corner. The table gives the sizer's phase margins
+at nominal ibias, the worst over the settings (build/sizing/integrator.report of ``make size`` on this revision),
+beside the bench's figures, the worst over the settings, for the node that each unity-gain loop holds (the gate in
+auto-zero and sense in the reset state after the hold opens), for out after the release and for the residuals when
+az and the reset open. Overshoot is in percent of the step.
+
+=================  ========  ========  ========  =========  ========  =========  ========  =========  =========
+corner             margin,   margin,   gate      gate       sense     sense      out       gate       sense
+                   reset     az        settling  overshoot  settling  overshoot  settling  residual   residual
+                   (deg)     (deg)     (ns)      (%)        (ns)      (%)        (ns)      (uV)       (uV)
+=================  ========  ========  ========  =========  ========  =========  ========  =========  =========
+tt                 83.7      85.3      49.4      0.00       52.0      0.00       180.9     +2.18      -0.121
+ss_cwcs_2v97_85c   80.0      89.3      61.2      0.00       48.5      0.03       172.4     +3.43      -0.250
+ss_cbcs_2v97_0c    80.6      88.7      50.2      0.00       48.4      0.01       195.7     +1.58      -0.004
+ff_cbcs_3v63_0c    86.2      84.7      47.5      0.00       52.8      0.00       195.9     +1.46      -0.068
+ff_cwcs_3v63_85c   84.9      84.7      54.3      0.00       51.1      0.00       172.4     +3.24      -0.281
+ff_cbcs_2v97_85c   85.2      86.0      52.9      0.00       38.2      0.00       203.4     +1.76      -0.146
+sf_cwcs_2v97_85c   81.7      88.6      60.1      0.00       49.0      0.00       172.1     +3.29      -0.264
+fs_cbcs_3v63_0c    85.3      84.6      45.6      0.00       54.1      0.00       195.0     +1.51      -0.066
+=================  ========  ========  ========  =========  ========  =========  ========  =========  =========
+
+The worst margins over the ibias scales are 79.4 degrees in the reset state at ss_cwcs_2v97_85c and 84.3 degrees
+in auto-zero at fs_cbcs_3v63_0c, and the bench shows the well-damped steps that such margins give. The gate
+returns with no overshoot from the 80 to 110 mV that the start of auto-zero throws it, and sense recovers from
+the hold switch's injection (0.9 to 6.9 mV) with an overshoot of 0.034 % at most, both well inside their phases
+(200 ns of auto-zero and the quarter period of 126.7 ns from the drive stop to the release). Out, through which
+each loop charges the node it holds, goes past its final value by up to 24.7 mV after auto-zero starts and by
+6.5 mV after the hold opens. That is the drop across the auto-zero or reset switch while the held node comes in
+without overshoot, and not ringing. After the reset closes every node settles within 98.5 ns, inside the 200 ns before
+the drive stops. In the gap before the reset closes out is in open loop and moves by 64 mV to 1.2 V (at
+ss_cbcs_2v97_0c), which the closing reset takes back, so that phase is not held to a time. The residuals are at
+most 3.43 uV on the gate and 0.28 uV on sense, under 1 % of the rows' limits. The bench runs on the
+schematic only.
+
 Results on the schematic
 ------------------------
 

@@ -154,3 +154,11 @@ def test_the_rows_keep_a_tenth_of_the_level_limit(own_rows, model, setting):
     for shares, gains in model.values():
         assert unity["max"] * gains[setting].max() <= LEVEL_SHARE_MV
         assert autozero["max"] / shares.min() <= LEVEL_SHARE_MV
+
+
+@pytest.mark.parametrize("bench", ["benches/ringdown.sp", BENCH])
+def test_the_benches_take_the_phase_lengths_from_the_include(root, bench):
+    text = "\n".join(deck_lines(root / bench, root))
+    for pattern in (r"\baz_release=\{integrator_autozero\b", r"\breset_close=\{az_release \+ integrator_reset_gap\b",
+                    r"\bstop=\{reset_close \+ integrator_unity_gain\b"):
+        assert re.search(pattern, text), pattern
