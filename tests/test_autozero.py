@@ -90,8 +90,8 @@ def model(root, sizer_inputs):
     return found
 
 
-# in every phase that the loop or a switch holds, the fastest states settle well before the next change; in the
-# gap before the reset closes, out is left to the open loop and is not held to a time
+# every node settles before the next change in the phases that a loop or a switch holds. In the gap before the reset
+# closes out is in open loop, so that phase has no time to keep.
 @pytest.mark.parametrize("phase", ["az", "rst_close", "hold_open"])
 @pytest.mark.parametrize("node", ["out", "sense", "gate"])
 def test_each_held_node_settles_inside_its_phase(typical, lengths, phase, node):
