@@ -460,7 +460,7 @@ The figures per um of width are from one-device runs of sg13_hv_nmos at L 0.45 u
 both diffusions at the stated voltage, at the five processes. The model takes the largest at 85 C and halves it for
 every 20 C lower:
 
-==============  =======================  ============  =====  =================
+==============  =======================  ============  =====  ========================
 junction        geometry and bias        85 C (fA/um)  model  doubling from 27 C at tt
 ==============  =======================  ============  =====  ========================
 single finger   W 4.5 um, ng 1, 1.65 V   5.21 to 5.88  5.9    18.5 C
