@@ -512,7 +512,7 @@ With the term, a run of the sizer (2026-12-22) gives the sizes of build/sizing/i
 at 150 fF rises from 6.26 to 6.33 mV at ff_cbcs_2v97_85c (3.83 to 3.86 and 2.70 to 2.72 mV at 300 and 600 fF), and
 the signed level after the trim rises by 0.07 to 0.08 mV at 150 fF at the 85 C corners. The other figures of the
 sizer in this section are from its run before the term.
-=======
+
 Auto-zero settling
 ~~~~~~~~~~~~~~~~~~
 

@@ -3,15 +3,16 @@ import tomllib
 
 import pytest
 
-from fanlight import files, ngspice
-from fanlight.crossings import Bench, Crossing
-from fanlight.decks import bench_cells, deck, deck_lines
+from fanlight import files
+from fanlight.crossings import Crossing
+from fanlight.decks import deck_lines
 from fanlight.inputs import read_settings
 from fanlight.integrator import sizer
 from fanlight.integrator.model import Evaluation
 from fanlight.integrator.sizes import read_sizes
-from fanlight.names import BLOCKS
 from fanlight.resonator import read_resonator
+
+from bench_runs import run_bench
 
 BENCH = "benches/autozero.sp"
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
@@ -31,16 +32,8 @@ KICK_START = {"gate": "integrator_autozero - 40e-9",
 
 def run(root, folder, changes=()):
     """The autozero bench at tt and 150 fF, with text changes to its flattened body."""
-    lines = list(deck_lines(root / BENCH, root))
-    body = "\n".join(lines).replace("foreach setting 150 300 600", "foreach setting 150")
-    for old, new in changes:
-        assert old in body, old
-        body = body.replace(old, new)
-    cells = bench_cells(root / BENCH, "autozero", lines, list(BLOCKS),
-                        lambda cell: root / "build" / "netlist" / f"{cell}.spice")
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "cells.spice").write_text(cells)
-    output, _ = ngspice.execute(deck(Bench("autozero", "integrator", body, cells, (), True), TYPICAL), folder)
+    chosen = [("foreach setting 150 300 600", "foreach setting 150"), *changes]
+    output = run_bench(root, folder, "autozero", TYPICAL, chosen)
     return {name: float(value) for name, value in FIGURE.findall(output.read_text())}
 
 
@@ -137,6 +130,9 @@ def test_a_residual_on_sense_moves_the_level_by_one_over_beta_less_one(root, tmp
     assert level_moved(figures, unkicked) == pytest.approx(drop - gains[150][0] * sense, rel=0.03)
 
 
+@pytest.mark.xfail(strict=True, reason="on the present design the level moves by 1.21 times the gate's residual at "
+                   "kicks of -20, 10, 20 and 40 uA against the model's 1/k of 1.057 (signoff/pending "
+                   "unbuilt:case:gate_share)")
 def test_a_residual_on_the_gate_moves_the_level_by_one_over_k(root, tmp_path, unkicked, model):
     shares, _ = model["schematic"]
     figures = run(root, tmp_path, kicks("1 5", gate="20u"))

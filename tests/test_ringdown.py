@@ -3,13 +3,13 @@ from dataclasses import replace
 
 import pytest
 
-from fanlight import files, ngspice
-from fanlight.crossings import Bench, Crossing
-from fanlight.decks import bench_cells, deck, deck_lines
+from fanlight import files
+from fanlight.crossings import Crossing
 from fanlight.integrator import sizer
 from fanlight.integrator.model import Evaluation
 from fanlight.integrator.sizes import read_sizes
-from fanlight.names import BLOCKS
+
+from bench_runs import run_bench
 
 BENCH = "benches/ringdown.sp"
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
@@ -18,21 +18,8 @@ FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
 def run(root, folder, crossing, changes=(), settings="150", cell_changes=()):
     """The ringdown bench at one crossing, at the settings given, with text changes to its flattened body and to
     the cells it instantiates."""
-    lines = list(deck_lines(root / BENCH, root))
-    body = "\n".join(lines)
-    assert "\nset settings = ( 150 300 600 )\n" in body
-    body = body.replace("set settings = ( 150 300 600 )", f"set settings = ( {settings} )")
-    for old, new in changes:
-        assert old in body, old
-        body = body.replace(old, new)
-    cells = bench_cells(root / BENCH, "ringdown", lines, list(BLOCKS),
-                        lambda cell: root / "build" / "netlist" / f"{cell}.spice")
-    for old, new in cell_changes:
-        assert old in cells, old
-        cells = cells.replace(old, new)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "cells.spice").write_text(cells)
-    output, _ = ngspice.execute(deck(Bench("ringdown", "integrator", body, cells, (), True), crossing), folder)
+    chosen = [("\nset settings = ( 150 300 600 )\n", f"\nset settings = ( {settings} )\n"), *changes]
+    output = run_bench(root, folder, "ringdown", crossing, chosen, cell_changes)
     return {name: float(value) for name, value in FIGURE.findall(output.read_text())}
 
 

@@ -734,8 +734,8 @@ class Evaluation:
         sense = self.switch("hold", "leakage") + self.switch("reset", "leakage")
         # the loop holds the gate, so the charge that the gate loses moves sense by that charge over CAZ; sense then
         # charges all of CAZ and not the series path through M1 that beta counts, which adds the share s over Cf
-        gate = self.switch("autozero", "leakage") * (1 / (self.feedback_factor(setting) * self.capacitor("caz"))
-                                                     + self.gate_share() / cf)
+        gate = (self.switch("autozero", "leakage") * gate_junction_scale(self.m1["vgs"])
+                * (1 / (self.feedback_factor(setting) * self.capacitor("caz")) + self.gate_share() / cf))
         return reaching * window * (sense / cf + gate)
 
 
@@ -757,6 +757,9 @@ def scheme_one(tables, conditions, design, scales):
 
 # the kit's junctions double their leakage every 18 to 24 C between 27 and 85 C
 LEAKAGE_DOUBLING_C = 20.0
+# one-device runs of the auto-zero switch at 85 C leak in proportion to the drain's voltage plus this much between
+# 0.35 and 0.65 V, every process within 2 %
+GATE_JUNCTION_OFFSET_V = 0.22
 # the ringdown bench reads the level as the mean of out over this many whole cycles, ending two decay times and as
 # many cycles again after the release
 READ_CYCLES = 10
@@ -769,6 +772,13 @@ def leakage_per_um(name, temp_c):
     fingers at vref."""
     junction = {"autozero": "gate", "hold": "fingered"}.get(name, "single")
     return LEAKAGE_A_PER_UM[junction] * 2 ** ((temp_c - 85) / LEAKAGE_DOUBLING_C)
+
+
+def gate_junction_scale(vgs):
+    """The auto-zero switch's junction leakage with the gate node at M1's VGS, against its figure at
+    NODE_OF_AUTOZERO_V. The junction leaks in proportion to its voltage plus GATE_JUNCTION_OFFSET_V. The off
+    channel, which carries a little of out's current back onto the gate, is left out, so the figure reads high."""
+    return (vgs + GATE_JUNCTION_OFFSET_V) / (NODE_OF_AUTOZERO_V + GATE_JUNCTION_OFFSET_V)
 
 
 def read_time(conditions):
