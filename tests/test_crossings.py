@@ -726,10 +726,17 @@ def test_a_crashed_run_fails_the_command(project, bench, stretch):
     assert text.count("ngspice exited with 1") == 3
 
 
+def run_edited(project, bench, old, new):
+    """The command on the case with one text of a bench's deck replaced."""
+    deck = project / "benches" / f"{bench}.sp"
+    text = deck.read_text()
+    assert old in text, old
+    deck.write_text(text.replace(old, new))
+    return run_command(project)
+
+
 def test_a_deck_that_leaves_a_figure_out_fails_its_crossing(project):
-    deck = project / "benches" / "zt.sp"
-    deck.write_text(deck.read_text().replace("echo ratio_600 = 1\n", ""))
-    status, text = run_command(project)
+    status, text = run_edited(project, "zt", "echo ratio_600 = 1\n", "")
     assert status == 1
     assert text.count("ratio_600 was not printed") == 3
 
@@ -804,9 +811,7 @@ def test_a_point_past_its_limit_fails_the_command(project):
 
 
 def test_samples_that_all_give_the_same_fail(project):
-    deck = project / "benches" / "ringdown.sp"
-    deck.write_text(deck.read_text().replace("{$seed}e-1", "1"))
-    status, text = run_command(project)
+    status, text = run_edited(project, "ringdown", "{$seed}e-1", "1")
     assert status == 1
     assert text.count("all 4 samples gave 1, so mismatch did not act") == 4
 
