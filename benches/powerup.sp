@@ -45,9 +45,10 @@ ekickrail kickrail 0 vdd 0 {kick_high}
 skick out kickrail kickwave 0 kickswitch
 .model kickswitch sw vt=0.5 vh=0.1 ron=1k roff=1e15
 
-* the runs differ by the charge that the switches leave on sense, which the default tolerance spreads by 0.1 mV
+* the runs differ by the charge that the switches leave on sense, which a reltol of 1e-4 spread by 3.6 mV at
+* fs_cbcs_3v63_0c (out pulled to either rail), against 0.018 mV at 1e-5
 * the operating point at vdd 0, where most nets float behind open switches, needs more than 100 iterations
-.option reltol=1e-4 itl1=500
+.option reltol=1e-5 itl1=500
 
 .control
 set numdgt=10
