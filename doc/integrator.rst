@@ -17,12 +17,11 @@ diode's gate and drain bias the PMOS cascode. The load is the mirror diode repea
 the mirror node to vdd keeps the load's gate-source voltage steady at fres.
 
 The port is received in an NMOS diode, and the sink is cascoded, because both the PMOS stack and the mirror node
-must follow vdd at fres and no current drawn through the port's wire may reach them. With this circuit the wire
-does not set the supply rejection. tests/test_bias_port.py runs the psrr bench on the schematic at
-ss_cbcs_2v97_0c, the corner of the lowest psrr_150, with 1 aF, 50 fF and 0.5 pF from the port to vss, and
-requires every figure above 26 dB and the three within 0.5 dB of each other. On an earlier design, the one sized
-before the reset's gate was moved to its regulated level (below), psrr_150 read 30.12 dB with 1 aF and 30.09 dB
-with 0.5 pF, and the test has not been run again on this one. The circuits tried before are recorded under I-1
+must follow vdd at fres and no current drawn through the port's wire may reach them. With this circuit the wire does
+not set the supply rejection. tests/test_bias_port.py runs the psrr bench on the schematic at ss_cbcs_2v97_0c, the
+corner of the lowest psrr_150, with 1 aF, 50 fF and 0.5 pF from the port to vss, and requires every figure above
+26 dB and the three within 0.5 dB of each other. Its signoff sim on this revision (2026-12-22) gave psrr_150 of
+30.76 dB with 1 aF, 30.76 dB with 50 fF and 30.75 dB with 0.5 pF. The circuits tried before are recorded under I-1
 in Design review record, Review of the integrator at schematic level.
 
 The reset, auto-zero and hold switches are NMOS devices with their bodies on vss, and no PMOS well or gate driven
@@ -48,7 +47,7 @@ sense          virtual ground, to the resonator and the bank's top plates
 out            output, at vref during integration
 gate           M1's gate, brought out so that benches can hold its integrate-phase state
 vref           reference voltage, 1.65 V, and the NMOS cascode's gate
-ibias          reference current pushed into the block, PTAT, 4.70 uA at 27 C, its wire 50 fF to vss
+ibias          reference current pushed into the block, PTAT, 4.66 uA at 27 C, its wire 50 fF to vss
 az, hold       auto-zero (gate to out) and excitation hold (sense to vref), asserted at vdd
 rst            reset (out to sense), asserted at the regulated 2.8 V level, never at vdd
 sel150 ...     bank selection, one port per setting of inputs/settings.toml
@@ -75,28 +74,28 @@ netlist/integrator.spice is built from. W is the total width over ng fingers.
 ================  ======  ==========  =====  ====  ============================================
 device            type    W (um)      L      ng    role
 ================  ======  ==========  =====  ====  ============================================
-m1                nmos    171.0       0.45   18    gain device
-cascoden          nmos    11.8        1.0    2     cascode, gate on vref
-cascodep          pmos    5.9         0.5    1     cascode, gate on the stacked diode
+m1                nmos    155.3       0.45   16    gain device
+cascoden          nmos    11.6        1.0    2     cascode, gate on vref
+cascodep          pmos    5.8         0.5    1     cascode, gate on the stacked diode
 load              pmos    56.0        1.0    8     current source, eight times the diode
 diode             pmos    7.0         1.0    1     mirror diode on vdd
-stack             pmos    23.5        0.5    3     stacked diode, biases the PMOS cascode
-receiver          nmos    11.8        1.0    2     diode that receives ibias
-receiver_cascode  nmos    2.4         0.5    1     its cascode diode, on the port
-sink              nmos    11.8        1.0    2     mirror of the receiver, sinks ibias from the stack
-sink_cascode      nmos    2.4         0.5    1     its cascode, gate on the port
-reset             nmos    4.5         0.45   1     out to sense
+stack             pmos    23.3        0.5    3     stacked diode, biases the PMOS cascode
+receiver          nmos    11.6        1.0    2     diode that receives ibias
+receiver_cascode  nmos    2.3         0.5    1     its cascode diode, on the port
+sink              nmos    11.6        1.0    2     mirror of the receiver, sinks ibias from the stack
+sink_cascode      nmos    2.3         0.5    1     its cascode, gate on the port
+reset             nmos    3.8         0.45   1     out to sense
 autozero          nmos    2.0         0.45   1     gate to out
-hold              nmos    31.1        0.45   4     sense to vref
+hold              nmos    16.1        0.45   2     sense to vref
 bank_n            nmos    1.0         0.45   1     bank switches to vref, NMOS half of those to out
 bank_p            pmos    2.0         0.45   1     bank switches to out, PMOS half
 inverter          n, p    1.0, 2.0    0.45   1     select complements
 ================  ======  ==========  =====  ====  ============================================
 
-CAZ is a 49.5 um square cap_cmim (3.68 pF typical) and the decoupling capacitor a 30 um square (1.35 pF). With the
-1:8 mirror M1 carries 37.6 uA at 27 C, and the block draws ibias twice and the load, 47.0 uA. The search took N to
-the top of its range (8), CAZ just under its 50 um top, ibias near its 4 uA floor and a hold switch of 31.1 um,
-about a tenth of its 300 um bound.
+CAZ is a 50 um square cap_cmim (3.76 pF typical) and the decoupling capacitor a 30 um square (1.35 pF). ibias is
+4.66 uA at 27 C. With the 1:8 mirror M1 carries 37.3 uA, and the block draws ibias twice and the load, 46.6 uA. The
+search took N to the top of its range (8), CAZ to its 50 um top, ibias near its 4 uA floor and a hold switch of
+16.1 um, about a twentieth of its 300 um bound.
 
 Sizer
 -----
@@ -113,39 +112,40 @@ setting adds its bank and switches to a copy.
 The feedback factor takes Cf at the corner's CAP constants with the bank's extracted wiring, Cp, the unselected
 groups, the bank's top-plate parasitic, the overlap and junction capacitance of the reset and hold switches, and
 M1's input in series with CAZ, where M1's gate-drain capacitance counts with the Miller gain to the cascode node.
-At tt the sizer prints these terms in fF:
+At tt ``make size`` of this revision prints these terms in fF:
 
 =======  ======  =====  ==========  ========  ========  ==============  =======
 setting  Cf      Cp     unselected  bank top  switches  M1 through CAZ  beta
 =======  ======  =====  ==========  ========  ========  ==============  =======
-150      153.6   5480   921.9       77.2      22.8      220.8           0.0219
-300      307.1   5480   768.4       77.2      22.8      220.8           0.0438
-600      614.8   5480   460.8       77.2      22.8      220.8           0.0876
+150      153.6   5480   921.9       77.2      12.7      203.7           0.0220
+300      307.1   5480   768.4       77.2      12.7      203.7           0.0440
+600      614.8   5480   460.8       77.2      12.7      203.7           0.0881
 =======  ======  =====  ==========  ========  ========  ==============  =======
 
-The hand sum of these terms gives 0.0223 at 150 fF. The network's 0.0219 adds the Miller effect of M1's
+The hand sum of these terms gives 0.0224 at 150 fF. The network's 0.0220 adds the Miller effect of M1's
 gate-drain capacitance, which tests/test_integrator.py checks against a hand calculation within 0.5 %.
 
-T is the return ratio at M1's transconductance, 2.72 at -87.1 degrees for 150 fF at tt. The transimpedance figure
+T is the return ratio at M1's transconductance, 2.69 at -87.3 degrees for 150 fF at tt. The transimpedance figure
 is taken from the closed network, because T/(1+T)/(j w Cf) leaves out the feedthrough from sense through Cf into
-the output load and reads 1.2 % higher at 150 fF (0.902 against 0.892 at tt).
+the output load and reads 1.0 % higher at 150 fF (0.901 against 0.892 at tt).
 
 Phase margin is found from T in the integrate state at 600 fF and in the reset and auto-zero states at every
 setting, all in one solve. The first frequency where the magnitude of T falls through 1 is bracketed on four
 frequencies from 100 kHz to 2 GHz and refined by five Illinois steps in the log of that magnitude against log f,
 which is close to a straight line there. tests/test_search_figures.py holds the margins within 0.001 degree of a
 97-point grid refined by 40 steps, and a probe of 256 random candidates at every corner found exactly one crossing
-in that range in every state. The worst margins of this revision, over every corner and ibias scale, are 91.8
-degrees in the integrate state, 79.4 degrees in the reset state and 84.3 degrees in the auto-zero state.
+in that range in every state. The worst margins of this revision (``make size``), over every corner and ibias
+scale, are 91.6 degrees in the integrate state, 78.0 degrees in the reset state and 87.0 degrees in the auto-zero
+state.
 
-Supply rejection excites vdd in every element that touches it, each named by its term, so that the share of the
-load current (the load's own gm and the mirror node's ripple, which cancel all but their difference) and that of
-the output junctions can be printed apart. At tt the load current sets the supply rejection (32.9 dB for that
-term alone at 150 fF, 31.6 dB in all with the extracted bank). tests/test_sizer_checks.py holds that share to a
-hand figure from the load's gm, the ripple left on the load's gate and the loop's hold on out, within 1.5 dB. The
-terms for the sense and gate nets are not modelled. No element of the network couples vdd to either net, and the
-two terms stay unmodelled until the extracted couplings from vdd to sense and to the gate feed them, which needs
-the integrator's layout.
+Supply rejection excites vdd in every element that touches it, each named by its term, so that the share of the load
+current (the load's own gm and the mirror node's ripple, which cancel all but their difference) and that of the
+output junctions can be printed apart. At tt the load current sets the supply rejection (33.1 dB for that term alone
+at 150 fF, 32.0 dB in all with the extracted bank, from ``make size`` of this revision). tests/test_sizer_checks.py
+holds that share to a hand figure from the load's gm, the ripple left on the load's gate and the loop's hold on out,
+within 1.5 dB. The terms for the sense and gate nets are not modelled. No element of the network couples vdd to
+either net, and the two terms stay unmodelled until the extracted couplings from vdd to sense and to the gate feed
+them, which needs the integrator's layout.
 
 Output noise sums the white and flicker drain noise of every device through the closed loop from 10 kHz to
 20 MHz, with the flicker exponent that the kit's PSP parameters give (1.0 for the NMOS and 1.152 for the PMOS).
@@ -169,9 +169,9 @@ each such row and its margin, and nothing is written. A row inside its limit but
 named in the sizes file (``short_of_margin``) and printed as a warning. The search is bounded and seeded, not
 exhaustive, and the minimum it finds is not proven global.
 
-On this revision ``short_of_margin`` is empty. zt_150 binds with 1.007 times its 0.01 of margin (0.810 at worst, at
-ss_cwcs_2v97_85c and sf_cwcs_2v97_85c), psrr_150 keeps 1.13 times its 3 dB (29.38 dB at ss_cbcs_2v97_0c), and
-every other row keeps at least 2.28 times its own margin (``margins`` in the sizes file).
+On this revision ``short_of_margin`` is empty. zt_150 binds with 1.01 times its 0.01 of margin (0.810 at worst, at
+ss_cwcs_2v97_85c), psrr_150 keeps 1.24 times its 3 dB (29.72 dB at ss_cbcs_2v97_0c), and every other row keeps at
+least 2.24 times its own margin (``margins`` in the sizes file).
 
 On an earlier design the sizer took 46.5 s of wall time and 2.88 GB at peak against 110.2 s and 2.89 GB before
 the changes to the search (whole-process medians of three runs each, in turn on one machine of 8 cores,
@@ -207,12 +207,12 @@ share of the twin's level that the code leaves. The trim step is 0.25 ns, and th
     level = sum over the terms of |term(corner) - term(trim twin)|
             + |1 - S Cf / I0| x |L(trim twin)| + 0.5 x 0.25 ns x S
 
-I0 is the drive's current amplitude, the drive voltage over Rm, Cf is the group at the corner's CAP constants and
-L is the signed level before the trim, the sum of the terms in their senses below. At tt, which is its own trim
-twin, only the last two parts remain, 2.43 mV at 150 fF and nominal ibias. The terms are those of level_terms in
-src/fanlight/integrator/model.py, where s is the share of a change on sense that reaches M1's gate through CAZ.
-The reset switch's figures are taken with its gate at reset_gate_v, and the other switches' with theirs at the
-corner's vdd.
+I0 is the drive's current amplitude, the drive voltage over Rm, Cf is the group at the corner's CAP constants and L
+is the signed level before the trim, the sum of the terms in their senses below. At tt, which is its own trim twin,
+only the last two parts remain, 2.59 mV at 150 fF and nominal ibias (``make size`` of this revision). The terms are
+those of level_terms in src/fanlight/integrator/model.py, where s is the share of a change on sense that reaches
+M1's gate through CAZ. The reset switch's figures are taken with its gate at reset_gate_v, and the other switches'
+with theirs at the corner's vdd.
 
 The gm and switch_r terms and S come from the sizer's network in the reset state at fres, with a unit current into
 sense in place of the motional current. Its solution gives the impedances of sense (Zs) and of out (Zo) to that
@@ -220,7 +220,7 @@ current, and so takes in the load on out, which sinks part of the current. Csens
 as beta sees it. The loop's finite gain keeps a share of any charge on sense, so every charge that reaches Cf at
 release is scaled by T0/(1 + T0), where T0 is the return ratio in the integrate state at 10 Hz. S is I0/Cf times
 that share, less the part of the sense error that the delay turns onto Cf, because the error lags the current in
-phase. It is 0.979 of I0/Cf at 150 fF at tt.
+phase. It is 0.979 of I0/Cf at 150 fF at tt, and 0.977 to 0.986 over the locked corners and settings.
 
 The sense column gives the way each term moves the level at a release on the peak of the current into sense
 (LEVEL_SIGNS in the same file), which the signed level below uses and the budget does not:
@@ -228,48 +228,50 @@ The sense column gives the way each term moves the level at a release on the pea
 =============  ======  ===========  ===============================================================================
 term           sense   150 fF (mV)  value
 =============  ======  ===========  ===============================================================================
-release_slope  lowers  1.76         abs(1 - S Cf / I0) times the twin's level L, the part of L that a code taken
+release_slope  lowers  1.94         abs(1 - S Cf / I0) times the twin's level L, the part of L that a code taken
                                     from I0/Cf leaves after the trim
-gm             lowers  1.17         T0/(1 + T0) I0 Csense Re(Zs) / Cf, the charge that sense carries onto Cf at
+gm             lowers  0.99         T0/(1 + T0) I0 Csense Re(Zs) / Cf, the charge that sense carries onto Cf at
                                     release, because the OTA in unity gain holds it I0 Re(Zs) from balance at the
                                     current's peak while it sinks the motional current
-offset         lowers  0.82         the sense offset that integration starts from. Auto-zero stores the gate with
+offset         lowers  0.80         the sense offset that integration starts from. Auto-zero stores the gate with
                                     out at M1's gate-source voltage, and in unity gain out is at vref, so M1's
                                     drain and the load's output sit higher, M1 draws more current and its gate, and
                                     with it sense, settles lower
-switch_r       lowers  0.46         T0/(1 + T0) I0 Re(Zs - Zo), the drop across the closed reset switch at the
+switch_r       lowers  0.55         T0/(1 + T0) I0 Re(Zs - Zo), the drop across the closed reset switch at the
                                     current's peak
-autozero       raises  0.34         charge of the auto-zero switch over CAZ s
-injection      raises  0.33         T0/(1 + T0) times the charge of the reset switch over Cf, 60 % of its gate
+autozero       raises  0.33         charge of the auto-zero switch over CAZ s
+injection      raises  0.28         T0/(1 + T0) times the charge of the reset switch over Cf, 60 % of its gate
                                     charge with the overlaps over the drive above threshold, and the overlap alone
                                     for the rest of the 1 ns edge
 turn_off       raises  0.09         T0/(1 + T0) I0/Cf times the time that the 1 ns falling edge takes to bring the
                                     reset switch's gate from its level down to vref plus the threshold, because a
                                     later turn-off lets more charge onto Cf
-leakage        raises  0.07         T0/(1 + T0) times the current of the hold and reset switches' junctions on
+leakage        raises  0.04         T0/(1 + T0) times the current of the hold and reset switches' junctions on
                                     sense over Cf, and that of the auto-zero switch's on the gate over beta CAZ plus
                                     its share s over Cf, integrated to the middle of the ringdown bench's read
                                     (Leakage)
 =============  ======  ===========  ===============================================================================
 
-release_slope is the budget's own term and not one of level_terms. The signed level takes it through the held
-code, and it lowers the level because the level before the trim is negative at every trim twin (-53.8 to
--68.2 mV at 150 fF on the bench). The hold switch gives no term. It opens at the drive stop, a quarter period
-before the release, while the closed reset holds sense, so its Cp R delays nothing that the release sees.
+release_slope is the budget's own term and not one of level_terms. The signed level takes it through the held code,
+and it lowers the level because the level before the trim is negative at every trim twin (-60.3 to -76.2 mV at
+150 fF in the signoff run's ringdown bench). The hold switch gives no term. It opens at the drive stop, a quarter
+period before the release, while the closed reset holds sense, so its Cp R delays nothing that the release sees.
 
 The 150 fF column gives each term's largest drift over every corner and scale, from ``make size`` on this
 revision (build/sizing/integrator.report). The reset switch's gate drive moves only with its threshold between
 the trim point and the corner, so its terms are small. The largest term is the release slope's, because the code
-is taken from I0/Cf and the level before the trim is large, and the next is gm. The budget at 150 fF is 6.26 mV
+is taken from I0/Cf and the level before the trim is large, and the next is gm. The budget at 150 fF is 6.35 mV
 at worst, at ff_cbcs_2v97_85c, inside the 13 mV that the sizer's 2 mV margin leaves. The budgets at 300 and
-600 fF are 3.83 and 2.70 mV, at the same corner.
+600 fF are 3.89 and 2.76 mV, at the same corner.
 
 The sum of absolute drifts is conservative where terms drift in opposite senses, but it is not a bound. On this
-revision the bench's level (below) lies outside the budget of the extracted bank at nominal ibias at seven of the
-24 corners and settings, by up to 0.66 mV (-6.18 mV against a budget of 5.52 mV at 150 fF at ff_cbcs_2v97_85c),
-among them tt at 150 fF (-2.90 mV against 2.43 mV). The worst budget at 150 fF, 6.26 mV over the ibias scales, still
-lies above the bench's worst level. The budget is unsigned, so ``make compare`` holds the signed level after the
-trim (below) to the bench instead, and mismatch is left out of the budget.
+revision the bench's level (below) lies outside the budget of the extracted bank at nominal ibias at six of the 24
+corners and settings, by up to 0.72 mV (-3.27 mV against a budget of 2.55 mV at 600 fF at ff_cbcs_2v97_85c). At
+150 fF only sf_cwcs_2v97_85c lies outside (-4.80 mV against 4.69 mV), and the worst budget over the ibias scales,
+6.35 mV, lies above the bench's worst level of -5.39 mV. At 300 and 600 fF the bench's worst levels, -4.02 and
+-3.27 mV, lie above even the worst budgets over the scales (3.89 and 2.76 mV). The budget is unsigned, so
+``make compare`` holds the signed level after the trim (below) to the bench instead, and mismatch is left out of
+the budget.
 
 Ring-down bench
 ~~~~~~~~~~~~~~~
@@ -291,30 +293,30 @@ time          event
 + T/4 + td    the reset opens at the peak of the motional current, plus the trimmed delay td
 ============  ================================================================================
 
-The level is the mean of out over the last ten whole cycles of a run that lasts two decay times (2 x 2 Lm/Rm)
-and ten cycles past the release, less vref and less the charge that the motional current still delivers after
-each point of that window, divided by Cf. That charge comes from the current's running integral and, past the end
-of the run, from the decay's own tail (2 a i + di/dt)/(a^2 + w^2), with a = Rm/(2 Lm). A shorter window cannot serve.
-A probe of an earlier design (2026-12-22, an earlier form of the bench at 200 mV and at 0 and 50 mV) found that
+The level is the mean of out over the last ten whole cycles of a run that lasts two decay times (2 x 2 Lm/Rm) and
+ten cycles past the release, less vref and less the charge that the motional current still delivers after each point
+of that window, divided by Cf. That charge comes from the current's running integral and, past the end of the run,
+from the decay's own tail (2 a i + di/dt)/(a^2 + w^2), with a = Rm/(2 Lm). A shorter window cannot serve. A probe of
+an earlier design (M1 of 134 um, 2026-12-22, an earlier form of the bench at 200 mV and at 0 and 50 mV) found that
 the mean of sense stays shifted by up to 95 uV for about two decay times after the release, which moves out's mean
 by up to 7 mV at 150 fF in the first cycles, so a ten-cycle window after the release read -4.0 to +3.1 mV off the
 late level. Each transient is therefore long at a step of T/100. The deck prints ngspice's ``rusage time`` after
-every transient, and a run of it at tt from this revision (2026-12-22, on a machine of 8 cores that was running
-other work) gave 7.88, 8.63, 11.38, 9.65, 10.15 and 8.49 s of analysis time for the trim and held runs at 150, 300
-and 600 fF in turn, against the 4 s budgeted for one (signoff/pending, unbuilt:check:ringdown_cost).
-tests/test_ringdown.py shows that halving the step moves the trim run's level at tt by less than 1 mV at every
-setting.
+every transient, and in the signoff run of this revision (2026-12-22) the deck at tt gave 7.42, 7.63, 6.99, 6.83,
+6.11 and 7.58 s of analysis time for the trim and held runs at 150, 300 and 600 fF in turn, against the 4 s budgeted
+for one (signoff/pending, unbuilt:check:ringdown_cost). tests/test_ringdown.py shows that halving the step moves the
+trim run's level at tt by less than 1 mV at every setting.
 
 For each setting the bench first runs at 3.3 V and 27 C with td = 0, with ``option temp`` set after the last
-``reset``, because ``reset`` brings back the deck's own temperature. It prints the PTAT bias current of that run
-as a witness (4.7033 uA at 27 C, where the deck's own 85 C would give 5.61 uA), which tests/test_ringdown.py
-checks against the sizes file's ibias at ss_cwcs_2v97_85c. The code is the level over I0/Cf times the 0.25 ns
-step, rounded, with Cf at the run's own CAP corner from the kit's cap_carea, and the sign that a later release
-raises the level. The code is then held at the corner's supply and temperature for a second run at every corner,
-the trim point included. The held delay raises the level by the release slope, about 2 % less than I0/Cf, so even
-at the trim point the level is not the first run's plus the code times the step times I0/Cf. At tt and 150 fF
-that sum gives -1.30 mV, where the held run reads -2.90 mV. The deck prints each setting's code, the first run's
-level and level_err_150_mv, level_err_300_mv and level_err_600_mv.
+``reset``, because ``reset`` brings back the deck's own temperature. It prints the PTAT bias current of that run as
+a witness (4.6595 uA at 27 C in the signoff run, where the deck's own 85 C would give 5.56 uA), which
+tests/test_ringdown.py checks against the sizes file's ibias at ss_cwcs_2v97_85c. The code is the level over I0/Cf
+times the 0.25 ns step, rounded, with Cf at the run's own CAP corner from the kit's cap_carea, and the sign that a
+later release raises the level. The code is then held at the corner's supply and temperature for a second run at
+every corner, the trim point included. The held delay raises the level by the release slope, about 2 % less than
+I0/Cf, so even at the trim point the level is not the first run's plus the code times the step times I0/Cf. At tt
+and 150 fF in the signoff run that sum gives -0.28 mV (-66.34 mV and code 25), where the held run reads -2.07 mV.
+The deck prints each setting's code, the first run's level and level_err_150_mv, level_err_300_mv and
+level_err_600_mv.
 
 tests/test_ringdown.py holds the slope of two runs at tt and 150 fF, 1 ns apart, to the model's release slope
 within 1 % and below 0.99 of I0/Cf. At every setting it holds the held run at the trim point to the first run's
@@ -325,22 +327,22 @@ The signoff run of this revision (2026-12-22, schematic, nominal ibias) gives, i
 =================  =======  =======  =======  ====================
 corner             150 fF   300 fF   600 fF   codes (150/300/600)
 =================  =======  =======  =======  ====================
-tt                 -2.90    -0.96    -0.49    22, 24, 27
-ss_cwcs_2v97_85c   -4.60    -3.02    -2.21    24, 26, 30
-ss_cbcs_2v97_0c    -3.35    -0.76    -0.14    23, 25, 28
-ff_cbcs_3v63_0c    -2.10    +0.81    +1.04    21, 24, 28
-ff_cwcs_3v63_85c   -4.49    -2.44    -1.86    22, 25, 30
-ff_cbcs_2v97_85c   -6.18    -2.98    -2.68    21, 24, 28
-sf_cwcs_2v97_85c   -2.96    -2.06    -2.18    24, 26, 29
-fs_cbcs_3v63_0c    -0.38    -0.64    +0.88    22, 23, 27
+tt                 -2.07    -0.67    -0.50    25, 27, 30
+ss_cwcs_2v97_85c   -3.85    -2.03    -2.12    27, 30, 34
+ss_cbcs_2v97_0c    -2.01    -0.41    -0.21    26, 28, 31
+ff_cbcs_3v63_0c    -1.16    -0.12    +0.60    24, 26, 30
+ff_cwcs_3v63_85c   -4.10    -2.30    -1.89    25, 28, 33
+ff_cbcs_2v97_85c   -5.39    -4.02    -3.27    24, 26, 30
+sf_cwcs_2v97_85c   -4.80    -3.29    -2.41    26, 28, 32
+fs_cbcs_3v63_0c    -1.98    -0.14    +1.09    24, 26, 30
 =================  =======  =======  =======  ====================
 
-Every level row is met at every locked corner. The worst level is -6.18 mV at 150 fF at ff_cbcs_2v97_85c, which
-leaves 8.82 mV to the 15 mV limit. At 300 fF the worst is -3.02 mV at ss_cwcs_2v97_85c and at 600 fF -2.68 mV at
-ff_cbcs_2v97_85c, with 11.98 and 12.32 mV left. At 150 fF the 85 C corners read -2.96 to -6.18 mV and the 0 C
-corners -0.38 to -3.35 mV. The Monte Carlo rows at tt, 30 samples each trimmed in its own deck, lie within -4.44
-to +0.72, -1.76 to +0.09 and -0.88 to +0.26 mV at three sigma about their means. The spare at the worst corner
-covers the sizer's 2 mV margin and that spread together, and nothing here is extracted.
+Every level row is met at every locked corner. The worst level at every setting is at ff_cbcs_2v97_85c, -5.39 mV
+at 150 fF, -4.02 mV at 300 fF and -3.27 mV at 600 fF, which leave 9.61, 10.98 and 11.73 mV to the 15 mV limit. At
+150 fF the 85 C corners read -3.85 to -5.39 mV and the 0 C corners -1.16 to -2.01 mV. The Monte Carlo rows at tt,
+30 samples each trimmed in its own deck, lie within -3.74 to -0.18, -1.64 to +0.44 and -0.80 to +0.30 mV at three
+sigma about their means. The spare at the worst corner covers the sizer's 2 mV margin and that spread together,
+and nothing here is extracted.
 
 The sizer also gives a signed level after the trim (``level_after_trim`` in the sizes file, and in the report for
 the extracted bank with its codes). It takes each term at the release on the peak of the current into sense, in
@@ -351,24 +353,23 @@ at the corner, where the held delay raises the level by the corner's release slo
 =================  =======  =======  =======
 corner             150 fF   300 fF   600 fF
 =================  =======  =======  =======
-tt                 -1.42    -0.05    0.00
-ss_cwcs_2v97_85c   -3.26    -1.95    -1.29
-ss_cbcs_2v97_0c    -1.01    -1.16    -0.52
-ff_cbcs_3v63_0c    -2.04    -0.23    +0.69
-ff_cwcs_3v63_85c   -2.83    -1.97    -0.95
-ff_cbcs_2v97_85c   -4.60    -2.70    -1.75
-sf_cwcs_2v97_85c   -3.22    -1.80    -1.68
-fs_cbcs_3v63_0c    -1.33    +0.46    +0.64
+tt                 -1.40    -0.43    +0.05
+ss_cwcs_2v97_85c   -3.45    -1.54    -1.76
+ss_cbcs_2v97_0c    -3.48    -1.63    -0.70
+ff_cbcs_3v63_0c    -1.80    -0.36    +0.36
+ff_cwcs_3v63_85c   -3.05    -1.20    -1.45
+ff_cbcs_2v97_85c   -4.52    -2.96    -2.17
+sf_cwcs_2v97_85c   -3.44    -2.44    -1.94
+fs_cbcs_3v63_0c    -1.13    +0.25    +0.22
 =================  =======  =======  =======
 
 ``make compare`` holds these to the bench's levels (ringdown.level_err_150_mv and the like among the sizes file's
 predictions) within the larger of 2 mV and 30 % of the bench's level. With this revision's sizes and signoff run
-every prediction is inside but one, 150 fF at ss_cbcs_2v97_0c, where the model reads -1.01 mV against the bench's
--3.35 mV, 2.34 mV high. signoff/compare_misses.toml lists that miss, so ``make compare`` passes while the row
-unbuilt:check:predictions in signoff/pending keeps it open, and a listed miss that comes inside its bound fails.
-At 150 fF the model reads above the bench at six of the eight corners, by up to 1.66 mV (ff_cwcs_3v63_85c) besides
-the miss, and at 300 and 600 fF it lies within 1.10 and 0.94 mV of the bench. The sizes file holds no codes for
-the schematic bank, so the predicted codes are not set beside the bench's.
+every prediction is inside, so signoff/compare_misses.toml lists none, and a listed miss that came inside its bound
+would fail. At 150 fF the model reads above the bench at six of the eight corners, by up to 1.36 mV
+(sf_cwcs_2v97_85c), and below it at ss_cbcs_2v97_0c (1.46 mV) and ff_cbcs_3v63_0c (0.64 mV). At 300 and 600 fF it
+lies within 1.23 and 1.10 mV of the bench. The sizes file holds no codes for the schematic bank, so the predicted
+codes are not set beside the bench's.
 
 The circuit releases from unity gain with the hold switch already open, a quarter period before the release, so
 the hold switch's resistance does not reach the level. The release schemes and level models tried before this one
@@ -377,13 +378,13 @@ are recorded in Design review record, Earlier attempts.
 Monte Carlo away from the trim point
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The locked level_mc rows run at tt, which is also the trim point, so they measure mostly the trim step. Two rows
-of this project's own configuration (signoff/frontend.toml, own_level_mc_150_2v97_85c and
-own_level_mc_150_3v63_0c) hold a die trimmed at 3.3 V and 27 C at the two far ends of supply and temperature,
-2.97 V with 85 C and 3.63 V with 0 C, with the limit and statistic of the locked rows, the mean and 3 sigma about it over 30
-fixed-seed samples within 15 mV. Each sample searches its own code in its deck as the ringdown bench does. The rows
-set the deck's parameter ringdown_setting to 150, so only the 150 fF setting is simulated, two transients per
-sample. ``make crossings`` runs the same points at 300 and 600 fF.
+The locked level_mc rows run at tt, which is also the trim point, so they measure mostly the trim step. Two rows of
+this project's own configuration (signoff/frontend.toml, own_level_mc_150_2v97_85c and own_level_mc_150_3v63_0c)
+hold a die trimmed at 3.3 V and 27 C at the two far ends of supply and temperature, 2.97 V with 85 C and 3.63 V with
+0 C, with the limit and statistic of the locked rows, the mean and 3 sigma about it over 30 fixed-seed samples
+within 15 mV. Each sample searches its own code in its deck as the ringdown bench does. The rows set the deck's
+parameter ringdown_setting to 150, so only the 150 fF setting is simulated, two transients per sample.
+``make crossings`` runs the same points at 300 and 600 fF.
 
 The sizer gives each Monte Carlo point a mean and a sigma (``level_spread`` in the sizes file, and in the report).
 The mean is the level of a die trimmed with an unrounded code. The sigma adds, as a root sum of squares, the trim
@@ -393,23 +394,25 @@ current factor on the drift of the gm term, taken at 1.44 times the kit's Pelgro
 Mismatch). M1's threshold is auto-zeroed, and the load mirror's spread is not modelled.
 ``make compare`` holds mean - 3 sigma and mean + 3 sigma to the two bounds that signoff reports for each row with
 samples, within the larger of 2 mV and 30 %. The trim step is almost all of the sigma, 0.73 mV at 150 fF, and the
-switches' and M1's parts are under 0.02 mV.
+switches' and M1's parts are under 0.02 mV (``make size`` of this revision).
 
-``signoff sim`` of the ringdown bench with 30 samples at each drift point (2026-12-22, this revision, schematic)
-and the locked rows of the signoff run of this revision give, at 150 fF, in mV:
+The signoff run of this revision (2026-12-22, schematic), which runs the locked rows at tt and the two rows of our
+own with 30 samples each, and ``make size`` of this revision give, at 150 fF, in mV:
 
 =================  ====================  =============  ====================  ====================
 point              bounds, bench         sigma, bench   bounds, sizer         sigma, sizer
 =================  ====================  =============  ====================  ====================
-tt                 -4.44 to +0.72        0.86           -3.36 to +1.02        0.73
-2.97 V, 85 C       -7.36 to -1.37        1.00           -5.24 to -0.86        0.73
-3.63 V, 0 C        -4.38 to +1.72        1.02           -3.19 to +1.19        0.73
+tt                 -3.74 to -0.18        0.59           -3.52 to +0.86        0.73
+2.97 V, 85 C       -7.12 to -2.23        0.81           -5.32 to -0.94        0.73
+3.63 V, 0 C        -3.73 to +1.23        0.83           -3.08 to +1.30        0.73
 =================  ====================  =============  ====================  ====================
 
-Every bound lies inside the 15 mV limit, the worst at -7.36 mV. The sizer's bounds are those of the extracted
-bank, and ``make compare`` holds the schematic bank's to the bench. The bench's sigma is 1.2 to 1.4 times the
-sizer's, so about 0.5 to 0.7 mV of spread in quadrature comes from mismatch that the model does not carry, and
-the sizer's means lie 0.3 to 1.3 mV above the bench's. The search does not carry the spread in its level budget.
+Every bound lies inside the 15 mV limit, the worst at -7.12 mV. The sizer's bounds are those of the extracted
+bank, and ``make compare`` holds the schematic bank's to the bench, every bound within 1.8 mV. The bench's sigma
+is 0.81 times the sizer's at tt and 1.12 to 1.13 times at the drift points, and 30 samples fix a sigma only to
+about 13 %, so these runs cannot show whether mismatch that the model leaves out adds to the spread. The sizer's
+means lie 0.4 to 1.5 mV above the bench's (-1.96, -4.68 and -1.25 mV on the bench). The search does not carry the
+spread in its level budget.
 
 Terms against the bench
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -420,27 +423,27 @@ the start of its control edge, and Cp is cut to 1 aF. For the amplifier's own of
 cut and Cm's swing is not stepped in, so no motional current flows. A part's share is the full bench's level less
 the level with that part changed. The test holds each share to the model's terms at tt with the schematic bank,
 within the larger of 0.5 mV and 30 % of the bench's share. For the reset switch these are switch_r, injection and
-turn_off together, for Cp the gm term less the gm term without Cp, and for the hold switch nothing. On this
-revision's design it gives, in mV:
+turn_off together, for Cp the gm term less the gm term without Cp, and for the hold switch nothing. Its runs on
+this revision's design (2026-12-22, the test's runner with the figures printed) give, in mV:
 
 =================  ===========  ===========  =======
 part changed       bench level  bench share  model
 =================  ===========  ===========  =======
-none (full bench)  -59.43
-reset switch       -91.33       +31.90       +35.95
-hold switch        -59.27       -0.17        0
-auto-zero switch   -61.09       +1.66        +1.99
-Cp                 +12.75       -72.18       -75.16
-all, no drive      -3.47        -3.47        -0.55
+none (full bench)  -66.34
+reset switch       -92.09       +25.75       +28.91
+hold switch        -66.22       -0.12        0
+auto-zero switch   -67.97       +1.63        +1.94
+Cp                 +6.83        -73.17       -76.22
+all, no drive      -3.22        -3.22        -0.44
 =================  ===========  ===========  =======
 
-The reset switch's terms read 13 % above the bench, the auto-zero switch's 20 % and Cp's 4 %, and the hold switch
+The reset switch's terms read 12 % above the bench, the auto-zero switch's 19 % and Cp's 4 %, and the hold switch
 adds nothing, as the model has it. The offset misses. With every switch ideal, no Cp and no drive the bench reads
--3.47 mV against the model's -0.55 mV, and that case is a strict xfail (signoff/pending,
-unbuilt:case:level_offset). The model's terms at tt (offset -0.55, autozero +1.99, gm -93.15, switch_r -4.69,
-injection +39.74 and turn_off +0.90 mV) sum to -55.76 mV against the bench's -59.43 mV, and most of the 3.7 mV is
-that offset. The check runs at tt only, and the corners' drifts of the terms are held to the bench only through the
-signed level after the trim.
+-3.22 mV against the model's -0.44 mV, and that case is a strict xfail (signoff/pending,
+unbuilt:case:level_offset). The model's terms at tt (offset -0.44, autozero +1.94, gm -93.90, switch_r -5.56,
+injection +33.56, turn_off +0.90 and leakage +0.01 mV) sum to -63.50 mV against the bench's -66.34 mV, and most of
+the 2.8 mV is that offset. The check runs at tt only, and the corners' drifts of the terms are held to the bench
+only through the signed level after the trim.
 
 Leakage
 ~~~~~~~
@@ -458,20 +461,37 @@ read_time in src/fanlight/integrator/model.py gives the same time.
 
 The figures per um of width are from one-device runs of sg13_hv_nmos at L 0.45 um with gate and body on vss and
 both diffusions at the stated voltage, at the five processes. The model takes the largest at 85 C and halves it for
-every 20 C lower:
+every 20 C lower. A run of these devices on 2026-12-22 (operating points in a deck like that of
+tests/test_leakage.py, with the geometries below) gave:
 
 ==============  =======================  ============  =====  ========================
 junction        geometry and bias        85 C (fA/um)  model  doubling from 27 C at tt
 ==============  =======================  ============  =====  ========================
 single finger   W 4.5 um, ng 1, 1.65 V   5.21 to 5.88  5.9    18.5 C
+single finger   W 3.8 um, ng 1, 1.65 V   5.27 to 5.96  5.9    18.4 C
 fingered drain  W 40 um, ng 4, 1.65 V    2.12 to 2.33  2.4    24.1 C
+fingered drain  W 16.1 um, ng 2, 1.65 V  2.15 to 2.35  2.4    24.0 C
 gate node       W 2 um, ng 1, 0.65 V     2.60 to 2.63  2.6    18.9 C
+gate node       W 2 um, ng 1, 0.50 V     2.16 to 2.20  2.17   19.0 C
+gate node       W 2 um, ng 1, 0.35 V     1.69 to 1.74  1.72   19.0 C
 ==============  =======================  ============  =====  ========================
 
-The hold switch takes the fingered figure. Below 10 um it has one finger and leaks about twice as much per um, and
-with three fingers about 1.4 times (3.23 fA/um at ff and 85 C, W 30 um), which the model does not follow. With its
-source on vss, so at VDS of 1.65 V, a single finger's off channel carries 0.36 to 8.1 pA/um at 85 C, but no switch
-on sense or gate has a side near vss.
+The reset switch of 3.8 um is a single finger and takes the single-finger figure. The hold switch of 16.1 um has
+two fingers and shows sense its inner drain. For an even finger count the kit gives the drain the same area and
+perimeter per um as in the 40 um, four-finger geometry that the fingered figure comes from, so the hold switch takes
+that figure, and the run above reads 2.35 fA/um for it against 2.33 fA/um. A single finger leaks about twice as much
+per um, and an odd count about 1.4 times as much with three fingers (3.23 fA/um at ff and 85 C, W 30 um, in the same
+run). The model does not follow a single finger or an odd count, which a hold switch under 10 um or of 20 to 30 um
+would have. With its source on vss, so at VDS of 1.65 V, a single finger's off channel carries 0.43 to
+9.7 pA/um at 85 C in the same run (W 4.5 um), but no switch on sense or gate has a side near vss.
+
+The auto-zero switch's drain sits at the gate node, which auto-zero leaves at M1's gate-source voltage. The model
+takes that voltage from the tables (0.50 V at the ff 85 C corners, 0.61 V at tt) and scales the figure at 0.65 V by
+a junction current in proportion to the voltage plus 0.22 V (gate_junction_scale in
+src/fanlight/integrator/model.py). The law was fitted to one-device runs at 0.35 to 0.65 V, and the three gate-node
+rows of the table follow it within 2 % at every process. tests/test_leakage.py holds it to the one-device runs at
+0.35 and 0.5 V. The model leaves out the off channel of the auto-zero switch, which carries a little of out's
+current back onto the gate (about 0.5 fA/um at 0.35 to 0.55 V), so its gate term reads high.
 
 benches/leakage.sp runs the phases of the ringdown bench with the drive at rest and only Cp of the resonator on
 sense, so no motional current flows. It takes the mean of out over ten cycles from ten cycles after the release and
@@ -479,39 +499,51 @@ over the ten cycles that end at the read time. For each setting it prints the dr
 middle of the read (drift_150_mv and the like) and the current on sense that it implies, Cf at the run's CAP corner
 times the slope (leakage_150_fa and the like). The simulator's ground in this bench is vref, because the kit's
 cap_cmim has 55 mohm in series with its capacitor. With vss as the ground, the rounding of every solve on the 28
-bank units at 1.65 V moved charge onto sense. With every switch on sense and gate made ideal, that bench read
-193 fA at a step of T/10 and -140 fA at T/100 at ff_cbcs_2v97_85c, against 2.8 and 8.2 fA with vref as the ground.
-The bench runs at T/10.
+bank units at 1.65 V moved charge onto sense. On an earlier design (M1 of 171.0 um, hold switch of 31.1 um), with
+every switch on sense and gate made ideal, that bench read 193 fA at a step of T/10 and -140 fA at T/100 at
+ff_cbcs_2v97_85c, against 2.8 and 8.2 fA with vref as the ground. The bench runs at T/10.
 
-The runs of this revision (``signoff sim signoff/frontend.toml leakage --schematic --corner NAME``, 2026-12-22)
-give:
+With vref as the ground a floor still remains on this design. With the reset, hold and auto-zero switches all made
+ideal, the bench read -7.0 fA at ff_cbcs_2v97_85c and 150 fF, -1.0 fA at a step of T/20, -11.9 fA at T/40 and
++2.9 fA with gear integration (the runner of tests/test_leakage.py, 2026-12-22). That is 12 % of the current of the
+present switches there, and 0.005 mV of drift, against the tenth that tests/test_leakage.py asks, so that test is a
+strict xfail (signoff/pending, unbuilt:check:leakage_floor).
+
+The signoff run of this revision (2026-12-22, schematic) gives at the four 85 C locked corners:
 
 =================  ======  ======  ======  ===================
 corner             150 fF  300 fF  600 fF  implied current
                    (mV)    (mV)    (mV)    (fA, 150/300/600)
 =================  ======  ======  ======  ===================
-ss_cwcs_2v97_85c   0.063   0.032   0.016   106, 107, 110
-ff_cwcs_3v63_85c   0.064   0.033   0.017   108, 110, 112
-ff_cbcs_2v97_85c   0.076   0.040   0.019   105, 109, 107
-sf_cwcs_2v97_85c   0.065   0.032   0.016   109, 106, 109
+ss_cwcs_2v97_85c   0.0354  0.0179  0.0091  59, 60, 61
+ff_cwcs_3v63_85c   0.0332  0.0168  0.0082  56, 56, 55
+ff_cbcs_2v97_85c   0.0418  0.0215  0.0109  58, 59, 60
+sf_cwcs_2v97_85c   0.0347  0.0172  0.0085  58, 58, 57
 =================  ======  ======  ======  ===================
 
-At ss_cwcs_3v63_85c, which is not a locked corner, the project's runner gave 0.064 mV (107 fA) at 150 fF. At tt the
-bench reads 0.008 mV (12 fA), and at the 0 C corners -0.0024 to -0.0007 mV, inside its rounding floor. The row
-own_leakage_drift_150 of signoff/frontend.toml, which is the project's own, holds the 150 fF figure within 2 mV at
-the four 85 C corners. That is the margin that the sizer keeps on level_150 beyond its budget, so a leakage that the
-model misses cannot by itself take the level past its limit.
+At tt and at the three 0 C locked corners, where the row does not run, ``signoff sim signoff/frontend.toml leakage
+--schematic`` of this revision (2026-12-22) gave 0.0051 mV (7.7 fA) at tt and -0.0055 to -0.0038 mV at 150 fF at
+0 C, inside the bench's floor. The row own_leakage_drift_150 of signoff/frontend.toml, which is the project's own,
+holds the 150 fF figure within 2 mV at the four 85 C corners. That is the margin that the sizer keeps on level_150
+beyond its budget, so a leakage that the model misses cannot by itself take the level past its limit. The worst
+figure, 0.042 mV at ff_cbcs_2v97_85c, is about 2 % of it.
 
-At 150 fF the model reads 0.068, 0.068, 0.084 and 0.068 mV at the four corners, 5 to 10 % above the bench, because
-it takes the largest process. tests/test_leakage.py holds the term to the bench within 30 % at ff_cbcs_2v97_85c at
-every setting, and checks both of the model's paths there with 1 pA drawn out of a node at 150 fF. Out of sense it
-raised the drift by 0.712 mV against the model's 0.717 mV, and out of the gate by 2.09 mV against the model's
-2.14 mV, where beta CAZ alone gives 1.49 mV.
+Runs of the leakage bench at ff_cbcs_2v97_85c and 150 fF with the reset, hold and auto-zero switches made ideal
+one at a time (the runner of tests/test_leakage.py, 2026-12-22) split the 57.7 fA into about 19.8 fA from the reset
+switch, 36.8 fA from the hold switch and 8.4 fA from the auto-zero switch, the last as the current on sense that
+moves out alike, over the floor of -7.0 fA. The model gives 22.4, 38.6 and 12.6 fA for the same three, the last
+from 4.3 fA on the gate.
 
-With the term, a run of the sizer (2026-12-22) gives the sizes of build/sizing/integrator.json again. Its budget
-at 150 fF rises from 6.26 to 6.33 mV at ff_cbcs_2v97_85c (3.83 to 3.86 and 2.70 to 2.72 mV at 300 and 600 fF), and
-the signed level after the trim rises by 0.07 to 0.08 mV at 150 fF at the 85 C corners. The other figures of the
-sizer in this section are from its run before the term.
+At 150 fF the model reads 0.0441, 0.0427, 0.0528 and 0.0437 mV at the four corners in the order of the table, 25 to
+29 % above the bench, because it takes the largest process, leaves out the off channel on the gate and does not
+subtract the floor. tests/test_leakage.py holds the term to the bench within 30 % at ff_cbcs_2v97_85c at every
+setting (0.0528, 0.0266 and 0.0133 mV against 0.0418, 0.0215 and 0.0109 mV), and checks both of the model's paths
+there with 1 pA drawn out of a node at 150 fF. Its runs of 2026-12-22 on this design gave a rise of the drift by
+0.711 mV out of sense against the model's 0.717 mV, and by 2.06 mV out of the gate against the model's 2.11 mV,
+where beta CAZ alone gives 1.45 mV.
+
+The term is part of the budget of ``make size`` on this revision, at most 0.04 mV at 150 fF, 0.02 mV at 300 fF and
+0.01 mV at 600 fF.
 
 Auto-zero settling
 ~~~~~~~~~~~~~~~~~~
@@ -533,120 +565,129 @@ sense, whose error reaches the level about 45 times larger. The step and the ove
 taken from the end of the 1 ns edge, after the kick of the edge itself.
 
 Two residuals bear on the level. The gate's distance from its settled value when az opens stays on the gate, and
-the loop takes it off again in the reset state and in integration, so sense and the level move by minus that
-residual over k, the share CAZ/(CAZ + M1's input) of a change on sense that reaches the gate (0.932 to 0.946 over
-the locked corners). The charge on sense is kept through the release and the loop brings sense back to the value
-that the reset state settles to, so residuals left on sense and across the reset switch when the reset opens move
-the level by::
+the loop takes it off again in the reset state and in integration. The model has sense and the level move by minus
+that residual over k, the share CAZ/(CAZ + M1's input) of a change on sense that reaches the gate (0.938 to 0.951
+over the locked corners in ``make size`` of this revision, 1/k of 1.057 at tt). The charge on sense is kept through
+the release and the loop brings sense back to the value that the reset state settles to, so residuals left on
+sense and across the reset switch when the reset opens move the level by::
 
     (out - sense residual) - (1/beta - 1) x (sense residual)
 
-1/beta - 1 is Csense/Cf with everything on sense but Cf as beta counts it, 45.0 at tt and 150 fF and at most 49.3,
-24.2 and 11.6 over the locked corners for the three settings (at CAP bcs). tests/test_autozero.py holds both
-relations within 3 % at tt and 150 fF by drawing 10 ns of current out of the gate or sense 30 ns before az or the
-reset opens. On this revision a gate residual of -65.96 uV moved the level by +70.00 uV against +70.16 uV from k,
-and a sense residual of -21.03 uV with +50.56 uV across the switch moved it by +0.9939 mV against +0.9980 mV.
+1/beta - 1 is Csense/Cf with everything on sense but Cf as beta counts it. With the schematic bank it is 44.8 at tt
+and 150 fF and at most 49.0, 24.0 and 11.5 over the locked corners for the three settings (at CAP bcs), and the
+extracted bank gives about 1 % less. tests/test_autozero.py checks both relations within 3 % at tt and 150 fF by
+drawing 10 ns of current out of the gate or sense 30 ns before az or the reset opens. On this revision (the test's
+runner, 2026-12-22) a sense residual of -21.77 uV with +59.10 uV across the switch moved the level by +1.043 mV
+against +1.034 mV from the relation. The gate relation misses. Kicks of -20, 10, 20 and 40 uA on the gate moved the
+level by 1.205 to 1.217 times the residual, about 1.21, against the model's 1/k of 1.057, so the gate carries more
+than the 216 fF that the model puts on it. That case is a strict xfail (signoff/pending, unbuilt:case:gate_share),
+and the model's auto-zero charge term, which is taken over CAZ s, shares the miss.
 
-The project's own rows hold each residual so that its share of the level is at most a tenth of the 15 mV limit:
+The project's own rows hold each residual so that its share of the level is at most a tenth of the 15 mV limit,
+taking k and 1/beta - 1 from the model:
 
 =====================================  ====================================  ==========  ================
 rows                                   figures (autozero bench)              limit (mV)  level share (mV)
 =====================================  ====================================  ==========  ================
-own_az_residual_150, _300, _600        residual_az_gate_150_mv and so on     +/-1.35     1.45
-own_unity_residual_150                 residual_rst_sense_150_mv             +/-0.03     1.48
-own_unity_residual_300                 residual_rst_sense_300_mv             +/-0.06     1.45
-own_unity_residual_600                 residual_rst_sense_600_mv             +/-0.12     1.39
+own_az_residual_150, _300, _600        residual_az_gate_150_mv and so on     +/-1.35     1.44
+own_unity_residual_150                 residual_rst_sense_150_mv             +/-0.03     1.47
+own_unity_residual_300                 residual_rst_sense_300_mv             +/-0.06     1.44
+own_unity_residual_600                 residual_rst_sense_600_mv             +/-0.12     1.38
 =====================================  ====================================  ==========  ================
 
-The runs of ``signoff sim signoff/frontend.toml autozero --corner CORNER --schematic`` on this revision
-(2026-12-22, one per locked corner) meet all six rows at every corner. The table gives the sizer's phase margins
-at nominal ibias, the worst over the settings (build/sizing/integrator.report of ``make size`` on this revision),
-beside the bench's figures, the worst over the settings, for the node that each unity-gain loop holds (the gate in
-auto-zero and sense in the reset state after the hold opens), for out after the release and for the residuals when
-az and the reset open. Overshoot is in percent of the step.
+The reasoning of the own_az_residual rows does not hold on the bench. Their description in signoff/frontend.toml
+takes k of at least 0.932, so that 1.35 mV holds the share to 1.45 mV, but at the 1.21 that the bench shows a
+residual of 1.35 mV moves the level by 1.63 mV, 11 % of the 15 mV limit. The residuals that the bench measures are
+at most 3.6 uV on the gate, which moves the level by under 5 uV even at 1.21, so the level is far inside its
+limit on this design.
+
+The signoff run of this revision (2026-12-22, schematic, one autozero run per locked corner) meets all six rows at
+every corner. The table gives the sizer's phase margins at nominal ibias, the worst over the settings
+(build/sizing/integrator.report of ``make size`` on this revision), beside the bench's figures, the worst over the
+settings, for the node that each unity-gain loop holds (the gate in auto-zero and sense in the reset state after
+the hold opens), for out after the release and for the residuals when az and the reset open. Overshoot is in
+percent of the step.
 
 =================  ========  ========  ========  =========  ========  =========  ========  =========  =========
 corner             margin,   margin,   gate      gate       sense     sense      out       gate       sense
                    reset     az        settling  overshoot  settling  overshoot  settling  residual   residual
                    (deg)     (deg)     (ns)      (%)        (ns)      (%)        (ns)      (uV)       (uV)
 =================  ========  ========  ========  =========  ========  =========  ========  =========  =========
-tt                 83.7      85.3      49.4      0.00       52.0      0.00       180.9     +2.18      -0.121
-ss_cwcs_2v97_85c   80.0      89.3      61.2      0.00       48.5      0.03       172.4     +3.43      -0.250
-ss_cbcs_2v97_0c    80.6      88.7      50.2      0.00       48.4      0.01       195.7     +1.58      -0.004
-ff_cbcs_3v63_0c    86.2      84.7      47.5      0.00       52.8      0.00       195.9     +1.46      -0.068
-ff_cwcs_3v63_85c   84.9      84.7      54.3      0.00       51.1      0.00       172.4     +3.24      -0.281
-ff_cbcs_2v97_85c   85.2      86.0      52.9      0.00       38.2      0.00       203.4     +1.76      -0.146
-sf_cwcs_2v97_85c   81.7      88.6      60.1      0.00       49.0      0.00       172.1     +3.29      -0.264
-fs_cbcs_3v63_0c    85.3      84.6      45.6      0.00       54.1      0.00       195.0     +1.51      -0.066
+tt                 82.6      89.2      53.9      0.00       46.5      0.00       177.1     +2.26      -0.136
+ss_cwcs_2v97_85c   78.6      92.2      77.3      0.00       45.6      0.03       170.2     +3.56      -0.275
+ss_cbcs_2v97_0c    79.1      91.8      60.7      0.00       45.5      0.02       191.8     +1.64      -0.023
+ff_cbcs_3v63_0c    85.2      87.2      49.2      0.00       45.0      0.00       191.2     +1.51      -0.076
+ff_cwcs_3v63_85c   83.9      88.1      58.1      0.00       38.6      0.00       168.4     +3.33      -0.312
+ff_cbcs_2v97_85c   84.2      90.4      59.2      0.00       39.5      0.10       199.4     +1.83      -0.162
+sf_cwcs_2v97_85c   80.4      92.9      73.9      0.00       44.1      0.00       169.8     +3.40      -0.283
+fs_cbcs_3v63_0c    84.3      87.2      47.8      0.00       48.4      0.00       190.6     +1.57      -0.076
 =================  ========  ========  ========  =========  ========  =========  ========  =========  =========
 
-The worst margins over the ibias scales are 79.4 degrees in the reset state at ss_cwcs_2v97_85c and 84.3 degrees
-in auto-zero at fs_cbcs_3v63_0c, and the bench shows the well-damped steps that such margins give. The gate
-returns with no overshoot from the 80 to 110 mV that the start of auto-zero throws it, and sense recovers from
-the hold switch's injection (0.9 to 6.9 mV) with an overshoot of 0.034 % at most, both well inside their phases
-(200 ns of auto-zero and the quarter period of 126.7 ns from the drive stop to the release). Out, through which
-each loop charges the node it holds, goes past its final value by up to 24.7 mV after auto-zero starts and by
-6.5 mV after the hold opens. That is the drop across the auto-zero or reset switch while the held node comes in
-without overshoot, and not ringing. After the reset closes every node settles within 98.5 ns, inside the 200 ns before
-the drive stops. In the gap before the reset closes out is in open loop and moves by 64 mV to 1.2 V (at
-ss_cbcs_2v97_0c), which the closing reset takes back, so that phase is not held to a time. The residuals are at
-most 3.43 uV on the gate and 0.28 uV on sense, under 1 % of the rows' limits. The bench runs on the
-schematic only.
+The worst margins over the ibias scales are 78.0 degrees in the reset state at ss_cwcs_2v97_85c and 87.0 degrees in
+auto-zero at ff_cbcs_3v63_0c, and the bench shows the well-damped steps that such margins give. The gate returns
+with no overshoot from the 82 to 112 mV that the start of auto-zero throws it, and sense recovers from the hold
+switch's injection (0.8 to 3.3 mV) with an overshoot of 0.10 % at most, both well inside their phases (200 ns of
+auto-zero and the quarter period of 126.7 ns from the drive stop to the release). Out, through which each loop
+charges the node it holds, goes past its final value by up to 24.0 mV after auto-zero starts and by 4.0 mV after the
+hold opens. That is the drop across the auto-zero or reset switch while the held node comes in without overshoot,
+and not ringing. After the reset closes every node settles within 105.5 ns, inside the 200 ns before the drive
+stops. In the gap before the reset closes out is in open loop and moves by 66 mV to 1.26 V (at ss_cbcs_2v97_0c),
+which the closing reset takes back, so that phase is not held to a time. The residuals are at most 3.56 uV on the
+gate and 0.31 uV on sense, at most about 1 % of the rows' limits. The bench runs on the schematic only.
 
 Results on the schematic
 ------------------------
 
-The figures are from the signoff run of this revision (2026-12-22, schematic,
-build/signoff/frontend/spec/values.csv). Every row holds at every locked corner.
+The figures are from the signoff run of this revision (2026-12-22, schematic, its spec/values.csv). Every row in
+the table holds at every locked corner.
 
 =================  ======  ======  ======  ======  ======  ======  =====  =====
 corner             zt_150  zt_300  zt_600  psrr    psrr    psrr    idd    noise
                                            150     300     600     uA     mV
 =================  ======  ======  ======  ======  ======  ======  =====  =====
-tt                 0.927   0.967   0.983   32.3    38.0    43.8    46.8   0.924
-ss_cwcs_2v97_85c   0.849   0.882   0.897   32.2    37.9    43.8    55.8   0.929
-ss_cbcs_2v97_0c    1.017   1.068   1.089   30.5    36.1    41.9    42.6   0.980
-ff_cbcs_3v63_0c    1.019   1.067   1.088   31.7    37.3    43.1    42.7   0.975
-ff_cwcs_3v63_85c   0.849   0.882   0.896   33.4    39.1    45.0    55.9   0.925
-ff_cbcs_2v97_85c   1.015   1.066   1.087   30.9    36.5    42.3    55.8   1.134
-sf_cwcs_2v97_85c   0.849   0.882   0.897   32.6    38.3    44.1    55.8   0.932
-fs_cbcs_3v63_0c    1.019   1.068   1.088   31.6    37.2    43.1    42.7   0.971
+tt                 0.927   0.966   0.983   32.6    38.3    44.1    46.4   0.928
+ss_cwcs_2v97_85c   0.847   0.881   0.897   32.6    38.2    44.0    55.3   0.933
+ss_cbcs_2v97_0c    1.017   1.067   1.089   30.8    36.3    42.2    42.2   0.984
+ff_cbcs_3v63_0c    1.019   1.067   1.088   32.0    37.6    43.4    42.3   0.978
+ff_cwcs_3v63_85c   0.849   0.882   0.896   33.7    39.4    45.3    55.3   0.928
+ff_cbcs_2v97_85c   1.014   1.065   1.087   31.2    36.8    42.6    55.3   1.136
+sf_cwcs_2v97_85c   0.847   0.881   0.896   33.0    38.6    44.4    55.2   0.935
+fs_cbcs_3v63_0c    1.019   1.068   1.088   31.9    37.5    43.4    42.3   0.975
 =================  ======  ======  ======  ======  ======  ======  =====  =====
 
 Beside these, the comparison that ``make compare`` runs (fanlight.compare on build/sizing/integrator.json and
-these values) gives the sizer's schematic-bank predictions within 0.94 % in zt, 1.15 dB in supply rejection,
-0.63 % in supply current and 1.45 % in noise, and the signed level within 2 mV but for the one listed miss
-(Ring-down bench). The predictions with the extracted bank, which the search sizes against, lie 2.6 to 4.4 %
-below the measured zt, because the extracted groups are 2.3 % larger and carry their top- and bottom-plate
-parasitics. The 40 dB stretch rows of supply rejection are missed at every corner at 150 and 300 fF and met at
-600 fF, and the 1 mV stretch row of noise is missed at ff_cbcs_2v97_85c alone. The level rows are given under
-Ring-down bench.
+these values) gives the sizer's schematic-bank predictions within 0.83 % in zt, 1.11 dB in supply rejection,
+0.64 % in supply current and 1.14 % in noise, and every signed level and Monte Carlo bound within 2 mV (Ring-down
+bench). The predictions with the extracted bank, which the search sizes against, lie 2.5 to 4.3 % below the
+measured zt, because the extracted groups are 2.3 % larger and carry their top- and bottom-plate parasitics. The
+40 dB stretch rows of supply rejection are missed at every corner at 150 and 300 fF and met at 600 fF, and the
+1 mV stretch row of noise is missed at ff_cbcs_2v97_85c alone. The level rows are given under Ring-down bench.
 
 The noise comes mostly from the bias branch: at tt and 300 fF the sizer (``make size`` of this revision) gives
-0.523 and 0.524 mV for the receiver and the sink, the mirror diode 0.393 mV, M1 0.290 mV and the load 0.205 mV.
+0.524 mV each for the receiver and the sink, the mirror diode 0.393 mV, M1 0.293 mV and the load 0.206 mV.
 The 1:8 mirror carries the bias branch's noise into the load.
 
 The AC benches hold the integrate state as DR-2 asks (Design review record, First review): the voltage that the
-auto-zero operating point stores on CAZ (1.045 V at tt in the signoff run's zt bench) in series with 1 MH across
+auto-zero operating point stores on CAZ (1.042 V at tt in the signoff run's zt bench) in series with 1 MH across
 CAZ, and 1 MH from out to sense. Out sits at 1.648 V in every AC bench at tt. Switched transients with real phases
 (auto-zero, reset, release of hold and reset, then a sine of 30 nA into sense or 10 mV on vdd) in
-tests/test_transient.py gave the figures below on an earlier design. They have not been run again on this one,
-and they show only that the switched and AC figures agree, because their zt and psrr are that design's:
+tests/test_transient.py gave the switched figures below on this design (the test's runner, 2026-12-22), beside
+the AC figures of the signoff run:
 
 =================  =======  =============  =============  ==================
 corner             setting  zt switched    zt AC          psrr switched, AC
 =================  =======  =============  =============  ==================
-tt                 150      0.9369         0.9369         32.09, 32.10 dB
-tt                 600      0.9853         0.9853         43.70, 43.70 dB
-ss_cwcs_2v97_85c   150      0.8564         0.8564         31.87, 31.91 dB
-ss_cwcs_2v97_85c   600      0.8989         0.8990         43.51, 43.52 dB
+tt                 150      0.9272         0.9271         32.57, 32.60 dB
+tt                 600      0.9829         0.9830         44.11, 44.12 dB
+ss_cwcs_2v97_85c   150      0.8470         0.8471         32.48, 32.59 dB
+ss_cwcs_2v97_85c   600      0.8968         0.8968         44.01, 44.04 dB
 =================  =======  =============  =============  ==================
 
 The 1 MH elements do not move the noise figure down to 10 kHz. tests/test_noise_hold.py runs the noise bench at
 tt with them at 1 kH, 0.1 MH, 1 MH and 10 MH, and requires the figures at 0.1 and 10 MH within 0.1 % of the one at
-1 MH and the one at 1 kH more than 2 % above it. On an earlier design 0.1 MH moved the figure by 0.01 % and
-10 MH left it unchanged in five digits, while 1 kH raised it by 4.2 % (0.903 against 0.867 mV). The test has not
-been run again on this design.
+1 MH and the one at 1 kH more than 2 % above it. Its signoff sim on this revision (2026-12-22) gave 0.92835 mV at
+1 MH. 0.1 MH raised the figure by 0.013 % and 10 MH lowered it by 0.001 %, while 1 kH raised it by 5.5 % (0.979
+against 0.928 mV).
 
 Power-up
 ~~~~~~~~
@@ -677,14 +718,15 @@ ss_cbcs_2v97_0c the operating point at vdd 0 does not converge, and ngspice star
 point, which leaves up to 1.6 uA on vref for about 1 ns, so the first 20 ns of every run are left out of the vref
 figures.
 
-Before this revision the switch from each group's bottom plate to vref was a transmission gate. At vdd 0 the p+
-diffusion of its PMOS on vref is forward-biased into the n-well on vdd, and its gate, on the select, is at 0 V, so
-the PMOS also passes vref to the bottom plate, where the PMOS of the gate to out conducts into its own well. The
-path was found in a copy of the netlist with the n-well of every bank PMOS on a net of its own, fed from vdd
-through a 0 V source, whose currents were read at the bench's operating point at vdd 0. At tt vref gave 1.697 mA.
-Of this, 0.442 mA left through the well of each of the three PMOS switches to vref (78 % in all), 0.092 mA through
-the well of each PMOS switch to out (16 %), and the rest through out into the PMOS cascode and the load.
-tests/test_powerup.py repeats the probe on the present netlist with the PMOS put back.
+Until the design before the last re-sizing the switch from each group's bottom plate to vref was a transmission
+gate. At vdd 0 the p+ diffusion of its PMOS on vref is forward-biased into the n-well on vdd, and its gate, on the
+select, is at 0 V, so the PMOS also passes vref to the bottom plate, where the PMOS of the gate to out conducts into
+its own well. The path was found in a copy of the netlist with the n-well of every bank PMOS on a net of its own,
+fed from vdd through a 0 V source, whose currents were read at the bench's operating point at vdd 0.
+tests/test_powerup.py repeats the probe on the present netlist with the PMOS put back, and its runner on this design
+(2026-12-22) gave 1.696 mA from vref at tt. Of this, 0.442 mA left through the well of each of the three PMOS
+switches to vref (78 % in all), 0.092 mA through the well of each PMOS switch to out (16 %), and the rest through
+out into the PMOS cascode and the load.
 
 The switch to vref is now an NMOS alone, with its gate on the select's complement and its body on vss, so every
 diffusion on vref is n+ in the substrate and reverse-biased. An unselected group's switch has vdd on its gate, 1.32
@@ -692,61 +734,64 @@ V above vref at 2.97 V. An operating point of the switch alone with 10 mV across
 kept) gives 10.3 kOhm at ss, 2.97 V and 85 C and 3.7 kOhm at tt, against 5.6 and 2.8 kOhm for the transmission
 gate. The switch only holds an unselected bottom plate at vref, and 10.3 kOhm with the 600 fF group sets a pole at
 26 MHz, 13 times fres. The sizer no longer counts the PMOS's overlap and junction on the selected group's bottom
-plate. At the sizes of this revision that raises the predicted supply rejection by up to 0.16 dB and moves no other
-prediction by more than 0.0002 in zt. A search with the change (PYTHONPATH=src python -m fanlight.integrator.sizer,
-2026-12-22, into a file outside build/) took other sizes, a hold switch of 16.1 um, M1 of 155.3 um, ibias of 4.66
-uA and a 50 um CAZ, so the sizes above, and the netlist built from them, are those of the search before the change.
+plate. At the sizes of the design before the last re-sizing (M1 of 171.0 um, hold switch of 31.1 um) that raised
+the predicted supply rejection by up to 0.16 dB and moved no other prediction by more than 0.0002 in zt. The search
+with the change took the sizes of this revision (Sizes), and the netlist is built from them.
 
-The powerup bench on both circuits (signoff sim, schematic, 2026-12-22) gave:
+The powerup bench on the present netlist with the PMOS switches to vref put back (the runner of the project's
+tests, 2026-12-22), and the signoff run of this revision on the netlist as it is, gave:
 
 =================  =========  ==========  ========  ========  =======  ============  ============
 corner             before     before,     after,    after,    spread   out in        idd in
                    at vdd 0   under 1 uA  1 ms      10 us     (mV)     auto-zero     auto-zero
                    (mA)       from (V)    (nA)      (uA)               (V)           (uA)
 =================  =========  ==========  ========  ========  =======  ============  ============
-tt                 1.695      1.247       25.9      2.60      0.030    0.6046        46.84
-ss_cwcs_2v97_85c   1.781      1.262       24.0      2.41      0.019    0.6370        55.78
-ss_cbcs_2v97_0c    1.611      1.184       22.4      2.24      0.024    0.6900        42.57
-ff_cbcs_3v63_0c    1.714      1.264       27.5      2.76      0.025    0.5502        42.70
-ff_cwcs_3v63_85c   1.868      1.338       29.6      2.97      0.025    0.4966        55.87
-ff_cbcs_2v97_85c   1.868      1.337       22.3      2.24      0.062    0.4965        55.78
-sf_cwcs_2v97_85c   1.845      1.318       24.1      2.42      0.032    0.6019        55.77
-fs_cbcs_3v63_0c    1.636      1.203       27.4      2.75      0.023    0.5851        42.68
+tt                 1.695      1.246       26.2      2.62      0.021    0.6084        46.41
+ss_cwcs_2v97_85c   1.781      1.261       24.2      2.43      0.014    0.6416        55.26
+ss_cbcs_2v97_0c    1.611      1.184       22.6      2.26      0.038    0.6936        42.17
+ff_cbcs_3v63_0c    1.714      1.262       27.8      2.78      0.070    0.5537        42.31
+ff_cwcs_3v63_85c   1.868      1.337       29.9      3.00      0.019    0.5011        55.34
+ff_cbcs_2v97_85c   1.868      1.338       22.5      2.26      0.028    0.5010        55.26
+sf_cwcs_2v97_85c   1.845      1.317       24.3      2.44      0.024    0.6064        55.25
+fs_cbcs_3v63_0c    1.636      1.204       27.7      2.77      3.558    0.5885        42.28
 =================  =========  ==========  ========  ========  =======  ============  ============
 
-With the NMOS switch, vref gives no conduction current at any corner, and the 10 us ramp draws at most 2.97 uA
-from it to charge sense, CAZ and the bank. Every start ends in the same state within 0.062 mV. In every run and
-state the supply current lies within 0.001 uA of the supply bench's operating point, sense sits at vref in
-auto-zero and out and gate sit at M1's gate-source voltage, so the block has no second stable state from these
-starts. Three rows of our own in signoff/frontend.toml hold these figures at every locked corner:
+With the NMOS switch, vref gives no conduction current at any corner, and the 10 us ramp draws at most 3.00 uA
+from it to charge sense, CAZ and the bank. In every run and state the supply current lies within 0.001 uA of the
+supply bench's operating point, sense sits at vref in auto-zero and out and gate sit at M1's gate-source voltage.
+At seven corners every start ends in the same state within 0.070 mV. At fs_cbcs_3v63_0c the out_high and out_low
+runs end the integrate state with out 3.56 mV above the other three, while gate and sense agree within 0.03 mV. The
+log shows two starts from ngspice's transient operating point after gmin and source stepping failed, which by
+their place in the log are those of out_high and out_low. A copy of the bench with reltol 1e-5 in place of its
+1e-4 at that corner (the runner of the project's tests, 2026-12-22) started every run from the transient operating
+point, and all five ended within 0.018 mV of each other, at the value of out_high and out_low. The spread there
+therefore comes from the simulator's start and tolerance and not from a second stable state, but its cause was not
+traced. Three rows of our own in signoff/frontend.toml hold these figures at every locked corner:
 
 ===================  =====  ==================  ===========================
 row                  limit  figure              worst on the schematic
 ===================  =====  ==================  ===========================
 own_vref_forward_ua  1 uA   vref_slow_peak_ua   0.030 uA, ff_cwcs_3v63_85c
-own_vref_inrush_ua   10 uA  vref_peak_ramp_ua   2.97 uA, ff_cwcs_3v63_85c
-own_start_spread_mv  1 mV   start_spread_mv     0.062 mV, ff_cbcs_2v97_85c
+own_vref_inrush_ua   10 uA  vref_peak_ramp_ua   3.00 uA, ff_cwcs_3v63_85c
+own_start_spread_mv  1 mV   start_spread_mv     3.56 mV, fs_cbcs_3v63_0c
 ===================  =====  ==================  ===========================
 
-The circuit before the mend misses the first two at every locked corner. It also misses own_start_spread_mv at
-ff_cbcs_2v97_85c (3.55 mV) and ff_cwcs_3v63_85c (2.91 mV), in the integrate state, where out drifted by
-0.38 mV/us in some runs and stayed flat in others. With reltol 1e-5 in place of the bench's 1e-4 at
-ff_cbcs_2v97_85c, out drifted alike in the two runs tried (ramp and out_high), so that miss comes from the
-tolerance and not from a second state, and the drift itself was not traced. The mended circuit showed no drift
+The first two are met at every locked corner. own_start_spread_mv is missed at fs_cbcs_3v63_0c and met at the
+other seven, and signoff/pending keeps it open (frontend:spec:own_start_*). The circuit before the mend misses the
+first two at every locked corner. It also misses own_start_spread_mv at ff_cbcs_2v97_85c (3.54 mV) and
+ff_cwcs_3v63_85c (2.92 mV), in the integrate state, where out ends higher in some runs and not in others. On the
+design before the last re-sizing the same miss was seen there, and with reltol 1e-5 at ff_cbcs_2v97_85c out
+drifted alike in the two runs tried (ramp and out_high), while the mended circuit of that design showed no drift
 there at either tolerance. The chip's vref source must supply the charge that the ramp draws, and the datasheet is
 to give that current with the bound of own_vref_inrush_ua.
 
-The circuit before the mend was run from netlist/integrator.spice of the revision before, copied into
-build/netlist for those runs only.
-
-The mend moved the other benches little. signoff sim of zt, psrr, noise and supply at the locked corners on both
-circuits (2026-12-22, schematic) moved zt by at most 0.0009 (0.8485 to 0.8476 at 150 fF and ss_cwcs_2v97_85c) and
-noise by at most 0.001 mV, left idd unchanged and raised psrr by 0.14 to 0.25 dB, because out lost the PMOS
-junction and overlap on vdd. The ringdown bench moved the level by at most 0.09 mV but at two points. At
-ss_cwcs_2v97_85c the trim code at 300 fF went from 26 to 27, which took the level from -3.02 to -1.79 mV, and at
-sf_cwcs_2v97_85c the level at 150 fF went from -2.96 to -2.50 mV with the same code. The worst level is now -6.14
-mV at 150 fF and ff_cbcs_2v97_85c, and the ends of the Monte Carlo spans at tt moved by at most 0.15 mV. The
-figures under Ring-down bench and in the first table of this section are of the circuit before the mend.
+The mend moved the other benches little on the design before the last re-sizing. signoff sim of zt, psrr, noise
+and supply at the locked corners on both circuits of that design (2026-12-22, schematic) moved zt by at most
+0.0009 (0.8485 to 0.8476 at 150 fF and ss_cwcs_2v97_85c) and noise by at most 0.001 mV, left idd unchanged and
+raised psrr by 0.14 to 0.25 dB, because out lost the PMOS junction and overlap on vdd. The ringdown bench moved
+the level by at most 0.09 mV but at two points. At ss_cwcs_2v97_85c the trim code at 300 fF went from 26 to 27,
+which took the level from -3.02 to -1.79 mV, and at sf_cwcs_2v97_85c the level at 150 fF went from -2.96 to
+-2.50 mV with the same code. These runs have not been repeated on the present design.
 
 Limits of this revision
 -----------------------
@@ -762,24 +807,24 @@ clipping costs the level is for the ringdown bench to show. The run of ``make si
 =======  ======  ======  ========  ================
 setting  A0 (V)  room    margin    worst corner
 =======  ======  ======  ========  ================
-150      0.921   0.240   -0.681    ss_cbcs_2v97_0c
-300      0.461   0.240   -0.221    ss_cbcs_2v97_0c
-600      0.230   0.240   +0.010    ss_cbcs_2v97_0c
+150      0.921   0.241   -0.680    ss_cbcs_2v97_0c
+300      0.461   0.241   -0.220    ss_cbcs_2v97_0c
+600      0.230   0.241   +0.011    ss_cbcs_2v97_0c
 =======  ======  ======  ========  ================
 
 The room is set at the high end, where the PMOS load and cascode under the stacked diode leave out at most
 1.89 V at ss_cbcs_2v97_0c and ibias x 1.1, while the low end there is at 0.84 V. tests/test_swing.py holds A0
 to a hand figure and has the cases just past and just inside each of the two limits.
 
-The clipping costs the level too little to bind the swing. A probe of an earlier design at 150 fF (2026-12-22, the
-ring-down from the drive stop with an ideal release, at the four 2.97 V locked corners and at tt, with runs at 0
-and 50 mV of drive beside the 200 mV one) found out swinging from 0.72 to 2.42 V. The PMOS cascode left
-saturation by up to 0.34 V at ss_cbcs_2v97_0c, and the NMOS cascode by up to 0.16 V at ff_cbcs_2v97_85c, while M1
-and the load stayed saturated. The level after the ring-down departed from the linear figure (the 0 mV level plus
-four times the step to 50 mV) by 0.56 to 0.94 mV at the 2.97 V corners against 0.69 mV at tt, where almost nothing
-clips, and the level was a smooth quadratic in the drive with no kink. Sense peaked 5.6 to 6.4 mV from its rest,
-1.4 to 2.7 % more than linear. The swing therefore stays a warning. The probe has not been repeated on this
-design.
+The clipping costs the level too little to bind the swing. A probe of an earlier design (M1 of 134 um, hold switch
+of 297.8 um) at 150 fF (2026-12-22, the ring-down from the drive stop with an ideal release, at the four 2.97 V
+locked corners and at tt, with runs at 0 and 50 mV of drive beside the 200 mV one) found out swinging from 0.72 to
+2.42 V. The PMOS cascode left saturation by up to 0.34 V at ss_cbcs_2v97_0c, and the NMOS cascode by up to 0.16 V at
+ff_cbcs_2v97_85c, while M1 and the load stayed saturated. The level after the ring-down departed from the linear
+figure (the 0 mV level plus four times the step to 50 mV) by 0.56 to 0.94 mV at the 2.97 V corners against 0.69 mV
+at tt, where almost nothing clips, and the level was a smooth quadratic in the drive with no kink. Sense peaked 5.6
+to 6.4 mV from its rest, 1.4 to 2.7 % more than linear. The swing therefore stays a warning. The probe has not been
+repeated on this design.
 
 The zt bench keeps only the resonator's Cp on sense, because its injected current stands for the motional
 current. With the motional arm on sense as well, Rm at fres shunts part of the current and zt reads lower. A probe
