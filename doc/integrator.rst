@@ -472,8 +472,8 @@ single finger   W 3.8 um, ng 1, 1.65 V   5.27 to 5.96  5.9    18.4 C
 fingered drain  W 40 um, ng 4, 1.65 V    2.12 to 2.33  2.4    24.1 C
 fingered drain  W 16.1 um, ng 2, 1.65 V  2.15 to 2.35  2.4    24.0 C
 gate node       W 2 um, ng 1, 0.65 V     2.60 to 2.63  2.6    18.9 C
-gate node       W 2 um, ng 1, 0.50 V     2.16 to 2.20  2.17   19.0 C
-gate node       W 2 um, ng 1, 0.35 V     1.69 to 1.74  1.72   19.0 C
+gate node       W 2 um, ng 1, 0.50 V     2.16 to 2.20  2.15   19.0 C
+gate node       W 2 um, ng 1, 0.35 V     1.69 to 1.74  1.70   19.0 C
 ==============  =======================  ============  =====  ========================
 
 The reset switch of 3.8 um is a single finger and takes the single-finger figure. The hold switch of 16.1 um has
@@ -488,10 +488,10 @@ would have. With its source on vss, so at VDS of 1.65 V, a single finger's off c
 The auto-zero switch's drain sits at the gate node, which auto-zero leaves at M1's gate-source voltage. The model
 takes that voltage from the tables (0.50 V at the ff 85 C corners, 0.61 V at tt) and scales the figure at 0.65 V by
 a junction current in proportion to the voltage plus 0.22 V (gate_junction_scale in
-src/fanlight/integrator/model.py). The law was fitted to one-device runs at 0.35 to 0.65 V, and the three gate-node
-rows of the table follow it within 2 % at every process. tests/test_leakage.py holds it to the one-device runs at
-0.35 and 0.5 V. The model leaves out the off channel of the auto-zero switch, which carries a little of out's
-current back onto the gate (about 0.5 fA/um at 0.35 to 0.55 V), so its gate term reads high.
+src/fanlight/integrator/model.py). The law was fitted to one-device runs at 0.35 to 0.65 V, and the largest figures
+of the three gate-node rows lie within 2.2 % of the model column. tests/test_leakage.py holds it to the one-device
+runs at 0.35 and 0.5 V within 3 %. The model leaves out the off channel of the auto-zero switch, which carries a
+little of out's current back onto the gate (about 0.5 fA/um at 0.35 to 0.55 V), so its gate term reads high.
 
 benches/leakage.sp runs the phases of the ringdown bench with the drive at rest and only Cp of the resonator on
 sense, so no motional current flows. It takes the mean of out over ten cycles from ten cycles after the release and
