@@ -739,46 +739,48 @@ the predicted supply rejection by up to 0.16 dB and moved no other prediction by
 with the change took the sizes of this revision (Sizes), and the netlist is built from them.
 
 The powerup bench on the present netlist with the PMOS switches to vref put back (the runner of the project's
-tests, 2026-12-22), and the signoff run of this revision on the netlist as it is, gave:
+tests, 2026-12-22), and ``signoff sim signoff/frontend.toml powerup --schematic --corner NAME`` on the netlist as it
+is (2026-12-22, the bench at reltol 1e-5), gave:
 
 =================  =========  ==========  ========  ========  =======  ============  ============
 corner             before     before,     after,    after,    spread   out in        idd in
                    at vdd 0   under 1 uA  1 ms      10 us     (mV)     auto-zero     auto-zero
                    (mA)       from (V)    (nA)      (uA)               (V)           (uA)
 =================  =========  ==========  ========  ========  =======  ============  ============
-tt                 1.695      1.246       26.2      2.62      0.021    0.6084        46.41
-ss_cwcs_2v97_85c   1.781      1.261       24.2      2.43      0.014    0.6416        55.26
-ss_cbcs_2v97_0c    1.611      1.184       22.6      2.26      0.038    0.6936        42.17
-ff_cbcs_3v63_0c    1.714      1.262       27.8      2.78      0.070    0.5537        42.31
-ff_cwcs_3v63_85c   1.868      1.337       29.9      3.00      0.019    0.5011        55.34
-ff_cbcs_2v97_85c   1.868      1.338       22.5      2.26      0.028    0.5010        55.26
-sf_cwcs_2v97_85c   1.845      1.317       24.3      2.44      0.024    0.6064        55.25
-fs_cbcs_3v63_0c    1.636      1.204       27.7      2.77      3.558    0.5885        42.28
+tt                 1.695      1.246       26.2      2.62      0.009    0.6084        46.41
+ss_cwcs_2v97_85c   1.781      1.261       24.2      2.43      0.007    0.6416        55.26
+ss_cbcs_2v97_0c    1.611      1.184       22.6      2.26      0.008    0.6936        42.17
+ff_cbcs_3v63_0c    1.714      1.262       27.8      2.78      0.009    0.5537        42.31
+ff_cwcs_3v63_85c   1.868      1.337       29.9      3.00      0.003    0.5011        55.34
+ff_cbcs_2v97_85c   1.868      1.338       22.5      2.26      0.007    0.5010        55.26
+sf_cwcs_2v97_85c   1.845      1.317       24.3      2.44      0.007    0.6064        55.25
+fs_cbcs_3v63_0c    1.636      1.204       27.7      2.77      0.018    0.5885        42.28
 =================  =========  ==========  ========  ========  =======  ============  ============
 
 With the NMOS switch, vref gives no conduction current at any corner, and the 10 us ramp draws at most 3.00 uA
 from it to charge sense, CAZ and the bank. In every run and state the supply current lies within 0.001 uA of the
 supply bench's operating point, sense sits at vref in auto-zero and out and gate sit at M1's gate-source voltage.
-At seven corners every start ends in the same state within 0.070 mV. At fs_cbcs_3v63_0c the out_high and out_low
-runs end the integrate state with out 3.56 mV above the other three, while gate and sense agree within 0.03 mV. The
-log shows two starts from ngspice's transient operating point after gmin and source stepping failed, which by
-their place in the log are those of out_high and out_low. A copy of the bench with reltol 1e-5 in place of its
-1e-4 at that corner (the runner of the project's tests, 2026-12-22) started every run from the transient operating
-point, and all five ended within 0.018 mV of each other, at the value of out_high and out_low. The spread there
-therefore comes from the simulator's start and tolerance and not from a second stable state, but its cause was not
-traced. Three rows of our own in signoff/frontend.toml hold these figures at every locked corner:
+Every start ends in the same state within 0.018 mV at every locked corner. The bench ran at reltol 1e-4 until
+this revision. In the signoff run at 5d5e242 (2026-12-22) the out_high and out_low runs at fs_cbcs_3v63_0c then
+ended the integrate state with out 3.56 mV above the other three, while gate and sense agreed within 0.03 mV, and
+the other corners agreed within 0.070 mV. The log showed two starts from ngspice's transient operating point after
+gmin and source stepping failed. At reltol 1e-5 every run there starts from the transient operating point and all
+five end within 0.018 mV, so the spread came from the simulator's tolerance and not from a second stable state.
+The bench now runs at 1e-5, which takes 13.7 s against 10.1 s at that corner. Because the spread is about 60 times
+under its limit, the powerup bench in signoff/frontend.toml states that start_spread_mv is printed in mV
+(as_printed), which signoff otherwise questions. Three rows of our own in signoff/frontend.toml hold these figures
+at every locked corner:
 
 ===================  =====  ==================  ===========================
 row                  limit  figure              worst on the schematic
 ===================  =====  ==================  ===========================
 own_vref_forward_ua  1 uA   vref_slow_peak_ua   0.030 uA, ff_cwcs_3v63_85c
 own_vref_inrush_ua   10 uA  vref_peak_ramp_ua   3.00 uA, ff_cwcs_3v63_85c
-own_start_spread_mv  1 mV   start_spread_mv     3.56 mV, fs_cbcs_3v63_0c
+own_start_spread_mv  1 mV   start_spread_mv     0.018 mV, fs_cbcs_3v63_0c
 ===================  =====  ==================  ===========================
 
-The first two are met at every locked corner. own_start_spread_mv is missed at fs_cbcs_3v63_0c and met at the
-other seven, and signoff/pending keeps it open (frontend:spec:own_start_*). The circuit before the mend misses the
-first two at every locked corner. It also misses own_start_spread_mv at ff_cbcs_2v97_85c (3.54 mV) and
+All three are met at every locked corner. The circuit before the mend misses the
+first two at every locked corner. At reltol 1e-4 it also misses own_start_spread_mv at ff_cbcs_2v97_85c (3.54 mV) and
 ff_cwcs_3v63_85c (2.92 mV), in the integrate state, where out ends higher in some runs and not in others. On the
 design before the last re-sizing the same miss was seen there, and with reltol 1e-5 at ff_cbcs_2v97_85c out
 drifted alike in the two runs tried (ramp and out_high), while the mended circuit of that design showed no drift

@@ -83,6 +83,6 @@ def test_the_feedthrough_capacitance(bench, model):
 
 
 @pytest.mark.xfail(strict=True, reason="the amplifier's own offset with ideal switches, no Cp and no drive is about "
-                   "2.6 mV lower than the model's (unbuilt:case:level_offset)")
+                   "2.8 mV lower than the model's (unbuilt:case:level_offset)")
 def test_the_amplifier_offset(bench, model):
     assert within(bench["offset"], model["with"]["offset"]), (bench, model["with"]["offset"])
