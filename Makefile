@@ -31,7 +31,7 @@ SOURCES := $(shell find src/fanlight -name '*.py' -o -name '*.j2')
 # what a sizer reads, so that a change elsewhere, a template say, does not search again
 SIZER_SOURCES := $(addprefix src/fanlight/,gmid/lookup.py gmid/tables.py kit.py limits.py calibrate.py inputs.py \
     resonator.py names.py errors.py files.py ngspice.py network.py feedback_bank/plan.py)
-sizer_sources = $(filter-out %/netlist.py %/search_rate.py,$(wildcard src/fanlight/$(1)/*.py)) $(SIZER_SOURCES)
+sizer_sources = $(filter-out %/netlist.py %/search_rate.py %/devices.py,$(wildcard src/fanlight/$(1)/*.py)) $(SIZER_SOURCES)
 LIMITS := signoff/frontend.limits.toml
 PARASITICS := inputs/parasitics.toml
 SIZES := $(SIZED:%=build/sizing/%.json)
@@ -39,12 +39,13 @@ BENCH_BIAS := $(SIZED:%=build/benches/%.inc)
 NETLISTS := $(foreach block,$(BLOCKS),build/netlist/$(block).spice build/netlist/$(block).cdl)
 LEFS := $(LAID_OUT:%=build/lef/%.lef)
 GDS := $(LAID_OUT:%=build/gds/%.gds)
+SIZED_CELLS := $(foreach block,$(SIZED),$(call leaf_gds,$(block)))
 sizes_of = $(filter build/sizing/$(1).json,$(SIZES))
 TOOLS := ngspice:ngspice klayout:klayout magic:magic netgen:netgen-lvs
 
 stage = start=$$(date +%s); status=0; $(2) || status=$$?; echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all tables resonator size gds netlist lef klvs views calibrate check-calibration compare crossings test \
+.PHONY: all tables resonator size gds devices netlist lef klvs views calibrate check-calibration compare crossings test \
     pytest signoff bench-tables bench-lookup bench-size tools clean
 
 all: tables resonator size gds netlist lef
@@ -52,7 +53,7 @@ all: tables resonator size gds netlist lef
 tables: $(TABLES)
 resonator: build/benches/resonator.inc
 size: $(SIZES)
-gds: $(GDS)
+gds: $(GDS) $(SIZED_CELLS)
 netlist: $(NETLISTS)
 lef: $(LEFS)
 
@@ -81,6 +82,17 @@ build/benches/resonator.inc: $(SOURCES) $(RESONATOR) | $(READY)
 
 build/gds/cells/%.gds: $(SOURCES) $(SETTINGS) | $(READY) tools
 	$(PYTHON) -m fanlight.layout.cell $* --settings $(SETTINGS) --out $@
+
+# the cells of a sized block are drawn from its sizes
+define sized_cells
+build/gds/cells/$(1)_%.gds: $(SOURCES) $(SETTINGS) build/sizing/$(1).json | $(READY) tools
+	$(PYTHON) -m fanlight.layout.cell $(1)_$$* --settings $(SETTINGS) --sizes build/sizing/$(1).json --out $$@
+endef
+$(foreach block,$(SIZED),$(eval $(call sized_cells,$(block))))
+
+# every transistor of the integrator alone, for signoff run tests/cases/devices/signoff.toml --only drc,lvs
+devices: build/sizing/integrator.json | $(READY)
+	$(PYTHON) -m fanlight.integrator.devices --sizes $< --out build/devices
 
 build/gds/%.gds: $$(call leaf_gds,$$*) $(SOURCES) $(SETTINGS) | $(READY) tools
 	mkdir -p build/gds

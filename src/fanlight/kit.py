@@ -132,6 +132,29 @@ def grid():
     return rule("grid")
 
 
+def device_limit(name):
+    """A device bound of the kit's technology file, such as nmosHV_minL = '0.45u', in um."""
+    path = root() / "libs.tech" / "klayout" / "python" / "sg13g2_pycell_lib" / "sg13g2_tech.json"
+    rules = _rules(str(path))
+    if name not in rules:
+        raise InputError(path, name, "no such device bound in the kit's technology file")
+    value = rules[name]
+    scale = 1.0
+    if isinstance(value, str):
+        text = value.strip()
+        if text.endswith("u"):
+            text = text[:-1]
+        elif text.endswith("m"):
+            text, scale = text[:-1], 1e3
+        try:
+            value = float(text)
+        except ValueError:
+            raise InputError(path, name, f"{rules[name]!r} is not a length") from None
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise InputError(path, name, f"{rules[name]!r} is not a positive bound")
+    return float(value) * scale
+
+
 def spice_environment():
     environment = dict(os.environ)
     environment["PDK_ROOT"] = str(root().parent)

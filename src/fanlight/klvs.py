@@ -22,14 +22,15 @@ def verdict(text, source):
     return found[0]
 
 
-def run(lvs, python, layout, netlist, cell, run_dir):
+def run(lvs, python, layout, netlist, cell, run_dir, options=()):
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     for path in (lvs, layout, netlist):
-        if not Path(path).is_file():
+        if path is not None and not Path(path).is_file():
             raise LvsError(f"{path}: not found")
-    command = [python, str(lvs), f"--layout={layout}", f"--netlist={netlist}", f"--topcell={cell}",
-               f"--run_dir={run_dir}"]
+    command = [python, str(lvs), f"--layout={layout}", f"--topcell={cell}", f"--run_dir={run_dir}", *options]
+    if netlist is not None:
+        command.append(f"--netlist={netlist}")
     output = run_dir / "run_lvs.out"
     with output.open("w") as stream:
         done = subprocess.run(command, stdout=stream, stderr=subprocess.STDOUT)

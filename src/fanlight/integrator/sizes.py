@@ -1,4 +1,5 @@
 import math
+from dataclasses import dataclass
 from pathlib import Path
 
 from fanlight import kit
@@ -16,6 +17,9 @@ CAPACITORS = ("caz", "decouple")
 SHORTEST_GATE = "Gat_a3"
 NARROWEST_ACTIVE = "Act_a"
 NARROWEST_MIM = "Mim_a"
+
+# the hv devices' bounds in the kit's technology file, nmosHV_minL say
+KINDS = {"nmos": "nmosHV", "pmos": "pmosHV"}
 
 
 def read_sizes(path):
@@ -62,3 +66,65 @@ def check_sizes(path, table):
     if (abs(load["w"] - mirror * diode["w"]) > 1e-6 or load["l"] != diode["l"]
             or load["ng"] != mirror * diode["ng"]):
         raise InputError(path, "devices.load", f"must be {mirror} times devices.diode, as the mirror ratio says")
+
+
+def on_grid(value):
+    grid = kit.grid()
+    return round(value / grid) * grid
+
+
+@dataclass
+class Device:
+    """One device's sizes and where they came from, for the errors."""
+    name: str
+    kind: str
+    w: float
+    l: float
+    ng: int
+    source: str = "(sizes)"
+
+    @property
+    def model(self):
+        return f"sg13_hv_{self.kind}"
+
+    def fail(self, key, message):
+        raise InputError(self.source, f"devices.{self.name}.{key}", f"{message} ({self.model} {self.name})")
+
+
+def finger_width(device):
+    """The drawn width of one finger, on the kit's grid, after the kit's bounds for the hv device."""
+    if device.kind not in KINDS:
+        device.fail("kind", f"must be nmos or pmos, not {device.kind!r}")
+    prefix = KINDS[device.kind]
+    if isinstance(device.ng, bool) or not isinstance(device.ng, int) or device.ng < 1:
+        device.fail("ng", f"must be a whole number of fingers, not {device.ng!r}")
+    most = kit.device_limit(f"{prefix}_maxNG")
+    if device.ng > most:
+        device.fail("ng", f"{device.ng} fingers are more than the kit's {prefix}_maxNG of {most:g}")
+    for key, value in (("w", device.w), ("l", device.l)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            device.fail(key, f"must be a number, not {value!r}")
+    shortest, longest = kit.device_limit(f"{prefix}_minL"), kit.device_limit(f"{prefix}_maxL")
+    if device.l < shortest - 1e-9:
+        device.fail("l", f"{device.l:g} um is below the kit's {prefix}_minL of {shortest:g} um")
+    if device.l > longest + 1e-9:
+        device.fail("l", f"{device.l:g} um is above the kit's {prefix}_maxL of {longest:g} um")
+    if abs(on_grid(device.l) - device.l) > 1e-9:
+        device.fail("l", f"{device.l:g} um is not on the kit's {kit.grid():g} um grid")
+    width = on_grid(device.w / device.ng)
+    narrowest, widest = kit.device_limit(f"{prefix}_minW"), kit.device_limit(f"{prefix}_maxW")
+    if width < narrowest - 1e-9:
+        device.fail("w", f"a finger of {device.w / device.ng:g} um is below the kit's {prefix}_minW of {narrowest:g} um")
+    if width > widest + 1e-9:
+        device.fail("w", f"a finger of {device.w / device.ng:g} um is above the kit's {prefix}_maxW of {widest:g} um")
+    return width
+
+
+def devices_of(sizes, source):
+    return {name: Device(name, entry["kind"], entry["w"], entry["l"], entry["ng"], str(source))
+            for name, entry in sizes["devices"].items()}
+
+
+def drawn_width(device):
+    """The total width that the layout draws, ng fingers each on the kit's grid; both netlists state it."""
+    return finger_width(device) * device.ng

@@ -11,6 +11,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="one leaf cell of a block, named BLOCK_CELL")
     parser.add_argument("cell", help="for example feedback_bank_unit_cap")
     parser.add_argument("--settings", default=SETTINGS)
+    parser.add_argument("--sizes", help="the sizing JSON of a sized block, for example build/sizing/integrator.json")
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
 
@@ -25,7 +26,8 @@ def main(argv=None):
     try:
         settings = read_settings(args.settings)
         layout = new_layout()
-        importlib.import_module(f"fanlight.{block}.cells.{leaf}").draw(layout, settings, args.cell)
+        sizes = [args.sizes] if args.sizes else []
+        importlib.import_module(f"fanlight.{block}.cells.{leaf}").draw(layout, settings, args.cell, *sizes)
     except InputError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2

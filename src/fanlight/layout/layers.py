@@ -1,5 +1,6 @@
 DRAWING = {
     "Activ": (1, 0),
+    "GatPoly": (5, 0),
     "Cont": (6, 0),
     "Metal1": (8, 0),
     "Metal2": (10, 0),
@@ -9,6 +10,7 @@ DRAWING = {
     "Metal3": (30, 0),
     "NWell": (31, 0),
     "MIM": (36, 0),
+    "ThickGateOx": (44, 0),
     "Via3": (49, 0),
     "Metal4": (50, 0),
     "Via4": (66, 0),
