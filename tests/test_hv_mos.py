@@ -2,6 +2,7 @@ import json
 import os
 import re
 
+import klayout.db as db
 import pytest
 
 from fanlight import kit, klvs
@@ -10,6 +11,7 @@ from fanlight.integrator.devices import cell_name, one_device
 from fanlight.integrator.sizes import Device, finger_width
 from fanlight.layout import cell as cell_command
 from fanlight.layout.draw import write
+from fanlight.layout.layers import DRAWING
 
 PYTHON = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
 DEVICE = re.compile(r"^M\S*\s+\S+\s+\S+\s+\S+\s+\S+\s+(sg13_hv_\w+)\s+L=(\S+)u\s+W=(\S+)u", re.MULTILINE)
@@ -87,3 +89,33 @@ def test_missing_or_garbled_sizes_name_file_and_key(root, tmp_path, capsys):
     assert draw_cell(tmp_path, partial) == 2
     assert f"{partial}: devices.m1.l" in capsys.readouterr().err
     assert not (tmp_path / "out.gds").exists()
+
+
+@pytest.mark.parametrize("name, labels", [
+    ("integrator_reset", {"out", "rst", "sense", "vss"}),
+    ("integrator_autozero", {"gate", "az", "out", "vss"}),
+    ("integrator_hold", {"sense", "hold", "vref", "vss"}),
+    ("integrator_caz", {"gate", "sense"}),
+    ("integrator_decouple", {"pbias", "vdd"}),
+])
+def test_leaf_cells_carry_their_nets(root, tmp_path, name, labels):
+    out = tmp_path / f"{name}.gds"
+    sizes = root / "tests" / "cases" / "integrator" / "sizes.json"
+    assert cell_command.main([name, "--sizes", str(sizes), "--out", str(out)]) == 0
+    layout = db.Layout()
+    layout.read(str(out))
+    found = {shape.text.string for index in layout.layer_indexes()
+             for shape in layout.cell(name).shapes(index).each() if shape.is_text()}
+    assert found == labels
+
+
+def test_caz_is_the_bank_units_drawing_at_its_side(root, tmp_path):
+    out = tmp_path / "caz.gds"
+    sizes = root / "tests" / "cases" / "integrator" / "sizes.json"
+    assert cell_command.main(["integrator_caz", "--sizes", str(sizes), "--out", str(out)]) == 0
+    layout = db.Layout()
+    layout.read(str(out))
+    mim = db.Region(layout.cell("integrator_caz").begin_shapes_rec(layout.layer(*DRAWING["MIM"])))
+    side = json.loads(sizes.read_text())["capacitors"]["caz"]
+    assert mim.bbox().width() * layout.dbu == pytest.approx(side)
+    assert mim.bbox().height() * layout.dbu == pytest.approx(side)

@@ -4,9 +4,9 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from fanlight import kit
-from fanlight.errors import InputError
+from fanlight.integrator.cells import sized
+from fanlight.integrator.sizes import finger_width
 from fanlight.layout.draw import label, rect, snap
-from fanlight.integrator.sizes import devices_of, finger_width, read_sizes
 from fanlight.layout.guard_ring import contacts_along
 
 TIE_WIDTH = 0.5
@@ -194,11 +194,11 @@ def transistor(layout, name, device, drain="d", gate="g", source="s", body="b"):
     return draw_row(layout, name, row)
 
 
-def alone(layout, name, device):
-    """The device by itself in its tie ring, labelled d g s b, with its lower-left corner at the origin."""
-    cell, ports = transistor(layout, name, device)
+def alone(layout, name, device, drain="d", gate="g", source="s", body="b"):
+    """The device by itself in its tie ring, labelled with its nets, with its lower-left corner at the origin."""
+    cell, ports = transistor(layout, name, device, drain, gate, source, body)
     for net, (metal, (x0, y0, x1, y1)) in ports.items():
-        y = y0 + TIE_WIDTH / 2 if net == "b" else (y0 + y1) / 2
+        y = y0 + TIE_WIDTH / 2 if net == body else (y0 + y1) / 2
         label(cell, metal, net, (x0 + x1) / 2, y)
     corner = cell.bbox().p1
     cell.transform(db.Trans(-corner.x, -corner.y))
@@ -206,6 +206,4 @@ def alone(layout, name, device):
 
 
 def draw(layout, settings, name, sizes_path=None):
-    if sizes_path is None:
-        raise InputError("--sizes", "(missing)", "the integrator's cells are drawn from the sizes file that make size writes")
-    return alone(layout, name, devices_of(read_sizes(sizes_path), sizes_path)["m1"])
+    return alone(layout, name, sized(sizes_path, "m1"))
