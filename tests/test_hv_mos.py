@@ -8,7 +8,7 @@ import pytest
 from fanlight import kit, klvs
 from fanlight.errors import InputError
 from fanlight.integrator.devices import cell_name, one_device
-from fanlight.integrator.sizes import Device, finger_width
+from fanlight.integrator.sizes import Device, finger_widths
 from fanlight.layout import cell as cell_command
 from fanlight.layout.draw import write
 from fanlight.layout.layers import DRAWING
@@ -58,14 +58,30 @@ def test_one_device_passes_kit_lvs_and_reads_back(tmp_path, device):
 ])
 def test_just_past_a_kit_bound_names_the_device(device, key, bound):
     with pytest.raises(InputError) as caught:
-        finger_width(device)
+        finger_widths(device)
     assert caught.value.key == key
     assert bound in caught.value.message and device.model in caught.value.message
 
 
 def test_at_the_kit_bounds_is_drawn():
-    assert finger_width(Device("m1", "nmos", 0.6, 0.45, 2)) == pytest.approx(0.3)
-    assert finger_width(Device("load", "pmos", 80.0, 0.4, 8)) == pytest.approx(10.0)
+    assert finger_widths(Device("m1", "nmos", 0.6, 0.45, 2)) == pytest.approx([0.3, 0.3])
+    assert finger_widths(Device("load", "pmos", 80.0, 0.4, 8)) == pytest.approx([10.0] * 8)
+
+
+@pytest.mark.parametrize("w, ng", [(155.3, 16), (23.3, 3), (16.1, 2)])
+def test_fingers_add_up_to_w_on_the_grid(w, ng):
+    widths = finger_widths(Device("m1", "nmos", w, 0.45, ng))
+    grid = kit.grid()
+    assert len(widths) == ng
+    assert sum(widths) == pytest.approx(w, abs=1e-9)
+    assert max(widths) - min(widths) <= grid + 1e-9
+    assert all(abs(round(width / grid) * grid - width) < 1e-9 for width in widths)
+
+
+def test_a_width_off_the_grid_names_the_device():
+    with pytest.raises(InputError) as caught:
+        finger_widths(Device("reset", "nmos", 3.802, 0.45, 1))
+    assert caught.value.key == "devices.reset.w" and "grid" in caught.value.message
 
 
 def draw_cell(tmp_path, sizes):

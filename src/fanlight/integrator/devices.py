@@ -5,7 +5,7 @@ from pathlib import Path
 from fanlight.errors import InputError
 from fanlight.files import write_text
 from fanlight.integrator.cells.hv_mos import alone
-from fanlight.integrator.sizes import MOS, devices_of, drawn_width, read_sizes
+from fanlight.integrator.sizes import MOS, devices_of, read_sizes
 from fanlight.layout.draw import new_layout, write
 
 def cell_name(device):
@@ -18,7 +18,7 @@ def one_device(device):
     layout = new_layout()
     alone(layout, name, device)
     netlist = (f".subckt {name} d g s b\n"
-               f"M1 d g s b {device.model} w={drawn_width(device):.6g}u l={device.l:.6g}u ng={device.ng}\n"
+               f"M1 d g s b {device.model} w={device.w:.6g}u l={device.l:.6g}u ng={device.ng}\n"
                f".ends {name}\n")
     return layout, netlist
 

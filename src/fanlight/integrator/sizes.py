@@ -68,11 +68,6 @@ def check_sizes(path, table):
         raise InputError(path, "devices.load", f"must be {mirror} times devices.diode, as the mirror ratio says")
 
 
-def on_grid(value):
-    grid = kit.grid()
-    return round(value / grid) * grid
-
-
 @dataclass
 class Device:
     """One device's sizes and where they came from, for the errors."""
@@ -91,8 +86,10 @@ class Device:
         raise InputError(self.source, f"devices.{self.name}.{key}", f"{message} ({self.model} {self.name})")
 
 
-def finger_width(device):
-    """The drawn width of one finger, on the kit's grid, after the kit's bounds for the hv device."""
+def finger_widths(device):
+    """The drawn width of each finger, on the kit's grid and adding up to w exactly, after the kit's bounds for the
+    hv device. Where w/ng is off the grid, some fingers are one grid step wider than the others, because the kit's
+    LVS compares w exactly and the netlists keep the sizes' w."""
     if device.kind not in KINDS:
         device.fail("kind", f"must be nmos or pmos, not {device.kind!r}")
     prefix = KINDS[device.kind]
@@ -109,22 +106,23 @@ def finger_width(device):
         device.fail("l", f"{device.l:g} um is below the kit's {prefix}_minL of {shortest:g} um")
     if device.l > longest + 1e-9:
         device.fail("l", f"{device.l:g} um is above the kit's {prefix}_maxL of {longest:g} um")
-    if abs(on_grid(device.l) - device.l) > 1e-9:
-        device.fail("l", f"{device.l:g} um is not on the kit's {kit.grid():g} um grid")
-    width = on_grid(device.w / device.ng)
+    grid = kit.grid()
+    for key, value in (("w", device.w), ("l", device.l)):
+        if abs(round(value / grid) * grid - value) > 1e-9:
+            device.fail(key, f"{value:g} um is not on the kit's {grid:g} um grid")
+    steps = round(device.w / grid)
+    base, wider = divmod(steps, device.ng)
+    # the wider fingers spread evenly along the row
+    chosen = {int((index + 0.5) * device.ng / wider) for index in range(wider)}
+    widths = [(base + (index in chosen)) * grid for index in range(device.ng)]
     narrowest, widest = kit.device_limit(f"{prefix}_minW"), kit.device_limit(f"{prefix}_maxW")
-    if width < narrowest - 1e-9:
-        device.fail("w", f"a finger of {device.w / device.ng:g} um is below the kit's {prefix}_minW of {narrowest:g} um")
-    if width > widest + 1e-9:
-        device.fail("w", f"a finger of {device.w / device.ng:g} um is above the kit's {prefix}_maxW of {widest:g} um")
-    return width
+    if min(widths) < narrowest - 1e-9:
+        device.fail("w", f"a finger of {min(widths):g} um is below the kit's {prefix}_minW of {narrowest:g} um")
+    if max(widths) > widest + 1e-9:
+        device.fail("w", f"a finger of {max(widths):g} um is above the kit's {prefix}_maxW of {widest:g} um")
+    return widths
 
 
 def devices_of(sizes, source):
     return {name: Device(name, entry["kind"], entry["w"], entry["l"], entry["ng"], str(source))
             for name, entry in sizes["devices"].items()}
-
-
-def drawn_width(device):
-    """The total width that the layout draws, ng fingers each on the kit's grid; both netlists state it."""
-    return finger_width(device) * device.ng

@@ -5,7 +5,7 @@ import klayout.db as db
 
 from fanlight import kit
 from fanlight.integrator.cells import sized
-from fanlight.integrator.sizes import finger_width
+from fanlight.integrator.sizes import finger_widths
 from fanlight.layout.draw import label, rect, snap
 from fanlight.layout.guard_ring import contacts_along
 
@@ -19,12 +19,12 @@ PAD = 0.4
 
 @dataclass
 class Row:
-    """A row of gates on one diffusion. strips holds the net of each source or drain strip, one more than gates;
-    a gate of None is a dummy, tied to the lower net. Strips on the lower net are joined below the row on Metal1,
-    the others above it on a bus of their own."""
+    """A row of gates with one gate net. strips holds the net of each source or drain strip, one more than gates;
+    a gate of None breaks the diffusion there. Strips on the lower net are joined below the row on Metal1, the others
+    above it on a bus of their own."""
     kind: str
     length: float
-    finger: float
+    widths: list
     strips: list
     gates: list
     gate: str
@@ -33,8 +33,8 @@ class Row:
     upper: list = field(init=False)
 
     def __post_init__(self):
-        if len(self.strips) != len(self.gates) + 1:
-            raise ValueError("a row has one strip more than it has gates")
+        if len(self.strips) != len(self.gates) + 1 or len(self.widths) != len(self.gates):
+            raise ValueError("a row has one strip more than it has gates, and a width for each gate")
         self.upper = list(dict.fromkeys(net for net in self.strips if net != self.lower))
 
 
@@ -57,13 +57,12 @@ def pad(cell, layers, x, y, side=PAD):
 
 
 def draw_row(layout, name, row):
-    """A cell of one row of hv fingers inside its own tie ring, and its ports as {net: (metal, box in um)}."""
+    """A cell of one row of hv fingers inside its own tie ring, and its ports as (net, metal, box in um)."""
     cell = layout.create_cell(name)
     contact, contact_space = kit.rule("Cnt_a"), kit.rule("Cnt_b")
     active_over, poly_over = kit.rule("Cnt_c"), kit.rule("Cnt_d")
     to_gate, endcap = kit.rule("Cnt_f"), kit.rule("Gat_c")
     poly_space = kit.rule("Gat_b")
-    metal_space = kit.rule("M1_b")
     cut, cut_space = kit.rule("V1_a"), kit.rule("V1_b")
     via_end = kit.rule("V1_c1")
     strip_metal = max(kit.rule("M1_a"), cut + 2 * kit.rule("V1_c"))
@@ -76,32 +75,39 @@ def draw_row(layout, name, row):
     gate_left = [end + index * pitch for index in range(count)]
     centres = [active_over + contact / 2] + [left + row.length + to_gate + contact / 2 for left in gate_left]
     right = gate_left[-1] + row.length + end
-    width = row.finger
+    width = max(row.widths)
 
-    # diffusion, contacts and strips
-    rect(cell, "Activ", 0, 0, right, width)
-    contacts = column(width, contact, contact_space, active_over)
-    cuts = column(width, cut, cut_space, via_end)
+    # diffusion at the narrowest finger's width, broken where a gate is None; a finger one grid step wider gets
+    # its own box that reaches the kit's source and drain extension past the gate
+    base = min(row.widths[index] for index, net in enumerate(row.gates) if net is not None)
+    start = 0
+    for index, net in enumerate(row.gates):
+        if net is None:
+            rect(cell, "Activ", start, 0, centres[index] + contact / 2 + active_over, base)
+            start = centres[index + 1] - contact / 2 - active_over
+        elif row.widths[index] > base:
+            extension = kit.rule("Act_c")
+            left = gate_left[index]
+            rect(cell, "Activ", left - extension, 0, left + row.length + extension, row.widths[index])
+    rect(cell, "Activ", start, 0, right, base)
+
+    # contacts and strips
     bar_low = width + endcap + poly_space
     bar_high = bar_low + contact + 2 * poly_over
     lower_high = -(endcap + poly_space)
     lower_low = lower_high - BUS
+    contacts = column(base, contact, contact_space, active_over)
+    cuts = column(base, cut, cut_space, via_end)
     for x, net in zip(centres, row.strips):
         for y in contacts:
             rect(cell, "Cont", x - contact / 2, y, x + contact / 2, y + contact)
         low = lower_low if net == row.lower else 0
-        rect(cell, "Metal1", x - strip_metal / 2, low, x + strip_metal / 2, width)
+        rect(cell, "Metal1", x - strip_metal / 2, low, x + strip_metal / 2, base)
 
-    # gates, the poly bar above and the dummies' ties below
+    # gates and the poly bar above them
     live = [left for left, net in zip(gate_left, row.gates) if net is not None]
-    for left, net in zip(gate_left, row.gates):
-        if net is None:
-            rect(cell, "GatPoly", left, lower_low, left + row.length, width + endcap)
-            middle = (lower_low + lower_high) / 2
-            x = left + row.length / 2
-            rect(cell, "Cont", x - contact / 2, middle - contact / 2, x + contact / 2, middle + contact / 2)
-        else:
-            rect(cell, "GatPoly", left, -endcap, left + row.length, bar_high)
+    for left in live:
+        rect(cell, "GatPoly", left, -endcap, left + row.length, bar_high)
     if live:
         rect(cell, "GatPoly", live[0], bar_low, live[-1] + row.length, bar_high)
         rect(cell, "Metal1", -REACH, bar_low, live[-1] + row.length, bar_high)
@@ -112,17 +118,17 @@ def draw_row(layout, name, row):
     rect(cell, "Metal1", -REACH, lower_low, right, lower_high)
 
     # gate and lower net out to Metal2 at the row's left end
-    ports = {}
+    ports = []
     pad_x = -REACH + PAD / 2
     if live:
         y = (bar_low + bar_high) / 2
         via(cell, "Via1", pad_x, y)
         pad(cell, ["Metal2"], pad_x, y)
-        ports[row.gate] = ("Metal2", (pad_x - PAD / 2, y - PAD / 2, pad_x + PAD / 2, y + PAD / 2))
+        ports.append((row.gate, "Metal2", (pad_x - PAD / 2, y - PAD / 2, pad_x + PAD / 2, y + PAD / 2)))
     y = (lower_low + lower_high) / 2
     via(cell, "Via1", pad_x, y)
     pad(cell, ["Metal2"], pad_x, y)
-    ports[row.lower] = ("Metal2", (pad_x - PAD / 2, y - PAD / 2, pad_x + PAD / 2, y + PAD / 2))
+    ports.append((row.lower, "Metal2", (pad_x - PAD / 2, y - PAD / 2, pad_x + PAD / 2, y + PAD / 2)))
 
     # upper nets: Metal2 strips up to a bus each, on Metal2 for one net and on Metal3 for more
     metal = "Metal2" if len(row.upper) == 1 else "Metal3"
@@ -140,7 +146,7 @@ def draw_row(layout, name, row):
             via(cell, "Via2", x, middle)
     for net, low in buses.items():
         rect(cell, metal, -REACH, low, right, low + BUS)
-        ports[net] = (metal, (-REACH, low, right, low + BUS))
+        ports.append((net, metal, (-REACH, low, right, low + BUS)))
 
     # tie ring, implants, well and thick oxide
     core = cell.bbox()
@@ -148,7 +154,7 @@ def draw_row(layout, name, row):
     inner_box = (snap(core.left * dbu - TIE_GAP), snap(core.bottom * dbu - TIE_GAP),
                  snap(core.right * dbu + TIE_GAP), snap(core.top * dbu + TIE_GAP))
     ring = tie_ring(cell, inner_box, p_plus=row.kind == "nmos")
-    ports[row.body] = ("Metal1", ring)
+    ports.append((row.body, "Metal1", (ring[0], ring[1], ring[0] + TIE_WIDTH, ring[1] + TIE_WIDTH)))
     if row.kind == "pmos":
         over_x, over_y = kit.rule("pSD_c"), kit.rule("pSD_i1")
         rect(cell, "pSD", -over_x, -over_y, right + over_x, width + over_y)
@@ -188,18 +194,17 @@ def tie_ring(cell, inner, p_plus):
 
 def transistor(layout, name, device, drain="d", gate="g", source="s", body="b"):
     """One device of ng fingers, drains and sources alternating with sources at both ends."""
-    width = finger_width(device)
+    widths = finger_widths(device)
     strips = [source if index % 2 == 0 else drain for index in range(device.ng + 1)]
-    row = Row(device.kind, device.l, width, strips, [gate] * device.ng, gate, source, body)
+    row = Row(device.kind, device.l, widths, strips, [gate] * device.ng, gate, source, body)
     return draw_row(layout, name, row)
 
 
 def alone(layout, name, device, drain="d", gate="g", source="s", body="b"):
     """The device by itself in its tie ring, labelled with its nets, with its lower-left corner at the origin."""
     cell, ports = transistor(layout, name, device, drain, gate, source, body)
-    for net, (metal, (x0, y0, x1, y1)) in ports.items():
-        y = y0 + TIE_WIDTH / 2 if net == body else (y0 + y1) / 2
-        label(cell, metal, net, (x0 + x1) / 2, y)
+    for net, metal, (x0, y0, x1, y1) in ports:
+        label(cell, metal, net, (x0 + x1) / 2, (y0 + y1) / 2)
     corner = cell.bbox().p1
     cell.transform(db.Trans(-corner.x, -corner.y))
     return cell
