@@ -37,7 +37,9 @@ PARASITICS := inputs/parasitics.toml
 SIZES := $(SIZED:%=build/sizing/%.json)
 BENCH_BIAS := $(SIZED:%=build/benches/%.inc)
 NETLISTS := $(foreach block,$(BLOCKS),build/netlist/$(block).spice build/netlist/$(block).cdl)
-LEFS := $(LAID_OUT:%=build/lef/%.lef)
+# leaf cells that are signed off on their own before their block is assembled
+SIGNED := integrator_amp
+LEFS := $(LAID_OUT:%=build/lef/%.lef) $(SIGNED:%=build/lef/%.lef)
 GDS := $(LAID_OUT:%=build/gds/%.gds)
 SIZED_CELLS := $(foreach block,$(SIZED),$(call leaf_gds,$(block)))
 sizes_of = $(filter build/sizing/$(1).json,$(SIZES))
@@ -110,14 +112,24 @@ build/netlist/%.spice build/netlist/%.cdl: $(SOURCES) $(SETTINGS) $$(call sizes_
 build/lef/%.lef: build/gds/%.gds build/netlist/%.spice | $(READY)
 	$(PYTHON) -m fanlight.layout.lef --gds $< --cell $* --netlist build/netlist/$*.spice --out $@
 
-# run_lvs.py exits 0 on a mismatch, so only the module's own verdict from the summary makes the pass file
-build/klvs/%.pass: build/gds/%.gds netlist/%.cdl | $(READY) tools
-	rm -rf build/klvs/$* $@
-	$(PYTHON) -m fanlight.klvs --lvs $(PDK_LVS) --python $(KLAYOUT_PYTHON) --layout $< \
-	    --netlist netlist/$*.cdl --cell $* --run-dir build/klvs/$* --verdict $@
-	[ "$$(cat $@)" = PASS ] || { echo "klvs $*: no PASS verdict in $@" >&2; rm -f $@; exit 1; }
+build/lef/integrator_%.lef: build/gds/cells/integrator_%.gds build/netlist/integrator.spice | $(READY)
+	$(PYTHON) -m fanlight.layout.lef --gds $< --cell integrator_$* --netlist build/netlist/integrator.spice --out $@
 
-klvs: $(LAID_OUT:%=build/klvs/%.pass)
+# run_lvs.py exits 0 on a mismatch, so only the module's own verdict from the summary makes the pass file
+define kit_lvs
+	rm -rf build/klvs/$(1) $@
+	$(PYTHON) -m fanlight.klvs --lvs $(PDK_LVS) --python $(KLAYOUT_PYTHON) --layout $< \
+	    --netlist $(2) --cell $(1) --run-dir build/klvs/$(1) --verdict $@
+	[ "$$(cat $@)" = PASS ] || { echo "klvs $(1): no PASS verdict in $@" >&2; rm -f $@; exit 1; }
+endef
+
+build/klvs/%.pass: build/gds/%.gds netlist/%.cdl | $(READY) tools
+	$(call kit_lvs,$*,netlist/$*.cdl)
+
+build/klvs/integrator_%.pass: build/gds/cells/integrator_%.gds netlist/integrator.cdl | $(READY) tools
+	$(call kit_lvs,integrator_$*,netlist/integrator.cdl)
+
+klvs: $(LAID_OUT:%=build/klvs/%.pass) $(SIGNED:%=build/klvs/%.pass)
 
 # the extracted bank's parasitics are committed, so that the sizer reads what was signed off
 calibrate: build/gds/feedback_bank.gds | $(READY)

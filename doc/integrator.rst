@@ -784,3 +784,101 @@ design.
 The zt bench keeps only the resonator's Cp on sense, because its injected current stands for the motional
 current. With the motional arm on sense as well, Rm at fres shunts part of the current and zt reads lower. A probe
 of an earlier sizing is recorded in Design review record, Earlier attempts.
+
+Layout
+------
+
+The amplifier (M1, the cascodes, the load, the bias branch and the decoupling capacitor) is laid out as its own cell,
+integrator_amp, and signed off before the integrator's assembly exists. Its subcircuit of the same name is written
+into both netlist views, and the integrator's netlist instantiates it as xamp. The integrator's rows stay held on the
+schematic until the assembly is drawn. Every transistor is drawn by one generator (the hv_mos cell) as a row of
+fingers of one gate length and finger width. Neighbouring fingers share their source and drain strips, every strip
+is contacted over its full width, the gates are joined by a poly bar above the row, and the strips of the row's
+source net are joined below it on Metal1 while every other net gets a bus above the gate bar. The kit's KLayout LVS
+compares W exactly, so the fingers add up to the sizes' W on the kit's 5 nm grid. Where W/ng is off the grid, some
+fingers are drawn one grid step wider than the others (M1 has four fingers of 9.710 um and twelve of 9.705 um, the
+stack one of 7.770 um and two of 7.765 um), and the wider finger's diffusion reaches 0.23 um past its gate (Act.c).
+The generator takes its rules (nmosHV_minL, pmosHV_minW and the others) from the kit's technology file and refuses a
+device past them, or a W or L off the grid, with an error naming the device.
+
+Floorplan
+~~~~~~~~~
+
+The devices stand in one column with 1.5 um between their tie rings, the PMOS devices at the top, and the
+decoupling capacitor below them. Twelve vertical Metal4 spines, one per net, run to the left of the column, and every
+port of a device reaches its spine on a horizontal Metal3 wire. A closed p+ guard ring on vss encloses the whole
+cell, and one thick-oxide region covers it. The cell measures 51.64 x 137.59 um. The positions below are of the
+tie rings (the capacitor's Metal5 plate) in the cell's own coordinates.
+
+=====================  ==============================  ============  ===============
+cell                   devices                         x (um)        y (um)
+=====================  ==============================  ============  ===============
+stack                  stack                           17.57-24.45   121.50-134.72
+load                   load and diode                  17.57-35.61   106.53-120.00
+cascodep               cascodep                        17.57-22.69   93.78-105.03
+cascoden               cascoden                        17.57-23.87   81.72-92.28
+m1                     m1                              17.57-34.39   65.75-80.22
+pair                   receiver and sink               17.57-26.63   52.69-64.25
+receiver_cascode       receiver_cascode                17.57-21.99   44.13-51.19
+sink_cascode           sink_cascode                    17.57-21.99   35.57-42.63
+decouple               decouple, 30 x 30 um cap_cmim   17.57-48.77   2.87-34.07
+=====================  ==============================  ============  ===============
+
+Matching
+~~~~~~~~
+
+The receiver and the sink share one diffusion with vss strips between them, in the order receiver, sink, sink,
+receiver (ABBA), so that their fingers have a common centroid. The load's eight fingers sit four on either side of
+the diode's one finger in one row of the same finger width. The diode's drain is followed by a break in the
+diffusion, so the diode is half a gate pitch (0.69 um) off the load's centroid. M1's sixteen fingers form one row
+with vss strips at both ends. No dummy gates are drawn, because neither the kit's rules nor the sizes call for them.
+A sizes file whose receiver and sink differ, or whose load cannot be split evenly about the diode, is refused with
+an error naming the device.
+
+Wells and ties
+~~~~~~~~~~~~~~
+
+Every NMOS device has its own closed ring of contacted p+ diffusion on vss, 0.5 um wide, and every PMOS device sits
+in its own n-well with a closed ring of contacted n+ diffusion on vdd inside it. The well encloses its ring by
+0.62 um (NW.e1), and the p+ diffusion of the PMOS devices is covered by pSD that encloses the gates by 0.40 um
+(pSD.i1). The rings are joined to the vss and vdd spines at their lower left corners, and the vss spine runs on
+down onto the guard ring.
+
+Pins
+~~~~
+
+Each port is labelled on its own Metal4 spine, which the LEF gives as the port's single pin shape. The other metal
+of the cell is obstruction.
+
+=====  ======  =======================================
+port   metal   pin shape (um)
+=====  ======  =======================================
+gate   Metal4  10.070, 77.845 to 10.670, 78.245
+out    Metal4  12.470, 90.605 to 13.070, 103.415
+vref   Metal4  8.870, 89.905 to 9.470, 90.305
+ibias  Metal4  5.270, 40.260 to 5.870, 49.920
+vdd    Metal4  4.070, 4.270 to 4.670, 122.565
+vss    Metal4  2.870, 0.670 to 3.470, 82.435
+=====  ======  =======================================
+
+Sign-off of the amplifier
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures of this section are from ``make`` and ``make klvs`` on this revision and from
+``signoff run signoff/frontend.toml --only drc,lvs,pex,lef,rebuilt`` (2026-12-22). integrator_amp passed drc,
+lvs, pex with parasitics "rc" and lef (integrator_amp.area_um2 = 7105.7), and the kit's KLayout LVS gave PASS.
+Every transistor of the sizes file drawn alone in its tie ring (``make devices``) passed signoff's drc and lvs in
+``signoff run tests/cases/devices/signoff.toml --only drc,lvs``. The reset, auto-zero and hold switch cells and
+the CAZ and decoupling capacitor cells passed the same two checks and the kit's LVS in a probe outside the project,
+against netlists written by hand.
+tests/test_hv_mos.py reads M1 (155.3/0.45 um, 16 fingers) and the stack (23.3/0.5 um, 3 fingers) back from the
+kit's extraction of a one-device cell. The new hierarchy left every figure that the zt, supply, psrr and noise
+benches and the ringdown bench's nominal run print at tt (signoff sim with --schematic) unchanged to the last digit
+of the logs, and the leakage bench, run at ff_cbcs_2v97_85c as tests/test_leakage.py runs it, read 57.65 fA
+and 0.0418 mV at 150 fF before and after.
+
+An earlier attempt that wrote the drawn width into the netlists (M1 155.28 um with sixteen equal fingers) moved the
+ringdown bench's level at tt and 150 fF from -2.0732 to -2.0742 mV, and the leakage bench at ff_cbcs_2v97_85c from
+57.65 to 62.57 fA (run the same way), with its floor of ideal switches from -7.02 to -4.07 fA. A 0.013 % change of one width moved the
+leakage by 8.5 %, which is the solver's rounding that Leakage describes rather than a physical effect. The fingers
+are therefore made to add up to the sizes' W instead.

@@ -1,6 +1,6 @@
 * written by python -m fanlight.netlist (make netlist); generated, do not edit
 * integrator from build/sizing/integrator.json, view for the kit's KLayout LVS with device elements
-.subckt integrator sense out gate vref ibias az hold rst sel150 sel300 sel600 vdd vss
+.subckt integrator_amp gate out vref ibias vdd vss
 
 * gain device and cascodes
 Mm1 drain1 gate vss vss sg13_hv_nmos w=155.3u l=0.45u ng=16
@@ -16,6 +16,12 @@ Msinkcascode bias ibias sink vss sg13_hv_nmos w=2.3u l=0.5u ng=1
 Mdiode pbias pbias vdd vdd sg13_hv_pmos w=7u l=1u ng=1
 Mstack bias bias pbias vdd sg13_hv_pmos w=23.3u l=0.5u ng=3
 Cdecouple pbias vdd cap_cmim w=30u l=30u
+.ends integrator_amp
+
+.subckt integrator sense out gate vref ibias az hold rst sel150 sel300 sel600 vdd vss
+
+* amplifier, laid out and signed off as a cell of its own
+xamp gate out vref ibias vdd vss integrator_amp
 
 * offset storage and phase switches
 Ccaz gate sense cap_cmim w=50u l=50u

@@ -1,6 +1,6 @@
 * written by python -m fanlight.netlist (make netlist); generated, do not edit
 * integrator from build/sizing/integrator.json: ibias 4.6595 uA at 27 C, M1 at 37.276 uA
-.subckt integrator sense out gate vref ibias az hold rst sel150 sel300 sel600 vdd vss
+.subckt integrator_amp gate out vref ibias vdd vss
 
 * gain device and cascodes
 xm1 drain1 gate vss vss sg13_hv_nmos w=155.3u l=0.45u ng=16
@@ -16,6 +16,12 @@ xsinkcascode bias ibias sink vss sg13_hv_nmos w=2.3u l=0.5u ng=1
 xdiode pbias pbias vdd vdd sg13_hv_pmos w=7u l=1u ng=1
 xstack bias bias pbias vdd sg13_hv_pmos w=23.3u l=0.5u ng=3
 xdecouple pbias vdd cap_cmim w=30u l=30u
+.ends integrator_amp
+
+.subckt integrator sense out gate vref ibias az hold rst sel150 sel300 sel600 vdd vss
+
+* amplifier, laid out and signed off as a cell of its own
+xamp gate out vref ibias vdd vss integrator_amp
 
 * offset storage and phase switches
 xcaz gate sense cap_cmim w=50u l=50u

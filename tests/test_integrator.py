@@ -39,19 +39,21 @@ def test_ports_and_kit_devices_only(texts, view):
     text = texts[view]
     assert re.search(r"^\.subckt integrator sense out gate vref ibias az hold rst sel150 sel300 sel600 vdd vss$",
                      text, re.MULTILINE)
+    assert re.search(r"^\.subckt integrator_amp gate out vref ibias vdd vss$", text, re.MULTILINE)
+    assert re.search(r"^xamp gate out vref ibias vdd vss integrator_amp$", text, re.MULTILINE)
     assert not re.search(r"\bm\s*=", text)
     models = {line[-1] if "=" not in line[-1] else next(word for word in line if word.startswith(("sg13", "cap")))
               for line in instances(text)}
-    assert models == {"sg13_hv_nmos", "sg13_hv_pmos", "cap_cmim", "feedback_bank"}
+    assert models == {"sg13_hv_nmos", "sg13_hv_pmos", "cap_cmim", "feedback_bank", "integrator_amp"}
 
 
 def test_views_share_devices_and_differ_in_prefix(texts):
     spice, cdl = instances(texts["spice"]), instances(texts["cdl"])
-    assert len(spice) == len(cdl) == 31
+    assert len(spice) == len(cdl) == 32
     for simulated, checked in zip(spice, cdl):
         assert simulated[1:] == checked[1:]
-        if simulated[-1] == "feedback_bank":
-            assert simulated[0] == checked[0] == "xbank"
+        if simulated[-1] in ("feedback_bank", "integrator_amp"):
+            assert simulated[0] == checked[0] and simulated[0] in ("xbank", "xamp")
         else:
             assert simulated[0][0] == "x" and checked[0][0] in "MC" and simulated[0][1:] == checked[0][1:]
 

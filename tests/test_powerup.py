@@ -72,7 +72,7 @@ def with_vref_pmos(text, wells=False):
                 name = f"{side}{group}p"
                 text, count = re.subn(rf"^(x{name} \S+ \S+ \S+) vdd ", rf"\1 well_{name} ", text, flags=re.MULTILINE)
                 assert count == 1, name
-                text = text.replace(".ends integrator", f"vwell_{name} vdd well_{name} 0\n.ends integrator")
+                text = text.replace(".ends integrator\n", f"vwell_{name} vdd well_{name} 0\n.ends integrator\n")
     return text
 
 
@@ -91,10 +91,10 @@ def supply_figures(root, tmp_path_factory):
 
 @pytest.mark.parametrize("view", ["spice", "cdl"])
 def test_only_nmos_touch_vref(root, view):
+    # the integrator and the amplifier that it instantiates, devices only
     text = (root / "netlist" / f"integrator.{view}").read_text()
-    body = re.search(r"^\.subckt integrator .*?^\.ends", text, re.MULTILINE | re.DOTALL).group(0)
-    on_vref = [line.split() for line in body.splitlines()
-               if line.split()[:1] and line[0] in "xXmM" and "vref" in line.split()[1:5]]
+    on_vref = [line.split() for line in text.splitlines()
+               if line.split()[:1] and line[0] in "xXmM" and "vref" in line.split()[1:5] and "sg13_hv" in line]
     assert on_vref
     assert all(words[5] == "sg13_hv_nmos" and words[4] == "vss" for words in on_vref), on_vref
     for group in GROUPS:
@@ -171,7 +171,7 @@ def test_a_planted_resistor_reads_as_its_hand_figures(root, tmp_path):
     # and 1 uA at vdd 0.15 V
     texts = netlist_texts(root)
     planted = "bplanted vref vdd i = max(v(vref) - v(vdd), 0) / 1.5meg"
-    texts["integrator"] = texts["integrator"].replace(".ends integrator", f"{planted}\n.ends integrator")
+    texts["integrator"] = texts["integrator"].replace(".ends integrator\n", f"{planted}\n.ends integrator\n")
     found = powerup_figures(root, tmp_path, texts)
     assert found["vref_slow_peak_ua"] == pytest.approx(1.1, abs=0.05)
     assert found["vref_slow_quiet_vdd_v"] == pytest.approx(0.15, abs=0.02)

@@ -50,20 +50,36 @@ def instantiated(lines):
     return names
 
 
+SUBCKT = re.compile(r"^\.subckt\s+(\S+).*?^\.ends\b[^\n]*\n?", re.MULTILINE | re.DOTALL | re.IGNORECASE)
+
+
 def bench_cells(path, name, lines, library, netlist_of):
-    """The netlists of the library cells that a deck reaches, each after the cells that it instantiates."""
-    ordered, texts = [], {}
+    """The subcircuits of the library cells' netlists that a deck reaches, each after the ones that it
+    instantiates. A netlist may define more than its cell, as the integrator's defines integrator_amp."""
+    ordered, texts, read = [], {}, set()
+
+    def load(cell):
+        if cell in read:
+            return
+        read.add(cell)
+        path = netlist_of(cell)
+        try:
+            text = path.read_text()
+        except FileNotFoundError:
+            raise InputError(path, "(file)", "not found; make netlist writes it") from None
+        blocks = {match.group(1): match.group(0) for match in SUBCKT.finditer(text)}
+        # a netlist without its cell's subcircuit is passed on whole, for ngspice to refuse
+        blocks.setdefault(cell, text)
+        for block, body in blocks.items():
+            texts.setdefault(block, body)
 
     def visit(cell):
         if cell in ordered:
             return
-        if cell not in texts:
-            path = netlist_of(cell)
-            try:
-                texts[cell] = path.read_text()
-            except FileNotFoundError:
-                raise InputError(path, "(file)", "not found; make netlist writes it") from None
-        inner = [word for word in instantiated(texts[cell].splitlines()) if word in library and word != cell]
+        if cell in library:
+            load(cell)
+        inner = [word for word in instantiated(texts[cell].splitlines())
+                 if (word in library or word in texts) and word != cell]
         for other in inner:
             visit(other)
         ordered.append(cell)
@@ -72,7 +88,7 @@ def bench_cells(path, name, lines, library, netlist_of):
         visit(cell)
     if not ordered:
         raise InputError(path, "(file)", f"instantiates none of the cells {', '.join(library)}")
-    return "".join([f"* the cells of bench {name}\n"] + [texts[cell] for cell in ordered])
+    return "".join([f"* the cells of bench {name}\n"] + [texts[cell] + "\n" for cell in ordered])
 
 
 def header(crossing, seed=None):

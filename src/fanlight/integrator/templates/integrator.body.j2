@@ -4,7 +4,7 @@
 {%- macro mim(name, top, bottom, side) -%}
 {{ prefix.mim }}{{ name }} {{ top }} {{ bottom }} cap_cmim w={{ side }}u l={{ side }}u
 {%- endmacro -%}
-.subckt integrator sense out gate vref ibias az hold rst {% for group in groups %}{{ group.select }} {% endfor %}vdd vss
+.subckt integrator_amp gate out vref ibias vdd vss
 
 * gain device and cascodes
 {{ mos("m1", "drain1", "gate", "vss", "vss", devices.m1) }}
@@ -20,6 +20,12 @@
 {{ mos("diode", "pbias", "pbias", "vdd", "vdd", devices.diode) }}
 {{ mos("stack", "bias", "bias", "pbias", "vdd", devices.stack) }}
 {{ mim("decouple", "pbias", "vdd", capacitors.decouple) }}
+.ends integrator_amp
+
+.subckt integrator sense out gate vref ibias az hold rst {% for group in groups %}{{ group.select }} {% endfor %}vdd vss
+
+* amplifier, laid out and signed off as a cell of its own
+xamp gate out vref ibias vdd vss integrator_amp
 
 * offset storage and phase switches
 {{ mim("caz", "gate", "sense", capacitors.caz) }}
