@@ -113,6 +113,7 @@ def test_missing_or_garbled_sizes_name_file_and_key(root, tmp_path, capsys):
     ("integrator_hold", {"sense", "hold", "vref", "vss"}),
     ("integrator_caz", {"gate", "sense"}),
     ("integrator_decouple", {"pbias", "vdd"}),
+    ("integrator_select", {"sel", "bottom", "out", "vref", "vdd", "vss"}),
 ])
 def test_leaf_cells_carry_their_nets(root, tmp_path, name, labels):
     out = tmp_path / f"{name}.gds"
