@@ -801,6 +801,13 @@ stack one of 7.770 um and two of 7.765 um), and the wider finger's diffusion rea
 The generator takes its rules (nmosHV_minL, pmosHV_minW and the others) from the kit's technology file and refuses a
 device past them, or a W or L off the grid, with an error naming the device.
 
+The switches and capacitors outside the amplifier are leaf cells of their own, drawn from the sizes file by
+``make gds`` into build/gds/cells for the assembly to place. The reset, auto-zero and hold switches are single NMOS
+devices in their tie rings, labelled with their nets. CAZ and the decoupling capacitor are single cap_cmim cells at
+their sides (50 and 30 um), drawn by the same plate code as the bank's unit. integrator_select holds one bank group's
+transmission gate to out, its NMOS to vref and the local inverter that makes the complement of the select, joined on
+Metal4 spines in the manner of the amplifier. The assembly that places them is not drawn yet.
+
 Floorplan
 ~~~~~~~~~
 
