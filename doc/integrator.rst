@@ -873,7 +873,9 @@ Sign-off of the amplifier
 
 The figures of this section are from ``make`` and ``make klvs`` on this revision and from
 ``signoff run signoff/frontend.toml --only drc,lvs,pex,lef,rebuilt`` (2026-12-22). integrator_amp passed drc,
-lvs, pex with parasitics "rc" and lef (integrator_amp.area_um2 = 7105.7), and the kit's KLayout LVS gave PASS.
+lvs, pex with parasitics "rc" and lef (integrator_amp.area_um2 = 7105.7), and the kit's KLayout LVS gave PASS. A whole
+``signoff run signoff/frontend.toml`` of the same revision ended SIGNOFF OPEN, with drc, lvs, pex, lef, rebuilt and
+faults passed and only the rows that signoff/pending holds on the schematic open.
 Every transistor of the sizes file drawn alone in its tie ring (``make devices``) passed signoff's drc and lvs in
 ``signoff run tests/cases/devices/signoff.toml --only drc,lvs``. The reset, auto-zero and hold switch cells and
 the CAZ and decoupling capacitor cells passed the same two checks and the kit's LVS in a probe outside the project,
