@@ -926,7 +926,7 @@ faults passed and only the rows that signoff/pending holds on the schematic open
 Every transistor of the sizes file drawn alone in its tie ring (``make devices``) passed signoff's drc and lvs in
 ``signoff run tests/cases/devices/signoff.toml --only drc,lvs``. The reset, auto-zero and hold switch cells and
 the CAZ and decoupling capacitor cells passed the same two checks and the kit's LVS in a probe outside the project,
-against netlists written by hand.
+against netlists written for that probe and not kept, so those cells have no LVS in CI yet.
 tests/test_hv_mos.py reads M1 (155.3/0.45 um, 16 fingers) and the stack (23.3/0.5 um, 3 fingers) back from the
 kit's extraction of a one-device cell. The new hierarchy left every figure that the zt, supply, psrr and noise
 benches and the ringdown bench's nominal run print at tt (signoff sim with --schematic) unchanged to the last digit
