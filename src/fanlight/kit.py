@@ -116,13 +116,18 @@ def _rules(path):
     return table
 
 
-def rule(name):
-    """A design rule of the kit's technology file, by the name that the kit's own PCells use, in um."""
+def _entry(name, what):
+    """The technology file's path and its entry of that name."""
     path = root() / "libs.tech" / "klayout" / "python" / "sg13g2_pycell_lib" / "sg13g2_tech.json"
     rules = _rules(str(path))
     if name not in rules:
-        raise InputError(path, name, "no such rule in the kit's technology file")
-    value = rules[name]
+        raise InputError(path, name, f"no such {what} in the kit's technology file")
+    return path, rules[name]
+
+
+def rule(name):
+    """A design rule of the kit's technology file, by the name that the kit's own PCells use, in um."""
+    path, value = _entry(name, "rule")
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
         raise InputError(path, name, f"{value!r} is not a positive length")
     return float(value)
@@ -134,11 +139,8 @@ def grid():
 
 def device_limit(name):
     """A device bound of the kit's technology file, such as nmosHV_minL = '0.45u', in um."""
-    path = root() / "libs.tech" / "klayout" / "python" / "sg13g2_pycell_lib" / "sg13g2_tech.json"
-    rules = _rules(str(path))
-    if name not in rules:
-        raise InputError(path, name, "no such device bound in the kit's technology file")
-    value = rules[name]
+    path, value = _entry(name, "device bound")
+    given = value
     scale = 1.0
     if isinstance(value, str):
         text = value.strip()
@@ -149,9 +151,9 @@ def device_limit(name):
         try:
             value = float(text)
         except ValueError:
-            raise InputError(path, name, f"{rules[name]!r} is not a length") from None
+            raise InputError(path, name, f"{given!r} is not a length") from None
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-        raise InputError(path, name, f"{rules[name]!r} is not a positive bound")
+        raise InputError(path, name, f"{given!r} is not a positive bound")
     return float(value) * scale
 
 

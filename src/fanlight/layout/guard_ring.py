@@ -24,26 +24,34 @@ def contacts_along(cell, x0, y0, x1, y1):
             rect(cell, "Cont", cx - contact / 2, y0 + offset, cx + contact / 2, y0 + offset + contact)
 
 
-def draw_ring(layout, name, inner):
-    """A closed p+ ring on vss around the box inner, with contacts and Metal1 along its length."""
+def contacted_ring(cell, inner, width, gap, implant_over=None):
+    """A closed ring of contacted diffusion with Metal1 along it around the box inner, under pSD when implant_over
+    is given; its outer box."""
     x0, y0, x1, y1 = inner
-    cell = layout.create_cell(name)
     sides = [
-        (x0 - WIDTH, y0 - WIDTH, x1 + WIDTH, y0),
-        (x0 - WIDTH, y1, x1 + WIDTH, y1 + WIDTH),
-        (x0 - WIDTH, y0, x0, y1),
-        (x1, y0, x1 + WIDTH, y1),
+        (x0 - width, y0 - width, x1 + width, y0),
+        (x0 - width, y1, x1 + width, y1 + width),
+        (x0 - width, y0, x0, y1),
+        (x1, y0, x1 + width, y1),
     ]
     for side in sides:
         rect(cell, "Activ", *side)
         rect(cell, "Metal1", *side)
-    over = IMPLANT_OVER
-    rect(cell, "pSD", x0 - WIDTH - over, y0 - WIDTH - over, x1 + WIDTH + over, y0 + over)
-    rect(cell, "pSD", x0 - WIDTH - over, y1 - over, x1 + WIDTH + over, y1 + WIDTH + over)
-    rect(cell, "pSD", x0 - WIDTH - over, y0 - over, x0 + over, y1 + over)
-    rect(cell, "pSD", x1 - over, y0 - over, x1 + WIDTH + over, y1 + over)
     for side in sides[:2]:
         contacts_along(cell, *side)
     for side in sides[2:]:
-        contacts_along(cell, side[0], side[1] + CORNER_GAP, side[2], side[3] - CORNER_GAP)
+        contacts_along(cell, side[0], side[1] + gap, side[2], side[3] - gap)
+    if implant_over is not None:
+        over = implant_over
+        rect(cell, "pSD", x0 - width - over, y0 - width - over, x1 + width + over, y0 + over)
+        rect(cell, "pSD", x0 - width - over, y1 - over, x1 + width + over, y1 + width + over)
+        rect(cell, "pSD", x0 - width - over, y0 - over, x0 + over, y1 + over)
+        rect(cell, "pSD", x1 - over, y0 - over, x1 + width + over, y1 + over)
+    return (x0 - width, y0 - width, x1 + width, y1 + width)
+
+
+def draw_ring(layout, name, inner):
+    """A closed p+ ring on vss around the box inner, with contacts and Metal1 along its length."""
+    cell = layout.create_cell(name)
+    contacted_ring(cell, inner, WIDTH, CORNER_GAP, IMPLANT_OVER)
     return cell

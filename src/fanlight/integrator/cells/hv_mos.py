@@ -7,7 +7,7 @@ from fanlight import kit
 from fanlight.integrator.cells import sized
 from fanlight.integrator.sizes import finger_widths
 from fanlight.layout.draw import label, rect, snap
-from fanlight.layout.guard_ring import contacts_along
+from fanlight.layout.guard_ring import contacted_ring
 
 TIE_WIDTH = 0.5
 TIE_GAP = 0.45
@@ -167,29 +167,7 @@ def draw_row(layout, name, row):
 
 def tie_ring(cell, inner, p_plus):
     """A closed ring of contacted diffusion around inner, p+ for the substrate or n+ for a well; its outer box."""
-    x0, y0, x1, y1 = inner
-    width = TIE_WIDTH
-    sides = [
-        (x0 - width, y0 - width, x1 + width, y0),
-        (x0 - width, y1, x1 + width, y1 + width),
-        (x0 - width, y0, x0, y1),
-        (x1, y0, x1 + width, y1),
-    ]
-    for side in sides:
-        rect(cell, "Activ", *side)
-        rect(cell, "Metal1", *side)
-    for side in sides[:2]:
-        contacts_along(cell, *side)
-    gap = kit.rule("Cnt_b")
-    for side in sides[2:]:
-        contacts_along(cell, side[0], side[1] + gap, side[2], side[3] - gap)
-    if p_plus:
-        over = kit.rule("pSD_c1")
-        rect(cell, "pSD", x0 - width - over, y0 - width - over, x1 + width + over, y0 + over)
-        rect(cell, "pSD", x0 - width - over, y1 - over, x1 + width + over, y1 + width + over)
-        rect(cell, "pSD", x0 - width - over, y0 - over, x0 + over, y1 + over)
-        rect(cell, "pSD", x1 - over, y0 - over, x1 + width + over, y1 + over)
-    return (x0 - width, y0 - width, x1 + width, y1 + width)
+    return contacted_ring(cell, inner, TIE_WIDTH, kit.rule("Cnt_b"), kit.rule("pSD_c1") if p_plus else None)
 
 
 def transistor(layout, name, device, drain="d", gate="g", source="s", body="b"):
