@@ -156,8 +156,9 @@ crossings: $(BLOCKS:%=build/netlist/%.spice) build/benches/resonator.inc $(BENCH
 	$(PYTHON) -m fanlight.crossings --config signoff/frontend.toml --out doc/crossings.rst --jobs $(JOBS) \
 	    --run-dir build/crossings
 
+# the kit's LVS in the tests runs under the same Python as make klvs
 pytest: | $(READY) tools
-	$(PYTHON) -m pytest -q
+	PYTHON_EXE=$(KLAYOUT_PYTHON) $(PYTHON) -m pytest -q
 
 signoff:
 	signoff run signoff/frontend.toml

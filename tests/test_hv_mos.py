@@ -13,8 +13,15 @@ from fanlight.layout import cell as cell_command
 from fanlight.layout.draw import write
 from fanlight.layout.layers import DRAWING
 
-PYTHON = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
 DEVICE = re.compile(r"^M\S*\s+\S+\s+\S+\s+\S+\s+\S+\s+(sg13_hv_\w+)\s+L=(\S+)u\s+W=(\S+)u", re.MULTILINE)
+
+
+@pytest.fixture(scope="module")
+def python():
+    """The Python with the klayout module that runs the kit's LVS, as make pytest passes it."""
+    if not os.environ.get("PYTHON_EXE"):
+        pytest.fail("PYTHON_EXE is not set; make pytest sets it to the Python that make klvs uses")
+    return os.environ["PYTHON_EXE"]
 
 
 def kit_lvs():
@@ -32,16 +39,16 @@ def extracted(folder):
     Device("m1", "nmos", 155.3, 0.45, 16),
     Device("stack", "pmos", 23.3, 0.5, 3),
 ])
-def test_one_device_passes_kit_lvs_and_reads_back(tmp_path, device):
+def test_one_device_passes_kit_lvs_and_reads_back(tmp_path, python, device):
     layout, netlist = one_device(device)
     name = cell_name(device)
     write(layout, tmp_path / f"{name}.gds")
     (tmp_path / f"{name}.cdl").write_text(netlist)
 
-    status = klvs.run(kit_lvs(), PYTHON, tmp_path / f"{name}.gds", tmp_path / f"{name}.cdl", name, tmp_path / "lvs")
+    status = klvs.run(kit_lvs(), python, tmp_path / f"{name}.gds", tmp_path / f"{name}.cdl", name, tmp_path / "lvs")
     assert status == "PASS"
 
-    klvs.run(kit_lvs(), PYTHON, tmp_path / f"{name}.gds", None, name, tmp_path / "fingers",
+    klvs.run(kit_lvs(), python, tmp_path / f"{name}.gds", None, name, tmp_path / "fingers",
              ["--net_only", "--no_simplify"])
     fingers = extracted(tmp_path / "fingers")
     assert len(fingers) == device.ng

@@ -8,6 +8,7 @@ from fanlight.integrator.cells.hv_mos import alone
 from fanlight.integrator.sizes import MOS, devices_of, read_sizes
 from fanlight.layout.draw import new_layout, write
 
+
 def cell_name(device):
     return f"integrator_device_{device.name}"
 
