@@ -243,10 +243,10 @@ RS-1 to RS-5 changed the level model and the order of release schemes. They are 
      - high
      - The release is a drive zero crossing plus a quarter period plus td, and the sizer adds Cp R_hold and its
        spread to the budget.
-     - The ringdown bench releases from the drive's zero crossing (Ring-down at schematic level, below). The
-       bench shows that the hold switch's Cp R_hold does not reach the level in this phase sequence, because the
-       hold switch opens a quarter period before the release, so the budget no longer carries it (Level model
-       against the bench, below).
+     - The ringdown bench releases from the drive's zero crossing (Ring-down at schematic level, below). On that
+       bench, which starts the resonator at an ideal phase, the hold switch's Cp R_hold does not reach the level,
+       because the hold switch opens a quarter period before the release, so the budget does not carry it (Level
+       model against the bench, below).
    * - RS-4
      - A replica delay (scheme 3) tracks Z only in its ramp.
      - high
@@ -342,6 +342,10 @@ findings that waited for it:
    * - RS-3
      - The bench releases from the drive's zero crossing, not from the simulated current peak. The excitation
        itself, with its Cp R_hold lag, is not simulated: the bench starts from the ideal state at the stop.
+   * - RS-3, excitation
+     - Started from the excitation's own steady state, the hold switch's lag does reach the level. Its resistance
+       follows vdd through its gate, and level_150 fails at ss_cwcs_2v97_85c and sf_cwcs_2v97_85c (signoff/pending,
+       frontend:spec:level_*0).
    * - I-2 to I-4
      - Their terms are inside the measured levels. On the design before the attempts below, the sizer's unsigned
        budget predicted 13.65 mV at worst and the bench measured 15.02 mV at ff_cbcs_2v97_85c, a corner where the
@@ -358,9 +362,10 @@ findings that waited for it:
      - ``option temp`` is set after the last ``reset`` of each trim run, and tests/test_ringdown.py checks the
        trim's bias witness at ss_cwcs_2v97_85c.
    * - RL-4
-     - The turn-off is the control edge's time to the switch's source plus its threshold. The bench found no Cp R
-       term: the hold switch opens a quarter period before the release, and making it ideal moves the level by
-       under 0.4 mV at every locked corner, so the sizer no longer carries it. Each term is checked against the
+     - The turn-off is the control edge's time to the switch's source plus its threshold. The ringdown bench,
+       which starts the resonator at an ideal phase, found no Cp R term: the hold switch opens a quarter period
+       before the release, and making it ideal moves the level by under 0.4 mV at every locked corner, so the
+       sizer does not carry it. Each term is checked against the
        bench one at a time (Level model against the bench, below).
 
 The first signoff run of the bench, on the design sized with the reset switch's gate driven from vdd (reset
@@ -398,9 +403,9 @@ the reset, hold or auto-zero switch replaced by an ideal switch (1 ohm, opening 
 Cp left out, and all of these together with and without the drive (2026-12-22, copies of the deck, 14 corners and
 trim twins, three settings). Four findings changed the model:
 
-1. The hold switch is no term. It opens at the drive stop, a quarter period before the release, while the closed
-   reset holds sense, so its Cp R delays nothing that the release sees. Making it ideal moved the level by -0.36
-   to +0.04 mV, where the model carried -0.6 to -9.5 mV.
+1. On this bench, which starts the resonator at an ideal phase, the hold switch is no term. It opens at the drive
+   stop, a quarter period before the release, while the closed reset holds sense, so its Cp R delays nothing that
+   the release sees. Making it ideal moved the level by -0.36 to +0.04 mV, where the model carried -0.6 to -9.5 mV.
 2. The offset had the wrong sense. With every switch ideal, no Cp and no drive, the level was -2.77 mV at tt and
    -5.98 mV at ff_cbcs_3v3_27c, against +0.20 and +2.91 mV in the model. In unity gain M1's drain sits higher
    than in auto-zero, so M1 draws more current and its gate, and with it sense, settles lower. With the sense

@@ -46,13 +46,17 @@ port           function
 sense          virtual ground, to the resonator and the bank's top plates
 out            output, at vref during integration
 gate           M1's gate, brought out so that benches can hold its integrate-phase state
-vref           reference voltage, 1.65 V, and the NMOS cascode's gate
+vref           reference voltage, 1.65 V, from a source that is quiet at fres and does not follow vdd (the
+               benches use an ideal one), and the NMOS cascode's gate
 ibias          reference current pushed into the block, PTAT, 4.66 uA at 27 C, its wire 50 fF to vss
 az, hold       auto-zero (gate to out) and excitation hold (sense to vref), asserted at vdd
 rst            reset (out to sense), asserted at the regulated 2.8 V level, never at vdd
 sel150 ...     bank selection, one port per setting of inputs/settings.toml
 vdd, vss       3.3 V supply and ground
 =============  ==================================================================================
+
+The benches hold the resonator's drive terminal with an ideal source. A driver's output resistance in series with
+Cp lowers zt_150, which has the least margin at ss_cwcs_2v97_85c.
 
 One measurement takes the states below. A control closes its switch when asserted.
 
@@ -253,9 +257,10 @@ leakage        raises  0.04         T0/(1 + T0) times the current of the hold an
 =============  ======  ===========  ===============================================================================
 
 release_slope is the budget's own term and not one of level_terms. The signed level takes it through the held code,
-and it lowers the level because the level before the trim is negative at every trim twin (-60.3 to -76.2 mV at
-150 fF in the signoff run's ringdown bench). The hold switch gives no term. It opens at the drive stop, a quarter
-period before the release, while the closed reset holds sense, so its Cp R delays nothing that the release sees.
+and it lowers the level because the level before the trim is negative at every trim twin (-60.3 to -76.2 mV at 150
+fF in the signoff run's ringdown bench). The model leaves out the hold switch. During the excitation it carries the
+drive's current through Cp, so the motional current lags the drive by about w Cp times its resistance, which
+follows vdd through its gate. At the 2.97 V, 85 C corners that lag takes level_150 past its limit.
 
 The 150 fF column gives each term's largest drift over every corner and scale, from ``make size`` on this
 revision (build/sizing/integrator.report). The reset switch's gate drive moves only with its threshold between
@@ -337,12 +342,13 @@ sf_cwcs_2v97_85c   -4.80    -3.29    -2.41    26, 28, 32
 fs_cbcs_3v63_0c    -1.98    -0.14    +1.09    24, 26, 30
 =================  =======  =======  =======  ====================
 
-Every level row is met at every locked corner. The worst level at every setting is at ff_cbcs_2v97_85c, -5.39 mV
-at 150 fF, -4.02 mV at 300 fF and -3.27 mV at 600 fF, which leave 9.61, 10.98 and 11.73 mV to the 15 mV limit. At
-150 fF the 85 C corners read -3.85 to -5.39 mV and the 0 C corners -1.16 to -2.01 mV. The Monte Carlo rows at tt,
-30 samples each trimmed in its own deck, lie within -3.74 to -0.18, -1.64 to +0.44 and -0.80 to +0.30 mV at three
-sigma about their means. The spare at the worst corner covers the sizer's 2 mV margin and that spread together,
-and nothing here is extracted.
+This bench starts the resonator at an ideal phase, and on it every level row is met at every locked corner. Started
+from the excitation's own steady state, level_150 fails at ss_cwcs_2v97_85c and sf_cwcs_2v97_85c. The worst level
+at every setting is at ff_cbcs_2v97_85c, -5.39 mV at 150 fF, -4.02 mV at 300 fF and -3.27 mV at 600 fF, which leave
+9.61, 10.98 and 11.73 mV to the 15 mV limit. At 150 fF the 85 C corners read -3.85 to -5.39 mV and the 0 C corners
+-1.16 to -2.01 mV. The Monte Carlo rows at tt, 30 samples each trimmed in its own deck, lie within -3.74 to -0.18,
+-1.64 to +0.44 and -0.80 to +0.30 mV at three sigma about their means. The spare at the worst corner covers the
+sizer's 2 mV margin and that spread together, and nothing here is extracted.
 
 The sizer also gives a signed level after the trim (``level_after_trim`` in the sizes file, and in the report for
 the extracted bank with its codes). It takes each term at the release on the peak of the current into sense, in
@@ -371,9 +377,7 @@ would fail. At 150 fF the model reads above the bench at six of the eight corner
 lies within 1.23 and 1.10 mV of the bench. The sizes file holds no codes for the schematic bank, so the predicted
 codes are not set beside the bench's.
 
-The circuit releases from unity gain with the hold switch already open, a quarter period before the release, so
-the hold switch's resistance does not reach the level. The release schemes and level models tried before this one
-are recorded in Design review record, Earlier attempts.
+The release schemes and level models tried before this one are recorded in Design review record, Earlier attempts.
 
 Monte Carlo away from the trim point
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -407,12 +411,13 @@ tt                 -3.74 to -0.18        0.59           -3.52 to +0.86        0.
 3.63 V, 0 C        -3.73 to +1.23        0.83           -3.08 to +1.30        0.73
 =================  ====================  =============  ====================  ====================
 
-Every bound lies inside the 15 mV limit, the worst at -7.12 mV. The sizer's bounds are those of the extracted
-bank, and ``make compare`` holds the schematic bank's to the bench, every bound within 1.8 mV. The bench's sigma
-is 0.81 times the sizer's at tt and 1.12 to 1.13 times at the drift points, and 30 samples fix a sigma only to
-about 13 %, so these runs cannot show whether mismatch that the model leaves out adds to the spread. The sizer's
-means lie 0.4 to 1.5 mV above the bench's (-1.96, -4.68 and -1.25 mV on the bench). The search does not carry the
-spread in its level budget.
+Every bound lies inside the 15 mV limit, the worst at -7.12 mV. At 2.97 V with 85 C the row fails once the
+resonator starts from the excitation's own steady state. The sizer's bounds are those of the extracted bank, and
+``make compare`` holds the schematic bank's to the bench, every bound within 1.8 mV. The bench's sigma is 0.81
+times the sizer's at tt and 1.12 to 1.13 times at the drift points, and 30 samples fix a sigma only to about 13 %,
+so these runs cannot show whether mismatch that the model leaves out adds to the spread. The sizer's means lie 0.4
+to 1.5 mV above the bench's (-1.96, -4.68 and -1.25 mV on the bench). The search does not carry the spread in its
+level budget.
 
 Terms against the bench
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -438,8 +443,8 @@ all, no drive      -3.22        -3.22        -0.44
 =================  ===========  ===========  =======
 
 The reset switch's terms read 12 % above the bench, the auto-zero switch's 19 % and Cp's 4 %, and the hold switch
-adds nothing, as the model has it. The offset misses. With every switch ideal, no Cp and no drive the bench reads
--3.22 mV against the model's -0.44 mV, and that case is a strict xfail (signoff/pending,
+adds nothing on this bench, which starts at an ideal phase. The offset misses. With every switch ideal, no Cp and
+no drive the bench reads -3.22 mV against the model's -0.44 mV, and that case is a strict xfail (signoff/pending,
 unbuilt:case:level_offset). The model's terms at tt (offset -0.44, autozero +1.94, gm -93.90, switch_r -5.56,
 injection +33.56, turn_off +0.90 and leakage +0.01 mV) sum to -63.50 mV against the bench's -66.34 mV, and most of
 the 2.8 mV is that offset. The check runs at tt only, and the corners' drifts of the terms are held to the bench
@@ -639,7 +644,8 @@ Results on the schematic
 ------------------------
 
 The figures are from the signoff run of this revision (2026-12-22, schematic, its spec/values.csv). Every row in
-the table holds at every locked corner.
+the table holds at every locked corner. With the amplifier's extracted netlist in place of its schematic, psrr_150
+and psrr_300 fail at every locked corner.
 
 =================  ======  ======  ======  ======  ======  ======  =====  =====
 corner             zt_150  zt_300  zt_600  psrr    psrr    psrr    idd    noise
