@@ -365,8 +365,8 @@ findings that waited for it:
      - The turn-off is the control edge's time to the switch's source plus its threshold. The ringdown bench,
        which starts the resonator at an ideal phase, found no Cp R term: the hold switch opens a quarter period
        before the release, and making it ideal moves the level by under 0.4 mV at every locked corner, so the
-       sizer does not carry it. Each term is checked against the
-       bench one at a time (Level model against the bench, below).
+       sizer does not carry it. Each term is checked against the bench one at a time (Level model against the
+       bench, below).
 
 The first signoff run of the bench, on the design sized with the reset switch's gate driven from vdd (reset
 1.9 um, hold 297.8 um, ibias 8.54 uA), missed level_150 at ff_cbcs_2v97_85c with -15.02 mV and kept less than
