@@ -257,9 +257,9 @@ leakage        raises  0.04         T0/(1 + T0) times the current of the hold an
 =============  ======  ===========  ===============================================================================
 
 release_slope is the budget's own term and not one of level_terms. The signed level takes it through the held code,
-and it lowers the level because the level before the trim is negative at every trim twin (-60.3 to -76.2 mV at 150
-fF in the signoff run's ringdown bench). The model leaves out the hold switch. During the excitation it carries the
-drive's current through Cp, so the motional current lags the drive by about w Cp times its resistance, which
+and it lowers the level because the level before the trim is negative at every trim twin (-60.3 to -76.2 mV at
+150 fF in the signoff run's ringdown bench). The model leaves out the hold switch. During the excitation it carries
+the drive's current through Cp, so the motional current lags the drive by about w Cp times its resistance, which
 follows vdd through its gate. At the 2.97 V, 85 C corners that lag takes level_150 past its limit.
 
 The 150 fF column gives each term's largest drift over every corner and scale, from ``make size`` on this
